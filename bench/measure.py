@@ -1,0 +1,178 @@
+"""Waveform measurements for the voltquietclock benches."""
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+# ngspice wrdata files
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale: time, then one column a vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    columns = 1 + len(names)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(x) for x in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line") from None
+        if len(values) != columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: too few points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(names, 1):
+        waves[name] = data[:, index]
+    return waves
+
+
+# edges
+
+def crossings(time, value, level, edge="rise"):
+    """Times where value crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges_between(edges, start, stop):
+    edges = np.asarray(edges)
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def frequency(edges, count):
+    """Mean frequency from the last count periods of a list of rising edges."""
+    edges = np.asarray(edges)
+    if count < 1 or edges.size < count + 1:
+        raise MeasureError(f"{edges.size} edges, need {count + 1}")
+    span = edges[-1] - edges[-1 - count]
+    return count / span
+
+
+def duty(rise, fall, cycles):
+    """Mean fraction of the period spent high over the last whole cycles.
+
+    A cycle runs from one rising edge to the next; the falling edge inside
+    it ends the high part.
+    """
+    rise = np.asarray(rise)
+    fall = np.asarray(fall)
+    if rise.size < cycles + 1:
+        raise MeasureError(f"{rise.size} rising edges, need {cycles + 1}")
+    starts = rise[-1 - cycles:-1]
+    stops = rise[-cycles:]
+    fractions = []
+    for start, stop in zip(starts, stops):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle at {start:.4e} s")
+        fractions.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(fractions))
+
+
+def edge_gaps(reference, feedback):
+    """Signed gap from each reference edge to its nearest feedback edge.
+
+    Positive means the feedback edge comes later, so the reference leads.
+    """
+    reference = np.asarray(reference)
+    feedback = np.asarray(feedback)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no edges to pair")
+    nearest = np.searchsorted(feedback, reference)
+    gaps = []
+    for edge, index in zip(reference, nearest):
+        candidates = feedback[max(index - 1, 0):index + 1]
+        gaps.append(candidates[np.argmin(np.abs(candidates - edge))] - edge)
+    return np.array(gaps)
+
+
+def largest_gap(reference, feedback):
+    """Largest magnitude of the reference-to-feedback gap."""
+    return float(np.max(np.abs(edge_gaps(reference, feedback))))
+
+
+def count_error(edges, start, stop, expected):
+    """Magnitude of the edge count in [start, stop) against the expected count."""
+    return abs(int(edges_between(edges, start, stop).size) - expected)
+
+
+# oscillator bands
+
+def overlap_pct(bands):
+    """Least overlap of adjacent codes over the tuning window.
+
+    bands maps code to (f_at_low_control, f_at_high_control). The shared
+    span of two adjacent codes is divided by the larger of their spans.
+    """
+    codes = sorted(bands)
+    if len(codes) < 2:
+        raise MeasureError("need two bands or more")
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"codes are not adjacent: {codes}")
+    worst = math.inf
+    for low_code, high_code in zip(codes, codes[1:]):
+        spans = []
+        for code in (low_code, high_code):
+            lo, hi = sorted(bands[code])
+            if not (math.isfinite(lo) and math.isfinite(hi)) or hi <= lo:
+                raise MeasureError(f"band {code} does not tune upwards: {bands[code]}")
+            spans.append((lo, hi))
+        shared = min(spans[0][1], spans[1][1]) - max(spans[0][0], spans[1][0])
+        larger = max(hi - lo for lo, hi in spans)
+        worst = min(worst, 100.0 * shared / larger)
+    return worst
+
+
+def range_ends(bands):
+    """Lowest and highest frequency over every band and both window ends."""
+    if not bands:
+        raise MeasureError("no bands")
+    values = [f for pair in bands.values() for f in pair]
+    if not all(math.isfinite(f) and f > 0 for f in values):
+        raise MeasureError("a band frequency is missing")
+    return min(values), max(values)
+
+
+def interpolate_control(points, target):
+    """Control voltage at which a band reaches target, from (control, frequency) points."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasureError("need two control points")
+    controls = np.array([p[0] for p in points])
+    freqs = np.array([p[1] for p in points])
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("frequency does not rise with control voltage")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise MeasureError(f"target {target:.4e} outside {freqs[0]:.4e} to {freqs[-1]:.4e}")
+    return float(np.interp(target, freqs, controls))

@@ -1,0 +1,36 @@
+* cp: current-steering charge pump, 50 uA each way
+.subckt cp VDD VSS UP UPB DN DNB VCTRL DUMP IPUMP
+
+* PMOS reference, low-voltage cascode
+* IPUMP (25 uA drawn out by the bias block) is the cascode gate. The rppd drop sets the mirror
+* device's own drain at about 0.1 V below its gate stack, the least that keeps both devices
+* saturated, because the up side has only 0.34 V at VCTRL 0.8 V in the slow corner.
+XMP1 pref pgate VDD VDD sg13_lv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; long L against the pocket-implant DIBL, 5 um fingers in every mirror
+XMP2 pgate IPUMP pref VDD sg13_lv_pmos w=120u l=3u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; weak inversion so that Vsd(sat) is near 4 kT/q, L=3u for cascode gain
+XRP pgate IPUMP VDD rppd w=1u l=11u b=0 ; 2.9 kOhm, 73 mV at 25 uA, tracks the filter rppd with the pump current
+
+* Up source, ratio 2
+XMP3 upsource pgate VDD VDD sg13_lv_pmos w=160u l=4u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; twice MP1
+XMP4 upout IPUMP upsource VDD sg13_lv_pmos w=240u l=3u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u ; twice MP2
+
+* Feed to the NMOS reference, ratio 1
+XMP5 feedsource pgate VDD VDD sg13_lv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; copy of MP1
+XMP6 ncasc IPUMP feedsource VDD sg13_lv_pmos w=120u l=3u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; copy of MP2
+
+* NMOS reference, low-voltage cascode
+XRN ncasc ngate VSS rppd w=1u l=10u b=0 ; 2.6 kOhm, 66 mV at 25 uA
+XMN2 ngate ncasc nref VSS sg13_lv_nmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; weak inversion, L=3u for cascode gain
+XMN1 nref ngate VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; moderate inversion, so Vgs stays near 0.33 V cold and the reference cascode keeps its Vds
+
+* Down sink, ratio 2
+XMN3 downsource ngate VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; twice MN1
+XMN4 downout ncasc downsource VSS sg13_lv_nmos w=120u l=3u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; twice MN2
+
+* Steering switches
+* The up pair and the down pair see the same drain voltage because the buffer holds DUMP at VCTRL.
+XMSU VCTRL UPB upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 6.6 fF on UPB, 50 mV drop at VCTRL 0.8 V slow
+XMSUD DUMP UP upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as MSU so the edges match
+XMSD VCTRL DN downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 5.3 fF on DN, 40 mV drop at VCTRL 0.4 V slow
+XMSDD DUMP DNB downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as MSD
+
+.ends cp

@@ -1,0 +1,23 @@
+* lpf: passive second-order loop filter with hold switches
+.subckt lpf VDD VSS VCTRL VSET HOLD HOLDB
+
+* Zero resistor, 24 kOhm
+XR1 VCTRL c1top VSS rppd w=1u l=93.15u b=0 ; 24.0 kOhm measured at typical
+
+* C1, 22 pF in four plates
+XC1A c1top VSS cap_cmim w=60.5u l=60.5u ; 5.50 pF each, kept under the 75 um plate limit
+XC1B c1top VSS cap_cmim w=60.5u l=60.5u
+XC1C c1top VSS cap_cmim w=60.5u l=60.5u
+XC1D c1top VSS cap_cmim w=60.5u l=60.5u
+
+* C2 is drawn as the 1.4 pF target on VCTRL less the varactor share (0.6 pF assumed until the
+* oscillator bench measures it), so it must be redrawn when that figure changes.
+XC2 VCTRL VSS cap_cmim w=22.87u l=22.87u ; 0.79 pF drawn, 0.80 pF with the switch and resistor parasitics
+
+* Hold switches to VSET
+XMNV VCTRL HOLD VSET VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L=0.5u to cut off-state leakage hot
+XMPV VCTRL HOLDB VSET VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the gate near VSET 0.75 V where the NMOS is weak
+XMNC c1top HOLD VSET VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; C1 settles in 2 us only through its own switch
+XMPC c1top HOLDB VSET VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends lpf

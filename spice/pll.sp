@@ -1,0 +1,23 @@
+* pll: voltquietclock core-clock PLL
+* The filter's preset input takes VMID until the VLO/VHI selector of the control logic exists.
+.subckt pll VDD VSS REF EN PFDEN HOLD HOLDB B0 B1 B2 B3 CLKOUT CNT FB LDET
+
+* bias and quiet rail
+Xbias VDD VSS EN ipump ivco iamp ireg vmid vlo vhi bias
+Xvreg VDD VSS ireg vddq vreg
+
+* detector, pump and filter
+Xpfd VDD VSS PFDEN REF FB up upb dn dnb LDET pfd
+Xcp VDD VSS up upb dn dnb vctrl dump ipump cp
+Xcpbuf VDD VSS vctrl dump iamp cpbuf
+Xlpf VDD VSS vctrl vmid HOLD HOLDB lpf
+
+* oscillator
+Xcoil lp ln VSS coil
+Xvco VDD vddq VSS lp ln vctrl B0 B1 B2 B3 ivco ckv vco
+
+* dividers and output
+Xtspc vddq VSS ckv ck2 tspc
+Xclkout VDD vddq VSS ck2 CLKOUT qb clkout
+Xdiv6 VDD VSS qb CNT FB div6
+.ends pll

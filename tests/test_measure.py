@@ -1,0 +1,172 @@
+import sys
+import pathlib
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def square(period, high, cycles, step=1e-12, delay=0.0, edge=10e-12, vdd=1.2):
+    """Trapezoid clock with linear edges, high for `high` seconds a period."""
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time - delay, period)
+    value = np.where(phase < high, vdd, 0.0)
+    rising = phase < edge
+    value = np.where(rising, vdd * phase / edge, value)
+    falling = (phase >= high) & (phase < high + edge)
+    value = np.where(falling, vdd * (1 - (phase - high) / edge), value)
+    return time, value
+
+
+# edges and frequency
+
+def test_frequency_of_known_sine():
+    time = np.arange(0, 40e-9, 1e-12)
+    for f in (1.0e9, 2.0e9):
+        edges = measure.crossings(time, np.sin(2 * np.pi * f * time), 0.0)
+        assert measure.frequency(edges, 20) == pytest.approx(f, rel=1e-4)
+
+
+def test_rise_and_fall_are_not_swapped():
+    time, value = square(1e-9, 0.3e-9, 5)
+    rise = measure.crossings(time, value, 0.6, "rise")
+    fall = measure.crossings(time, value, 0.6, "fall")
+    assert rise[1] == pytest.approx(1e-9 + 5e-12, abs=0.1e-12)
+    assert fall[1] == pytest.approx(1.3e-9 + 5e-12, abs=0.1e-12)
+
+
+def test_crossings_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 1], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1, 2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "both")
+
+
+def test_frequency_needs_enough_edges():
+    with pytest.raises(MeasureError):
+        measure.frequency([0.0, 1e-9], 2)
+
+
+# duty
+
+def test_duty_of_known_clock_and_its_inverse():
+    time, value = square(1e-9, 0.4e-9, 25)
+    rise = measure.crossings(time, value, 0.6, "rise")
+    fall = measure.crossings(time, value, 0.6, "fall")
+    assert measure.duty(rise, fall, 20) == pytest.approx(40.0, abs=0.05)
+    assert measure.duty(fall, rise, 20) == pytest.approx(60.0, abs=0.05)
+
+
+def test_duty_fails_on_a_missing_edge():
+    time, value = square(1e-9, 0.5e-9, 25)
+    rise = measure.crossings(time, value, 0.6, "rise")
+    fall = measure.crossings(time, value, 0.6, "fall")
+    with pytest.raises(MeasureError):
+        measure.duty(rise, np.delete(fall, 20), 20)
+    with pytest.raises(MeasureError):
+        measure.duty(rise[:5], fall, 20)
+
+
+# reference against feedback
+
+def test_edge_gap_sign_and_size():
+    reference = np.arange(10) * 10e-9
+    assert measure.edge_gaps(reference, reference + 30e-12) == pytest.approx(np.full(10, 30e-12))
+    assert measure.edge_gaps(reference, reference - 30e-12) == pytest.approx(np.full(10, -30e-12))
+
+
+def test_largest_gap_in_both_orders():
+    reference = np.arange(3) * 10e-9
+    offsets = np.array([10e-12, -40e-12, 20e-12])
+    assert measure.largest_gap(reference, reference + offsets) == pytest.approx(40e-12)
+    assert measure.largest_gap(reference, reference + offsets[::-1]) == pytest.approx(40e-12)
+
+
+def test_gap_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.edge_gaps([], [1.0])
+
+
+def test_count_error_both_ways():
+    edges = np.arange(121) * 1e-9
+    assert measure.count_error(edges, 0, 121e-9, 120) == 1
+    assert measure.count_error(edges[:119], 0, 121e-9, 120) == 1
+    assert measure.count_error(edges[:120], 0, 121e-9, 120) == 0
+
+
+# bands
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    bands = {0: (2.40, 2.46), 1: (2.37, 2.43), 2: (2.35, 2.38)}
+    # pair 0-1 shares 0.03 of 0.06 (50%); pair 1-2 shares 0.01 of 0.06 (16.7%)
+    assert measure.overlap_pct(bands) == pytest.approx(100 / 6, rel=1e-6)
+    swapped = {0: (2.40, 2.43), 1: (2.39, 2.45), 2: (2.35, 2.41)}
+    # pair 0-1 shares 0.03 of 0.06 (50%); pair 1-2 shares 0.02 of 0.06 (33%)
+    assert measure.overlap_pct(swapped) == pytest.approx(100 / 3, rel=1e-6)
+    reordered = {1: bands[1], 2: bands[2], 0: bands[0]}
+    assert measure.overlap_pct(reordered) == pytest.approx(100 / 6, rel=1e-6)
+
+
+def test_overlap_is_negative_for_a_gap_and_fails_on_bad_bands():
+    assert measure.overlap_pct({0: (2.40, 2.46), 1: (2.30, 2.36)}) < 0
+    with pytest.raises(MeasureError):
+        measure.overlap_pct({0: (2.40, 2.46)})
+    with pytest.raises(MeasureError):
+        measure.overlap_pct({0: (2.40, 2.46), 2: (2.30, 2.36)})
+    with pytest.raises(MeasureError):
+        measure.overlap_pct({0: (2.40, 2.40), 1: (2.30, 2.36)})
+
+
+def test_range_ends_in_either_order():
+    assert measure.range_ends({0: (2.5, 2.6), 1: (2.3, 2.4)}) == (2.3, 2.6)
+    assert measure.range_ends({1: (2.3, 2.4), 0: (2.5, 2.6)}) == (2.3, 2.6)
+    with pytest.raises(MeasureError):
+        measure.range_ends({0: (2.5, float("nan"))})
+
+
+def test_interpolate_control():
+    points = [(0.5, 2.38e9), (0.7, 2.42e9)]
+    assert measure.interpolate_control(points, 2.40e9) == pytest.approx(0.6)
+    assert measure.interpolate_control(points[::-1], 2.39e9) == pytest.approx(0.55)
+    with pytest.raises(MeasureError):
+        measure.interpolate_control(points, 2.5e9)
+    with pytest.raises(MeasureError):
+        measure.interpolate_control([(0.5, 2.42e9), (0.7, 2.38e9)], 2.40e9)
+
+
+# wrdata files
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0 1 2\n 1e-9 3 4\n")
+    waves = measure.read_wrdata(good, ["a", "b"])
+    assert list(waves["b"]) == [2, 4]
+    assert list(waves["a"]) == [1, 3]
+    assert list(waves["time"]) == [0, 1e-9]
+
+
+@pytest.mark.parametrize("text", [
+    " 0 1 2\n 1e-9 x 4\n",
+    " 0 1 2\n 1e-9 3\n",
+    " 0 1 2\n",
+    " 0 1 2\n 1e-9 3 nan\n",
+    " 1e-9 1 2\n 0 3 4\n",
+    "",
+])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    bad = tmp_path / "bad.txt"
+    bad.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(bad, ["a", "b"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["a"])

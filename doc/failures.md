@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the block decks in `bench/blocks` run by `bench/run_block.py` on the schematic, unless an entry says otherwise.
+
+## Charge pump, buffer and filter
+
+- **Plain long-channel sources drifted with VCTRL.** Single sources at L of 2 to 8 um changed current by 5 to 11% over Vds of 0.35 to 0.75 V, because the model keeps a strong drain sensitivity in weak and moderate inversion even at long L. Fixed with low-voltage cascodes biased by rppd resistors, at L of 3 to 4 um.
+- **Up current sagged at slow.** The first cascoded pump lost 4% of its up current at VCTRL 0.8 V, because the bottom PMOS took 0.27 V of the 0.34 V available. A wider bottom PMOS and a smaller bias resistor leave it about 0.16 V.
+- **Down current high at skew_fs.** The NMOS reference cascode sat at a Vds of 0.115 V, in triode, which raised the down current by 1 to 1.5%. The bottom NMOS now runs in moderate inversion (W/L 2.5) under L = 3 um cascodes.
+- **Wide single fingers mirrored badly.** The kit model gives an 80 um single-finger PMOS a Vsg 0.23 V higher than the same width in 5 um fingers. Every mirror now uses 5 um fingers.
+- **The buffer could not reach 0.8 V.** A PMOS input pair needs a Vsg of 0.32 to 0.42 V at 10 uA, which 1.14 V does not leave. The buffer has a wide NMOS pair with a wide PMOS load.
+- **The first buffer netlist had positive feedback.** The pair's inputs were swapped.
+- **Net charge per cycle with UP and DN both pulsing 200 ps is -0.47 to -0.74 fC, not zero.** Most of it comes from the switch edges in the first 150 ps. Resizing the switches or driving them harder moved it only between -0.48 and -0.74 fC. It is about 12 ps of static phase offset in lock and is still open.
+
+## Quiet rail
+
+- **The mirror gave 3.9 mA instead of 7.2 mA.** The source had 20 um fingers against 10 um on the diode, and the model departs at the wider fingers. Both now use 10 um fingers.
+- **Rejection stuck near 11.5 dB from 1 to 100 MHz.** The sense PMOS had its bulk on VDD, so body effect carried the ripple onto VDDQ. The sense and replica PMOS bulks are tied to their sources.
+- **Rejection of 14 to 16 dB.** About 7 to 10% of the ripple appeared as the source's Vgs, because its 3 pF gate-drain overlap pulls the gate towards the quiet rail. A large MOS capacitor from gate to VDD and a lower current density fixed it.
+- **Rejection fell to 12 dB with only 0.13 V across the source,** which leaves saturation. The tap holds a gap of 0.145 to 0.16 V, which leaves little margin against VDDQ of 0.98 V at slow.
+- **More loop gain at the sense node helped at 1 MHz and hurt at 20 MHz,** because of a second pole near 150 MHz. Dropped.
+- **Start-up took over 3 us,** because 20 uA charges about 190 pF of gate. A start-up NMOS and a smaller gate capacitor give 1.1 to 1.5 us.
+- **A run started from a false operating point** (tap at 34 V) and read 20.7 mV of droop. The deck gives `.nodeset` guesses.
+
+## Bias
+
+- **The gm/ID table first gave an fT three times too high.** The PSP operating-point `cgg` leaves out overlap and fringe charge. The generator takes the gate capacitance from a 1 MHz small-signal gate current.
+- **Outputs 18 to 21% low at 0.3 V with L = 1 um sinks,** from pocket-implant DIBL. The sinks have their own diode leg at L = 4 um and now lose 5 to 8%.
+- **The core oscillated from 0 to 180 uA after EN.** The reference transistor and its follower form a loop with two poles near 30 MHz. 4.5 pF on `nfold` damps it.
+- **The balance of IPUMP against the filter resistor held at first only by accident.** DIBL in the sinks happened to correct the skew corners. After the sink fix the resistors were retuned, and IPUMP times R now stays within -3.5% to +5.2% of typ.
+- **Settling read 9.5 us at fast,** because trap makes ammeter currents ring by 2% at a fixed step. The bias deck uses gear.
+
+## Oscillator and TSPC
+
+- **Each band tuned only 4 to 12 MHz.** With the varactor gates on the tank (common mode about 0.43 V) the control window saw only the depleted tail of the C-V curve. The gates are now AC-coupled through MIM capacitors and biased from a filtered VDDQ tap, with source and drain on VCTRL.
+- **Gain of 195 MHz/V** with 110 um varactors. They are 84 um now, for 159 MHz/V.
+- **The TSPC failed at 2.65 GHz at skew_sf and slow.** The tank buffer's threshold sat above the tank common mode, so CKV's low phase was short and the precharge node reached only 0.5 V. A 3u/4u buffer and wider TSPC stacks fixed it.
+- **The bands moved 12 MHz down** once wire estimates were added. The fixed capacitor was retuned.
+- **The gain varies 2.3 to 2.5 times over the window, bands and corners, against a 1.8 target** (three attempts: L of 0.5 um; L of 0.2 and 0.13 um; L of 1.0 um and a larger coupling capacitor). The varactor threshold rises with VCTRL through body effect and the gate bias cannot exceed VDDQ, so the steepest slope sits near 0.5 V. The gain at 0.6 V stays within 146 to 167 MHz/V over corners. Still open.
+
+## Symmetric divider, splitter and output buffer
+
+- **Duty of 43.7% at typ in the first sizing.** The PMOS were at L = 0.15 um, where their current drops by a fifth, and the keeper NMOS was four times stronger than its PMOS. Q rose 87 ps later than it fell. PMOS at L = 0.13 um, NMOS at 0.16 um and a keeper PMOS four times wider than its NMOS fixed it.
+- **Splitter skew of -21 ps** with an inverter before the pass gate on CLKP, because the pass gate was faster than the first inverter of CLKN. The pass gate now comes first, and both clocks leave through identical inverters.
+- **Splitter skew of -28 ps at the falling edge** with a 0.6/0.6 um pass gate. Back to 0.5/1.0 um.
+- **Skew of 6.3 ps at skew_sf** when the splitter was centred on the rising edge alone. Centred on the mean of both edges it reads 4.93 ps.
+- **Pulse-width error of +24 ps in the output buffer** with the last stage at P/N 1.4. Its gate swings only to VDDQ while its PMOS source is at VDD, so the PMOS turns on early. The last stage is near P/N 1.
+- **A false 31 uA crowbar reading,** from a measuring window that ran into the next edge.
+- **Rise of 81.5 ps at slow,** over 80 ps. The last stage grew from 110/112 to 126/128 um.
+
+## Feedback divider
+
+- **The divide-by-3 stuck in the first netlist.** With keepers at L = 0.4 um, master A stalled at 0.45 V, because the NOR's two series PMOS through a pass gate could not beat the NMOS keeper. Keeper L of 1.0 um (NMOS) and 0.5 um (PMOS) and a wider NOR fixed it.
+- **NMOS-only pass gates in the divide-by-3 (40 devices) failed at slow and skew_sf.** An NMOS pass gate lifts a node only to VDD less a threshold, which cannot overturn the keeper. The divider keeps full pass gates at 44 devices.
