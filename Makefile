@@ -1,27 +1,37 @@
 # voltquietclock
-PYTHON ?= python3
 CONFIG = signoff/voltquietclock.toml
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+BLOCKS = bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
 
 .PHONY: test unit signoff tables loop loop-behavioural vco duty lock clean
 
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet --upgrade pip
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
 
-signoff:
+unit: $(VENV)/ready
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/ready
 	signoff run $(CONFIG)
 
-tables:
-	$(PYTHON) tables/make_tables.py
+tables: $(VENV)/ready
+	python3 tables/make_tables.py
 
 # one bench at the typical corner, through signoff
-loop vco duty:
+loop vco duty: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner typ
 
-# the same loop sequence on the behavioural blocks
-loop-behavioural:
-	$(PYTHON) bench/pll_bench.py loop --behavioural bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
+# the same loop sequence on behavioural blocks
+loop-behavioural: $(VENV)/ready
+	python3 bench/pll_bench.py loop --behavioural $(BLOCKS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -24,7 +24,15 @@ import run_block  # noqa: E402
 
 BLOCKS = ["bias", "vreg", "pfd", "cp", "cpbuf", "lpf", "coil", "vco", "tspc",
           "splitter", "divsym", "outbuf", "div6"]
-PARENTS = [ROOT / "spice" / "clkout.sp", ROOT / "spice" / "pll.sp"]
+CLKOUT = ROOT / "spice" / "clkout.sp"
+PLL = ROOT / "spice" / "pll.sp"
+
+# cells and parent subcircuits that each bench's decks reach
+MODE_CELLS = {
+    "vco": (["bias", "vreg", "coil", "vco", "tspc", "splitter"], []),
+    "duty": (["bias", "vreg", "tspc", "splitter", "divsym", "outbuf", "div6"], [CLKOUT]),
+    "loop": (BLOCKS, [CLKOUT, PLL]),
+}
 
 F_REF = 100e6
 N_DIV = 24
@@ -58,6 +66,7 @@ class Setting:
 
     def __init__(self, args):
         self.behavioural = set(args.behavioural or [])
+        needed, self.parents = MODE_CELLS[args.mode]
         unknown = self.behavioural - set(BLOCKS)
         if unknown:
             raise BenchError(f"no block {sorted(unknown)}")
@@ -71,14 +80,14 @@ class Setting:
             corner = run_block.corner_table()[args.corner]
             self.header = run_block.header(corner, args.seed)
             cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text()
-                              for name in BLOCKS if name not in self.behavioural)
+                              for name in needed if name not in self.behavioural)
             self.folder = pathlib.Path(args.out or ROOT / "build" / "bench" / args.mode / args.corner)
             self.vdd = corner["vdd"]
             self.corner = args.corner
         cells = netlist.strip_subckts(cells, self.behavioural)
         cells += "\n".join((HERE / "behavioural" / f"{name}.sp").read_text()
                            for name in sorted(self.behavioural))
-        missing = set(BLOCKS) - set(netlist.subckts(cells))
+        missing = set(needed) - set(netlist.subckts(cells))
         if missing:
             raise BenchError(f"the cells lack {sorted(missing)}")
         self.cells = cells
@@ -87,7 +96,7 @@ class Setting:
     def library(self):
         """All subcircuit text a deck can reach, for device counts."""
         parts = [self.cells, run_block.STDCELLS.read_text()]
-        parts += [p.read_text() for p in PARENTS]
+        parts += [p.read_text() for p in self.parents]
         return "\n".join(parts)
 
     def run(self, name, body, vectors, stop):
@@ -97,7 +106,7 @@ class Setting:
         (folder / ".spiceinit").write_text(run_block.spiceinit())
         (folder / "header.spice").write_text(self.header)
         (folder / "cells.spice").write_text(self.cells)
-        includes = "\n".join(f".include {p}" for p in PARENTS)
+        includes = "\n".join(f".include {p}" for p in self.parents)
         probes = " ".join(vectors)
         deck = f"""* voltquietclock {name}
 .include header.spice
@@ -190,13 +199,14 @@ def vctrl_capacitance(setting, code, control):
     return (mean((ramp[0] + 2e-9, ramp[1])) - mean(flat)) / slope
 
 
-def nearest_band(setting, target, control=0.6, prefix="band"):
+def nearest_band(setting, target, control=0.6, prefix="band", runner=None):
     """Band whose frequency at control is nearest target, by a binary search as the logic does."""
+    runner = runner or vco_frequency
     measured = {}
 
     def f(code):
         if code not in measured:
-            measured[code] = vco_frequency(setting, f"{prefix}_{code}", code, control)
+            measured[code] = runner(setting, f"{prefix}_{code}", code, control)
         return measured[code]
 
     code = 0
@@ -273,8 +283,12 @@ def divider_presets(setting):
     return "\n".join(lines)
 
 
-def loop_body(setting, code, lock_voltage, first_edge, stop, step_at):
+def loop_body(setting, code, lock_voltage, first_edge, stop, step_at, held=False):
+    """The whole deck. Held, the PFD is off and a source holds VCTRL, for oscillator runs."""
     hi_lo = ["hi" if code >> i & 1 else "lo" for i in range(4)]
+    pfd_enable = "lo" if held else "hi"
+    # held through a resistor, so the node keeps its own ripple from the varactors
+    hold_source = (f"Vhold hold 0 {lock_voltage:.5f}\nRhold hold vctrl 5k") if held else ""
     return f"""Vsupply vsupply 0 {setting.vdd}
 Rsupply vsupply vdd 0.1
 Vbench vbench 0 {setting.vdd}
@@ -282,10 +296,11 @@ Vref refsrc 0 pwl({reference_pwl(first_edge, stop, step_at, setting.vdd)})
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd 0 ref hi hi lo hi {' '.join(hi_lo)} clkout cnt fb ldet pll
+Xpll vdd 0 ref hi {pfd_enable} lo hi {' '.join(hi_lo)} clkout cnt fb ldet vctrl pll
 Cload clkout 0 1p
 Ccount cnt 0 5f
-.ic v(xpll.vctrl)={lock_voltage:.5f} v(xpll.xlpf.c1top)={lock_voltage:.5f}
+{hold_source}
+.ic v(vctrl)={lock_voltage:.5f} v(xpll.xlpf.c1top)={lock_voltage:.5f}
 .ic v(xpll.lp)=0.75 v(xpll.ln)=0.35
 {divider_presets(setting)}
 .tran {LOOP_STEP} {stop} 0 {LOOP_STEP}
@@ -293,7 +308,7 @@ Ccount cnt 0 5f
 
 
 LOOP_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(clkout)",
-                "i(vsupply)", "v(xpll.vctrl)"]
+                "i(vsupply)", "v(vctrl)"]
 
 
 def loop_edges(waves, vdd):
@@ -303,30 +318,51 @@ def loop_edges(waves, vdd):
                                  ("ref", "v(ref)"), ("fb", "v(fb)"), ("clkout", "v(clkout)"))}
 
 
+def held_frequency(setting, name, code, control, with_control=False):
+    """Tank frequency in the whole deck with the PFD off and VCTRL held, read at the TSPC output.
+
+    The varactors ripple VCTRL at twice the tank frequency and shift its mean, so
+    with_control also returns VCTRL's mean over the same periods.
+    """
+    body = loop_body(setting, code, control, 2e-9, VCO_RUN, VCO_RUN, held=True)
+    waves = setting.run(name, body, ["v(xpll.ck2)", "v(vctrl)"], VCO_RUN)
+    time, ck2 = waves["time"], waves["v(xpll.ck2)"]
+    edges = measure.crossings(time, ck2, mid_level(ck2))
+    frequency = 2 * measure.frequency(edges, VCO_PERIODS)
+    if not with_control:
+        return frequency
+    inside = (time >= edges[-1 - VCO_PERIODS]) & (time <= edges[-1])
+    mean = np.trapezoid(waves["v(vctrl)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return float(mean), frequency
+
+
 def mode_loop(setting, args):
+    # lock voltage from the whole deck at the loop's own step, so the quiet rail
+    # carries the whole divider chain as it will in lock
     target = N_DIV * F_REF
-    code, measured = nearest_band(setting, target, prefix="preset_band")
-    points = [(0.6, measured[code])]
-    for control in (0.45, 0.75):
-        points.append((control, vco_frequency(setting, f"preset_{int(control * 100):03d}",
-                                              code, control)))
+    code, _ = nearest_band(setting, target, prefix="preset_band", runner=held_frequency)
+    points = [held_frequency(setting, f"preset_{int(control * 100):03d}", code, control, True)
+              for control in (0.45, 0.75)]
+    first_guess = measure.interpolate_control(points, target)
+    points.append(held_frequency(setting, "preset_refined", code, first_guess, True))
     lock_voltage = measure.interpolate_control(points, target)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {lock_voltage:.4f}")
 
-    # align the first REF edge at the pins PHASE_ERROR ahead of the first FB edge
-    guess = 4e-9
-    probe_stop = 30e-9
+    # align the first REF edge at the pins PHASE_ERROR ahead of the first FB edge;
+    # the alignment run's REF comes after that FB edge, so no pump pulse moves it
+    guess = 20e-9
+    probe_stop = 24e-9
     waves = setting.run("loop_align", loop_body(setting, code, lock_voltage, guess, probe_stop,
                                                  probe_stop), LOOP_VECTORS, probe_stop)
     edges = loop_edges(waves, setting.vdd)
     if edges["refck"].size == 0 or edges["fbck"].size == 0:
         raise BenchError("no REF or FB edge at the pins in the alignment run")
-    fb_first = edges["fbck"][0]
-    first_edge = guess + (fb_first - PHASE_ERROR) - edges["refck"][0]
-    while first_edge < 1e-9:
-        first_edge += T_REF
-        fb_first += T_REF
+    if edges["fbck"][0] >= edges["refck"][0]:
+        raise BenchError("the first FB edge comes after the alignment run's REF edge")
+    first_edge = guess + (edges["fbck"][0] - PHASE_ERROR) - edges["refck"][0]
+    if first_edge < 1e-9:
+        raise BenchError(f"the first FB edge at {edges['fbck'][0]:.3e} s leaves no room for REF")
 
     stop = SETTLE + RESPONSE
     step_at = SETTLE
@@ -360,7 +396,7 @@ def mode_loop(setting, args):
     gaps = measure.edge_gaps(after, edges["fbck"])
     print(f"step_peak_ps = {np.max(np.abs(gaps)) * 1e12:.1f}")
     print(f"step_final_ps = {np.max(np.abs(gaps[-10:])) * 1e12:.2f}")
-    vctrl = np.interp(after - 50e-12, time, waves["v(xpll.vctrl)"])
+    vctrl = np.interp(after - 50e-12, time, waves["v(vctrl)"])
     np.savetxt(setting.folder / "step_response.txt",
                np.column_stack([after - step_at, gaps, vctrl]),
                header="time_after_step_s gap_s vctrl_v")

@@ -1,6 +1,6 @@
 * pll: voltquietclock core-clock PLL
 * The filter's preset input takes VMID until the VLO/VHI selector of the control logic exists.
-.subckt pll VDD VSS REF EN PFDEN HOLD HOLDB B0 B1 B2 B3 CLKOUT CNT FB LDET
+.subckt pll VDD VSS REF EN PFDEN HOLD HOLDB B0 B1 B2 B3 CLKOUT CNT FB LDET VCTRL
 
 * bias and quiet rail
 Xbias VDD VSS EN ipump ivco iamp ireg vmid vlo vhi bias
@@ -8,13 +8,13 @@ Xvreg VDD VSS ireg vddq vreg
 
 * detector, pump and filter
 Xpfd VDD VSS PFDEN REF FB up upb dn dnb LDET pfd
-Xcp VDD VSS up upb dn dnb vctrl dump ipump cp
-Xcpbuf VDD VSS vctrl dump iamp cpbuf
-Xlpf VDD VSS vctrl vmid HOLD HOLDB lpf
+Xcp VDD VSS up upb dn dnb VCTRL dump ipump cp
+Xcpbuf VDD VSS VCTRL dump iamp cpbuf
+Xlpf VDD VSS VCTRL vmid HOLD HOLDB lpf
 
 * oscillator
 Xcoil lp ln VSS coil
-Xvco VDD vddq VSS lp ln vctrl B0 B1 B2 B3 ivco ckv vco
+Xvco VDD vddq VSS lp ln VCTRL B0 B1 B2 B3 ivco ckv vco
 
 * dividers and output
 Xtspc vddq VSS ckv ck2 tspc
