@@ -176,3 +176,23 @@ def interpolate_control(points, target):
     if not freqs[0] <= target <= freqs[-1]:
         raise MeasureError(f"target {target:.4e} outside {freqs[0]:.4e} to {freqs[-1]:.4e}")
     return float(np.interp(target, freqs, controls))
+
+
+def window_mean(time, value, window):
+    """Time average of value over [start, stop]."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points in {window}")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def ramp_capacitance(time, current, up, down, slope):
+    """Capacitance from the mean current on a rising and an equal falling ramp.
+
+    A conductance or a steady current adds the same to both means and cancels.
+    """
+    if slope <= 0:
+        raise MeasureError("the ramp slope must be positive")
+    return (window_mean(time, current, up) - window_mean(time, current, down)) / (2 * slope)

@@ -148,14 +148,10 @@ def mid_level(wave):
 
 # oscillator runs
 
-def vco_body(setting, code, control, vdd=None, step=LOOP_STEP, ramp=None):
+def vco_body(setting, code, control, vdd=None, step=LOOP_STEP):
     vdd = setting.vdd if vdd is None else vdd
     bits = "\n".join(f"Vb{i} b{i} 0 {vdd if code >> i & 1 else 0}" for i in range(4))
-    if ramp is None:
-        vctrl = f"Vctrl vctrl 0 {control}"
-    else:
-        (t0, v0), (t1, v1) = ramp
-        vctrl = f"Vctrl vctrl 0 pwl(0 {v0} {t0} {v0} {t1} {v1})"
+    vctrl = f"Vctrl vctrl 0 {control}"
     return f"""Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 {bits}
@@ -182,21 +178,16 @@ def vco_frequency(setting, name, code, control, vdd=None):
 
 
 def vctrl_capacitance(setting, code, control):
-    """Mean current into VCTRL on a slow ramp, less the mean on the flat part, over the slope."""
-    flat = (20e-9, 30e-9)
-    ramp = (30e-9, 50e-9)
+    """Capacitance on VCTRL from its current on a ramp up and an equal ramp down."""
     swing = 0.1
-    body = vco_body(setting, code, control,
-                    ramp=((ramp[0], control - swing / 2), (ramp[1], control + swing / 2)))
+    up = (20e-9, 35e-9)
+    down = (35e-9, 50e-9)
+    low, high = control - swing / 2, control + swing / 2
+    vctrl = f"Vctrl vctrl 0 pwl(0 {low} {up[0]} {low} {up[1]} {high} {down[1]} {low})"
+    body = vco_body(setting, code, control).replace(f"Vctrl vctrl 0 {control}", vctrl)
     waves = setting.run("vco_cvctrl", body, ["i(vctrl)"], VCO_RUN)
-    time, current = waves["time"], -waves["i(vctrl)"]
-
-    def mean(window):
-        inside = (time >= window[0]) & (time <= window[1])
-        return np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    slope = swing / (ramp[1] - ramp[0])
-    return (mean((ramp[0] + 2e-9, ramp[1])) - mean(flat)) / slope
+    slope = swing / (up[1] - up[0])
+    return measure.ramp_capacitance(waves["time"], -waves["i(vctrl)"], up, down, slope)
 
 
 def nearest_band(setting, target, control=0.6, prefix="band", runner=None):
@@ -331,16 +322,15 @@ def held_frequency(setting, name, code, control, with_control=False):
     frequency = 2 * measure.frequency(edges, VCO_PERIODS)
     if not with_control:
         return frequency
-    inside = (time >= edges[-1 - VCO_PERIODS]) & (time <= edges[-1])
-    mean = np.trapezoid(waves["v(vctrl)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    return float(mean), frequency
+    mean = measure.window_mean(time, waves["v(vctrl)"], (edges[-1 - VCO_PERIODS], edges[-1]))
+    return mean, frequency
 
 
 def mode_loop(setting, args):
-    # lock voltage from the whole deck at the loop's own step, so the quiet rail
-    # carries the whole divider chain as it will in lock
+    # band from the oscillator deck, lock voltage from the whole deck held at the
+    # loop's own step, so the quiet rail carries the whole divider chain as in lock
     target = N_DIV * F_REF
-    code, _ = nearest_band(setting, target, prefix="preset_band", runner=held_frequency)
+    code, _ = nearest_band(setting, target, prefix="preset_band")
     points = [held_frequency(setting, f"preset_{int(control * 100):03d}", code, control, True)
               for control in (0.45, 0.75)]
     first_guess = measure.interpolate_control(points, target)
@@ -388,8 +378,7 @@ def mode_loop(setting, args):
     print(f"port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
     print(f"count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
     time = waves["time"]
-    inside = (time >= start) & (time <= end)
-    current = -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (end - start)
+    current = -measure.window_mean(time, waves["i(vsupply)"], (start, end))
     print(f"power_mw = {setting.vdd * current * 1e3:.3f}")
 
     after = edges["refck"][edges["refck"] > step_at]

@@ -170,3 +170,28 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+# capacitance on a control node
+
+def test_ramp_capacitance_rejects_conductance_and_ripple():
+    time = np.arange(0, 50e-9, 1e-12)
+    slope = 0.1 / 15e-9
+    voltage = np.interp(time, [0, 20e-9, 35e-9, 50e-9], [0.55, 0.55, 0.65, 0.55])
+    dvdt = np.gradient(voltage, time)
+    for capacitance in (0.6e-12, 1.2e-12):
+        current = capacitance * dvdt + 2e-6 * voltage + 1e-4 * np.sin(2 * np.pi * 4.8e9 * time)
+        value = measure.ramp_capacitance(time, current, (20e-9, 35e-9), (35e-9, 50e-9), slope)
+        assert value == pytest.approx(capacitance, rel=0.02)
+
+
+def test_ramp_capacitance_sign_and_bad_windows():
+    time = np.arange(0, 50e-9, 1e-12)
+    voltage = np.interp(time, [0, 20e-9, 35e-9, 50e-9], [0.55, 0.55, 0.65, 0.55])
+    current = -1e-12 * np.gradient(voltage, time)
+    slope = 0.1 / 15e-9
+    assert measure.ramp_capacitance(time, current, (20e-9, 35e-9), (35e-9, 50e-9), slope) < 0
+    with pytest.raises(MeasureError):
+        measure.ramp_capacitance(time, current, (60e-9, 70e-9), (35e-9, 50e-9), slope)
+    with pytest.raises(MeasureError):
+        measure.ramp_capacitance(time, current, (20e-9, 35e-9), (35e-9, 50e-9), 0.0)
