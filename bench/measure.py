@@ -196,3 +196,29 @@ def ramp_capacitance(time, current, up, down, slope):
     if slope <= 0:
         raise MeasureError("the ramp slope must be positive")
     return (window_mean(time, current, up) - window_mean(time, current, down)) / (2 * slope)
+
+
+def logic_level(time, value, window, vdd):
+    """1 or 0 for a signal that stays above or below vdd/2 through the window."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points in {window}")
+    if np.all(value[inside] > vdd / 2):
+        return 1
+    if np.all(value[inside] < vdd / 2):
+        return 0
+    raise MeasureError(f"the signal crosses vdd/2 inside {window}")
+
+
+def lock_window(reference, before, cycles):
+    """The last `cycles` reference cycles that end before a time.
+
+    Returns the reference edges that open each cycle, and the window's start and end.
+    """
+    reference = np.asarray(reference)
+    edges = reference[reference < before][-cycles - 1:]
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} reference edges before {before:.4e} s, need {cycles + 1}")
+    return edges[:-1], float(edges[0]), float(edges[-1])

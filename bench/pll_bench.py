@@ -32,6 +32,7 @@ MODE_CELLS = {
     "vco": (["bias", "vreg", "coil", "vco", "tspc", "splitter"], []),
     "duty": (["bias", "vreg", "tspc", "splitter", "divsym", "outbuf", "div6"], [CLKOUT]),
     "loop": (BLOCKS, [CLKOUT, PLL]),
+    "ldet": (["pfd"], []),
 }
 
 F_REF = 100e6
@@ -367,12 +368,7 @@ def mode_loop(setting, args):
     if abs(first_gap - PHASE_ERROR) > PHASE_ERROR_TOLERANCE:
         raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
 
-    before = edges["refck"][edges["refck"] < step_at]
-    last = before[-LOCK_CYCLES - 1:]
-    if last.size < LOCK_CYCLES + 1:
-        raise BenchError("too few REF edges before the step")
-    start, end = last[0], last[-1]
-    window = last[:-1]
+    window, start, end = measure.lock_window(edges["refck"], step_at, LOCK_CYCLES)
     print(f"lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
     ports = measure.edges_between(edges["ref"], start - T_REF / 2, end - T_REF / 2)
     print(f"port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
@@ -428,7 +424,51 @@ Cfb fb 0 5f
     print(f"frequency_mhz = {measure.frequency(rise, 20) / 1e6:.3f}")
 
 
-MODES = {"vco": mode_vco, "loop": mode_loop, "duty": mode_duty}
+# lock detector, both signs of phase error
+
+# REF ahead of FB by this much; negative means FB leads
+LDET_CASES = {"lead": 2e-9, "lag": -2e-9, "locked": 0.0}
+LDET_STOP = 60e-9
+
+
+def clock_pwl(first_edge, period, stop, high, edge=50e-12):
+    points = [(0.0, 0.0)]
+    start = first_edge
+    while start + period / 2 + edge < stop:
+        points += [(start, 0.0), (start + edge, high), (start + period / 2, high),
+                   (start + period / 2 + edge, 0.0)]
+        start += period
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def mode_ldet(setting, args):
+    missed = 0
+    for case, offset in LDET_CASES.items():
+        reference = 5e-9
+        feedback = reference + offset
+        body = f"""Vdd vdd 0 {setting.vdd}
+Vbench vbench 0 {setting.vdd}
+Vref refsrc 0 pwl({clock_pwl(reference, T_REF, LDET_STOP, setting.vdd)})
+Vfb fbsrc 0 pwl({clock_pwl(feedback, T_REF, LDET_STOP, setting.vdd)})
+Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
+Xfbbuf fb fbsrc vbench 0 sg13g2_buf_2
+Xpfd vdd 0 vdd ref fb up upb dn dnb ldet pfd
+Cup up 0 8f
+Cupb upb 0 8f
+Cdn dn 0 8f
+Cdnb dnb 0 8f
+Cldet ldet 0 3f
+.tran {DUTY_STEP} {LDET_STOP} 0 {DUTY_STEP}
+"""
+        waves = setting.run(f"ldet_{case}", body, ["v(ldet)"], LDET_STOP)
+        level = measure.logic_level(waves["time"], waves["v(ldet)"],
+                                    (LDET_STOP - 2 * T_REF, LDET_STOP), setting.vdd)
+        print(f"ldet_{case} = {level}")
+        missed += level != (0 if case == "locked" else 1)
+    print(f"ldet_missed = {missed}")
+
+
+MODES = {"vco": mode_vco, "loop": mode_loop, "duty": mode_duty, "ldet": mode_ldet}
 
 
 def main():

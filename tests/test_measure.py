@@ -195,3 +195,27 @@ def test_ramp_capacitance_sign_and_bad_windows():
         measure.ramp_capacitance(time, current, (60e-9, 70e-9), (35e-9, 50e-9), slope)
     with pytest.raises(MeasureError):
         measure.ramp_capacitance(time, current, (20e-9, 35e-9), (35e-9, 50e-9), 0.0)
+
+
+def test_logic_level():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.logic_level(time, np.full(101, 1.1), (5e-9, 10e-9), 1.2) == 1
+    assert measure.logic_level(time, np.full(101, 0.1), (5e-9, 10e-9), 1.2) == 0
+    step = np.where(time < 4e-9, 0.0, 1.2)
+    assert measure.logic_level(time, step, (5e-9, 10e-9), 1.2) == 1
+    assert measure.logic_level(time, 1.2 - step, (5e-9, 10e-9), 1.2) == 0
+    with pytest.raises(MeasureError):
+        measure.logic_level(time, step, (2e-9, 10e-9), 1.2)
+    with pytest.raises(MeasureError):
+        measure.logic_level(time, step, (20e-9, 30e-9), 1.2)
+
+
+def test_lock_window_takes_the_cycles_just_before():
+    reference = np.arange(300) * 10e-9
+    window, start, end = measure.lock_window(reference, 2.0e-6 + 1e-12, 20)
+    assert window.size == 20
+    assert start == pytest.approx(1.8e-6)
+    assert end == pytest.approx(2.0e-6)
+    assert window[-1] == pytest.approx(1.99e-6)
+    with pytest.raises(MeasureError):
+        measure.lock_window(reference, 100e-9, 20)
