@@ -33,8 +33,13 @@ def read_wrdata(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes back")
+    # XSPICE events can repeat a time point; keep the last value written there
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: too few points")
     waves = {"time": data[:, 0]}
     for index, name in enumerate(names, 1):
         waves[name] = data[:, index]

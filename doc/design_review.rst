@@ -46,7 +46,9 @@ it comes with where that part is not built yet (those parts stand on
      - PMOS tail at the top, so the tank's common mode is one NMOS Vgs above
        VSS, the rail of VCTRL.
      - The vco bench prints ``pushing_mhz_v`` (VDD +-10 mV at fixed VCTRL) at
-       every corner.
+       every corner. Through the quiet rail it reads about -200 MHz/V at DC,
+       because the varactor gates are biased from VDDQ; this is open and
+       noted in the failure notes.
    * - R4
      - A ripple run that changed its time step from 50 to 200 points a cycle
        moved the tank by 2.95 MHz and read 31 ps with no ripple.

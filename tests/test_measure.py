@@ -152,6 +152,14 @@ def test_read_wrdata(tmp_path):
     assert list(waves["time"]) == [0, 1e-9]
 
 
+def test_read_wrdata_keeps_the_last_value_of_a_repeated_time(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text(" 0 1 2\n 1e-9 3 4\n 1e-9 5 6\n 2e-9 7 8\n")
+    waves = measure.read_wrdata(repeated, ["a", "b"])
+    assert list(waves["time"]) == [0, 1e-9, 2e-9]
+    assert list(waves["a"]) == [1, 5, 7]
+
+
 @pytest.mark.parametrize("text", [
     " 0 1 2\n 1e-9 x 4\n",
     " 0 1 2\n 1e-9 3\n",
