@@ -191,14 +191,13 @@ def vctrl_capacitance(setting, code, control):
     return measure.ramp_capacitance(waves["time"], -waves["i(vctrl)"], up, down, slope)
 
 
-def nearest_band(setting, target, control=0.6, prefix="band", runner=None):
+def nearest_band(setting, target, control=0.6, prefix="band"):
     """Band whose frequency at control is nearest target, by a binary search as the logic does."""
-    runner = runner or vco_frequency
     measured = {}
 
     def f(code):
         if code not in measured:
-            measured[code] = runner(setting, f"{prefix}_{code}", code, control)
+            measured[code] = vco_frequency(setting, f"{prefix}_{code}", code, control)
         return measured[code]
 
     code = 0
@@ -275,7 +274,11 @@ def divider_presets(setting):
     return "\n".join(lines)
 
 
-def loop_body(setting, code, lock_voltage, first_edge, stop, step_at, held=False):
+def settled_presets(settled):
+    return "\n".join(f".ic v({node})={value:.5f}" for node, value in sorted((settled or {}).items()))
+
+
+def loop_body(setting, code, lock_voltage, first_edge, stop, step_at, held=False, settled=None):
     """The whole deck. Held, the PFD is off and a source holds VCTRL, for oscillator runs."""
     hi_lo = ["hi" if code >> i & 1 else "lo" for i in range(4)]
     pfd_enable = "lo" if held else "hi"
@@ -295,9 +298,20 @@ Ccount cnt 0 5f
 .ic v(vctrl)={lock_voltage:.5f} v(xpll.xlpf.c1top)={lock_voltage:.5f}
 .ic v(xpll.lp)=0.75 v(xpll.ln)=0.35
 {divider_presets(setting)}
+{settled_presets(settled)}
 .tran {LOOP_STEP} {stop} 0 {LOOP_STEP}
 """
 
+
+# Nodes that take hundreds of ns to settle once the oscillator runs (the varactor
+# gates' rectified bias and the quiet rail), so the loop starts from their values
+# at the end of a long held run.
+SLOW_NODES = {
+    "vreg": ["xpll.vddq", "xpll.xvreg.vref", "xpll.xvreg.gsrc", "xpll.xvreg.sense"],
+    "vco": ["xpll.xvco.vbv", "xpll.xvco.vgp", "xpll.xvco.vgn"],
+}
+SETTLED_RUN = 400e-9
+SETTLED_PERIODS = 100
 
 LOOP_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(clkout)",
                 "i(vsupply)", "v(vctrl)"]
@@ -310,34 +324,41 @@ def loop_edges(waves, vdd):
                                  ("ref", "v(ref)"), ("fb", "v(fb)"), ("clkout", "v(clkout)"))}
 
 
-def held_frequency(setting, name, code, control, with_control=False):
-    """Tank frequency in the whole deck with the PFD off and VCTRL held, read at the TSPC output.
+def settled_state(setting, code, control):
+    """A long run of the whole deck with the PFD off and VCTRL held.
 
-    The varactors ripple VCTRL at twice the tank frequency and shift its mean, so
-    with_control also returns VCTRL's mean over the same periods.
+    Returns the tank frequency and VCTRL's mean over the last periods, and the
+    slow nodes' values there.
     """
-    body = loop_body(setting, code, control, 2e-9, VCO_RUN, VCO_RUN, held=True)
-    waves = setting.run(name, body, ["v(xpll.ck2)", "v(vctrl)"], VCO_RUN)
+    nodes = [n for block, names in SLOW_NODES.items() if block not in setting.behavioural for n in names]
+    vectors = ["v(xpll.ck2)", "v(vctrl)"] + [f"v({n})" for n in nodes]
+    body = loop_body(setting, code, control, 2e-9, SETTLED_RUN, SETTLED_RUN, held=True)
+    waves = setting.run("preset_settled", body, vectors, SETTLED_RUN)
     time, ck2 = waves["time"], waves["v(xpll.ck2)"]
     edges = measure.crossings(time, ck2, mid_level(ck2))
-    frequency = 2 * measure.frequency(edges, VCO_PERIODS)
-    if not with_control:
-        return frequency
-    mean = measure.window_mean(time, waves["v(vctrl)"], (edges[-1 - VCO_PERIODS], edges[-1]))
-    return mean, frequency
+    frequency = 2 * measure.frequency(edges, SETTLED_PERIODS)
+    window = (edges[-1 - SETTLED_PERIODS], edges[-1])
+    mean = measure.window_mean(time, waves["v(vctrl)"], window)
+    tail = (time[-1] - 20e-9, time[-1])
+    settled = {n: measure.window_mean(time, waves[f"v({n})"], tail) for n in nodes}
+    return frequency, mean, settled
 
 
 def mode_loop(setting, args):
-    # band from the oscillator deck, lock voltage from the whole deck held at the
-    # loop's own step, so the quiet rail carries the whole divider chain as in lock
+    # band and a first lock voltage from the oscillator deck, then one long run of
+    # the whole deck held there at the loop's own step: the quiet rail carries the
+    # whole divider chain and the slow bias nodes settle as they will in lock
     target = N_DIV * F_REF
-    code, _ = nearest_band(setting, target, prefix="preset_band")
-    points = [held_frequency(setting, f"preset_{int(control * 100):03d}", code, control, True)
-              for control in (0.45, 0.75)]
-    first_guess = measure.interpolate_control(points, target)
-    points.append(held_frequency(setting, "preset_refined", code, first_guess, True))
-    lock_voltage = measure.interpolate_control(points, target)
+    code, measured = nearest_band(setting, target, prefix="preset_band")
+    points = [(0.6, measured[code])]
+    points += [(v, vco_frequency(setting, f"preset_{int(v * 100):03d}", code, v)) for v in (0.45, 0.75)]
+    guess = measure.interpolate_control(points, target)
+    gain = measure.local_gain(points, guess)
+    frequency, mean, settled = settled_state(setting, code, guess)
+    lock_voltage = mean + (target - frequency) / gain
     print(f"band = {code}")
+    print(f"preset_gain_mhz_v = {gain / 1e6:.1f}")
+    print(f"preset_settled_mhz = {(frequency - target) / 1e6:.3f}")
     print(f"preset_vctrl_v = {lock_voltage:.4f}")
 
     # align the first REF edge at the pins PHASE_ERROR ahead of the first FB edge;
@@ -345,7 +366,7 @@ def mode_loop(setting, args):
     guess = 20e-9
     probe_stop = 24e-9
     waves = setting.run("loop_align", loop_body(setting, code, lock_voltage, guess, probe_stop,
-                                                 probe_stop), LOOP_VECTORS, probe_stop)
+                                                 probe_stop, settled=settled), LOOP_VECTORS, probe_stop)
     edges = loop_edges(waves, setting.vdd)
     if edges["refck"].size == 0 or edges["fbck"].size == 0:
         raise BenchError("no REF or FB edge at the pins in the alignment run")
@@ -357,7 +378,7 @@ def mode_loop(setting, args):
 
     stop = SETTLE + RESPONSE
     step_at = SETTLE
-    body = loop_body(setting, code, lock_voltage, first_edge, stop, step_at)
+    body = loop_body(setting, code, lock_voltage, first_edge, stop, step_at, settled=settled)
     top = [line for line in body.splitlines() if line.startswith(("x", "X"))]
     print(f"devices = {netlist.count_devices(setting.library(), top)}")
     waves = setting.run("loop", body, LOOP_VECTORS, stop)

@@ -7,13 +7,14 @@
 * edges and the CK2 duty drops out. Each latch writes its store from one side through a
 * clocked inverter to stay at 8 devices, and the other side follows through the store.
 * data device at the rail and clock device at the output, so the output moves on the clock edge
-* L 0.16 sits on the flat top of the NMOS current against L, so L spread hardly moves it (rule A2)
-XMNm1 mn QB VSS VSS sg13_lv_nmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMNm2 mx CLKP mn VSS sg13_lv_nmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* L 0.16 sits on the flat top of the NMOS current against L, so L spread hardly moves it (rule A2).
+* The stacks are 1.5 times the first cut to cut their mismatch, which set a third of the duty spread.
+XMNm1 mn QB VSS VSS sg13_lv_nmos w=1.8u l=0.16u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+XMNm2 mx CLKP mn VSS sg13_lv_nmos w=1.8u l=0.16u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 * PMOS kept at L 0.13, where its strength against the NMOS varies least over corners (7%)
-* 3.14 um sets the stack's delay equal to the NMOS stack's (rule A4)
-XMPm1 mp QB VDDQ VDDQ sg13_lv_pmos w=3.14u l=0.13u ng=1 ad=1.068p as=1.068p pd=6.96u ps=6.96u
-XMPm2 mx CLKN mp VDDQ sg13_lv_pmos w=3.14u l=0.13u ng=1 ad=1.068p as=1.068p pd=6.96u ps=6.96u
+* 4.95 um sets the stack's delay equal to the NMOS stack's at typ on the regulated rail (rule A4)
+XMPm1 mp QB VDDQ VDDQ sg13_lv_pmos w=4.95u l=0.13u ng=1 ad=1.683p as=1.683p pd=10.58u ps=10.58u
+XMPm2 mx CLKN mp VDDQ sg13_lv_pmos w=4.95u l=0.13u ng=1 ad=1.683p as=1.683p pd=10.58u ps=10.58u
 * store forward inverter, P/N 2 for equal edges
 XMNm3 mxb mx VSS VSS sg13_lv_nmos w=0.8u l=0.16u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMPm3 mxb mx VDDQ VDDQ sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -24,10 +25,10 @@ XMNm4 mx mxb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.9
 XMPm4 mx mxb VDDQ VDDQ sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * slave, transparent while CK2 is high, same sizes as the master
-XMNs1 sn mx VSS VSS sg13_lv_nmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMNs2 Q CLKN sn VSS sg13_lv_nmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMPs1 sp mx VDDQ VDDQ sg13_lv_pmos w=3.14u l=0.13u ng=1 ad=1.068p as=1.068p pd=6.96u ps=6.96u
-XMPs2 Q CLKP sp VDDQ sg13_lv_pmos w=3.14u l=0.13u ng=1 ad=1.068p as=1.068p pd=6.96u ps=6.96u
+XMNs1 sn mx VSS VSS sg13_lv_nmos w=1.8u l=0.16u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+XMNs2 Q CLKN sn VSS sg13_lv_nmos w=1.8u l=0.16u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+XMPs1 sp mx VDDQ VDDQ sg13_lv_pmos w=4.95u l=0.13u ng=1 ad=1.683p as=1.683p pd=10.58u ps=10.58u
+XMPs2 Q CLKP sp VDDQ sg13_lv_pmos w=4.95u l=0.13u ng=1 ad=1.683p as=1.683p pd=10.58u ps=10.58u
 XMNs3 QB Q VSS VSS sg13_lv_nmos w=0.8u l=0.16u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMPs3 QB Q VDDQ VDDQ sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMNs4 Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -2,18 +2,21 @@
 .subckt outbuf VDD VDDQ VSS IN OUT
 
 * stage 1, VDDQ
-* 3.6 um of gate on Q roughly matches what QB carries (keeper, master data gates, a kit inv_1)
-XMN1 o1 IN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* Twice the first cut, because its threshold mismatch on the slow Q edge set the largest
+* share of the duty spread. 7.2 um of gate on Q roughly matches what QB carries (keeper,
+* the wider master data gates, the div6 input).
+XMN1 o1 IN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 * P/N 2 for equal rise and fall on VDDQ
-XMP1 o1 IN VDDQ VDDQ sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMP1 o1 IN VDDQ VDDQ sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
 
-* stage 2, VDDQ, fan-out 4
-XMN2 o2 o1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMP2 o2 o1 VDDQ VDDQ sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
+* stage 2, VDDQ, fan-out 2, widened with stage 1 for matching
+XMN2 o2 o1 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+XMP2 o2 o1 VDDQ VDDQ sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 
-* stage 3, VDDQ, fan-out 4
-XMN3 o3 o2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
-* P/N 2.2 because its rising edge into the last stage's 250 um of gate was the slower one
+* stage 3, VDDQ, fan-out 3
+XMN3 o3 o2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
+* P/N 1.8 because on the regulated rail (1.08 V at typ) the fall of o3 into the last
+* stage's 250 um of gate was the slower edge, and it sets the duty centre
 XMP3 o3 o2 VDDQ VDDQ sg13_lv_pmos w=44u l=0.13u ng=16 ad=8.36p as=9.185p pd=50.08u ps=56.18u
 
 * last stage, VDD, into 1 pF

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Make the datasheet plots from a sign-off run folder.
+
+    python3 doc/plots.py build/signoff/voltquietclock/spec
+
+writes doc/tuning.png (vco bench, every corner) and doc/lock.png (loop bench, typ).
+"""
+import pathlib
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "bench"))
+import measure  # noqa: E402
+import pll_bench  # noqa: E402
+
+
+def band_table(log):
+    bands = {}
+    for code, end, value in re.findall(r"^f_b(\d+)_(low|high)_ghz = (\S+)$", log.read_text(), re.M):
+        bands.setdefault(int(code), {})[end] = float(value)
+    if len(bands) != 16 or any(len(v) != 2 for v in bands.values()):
+        raise SystemExit(f"{log}: incomplete band table")
+    return bands
+
+
+def tuning(spec, out):
+    logs = sorted(spec.glob("vco/*/command.log"))
+    if not logs:
+        raise SystemExit(f"no vco runs under {spec}")
+    corners = [log.parent.name for log in logs]
+    fig, axes = plt.subplots(1, len(logs), figsize=(2.6 * len(logs), 3.6), sharey=True)
+    for axis, corner, log in zip(np.atleast_1d(axes), corners, logs):
+        for code, ends in band_table(log).items():
+            axis.plot(pll_bench.WINDOW, [ends["low"], ends["high"]], color=plt.cm.viridis(code / 15))
+        axis.axhspan(2.34, 2.46, color="0.9", zorder=0)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("VCTRL (V)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    np.atleast_1d(axes)[0].set_ylabel("tank frequency (GHz)", fontsize=8)
+    fig.suptitle("Bands 0 (top) to 15 at the window ends, schematic, vco bench", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def lock(spec, out):
+    waves = measure.read_wrdata(spec / "loop" / "typ" / "loop" / "waves.txt", pll_bench.LOOP_VECTORS)
+    vdd = 1.2
+    edges = pll_bench.loop_edges(waves, vdd)
+    gaps = measure.edge_gaps(edges["refck"], edges["fbck"])
+    control = np.interp(edges["refck"] - 50e-12, waves["time"], waves["v(vctrl)"])
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    top.plot(edges["refck"] * 1e6, gaps * 1e12, ".", markersize=2)
+    top.axhspan(-25, 25, color="0.9", zorder=0)
+    top.set_ylabel("FB after REF (ps)", fontsize=8)
+    bottom.plot(edges["refck"] * 1e6, control, ".", markersize=2)
+    bottom.set_ylabel("VCTRL before REF (V)", fontsize=8)
+    bottom.set_xlabel("time (us)", fontsize=8)
+    for axis in (top, bottom):
+        axis.tick_params(labelsize=7)
+    fig.suptitle("Lock from 250 ps and a 500 ps step at 2 us, schematic, loop bench at typ", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: plots.py SIGNOFF_SPEC_FOLDER")
+    spec = pathlib.Path(sys.argv[1])
+    tuning(spec, HERE / "tuning.png")
+    lock(spec, HERE / "lock.png")
+
+
+if __name__ == "__main__":
+    main()
