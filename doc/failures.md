@@ -48,6 +48,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A false 31 uA crowbar reading,** from a measuring window that ran into the next edge.
 - **Rise of 81.5 ps at slow,** over 80 ps. The last stage grew from 110/112 to 126/128 um.
 
+- **Duty of 48.95% at typ in the whole chain, against 49.6% in the block deck.** The block deck ran VDDQ at 1.0 V where the real rail sits near 1.08 V, and the splitter (-0.37%) and the output buffer's third stage (-0.59%) pulled the duty low. Duty is now centred in the divider's PMOS stacks and the third buffer stage, not in the splitter, and reads 49.6 to 50.5% at the five corners in the duty bench.
+- **Mismatch 3 sigma of 1.73%.** The first buffer stage gave about half the variance, then the slave stacks, then the splitter's first NMOS. Wider devices there (1.5 to 2 times) bring it to 1.18% over 20 seeds at typ. The length spread of 2 nm does not shrink with width, so devices at L = 0.13 um keep a floor of about 1.5% current spread.
+- **Centring with the splitter broke its skew** (16.6 ps at skew_sf). The splitter stays balanced and duty is centred downstream.
+- **Splitter skew of 6.27 ps at skew_fs, against a budget of 5 ps.** After the splitter was widened the falling-edge skew moves by about 11 ps between skew_sf and skew_fs, so no pass-gate width puts both under 5 ps. Still open. The duty bench, which includes this skew, reads 49.8% at skew_fs.
+
 ## Feedback divider
 
 - **The divide-by-3 stuck in the first netlist.** With keepers at L = 0.4 um, master A stalled at 0.45 V, because the NOR's two series PMOS through a pass gate could not beat the NMOS keeper. Keeper L of 1.0 um (NMOS) and 0.5 um (PMOS) and a wider NOR fixed it.
