@@ -228,16 +228,3 @@ def lock_window(reference, before, cycles):
         raise MeasureError(f"{edges.size} reference edges before {before:.4e} s, need {cycles + 1}")
     return edges[:-1], float(edges[0]), float(edges[-1])
 
-
-def local_gain(points, control):
-    """Slope of frequency against control between the two points that bracket control."""
-    points = sorted(points)
-    controls = [p[0] for p in points]
-    if len(points) < 2 or not controls[0] <= control <= controls[-1]:
-        raise MeasureError(f"no pair of points brackets {control}")
-    for (c0, f0), (c1, f1) in zip(points, points[1:]):
-        if c0 <= control <= c1:
-            if c1 == c0 or f1 <= f0:
-                raise MeasureError("frequency does not rise with control voltage")
-            return (f1 - f0) / (c1 - c0)
-    raise MeasureError(f"no pair of points brackets {control}")

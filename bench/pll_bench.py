@@ -274,11 +274,7 @@ def divider_presets(setting):
     return "\n".join(lines)
 
 
-def settled_presets(settled):
-    return "\n".join(f".ic v({node})={value:.5f}" for node, value in sorted((settled or {}).items()))
-
-
-def loop_body(setting, code, lock_voltage, first_edge, stop, step_at, held=False, settled=None):
+def loop_body(setting, code, lock_voltage, first_edge, stop, step_at, held=False):
     """The whole deck. Held, the PFD is off and a source holds VCTRL, for oscillator runs."""
     hi_lo = ["hi" if code >> i & 1 else "lo" for i in range(4)]
     pfd_enable = "lo" if held else "hi"
@@ -298,20 +294,9 @@ Ccount cnt 0 5f
 .ic v(vctrl)={lock_voltage:.5f} v(xpll.xlpf.c1top)={lock_voltage:.5f}
 .ic v(xpll.lp)=0.75 v(xpll.ln)=0.35
 {divider_presets(setting)}
-{settled_presets(settled)}
 .tran {LOOP_STEP} {stop} 0 {LOOP_STEP}
 """
 
-
-# Nodes that take hundreds of ns to settle once the oscillator runs (the varactor
-# gates' rectified bias and the quiet rail), so the loop starts from their values
-# at the end of a long held run.
-SLOW_NODES = {
-    "vreg": ["xpll.vddq", "xpll.xvreg.vref", "xpll.xvreg.gsrc", "xpll.xvreg.sense"],
-    "vco": ["xpll.xvco.vbv", "xpll.xvco.vgp", "xpll.xvco.vgn"],
-}
-SETTLED_RUN = 400e-9
-SETTLED_PERIODS = 100
 
 LOOP_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(clkout)",
                 "i(vsupply)", "v(vctrl)"]
@@ -324,41 +309,31 @@ def loop_edges(waves, vdd):
                                  ("ref", "v(ref)"), ("fb", "v(fb)"), ("clkout", "v(clkout)"))}
 
 
-def settled_state(setting, code, control):
-    """A long run of the whole deck with the PFD off and VCTRL held.
+def held_frequency(setting, name, code, control):
+    """Tank frequency and VCTRL's mean in the whole deck with the PFD off and VCTRL held.
 
-    Returns the tank frequency and VCTRL's mean over the last periods, and the
-    slow nodes' values there.
+    The varactors ripple VCTRL at twice the tank frequency and shift its mean, so
+    the mean is taken over the same periods as the frequency.
     """
-    nodes = [n for block, names in SLOW_NODES.items() if block not in setting.behavioural for n in names]
-    vectors = ["v(xpll.ck2)", "v(vctrl)"] + [f"v({n})" for n in nodes]
-    body = loop_body(setting, code, control, 2e-9, SETTLED_RUN, SETTLED_RUN, held=True)
-    waves = setting.run("preset_settled", body, vectors, SETTLED_RUN)
+    body = loop_body(setting, code, control, 2e-9, VCO_RUN, VCO_RUN, held=True)
+    waves = setting.run(name, body, ["v(xpll.ck2)", "v(vctrl)"], VCO_RUN)
     time, ck2 = waves["time"], waves["v(xpll.ck2)"]
     edges = measure.crossings(time, ck2, mid_level(ck2))
-    frequency = 2 * measure.frequency(edges, SETTLED_PERIODS)
-    window = (edges[-1 - SETTLED_PERIODS], edges[-1])
-    mean = measure.window_mean(time, waves["v(vctrl)"], window)
-    tail = (time[-1] - 20e-9, time[-1])
-    settled = {n: measure.window_mean(time, waves[f"v({n})"], tail) for n in nodes}
-    return frequency, mean, settled
+    frequency = 2 * measure.frequency(edges, VCO_PERIODS)
+    mean = measure.window_mean(time, waves["v(vctrl)"], (edges[-1 - VCO_PERIODS], edges[-1]))
+    return mean, frequency
 
 
 def mode_loop(setting, args):
-    # band and a first lock voltage from the oscillator deck, then one long run of
-    # the whole deck held there at the loop's own step: the quiet rail carries the
-    # whole divider chain and the slow bias nodes settle as they will in lock
+    # band from the oscillator deck, lock voltage from the whole deck held at the
+    # loop's own step, so the quiet rail carries the whole divider chain as in lock
     target = N_DIV * F_REF
-    code, measured = nearest_band(setting, target, prefix="preset_band")
-    points = [(0.6, measured[code])]
-    points += [(v, vco_frequency(setting, f"preset_{int(v * 100):03d}", code, v)) for v in (0.45, 0.75)]
-    guess = measure.interpolate_control(points, target)
-    gain = measure.local_gain(points, guess)
-    frequency, mean, settled = settled_state(setting, code, guess)
-    lock_voltage = mean + (target - frequency) / gain
+    code, _ = nearest_band(setting, target, prefix="preset_band")
+    points = [held_frequency(setting, f"preset_{int(v * 100):03d}", code, v) for v in (0.45, 0.75)]
+    points.append(held_frequency(setting, "preset_refined", code,
+                                 measure.interpolate_control(points, target)))
+    lock_voltage = measure.interpolate_control(points, target)
     print(f"band = {code}")
-    print(f"preset_gain_mhz_v = {gain / 1e6:.1f}")
-    print(f"preset_settled_mhz = {(frequency - target) / 1e6:.3f}")
     print(f"preset_vctrl_v = {lock_voltage:.4f}")
 
     # align the first REF edge at the pins PHASE_ERROR ahead of the first FB edge;
@@ -366,7 +341,7 @@ def mode_loop(setting, args):
     guess = 20e-9
     probe_stop = 24e-9
     waves = setting.run("loop_align", loop_body(setting, code, lock_voltage, guess, probe_stop,
-                                                 probe_stop, settled=settled), LOOP_VECTORS, probe_stop)
+                                                 probe_stop), LOOP_VECTORS, probe_stop)
     edges = loop_edges(waves, setting.vdd)
     if edges["refck"].size == 0 or edges["fbck"].size == 0:
         raise BenchError("no REF or FB edge at the pins in the alignment run")
@@ -378,7 +353,7 @@ def mode_loop(setting, args):
 
     stop = SETTLE + RESPONSE
     step_at = SETTLE
-    body = loop_body(setting, code, lock_voltage, first_edge, stop, step_at, settled=settled)
+    body = loop_body(setting, code, lock_voltage, first_edge, stop, step_at)
     top = [line for line in body.splitlines() if line.startswith(("x", "X"))]
     print(f"devices = {netlist.count_devices(setting.library(), top)}")
     waves = setting.run("loop", body, LOOP_VECTORS, stop)

@@ -25,8 +25,9 @@ it comes with where that part is not built yet (those parts stand on
      - The loop bench presets VCTRL and the C1 node at the lock voltage from
        its own oscillator runs at the loop's time step, presets the dividers,
        starts 250 ps off, settles 2.0 us and then runs 1.0 us after a 500 ps
-       step. The lock voltage is corrected by a 400 ns run of the whole deck
-       with VCTRL held, and the loop starts from that run's slow bias nodes.
+       step. The lock voltage comes from the whole deck with the PFD off and
+       VCTRL held through 5 kOhm, so the quiet rail and VCTRL's ripple are
+       as in lock.
      - The loop bench prints ``first_gap_ps`` and fails unless it is 250 ps
        within 50 ps. The model test at 0.6, 1.0 and 1.6 times the gain comes
        with the model.

@@ -228,12 +228,3 @@ def test_lock_window_takes_the_cycles_just_before():
     with pytest.raises(MeasureError):
         measure.lock_window(reference, 100e-9, 20)
 
-
-def test_local_gain_uses_the_bracketing_pair():
-    points = [(0.45, 2.37e9), (0.6, 2.40e9), (0.75, 2.415e9)]
-    assert measure.local_gain(points, 0.5) == pytest.approx(0.03e9 / 0.15)
-    assert measure.local_gain(points[::-1], 0.7) == pytest.approx(0.015e9 / 0.15)
-    with pytest.raises(MeasureError):
-        measure.local_gain(points, 0.8)
-    with pytest.raises(MeasureError):
-        measure.local_gain([(0.45, 2.4e9), (0.75, 2.3e9)], 0.6)
