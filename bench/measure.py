@@ -203,19 +203,15 @@ def ramp_capacitance(time, current, up, down, slope):
     return (window_mean(time, current, up) - window_mean(time, current, down)) / (2 * slope)
 
 
-def logic_level(time, value, window, vdd):
-    """1 or 0 for a signal that stays above or below vdd/2 through the window."""
+def sample_levels(time, value, instants, vdd):
+    """1 or 0 for each instant, as value is above or below vdd/2 there."""
     time = np.asarray(time)
-    value = np.asarray(value)
-    inside = (time >= window[0]) & (time <= window[1])
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than two points in {window}")
-    if np.all(value[inside] > vdd / 2):
-        return 1
-    if np.all(value[inside] < vdd / 2):
-        return 0
-    raise MeasureError(f"the signal crosses vdd/2 inside {window}")
-
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise MeasureError("no instants to sample")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("an instant lies outside the waveform")
+    return [int(v > vdd / 2) for v in np.interp(instants, time, value)]
 
 def lock_window(reference, before, cycles):
     """The last `cycles` reference cycles that end before a time.

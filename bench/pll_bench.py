@@ -425,6 +425,7 @@ Cfb fb 0 5f
 # REF ahead of FB by this much; negative means FB leads
 LDET_CASES = {"lead": 2e-9, "lag": -2e-9, "locked": 0.0}
 LDET_STOP = 60e-9
+LDET_CYCLES = 4
 
 
 def clock_pwl(first_edge, period, stop, high, edge=50e-12):
@@ -457,10 +458,12 @@ Cldet ldet 0 3f
 .tran {DUTY_STEP} {LDET_STOP} 0 {DUTY_STEP}
 """
         waves = setting.run(f"ldet_{case}", body, ["v(ldet)"], LDET_STOP)
-        level = measure.logic_level(waves["time"], waves["v(ldet)"],
-                                    (LDET_STOP - 2 * T_REF, LDET_STOP), setting.vdd)
-        print(f"ldet_{case} = {level}")
-        missed += level != (0 if case == "locked" else 1)
+        # LDET as the logic reads it: just before each of the last REF edges
+        instants = reference + T_REF * np.arange(2, LDET_CYCLES + 2) - 200e-12
+        levels = measure.sample_levels(waves["time"], waves["v(ldet)"], instants, setting.vdd)
+        expected = 0 if case == "locked" else 1
+        print(f"ldet_{case} = {sum(levels)}")
+        missed += sum(level != expected for level in levels)
     print(f"ldet_missed = {missed}")
 
 

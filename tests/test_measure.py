@@ -205,18 +205,15 @@ def test_ramp_capacitance_sign_and_bad_windows():
         measure.ramp_capacitance(time, current, (20e-9, 35e-9), (35e-9, 50e-9), 0.0)
 
 
-def test_logic_level():
+def test_sample_levels():
     time = np.linspace(0, 10e-9, 101)
-    assert measure.logic_level(time, np.full(101, 1.1), (5e-9, 10e-9), 1.2) == 1
-    assert measure.logic_level(time, np.full(101, 0.1), (5e-9, 10e-9), 1.2) == 0
     step = np.where(time < 4e-9, 0.0, 1.2)
-    assert measure.logic_level(time, step, (5e-9, 10e-9), 1.2) == 1
-    assert measure.logic_level(time, 1.2 - step, (5e-9, 10e-9), 1.2) == 0
+    assert measure.sample_levels(time, step, [1e-9, 5e-9, 9e-9], 1.2) == [0, 1, 1]
+    assert measure.sample_levels(time, 1.2 - step, [9e-9, 1e-9], 1.2) == [0, 1]
     with pytest.raises(MeasureError):
-        measure.logic_level(time, step, (2e-9, 10e-9), 1.2)
+        measure.sample_levels(time, step, [11e-9], 1.2)
     with pytest.raises(MeasureError):
-        measure.logic_level(time, step, (20e-9, 30e-9), 1.2)
-
+        measure.sample_levels(time, step, [], 1.2)
 
 def test_lock_window_takes_the_cycles_just_before():
     reference = np.arange(300) * 10e-9

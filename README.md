@@ -19,7 +19,31 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
 
 Every figure is from the schematic with kit devices, junction areas and estimated wire loads, made by `signoff run signoff/voltquietclock.toml` in CI (run folder `build/signoff/voltquietclock/spec/BENCH/CORNER`). The loop runs on transistors with the band, dividers, VCTRL and the C1 node preset. Figures that come from the model, the ripple, pump and jitter benches, the logic and the layout do not exist yet and stand on `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
+|---|---|---|---|---|---|---|---|
+| vco_low: lowest tank frequency (GHz) | at most 2.34 | 2.234 | 2.171 | 2.292 | 2.247 | 2.233 | met |
+| vco_high: highest tank frequency (GHz) | at least 2.46 | 2.580 | 2.526 | 2.624 | 2.601 | 2.580 | met |
+| band_overlap: least overlap of adjacent bands (%) | at least 30 | 66.1 | 62.2 | 67.2 | 66.3 | 66.6 | met |
+| duty: core clock at 1 pF (%) | 48 to 52 | 49.65 | 50.14 | 49.94 | 50.52 | 49.78 | met |
+| duty_mismatch: 20 seeds at typ, mean and 3 sigma (%) | 48 to 52 | 49.60 +- 1.18 | | | | | met |
+| lock_typical: REF to FB at the PFD's flops (ps) | at most 25 | LOCK_TYP | | | | | LOCK_TYP_STATUS |
+| lock_corners (ps) | at most 25 | LOCK_TYP | LOCK_SLOW | LOCK_FAST | | | LOCK_CORNERS_STATUS |
+| lock_count: core-clock cycles off 120 | 0 | COUNT_TYP | COUNT_SLOW | COUNT_FAST | | | COUNT_STATUS |
+| power in lock, 1 pF load included (mW) | at most 36 | POWER_TYP | | | | | POWER_STATUS |
+| lock_detect_both_signs: LDET readings wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
+
+Further figures of the same runs:
+
+| Figure | typ | slow | fast | skew_sf | skew_fs |
+|---|---|---|---|---|---|
+| gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 168 | 163 | 164 | 162 | 172 |
+| pushing at DC through the quiet rail (MHz/V) | -201 | -192 | -200 | -211 | -203 |
+| capacitance of the varactors on VCTRL (pF) | 0.52 | 0.68 | 0.76 | 0.50 | 0.53 |
+| loop: band, lock voltage (V) | BAND_TYP | BAND_SLOW | BAND_FAST | | |
+| loop: gap at the ports (ps) | PORT_TYP | PORT_SLOW | PORT_FAST | | |
+| loop: devices in the whole deck | 247 | 247 | 247 | | |
+
+The rows of the loop model, random jitter, reference spur, supply jitter and the logic have no bench yet. Random jitter will be an estimate from device noise and simulated sensitivities when its bench exists, and the noiseless runs above say nothing about it.
 
 ## Getting started
 
@@ -58,3 +82,17 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 The same loop sequence runs on behavioural blocks (`make loop-behavioural`, XSPICE oscillator and dividers) in under two minutes, and any block can be swapped back with `--behavioural`.
 
 The block decks in `bench/blocks` are design aids for one block at a time: `python3 bench/run_block.py DECK --corner typ` (see each deck's title for the cells it needs). Their figures are not sign-off figures.
+
+## Plots
+
+`doc/plots.py` makes these from a sign-off run folder (`python3 doc/plots.py build/signoff/voltquietclock/spec`). Both come from the schematic.
+
+![Tuning curves](doc/tuning.png)
+
+![Lock transient at typ](doc/lock.png)
+
+## Open items
+
+`signoff/pending` lists every row that is unmet or has no bench yet and every part of the specification not built yet, each with its reason, and CI prints it. The main ones are the control logic, the loop model, the pump, ripple and jitter benches, the drawn block, lock at the fast corner and the loop bench's run time. Design failures met so far, with their causes and fixes, are in `doc/failures.md`, and the review of the plan is in `doc/design_review.rst`.
+
+The block decks' own `.control` measures have no unit tests. Only the measurement code of `bench/pll_bench.py` (in `bench/measure.py` and `bench/netlist.py`) is tested, by `tests/`.
