@@ -17,10 +17,10 @@ XMN2 LN LP VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u p
 * of the curve and each band tuned 5 to 12 MHz. XRV3 and XCV3 filter the VDDQ tap (3 MHz pole).
 XCV1 LP VGP cap_cmim w=35u l=35u  $ 1.84 pF, 2.4 times the varactor's largest capacitance so most of the swing reaches the gate
 XCV2 LN VGN cap_cmim w=35u l=35u  $ as XCV1
-XRV1 VGP VBV VSS rppd w=0.5u l=20u b=0  $ 10 kOhm, still 1% of the tank's loss, lets the gate's rectified bias settle in 25 ns
-XRV2 VGN VBV VSS rppd w=0.5u l=20u b=0  $ as XRV1
-XRV3 VDDQ VBV VSS rppd w=0.5u l=10u b=0  $ 5 kOhm ripple filter, stiff against the gates' rectified current
-XCV3 VBV VSS cap_cmim w=82u l=82u  $ 10 pF, keeps the 3 MHz filter pole
+XRV1 VGP VBV VSS rppd w=0.5u l=50u b=0  $ 26 kOhm, negligible loss against the tank's 4.8 mS
+XRV2 VGN VBV VSS rppd w=0.5u l=50u b=0  $ as XRV1
+XRV3 VDDQ VBV VSS rppd w=0.5u l=100u b=0  $ 52 kOhm ripple filter
+XCV3 VBV VSS cap_cmim w=25u l=25u  $ 0.94 pF ripple filter
 * Plain PSP (rfmode=0) on the varactors: the rf model's NQS nodes cut the whole loop's
 * time step to 2.3 ps and cost 30% of its run time, for 1% of frequency.
 XMV3 VCTRL VGP VCTRL VSS sg13_lv_nmos w=84u l=0.5u ng=42 rfmode=0 as=16.64p ad=15.96p ps=104.4u pd=99.96u  $ 150 MHz/V over the window (195 at 110 um), L 0.5 for a better Cmax/Cmin than 0.13 or 0.2

@@ -61,6 +61,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Whole loop
 
 - **The loop run needed 192 time points a nanosecond instead of 120.** The varactors used the kit's rf model (rfmode=1), whose non-quasi-static nodes held the step near 2.3 ps on every divider edge, and 3.0 us of the whole deck would have taken about 45 minutes. The varactors use the plain PSP model (rfmode=0). The deck now runs at 122 points a nanosecond, and the bands moved down by about 1%, so the fixed tank capacitor was made 1.4% smaller.
-- **The loop settled 30 to 60 mV above its preset and missed 25 ps at fast (59 ps).** The tank slows by about 0.3% over the first microseconds: the varactor gates are AC-coupled, the tank swing rectifies at them, and their bias node VBV (52 kOhm into about 5 pF of coupling and filter capacitance) takes hundreds of ns to recover, so a 50 ns oscillator run reads the tank fast. The loop then tracks a slow frequency ramp, which leaves a phase error of the order of 20 ps. Taking the lock voltage from the whole deck with VCTRL held through 5 kOhm brought typ to 7 ps and slow to 13 ps. A 400 ns settled run whose slow nodes preset the loop made typ worse (21 ps), because the tank's start-up transient pulls VBV down again whatever its preset. A CI run with the finished core-clock chain then read 26 ps at typ and 50 ps at fast. The varactor bias is now stiffer: 5 kOhm and 10 pF on VBV (the same 3 MHz pole) and 10 kOhm gate resistors, so the tank's drift after start-up fell from 8 MHz, still moving at 400 ns, to 4 MHz, settled within 200 ns.
+- **The loop settled 30 to 60 mV above its preset and missed 25 ps at fast (59 ps).** The tank slows by about 0.3% over the first microseconds: the varactor gates are AC-coupled, the tank swing rectifies at them, and their bias node VBV (52 kOhm into about 5 pF of coupling and filter capacitance) takes hundreds of ns to recover, so a 50 ns oscillator run reads the tank fast. The loop then tracks a slow frequency ramp, which leaves a phase error of the order of 20 ps. Taking the lock voltage from the whole deck with VCTRL held through 5 kOhm brought typ to 7 ps and slow to 13 ps. A 400 ns settled run whose slow nodes preset the loop made typ worse (21 ps), because the tank's start-up transient pulls VBV down again whatever its preset. A CI run with the finished core-clock chain then read 26.4 ps at typ, 21.1 ps at slow and 49.9 ps at fast. A stiffer varactor bias (5 kOhm and 10 pF on VBV for the same 3 MHz pole, and 10 kOhm gate resistors) cut the tank's drift after start-up from 8 MHz, still moving at 400 ns, to 4 MHz settled within 200 ns, but the loop then read 57.6, 56.4 and 37.7 ps, so that change was taken back. The three recorded attempts leave lock_typical unmet at 26.4 ps. The residual is the preset: the lock voltage is still 30 to 60 mV away from where the loop settles, and the slow pole of the filter (about 0.5 us) leaves that error visible at 2 us. Still open.
 - **Pushing reads -190 to -210 MHz/V at every corner, against the 20 MHz/V aimed for.** The varactor gates are biased from VDDQ, and the quiet rail follows VDD at DC by design (a filtered tap of VDD less 0.15 V), so a DC step on VDD moves the bands. At 20 MHz the rail passes about -21 dB of the ripple and the varactor bias filter (3 MHz) another -16 dB or so, so the ripple's share should be far smaller, but the ripple bench that would show it is not built yet. A bias for the varactor gates that does not follow VDD would remove it. Still open.
 - **The divide-by-6 needs 44 devices against a budget of 36.** A static divide-by-6 needs at least six latches of six devices. The loop deck has 247 devices, inside the 260 allowed.
