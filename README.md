@@ -26,10 +26,10 @@ Every figure is from the schematic with kit devices, junction areas and estimate
 | band_overlap: least overlap of adjacent bands (%) | at least 30 | 66.1 | 62.2 | 67.2 | 66.3 | 66.6 | met |
 | duty: core clock at 1 pF (%) | 48 to 52 | 49.65 | 50.14 | 49.94 | 50.52 | 49.78 | met |
 | duty_mismatch: 20 seeds at typ, mean and 3 sigma (%) | 48 to 52 | 49.60 +- 1.18 | | | | | met |
-| lock_typical: REF to FB at the PFD's flops (ps) | at most 25 | LOCK_TYP | | | | | LOCK_TYP_STATUS |
-| lock_corners (ps) | at most 25 | LOCK_TYP | LOCK_SLOW | LOCK_FAST | | | LOCK_CORNERS_STATUS |
-| lock_count: core-clock cycles off 120 | 0 | COUNT_TYP | COUNT_SLOW | COUNT_FAST | | | COUNT_STATUS |
-| power in lock, 1 pF load included (mW) | at most 36 | POWER_TYP | | | | | POWER_STATUS |
+| lock_typical: REF to FB at the PFD's flops (ps) | at most 25 | 26.4 | | | | | unmet, pending |
+| lock_corners (ps) | at most 25 | 26.4 | 21.1 | 49.9 | | | unmet at typ and fast, pending |
+| lock_count: core-clock cycles off 120 | 0 | 0 | 0 | 0 | | | met |
+| power in lock, 1 pF load included (mW) | at most 36 | 12.5 | | | | | met |
 | lock_detect_both_signs: LDET readings wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
 Further figures of the same runs:
@@ -39,11 +39,11 @@ Further figures of the same runs:
 | gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 168 | 163 | 164 | 162 | 172 |
 | pushing at DC through the quiet rail (MHz/V) | -201 | -192 | -200 | -211 | -203 |
 | capacitance of the varactors on VCTRL (pF) | 0.52 | 0.68 | 0.76 | 0.50 | 0.53 |
-| loop: band, lock voltage (V) | BAND_TYP | BAND_SLOW | BAND_FAST | | |
-| loop: gap at the ports (ps) | PORT_TYP | PORT_SLOW | PORT_FAST | | |
+| loop: band, lock voltage (V) | 7, 0.571 | 4, 0.541 | 10, 0.593 | | |
+| loop: gap at the ports (ps) | 48.6 | 51.2 | 65.1 | | |
 | loop: devices in the whole deck | 247 | 247 | 247 | | |
 
-The rows of the loop model, random jitter, reference spur, supply jitter and the logic have no bench yet. Random jitter will be an estimate from device noise and simulated sensitivities when its bench exists, and the noiseless runs above say nothing about it.
+The loop locks on transistors at every corner with the right count, but over the last 20 cycles before the step it is still settling: the preset lock voltage lies 30 to 60 mV from where the loop ends up, and the filter's slow pole (about 0.5 us) leaves that visible at 2 us. doc/failures.md records the three attempts. The rows of the loop model, random jitter, reference spur, supply jitter and the logic have no bench yet. Random jitter will be an estimate from device noise and simulated sensitivities when its bench exists, and the noiseless runs above say nothing about it.
 
 ## Getting started
 
