@@ -85,7 +85,7 @@ The block decks in `bench/blocks` are design aids for one block at a time: `pyth
 
 ## Plots
 
-`doc/plots.py` makes these from a sign-off run folder (`python3 doc/plots.py build/signoff/voltquietclock/spec`). Both come from the schematic.
+`doc/plots.py` made these from the CI sign-off run of the figures above (`python3 doc/plots.py build/signoff/voltquietclock/spec`). Both come from the schematic.
 
 ![Tuning curves](doc/tuning.png)
 
