@@ -213,6 +213,7 @@ def sample_levels(time, value, instants, vdd):
         raise MeasureError("an instant lies outside the waveform")
     return [int(v > vdd / 2) for v in np.interp(instants, time, value)]
 
+
 def lock_window(reference, before, cycles):
     """The last `cycles` reference cycles that end before a time.
 

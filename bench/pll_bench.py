@@ -428,16 +428,6 @@ LDET_STOP = 60e-9
 LDET_CYCLES = 4
 
 
-def clock_pwl(first_edge, period, stop, high, edge=50e-12):
-    points = [(0.0, 0.0)]
-    start = first_edge
-    while start + period / 2 + edge < stop:
-        points += [(start, 0.0), (start + edge, high), (start + period / 2, high),
-                   (start + period / 2 + edge, 0.0)]
-        start += period
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
 def mode_ldet(setting, args):
     missed = 0
     for case, offset in LDET_CASES.items():
@@ -445,8 +435,8 @@ def mode_ldet(setting, args):
         feedback = reference + offset
         body = f"""Vdd vdd 0 {setting.vdd}
 Vbench vbench 0 {setting.vdd}
-Vref refsrc 0 pwl({clock_pwl(reference, T_REF, LDET_STOP, setting.vdd)})
-Vfb fbsrc 0 pwl({clock_pwl(feedback, T_REF, LDET_STOP, setting.vdd)})
+Vref refsrc 0 pwl({reference_pwl(reference, LDET_STOP, 2 * LDET_STOP, setting.vdd)})
+Vfb fbsrc 0 pwl({reference_pwl(feedback, LDET_STOP, 2 * LDET_STOP, setting.vdd)})
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xfbbuf fb fbsrc vbench 0 sg13g2_buf_2
 Xpfd vdd 0 vdd ref fb up upb dn dnb ldet pfd
