@@ -17,7 +17,8 @@ import numpy as np  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "bench"))
 import measure  # noqa: E402
-import pll_bench  # noqa: E402
+import loop_bench  # noqa: E402
+import vco_bench  # noqa: E402
 
 
 def band_table(log):
@@ -37,7 +38,7 @@ def tuning(spec, out):
     fig, axes = plt.subplots(1, len(logs), figsize=(2.6 * len(logs), 3.6), sharey=True)
     for axis, corner, log in zip(np.atleast_1d(axes), corners, logs):
         for code, ends in band_table(log).items():
-            axis.plot(pll_bench.WINDOW, [ends["low"], ends["high"]], color=plt.cm.viridis(code / 15))
+            axis.plot(vco_bench.WINDOW, [ends["low"], ends["high"]], color=plt.cm.viridis(code / 15))
         axis.axhspan(2.34, 2.46, color="0.9", zorder=0)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("VCTRL (V)", fontsize=8)
@@ -49,9 +50,9 @@ def tuning(spec, out):
 
 
 def lock(spec, out):
-    waves = measure.read_wrdata(spec / "loop" / "typ" / "loop" / "waves.txt", pll_bench.LOOP_VECTORS)
+    waves = measure.read_wrdata(spec / "loop" / "typ" / "loop" / "waves.txt", loop_bench.LOOP_VECTORS)
     vdd = 1.2
-    edges = pll_bench.loop_edges(waves, vdd)
+    edges = loop_bench.loop_edges(waves, vdd)
     gaps = measure.edge_gaps(edges["refck"], edges["fbck"])
     control = np.interp(edges["refck"] - 50e-12, waves["time"], waves["v(vctrl)"])
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)

@@ -1,0 +1,135 @@
+"""Corner, cells, run folder and deck runner shared by every bench mode."""
+import os
+import pathlib
+import subprocess
+
+import measure
+import netlist
+import run_block
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+
+BLOCKS = ["bias", "vreg", "pfd", "cp", "cpbuf", "lpf", "coil", "vco", "tspc",
+          "splitter", "divsym", "outbuf", "div6"]
+CLKOUT = ROOT / "spice" / "clkout.sp"
+PLL = ROOT / "spice" / "pll.sp"
+
+F_REF = 100e6
+N_DIV = 24
+T_REF = 1 / F_REF
+
+# one maximum step for every run of a deck: 50 a cycle at 2.4 GHz
+LOOP_STEP = 1 / (50 * 2.4e9)
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that failed."""
+
+
+# setting
+
+class Setting:
+    """Corner, cells and run folder of one bench run."""
+
+    def __init__(self, args, needed, parents):
+        self.behavioural = set(args.behavioural or [])
+        self.parents = parents
+        unknown = self.behavioural - set(BLOCKS)
+        if unknown:
+            raise BenchError(f"no block {sorted(unknown)}")
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        else:
+            corner = run_block.corner_table()[args.corner]
+            self.header = run_block.header(corner, args.seed)
+            cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text()
+                              for name in needed if name not in self.behavioural)
+            self.folder = pathlib.Path(args.out or ROOT / "build" / "bench" / args.mode / args.corner)
+            self.vdd = corner["vdd"]
+            self.corner = args.corner
+        cells = netlist.strip_subckts(cells, self.behavioural)
+        cells += "\n".join((HERE / "behavioural" / f"{name}.sp").read_text()
+                           for name in sorted(self.behavioural))
+        missing = set(needed) - set(netlist.subckts(cells))
+        if missing:
+            raise BenchError(f"the cells lack {sorted(missing)}")
+        self.cells = cells
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def library(self):
+        """All subcircuit text a deck can reach, for device counts."""
+        parts = [self.cells, run_block.STDCELLS.read_text()]
+        parts += [p.read_text() for p in self.parents]
+        return "\n".join(parts)
+
+    def run(self, name, body, vectors, stop):
+        """Run one deck in its own folder and return its waveforms."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(run_block.spiceinit())
+        (folder / "header.spice").write_text(self.header)
+        (folder / "cells.spice").write_text(self.cells)
+        includes = "\n".join(f".include {p}" for p in self.parents)
+        probes = " ".join(vectors)
+        deck = f"""* voltquietclock {name}
+.include header.spice
+.include cells.spice
+.include {run_block.STDCELLS}
+{includes}
+.options method=trap
+{body}
+.save {probes}
+.control
+set wr_singlescale
+set wr_vecnames=false
+run
+wrdata waves.txt {probes}
+.endc
+.end
+"""
+        (folder / "deck.sp").write_text(deck)
+        (folder / "waves.txt").unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "deck.log").write_text(log)
+        failed = [line for line in log.splitlines()
+                  if line.lower().startswith("error") or "aborted" in line
+                  or "timestep too small" in line]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed in {folder}: {failed[:3] or result.returncode}")
+        waves = measure.read_wrdata(folder / "waves.txt", list(vectors))
+        if waves["time"][-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
+        return waves
+
+
+def mid_level(wave):
+    tail = wave[len(wave) // 2:]
+    return 0.5 * (tail.max() + tail.min())
+
+
+
+# clock sources
+
+def reference_pwl(first_edge, stop, step_at, high, phase_step=0.0):
+    """REF source: 100 MHz, 50 ps edges, delayed by phase_step from the first edge after step_at."""
+    points = [(0.0, 0.0)]
+    edge = 50e-12
+    k = 0
+    while True:
+        start = first_edge + k * T_REF
+        if start >= step_at:
+            start += phase_step
+        if start > stop:
+            break
+        for t, v in ((start, 0.0), (start + edge, high),
+                     (start + T_REF / 2, high), (start + T_REF / 2 + edge, 0.0)):
+            points.append((t, v))
+        k += 1
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
