@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 BLOCKS = bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
 
-.PHONY: test unit signoff tables loop loop-behavioural vco duty lock clean
+.PHONY: test unit signoff tables loop loop-behavioural vco duty ldet pump ripple model logic ripple-2mhz lock clean
 
 test: unit signoff
 
@@ -17,7 +17,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 unit: $(VENV)/ready
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests tb/test_figures.py
 
 signoff: $(VENV)/ready
 	signoff run $(CONFIG)
@@ -26,7 +26,7 @@ tables: $(VENV)/ready
 	python3 tables/make_tables.py
 
 # one bench at the typical corner, through signoff
-loop vco duty: $(VENV)/ready
+loop vco duty ldet pump ripple model logic: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner typ
 
 # the same loop sequence on behavioural blocks

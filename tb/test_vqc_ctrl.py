@@ -1,0 +1,352 @@
+"""Cases of the logic bench, each a cocotb test of vqc_ctrl."""
+import functools
+import json
+import pathlib
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, Timer
+
+from closed_loop import (ADDR_BAND, ADDR_BAND_OVR, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_CTRL,
+                         ADDR_STATUS, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, OUTPUTS,
+                         STATE_FAIL, STATE_LOCKED, ClosedLoop, assert_close, load_params,
+                         nearest_bands, scaled_gain, shifted)
+
+LOCK_LIMIT = 20e-6
+CONFIRM_CYCLES = 500
+SEED = 2400
+
+benches = []
+
+
+def case(function):
+    """A cocotb test that leaves its bench's figures in +vqc_results."""
+    @functools.wraps(function)
+    async def run(dut):
+        benches.clear()
+        try:
+            await function(dut)
+        finally:
+            folder = cocotb.plusargs.get("vqc_results")
+            if folder and benches and benches[-1].records:
+                figures = benches[-1].summary()
+                pathlib.Path(folder, f"{function.__name__}.json").write_text(json.dumps(figures))
+    return cocotb.test()(run)
+
+
+def new_bench(dut, params, f_ref, seed=SEED, **options):
+    bench = ClosedLoop(dut, params, f_ref, seed=seed, **options)
+    benches.append(bench)
+    return bench
+
+
+def limit_cycles(f_ref, seconds):
+    return int(seconds * f_ref)
+
+
+async def enable(bench):
+    await bench.start()
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+
+
+async def check_registers(bench):
+    band = bench.records[-1].band
+    status = await bench.read(ADDR_STATUS)
+    assert status & 1 and (status >> 4) & 7 == STATE_LOCKED, f"STATUS reads {status:#04x}"
+    assert status & 6 == 0, f"STATUS reads {status:#04x} with lock_lost or search_fail"
+    assert await bench.read(ADDR_BAND) == band, "BAND register differs from the band port"
+    count = await bench.read(ADDR_COUNT_LOW) | await bench.read(ADDR_COUNT_HIGH) << 8
+    assert_close(count, 383, 385, "COUNT in lock")
+    assert await bench.read(ADDR_CTRL) == CTRL_ENABLE, "CTRL does not read back enable alone"
+
+
+async def lock_from_cold(bench, params, f_ref, start=0, bands=None):
+    """Runs to a confirmed lock and checks the band, the lock voltage and the lock time."""
+    settled = await bench.settle_in_lock(CONFIRM_CYCLES, limit_cycles(f_ref, 2 * LOCK_LIMIT))
+    last = bench.records[-1]
+    assert settled, "no confirmed lock within twice the lock-time limit"
+    assert not bench.ever("lock_lost", start), "lock_lost rose on the way to lock"
+    assert not bench.ever("search_fail", start), "search_fail rose for a reachable target"
+    bands = bands or nearest_bands(params, f_ref)
+    assert last.band in bands, f"band {last.band}, expected one of {bands}"
+    assert_close(last.vctrl, params.vlo, params.vhi, "lock voltage (V)")
+    lock_time = bench.lock_time(start)
+    assert lock_time is not None, "no lock time"
+    return lock_time
+
+
+async def search_fails(dut, params, f_ref, end_band):
+    bench = new_bench(dut, params, f_ref)
+    await enable(bench)
+    found = await bench.run_until(lambda r: r.search_fail, limit_cycles(f_ref, 2 * LOCK_LIMIT))
+    assert found, "search_fail never rose"
+    await bench.run(300)
+    assert not bench.ever("locked"), "locked rose for an unreachable target"
+    assert not bench.ever("pfd_en"), "the PFD was enabled after a failed search"
+    last = bench.records[-1]
+    assert last.search_fail and last.hold, "search_fail or HOLD fell after the failure"
+    assert last.band == end_band, f"search ended on band {last.band}, not {end_band}"
+    status = await bench.read(ADDR_STATUS)
+    assert status & 4 and (status >> 4) & 7 == STATE_FAIL, f"STATUS reads {status:#04x}"
+
+
+# reset
+
+def unknown_outputs(dut):
+    return [f"{name}={getattr(dut, name).value}" for name in OUTPUTS
+            if not getattr(dut, name).value.is_resolvable]
+
+
+@cocotb.test()
+async def reset_outputs_known(dut):
+    """Every output is 0 or 1 in reset, with all other inputs left floating, and after it."""
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    bad = unknown_outputs(dut)
+    assert not bad, f"unknown in reset with floating inputs: {bad}"
+    for name in ("en", "hold", "pfd_en", "locked", "lock_lost", "search_fail"):
+        assert int(getattr(dut, name).value) == 0, f"{name} is not low in reset"
+
+    for name in ("ldet", "reg_we", "reg_addr", "reg_wdata"):
+        getattr(dut, name).value = 0
+    clocks = [Clock(dut.clk_ref, 10000, unit="ps"), Clock(dut.clk_cnt, 3334, unit="ps")]
+    for clock in clocks:
+        clock.start()
+    for _ in range(8):
+        await FallingEdge(dut.clk_ref)
+        bad = unknown_outputs(dut)
+        assert not bad, f"unknown in reset with clocks running: {bad}"
+
+    dut.rst_n.value = 1
+    for cycle in range(100):
+        await FallingEdge(dut.clk_ref)
+        dut.reg_addr.value = ADDR_CTRL if cycle == 10 else cycle % 8
+        dut.reg_we.value = int(cycle == 10)
+        dut.reg_wdata.value = CTRL_ENABLE
+        bad = unknown_outputs(dut)
+        assert not bad, f"unknown {cycle} cycles after reset: {bad}"
+    assert int(dut.en.value) == 1, "enable written after reset did not reach en"
+
+    # asynchronous assertion in the middle of a run
+    await Timer(3, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    bad = unknown_outputs(dut)
+    assert not bad, f"unknown after a second reset: {bad}"
+    assert int(dut.en.value) == 0, "en stayed high through reset"
+    await ClockCycles(dut.clk_ref, 4)
+    assert not unknown_outputs(dut)
+    for clock in clocks:
+        clock.stop()
+
+
+# cold start
+
+async def cold_start(dut, f_ref, seed=SEED):
+    params = load_params()
+    bench = new_bench(dut, params, f_ref, seed=seed)
+    await enable(bench)
+    lock_time = await lock_from_cold(bench, params, f_ref)
+    assert lock_time <= LOCK_LIMIT, f"lock took {lock_time * 1e6:.2f} us"
+    await check_registers(bench)
+
+
+@case
+async def cold_start_97p5(dut):
+    await cold_start(dut, 97.5e6)
+
+
+@case
+async def cold_start_100(dut):
+    await cold_start(dut, 100e6)
+
+
+@case
+async def cold_start_102p5(dut):
+    await cold_start(dut, 102.5e6)
+
+
+@case
+async def cold_start_given(dut):
+    """The cold start alone, at the reference frequency of +vqc_f_ref."""
+    await cold_start(dut, float(cocotb.plusargs["vqc_f_ref"]),
+                     int(cocotb.plusargs.get("vqc_seed", SEED)))
+
+
+# targets 0.8% beyond the bank
+
+@case
+async def beyond_top_band(dut):
+    params = load_params()
+    await search_fails(dut, params, params.frequency(0, params.vhi) * 1.008 / params.n, 0)
+
+
+@case
+async def beyond_bottom_band(dut):
+    params = load_params()
+    await search_fails(dut, params, params.frequency(15, params.vlo) * 0.992 / params.n, 15)
+
+
+# End band reach 5 MHz either side of 2.4 GHz at 100 MHz, with the bands
+# moved and the tuning gain scaled about VMID.
+
+def reach_case(end, offset, gain):
+    async def run(dut):
+        params = scaled_gain(load_params(), gain)
+        target = params.n * 100e6
+        if end == "top":
+            params = shifted(params, target + offset - params.frequency(0, params.vhi))
+        else:
+            params = shifted(params, target - offset - params.frequency(15, params.vlo))
+        end_band = 0 if end == "top" else 15
+        if offset < 0:
+            await search_fails(dut, params, 100e6, end_band)
+            return
+        bench = new_bench(dut, params, 100e6)
+        await enable(bench)
+        await lock_from_cold(bench, params, 100e6, bands=[end_band])
+
+    side = "short" if offset < 0 else "beyond"
+    level = {0.6: "_low_gain", 1.0: "", 1.6: "_high_gain"}[gain]
+    run.__name__ = run.__qualname__ = f"reach_{end}_{side}{level}"
+    globals()[run.__name__] = case(run)
+
+
+for _end in ("top", "bottom"):
+    for _gain in (1.0, 0.6, 1.6):
+        for _offset in (-5e6, 5e6):
+            reach_case(_end, _offset, _gain)
+
+
+# fifth step
+
+async def fifth_step(dut, band):
+    """Target 0.3 of a step above band, so band is the closer of the bracketing pair."""
+    params = load_params()
+    low = params.frequency(band, params.vmid)
+    high = params.frequency(band - 1, params.vmid)
+    f_ref = (low + 0.3 * (high - low)) / params.n
+    assert nearest_bands(params, f_ref) == [band], "the case does not single out one band"
+    bench = new_bench(dut, params, f_ref)
+    await enable(bench)
+    await lock_from_cold(bench, params, f_ref, bands=[band])
+    pair = set(bench.trials()[-2:])
+    assert pair == {band - 1, band}, f"the last two counts were bands {sorted(pair)}"
+
+
+@case
+async def fifth_step_above_even_band(dut):
+    await fifth_step(dut, 8)
+
+
+@case
+async def fifth_step_above_odd_band(dut):
+    await fifth_step(dut, 7)
+
+
+# lock detection
+
+@case
+async def dead_pump(dut):
+    params = load_params()
+    bench = new_bench(dut, params, 100e6, pump_scale=0.0)
+    await enable(bench)
+    await bench.run(limit_cycles(100e6, 2 * LOCK_LIMIT))
+    assert bench.records[-1].pfd_en, "the search never released the loop"
+    assert not bench.ever("locked"), "locked rose with a dead pump"
+    assert not bench.ever("lock_lost"), "lock_lost rose before any lock"
+    assert not bench.ever("search_fail"), "search_fail rose for a reachable target"
+    assert_close(bench.records[-1].vctrl, params.vmid - 1e-3, params.vmid + 1e-3,
+                 "VCTRL with a dead pump (V)")
+
+
+@case
+async def lock_lost_after_lock(dut):
+    """After lock the oscillator's bank code is upset by two steps behind the logic's back."""
+    params = load_params()
+    bench = new_bench(dut, params, 100e6)
+    await enable(bench)
+    await lock_from_cold(bench, params, 100e6)
+    upset = len(bench.records)
+    bench.band_offset = 2
+    lost = await bench.run_until(lambda r: r.lock_lost, 64)
+    assert lost, "lock_lost did not rise within 64 cycles of the upset"
+    assert not bench.records[-1].locked, "locked stayed high with lock_lost"
+    await bench.run(300)
+    assert all(r.lock_lost for r in bench.records[upset + lost:]), "lock_lost is not sticky"
+    status = await bench.read(ADDR_STATUS)
+    assert status & 2, f"STATUS reads {status:#04x} without lock_lost"
+
+
+@case
+async def lock_lost_by_count(dut):
+    """After lock one CNT edge in 100 goes missing while LDET stays clean."""
+    params = load_params()
+    bench = new_bench(dut, params, 100e6)
+    await enable(bench)
+    await lock_from_cold(bench, params, 100e6)
+    upset = len(bench.records)
+    bench.cnt_drop = 100
+    lost = await bench.run_until(lambda r: r.lock_lost, 300)
+    assert lost, "lock_lost did not rise within 300 cycles of the missing edges"
+    assert not any(r.ldet for r in bench.records[upset:]), "LDET was not clean"
+    assert not bench.records[-1].locked, "locked stayed high with lock_lost"
+
+
+@case
+async def lock_lost_ldet_threshold(dut):
+    """Three LDET faults in 16 cycles keep lock, four lose it."""
+    params = load_params()
+    bench = new_bench(dut, params, 100e6)
+    await enable(bench)
+    await lock_from_cold(bench, params, 100e6)
+    now = len(bench.records)
+    bench.forced_ldet = {now + 5, now + 12, now + 20}
+    await bench.run(60)
+    assert bench.records[-1].locked and not bench.ever("lock_lost"), "three faults lost lock"
+    now = len(bench.records)
+    bench.forced_ldet = {now + 5, now + 9, now + 13, now + 20}
+    await bench.run(20)
+    assert not any(r.lock_lost for r in bench.records[now:]), "lock_lost rose before the fourth fault"
+    lost = await bench.run_until(lambda r: r.lock_lost, 10)
+    assert lost, "four faults in 16 cycles did not raise lock_lost"
+
+
+# registers
+
+@case
+async def band_override(dut):
+    """The second-nearest band forced through BAND_OVR, which skips the search."""
+    params = load_params()
+    target = params.n * 100e6
+    order = sorted(params.bands, key=lambda b: abs(params.frequency(b, params.vmid) - target))
+    forced = order[1]
+    bench = new_bench(dut, params, 100e6)
+    await bench.start()
+    await bench.write(ADDR_BAND_OVR, forced)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
+    start = len(bench.records)
+    settled = await bench.settle_in_lock(CONFIRM_CYCLES, limit_cycles(100e6, 2 * LOCK_LIMIT))
+    assert settled, "no lock in the override band"
+    assert all(r.band == forced for r in bench.records[start:]), "band left the override"
+    held = sum(r.hold for r in bench.records)
+    assert held <= 20, f"HOLD was high {held} cycles, as for a search"
+    assert await bench.read(ADDR_CTRL) == CTRL_ENABLE | CTRL_OVERRIDE
+    assert await bench.read(ADDR_BAND_OVR) == forced
+
+
+@case
+async def restart(dut):
+    params = load_params()
+    bench = new_bench(dut, params, 100e6)
+    await enable(bench)
+    await lock_from_cold(bench, params, 100e6)
+    start = len(bench.records)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_RESTART)
+    await bench.run(2)
+    assert not bench.records[-1].locked, "locked stayed high after restart"
+    assert await bench.read(ADDR_CTRL) == CTRL_ENABLE, "restart did not clear itself"
+    found = await bench.run_until(lambda r: r.hold, 100)
+    assert found, "no search after restart"
+    lock_time = await lock_from_cold(bench, params, 100e6, start)
+    assert lock_time <= LOCK_LIMIT, f"relock took {lock_time * 1e6:.2f} us"
