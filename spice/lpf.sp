@@ -10,9 +10,10 @@ XC1B c1top VSS cap_cmim w=60.5u l=60.5u
 XC1C c1top VSS cap_cmim w=60.5u l=60.5u
 XC1D c1top VSS cap_cmim w=60.5u l=60.5u
 
-* C2 is drawn as the 1.4 pF target on VCTRL less the varactor share (0.6 pF assumed until the
-* oscillator bench measures it), so it must be redrawn when that figure changes.
-XC2 VCTRL VSS cap_cmim w=22.87u l=22.87u ; 0.79 pF drawn, 0.80 pF with the switch and resistor parasitics
+* C2 is drawn as the 1.4 pF target on VCTRL less the 0.65 pF that the varactors put there at typical
+* (the vco bench's cvctrl_pf, from a settled 0.55 to 0.65 V step at the lock band), so it must be
+* redrawn when that figure changes.
+XC2 VCTRL VSS cap_cmim w=22.11u l=22.11u ; 0.74 pF drawn, 0.75 pF with the switch and resistor parasitics
 
 * Hold switches to VSET
 XMNV VCTRL HOLD VSET VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L=0.5u to cut off-state leakage hot

@@ -14,20 +14,21 @@ XMN2 LN LP VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u p
 * varactors
 * The varactor gates are AC-coupled and biased from VDDQ, so the steep part of the C-V lands inside
 * the 0.40 to 0.80 V window. With the gate on the tank (0.43 V) the window only saw the depleted tail
-* of the curve and each band tuned 5 to 12 MHz. XRV3 and XCV3 filter the VDDQ tap (3 MHz pole).
+* of the curve and each band tuned 5 to 12 MHz.
+* The gate resistors go straight to VDDQ, whose 118 pF does not move when the tank swing pushes
+* rectified charge out of the gates. A filtered tap there (52 kOhm, 0.94 pF) was pulled down by that
+* charge and took hundreds of ns to recover, so the tank drifted by 0.3% after start-up.
 XCV1 LP VGP cap_cmim w=35u l=35u  $ 1.84 pF, 2.4 times the varactor's largest capacitance so most of the swing reaches the gate
 XCV2 LN VGN cap_cmim w=35u l=35u  $ as XCV1
-XRV1 VGP VBV VSS rppd w=0.5u l=50u b=0  $ 26 kOhm, negligible loss against the tank's 4.8 mS
-XRV2 VGN VBV VSS rppd w=0.5u l=50u b=0  $ as XRV1
-XRV3 VDDQ VBV VSS rppd w=0.5u l=100u b=0  $ 52 kOhm ripple filter
-XCV3 VBV VSS cap_cmim w=25u l=25u  $ 0.94 pF ripple filter
+XRV1 VGP VDDQ VSS rppd w=1u l=15.5u b=0  $ 4.0 kOhm, Rg(Cc + Cvar) of about 9 ns, so a VCTRL step reaches the varactor within 2 degrees at 1.2 MHz; adds about 3% to the tank loss
+XRV2 VGN VDDQ VSS rppd w=1u l=15.5u b=0  $ as XRV1
 * Plain PSP (rfmode=0) on the varactors: the rf model's NQS nodes cut the whole loop's
 * time step to 2.3 ps and cost 30% of its run time, for 1% of frequency.
 XMV3 VCTRL VGP VCTRL VSS sg13_lv_nmos w=84u l=0.5u ng=42 rfmode=0 as=16.64p ad=15.96p ps=104.4u pd=99.96u  $ 150 MHz/V over the window (195 at 110 um), L 0.5 for a better Cmax/Cmin than 0.13 or 0.2
 XMV4 VCTRL VGN VCTRL VSS sg13_lv_nmos w=84u l=0.5u ng=42 rfmode=0 as=16.64p ad=15.96p ps=104.4u pd=99.96u  $ as XMV3
 
 * fixed capacitance
-XCF LP LN cap_cmim w=26.45u l=26.45u  $ 1.05 pF across the tank, sets band 7 at 2.40 GHz with the quiet rail at 1.05 V
+XCF LP LN cap_cmim w=26.35u l=26.35u  $ 1.05 pF across the tank, centres band 7 on 2.40 GHz at typical
 
 * band bank
 * Each bit is a capacitor pair around one switch. Off switches are held at VDD through the bit's own

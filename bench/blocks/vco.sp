@@ -8,9 +8,9 @@ VDD VDD 0 {vdd}
 VQ VDDQ 0 {vddq}
 IB IVCO 0 50u
 
-* control voltage, with a ramp that only the capacitance run reaches
+* control voltage, with a step that only the capacitance run reaches
 VC VCX 0 0.6
-VR VCTRL VCX pwl(0 0 62n 0 72n 0.1 100n 0.1)
+VR VCTRL VCX pwl(0 0 62n 0 62.1n 0.1 120n 0.1)
 
 * band bits
 VB0 B0 0 0
@@ -232,18 +232,26 @@ echo "vco.kvco_mhz_v = $&kvco"
 echo "vco.pushing_mhz_v = $&pushing"
 
 * VCTRL capacitance
-* VCTRL is ramped from 0.55 to 0.65 V over 10 ns while the tank runs, and the charge drawn from it is
-* integrated between two rising zero crossings of the tank voltage, so the carrier's own current into
-* the varactors integrates to nothing. An equal stretch at 0.55 V gives the baseline.
+* VCTRL steps from 0.55 to 0.65 V while the tank runs, and the charge drawn from it is integrated
+* between rising zero crossings of the tank voltage over 48 ns, about five gate-network time
+* constants, so the gates have settled back to VDDQ and the carrier's own current into the
+* varactors integrates to nothing. An equal stretch at 0.55 V gives the baseline.
 alter vc dc = 0.55
-tran 8.33p 84n 0 8.33p
+tran 8.33p 112n 0 8.33p
 let vd = v(lp) - v(ln)
 meas tran t0 when vd=0 rise=1 td=44n
 meas tran t1 when vd=0 rise=1 td=60n
 meas tran t2 when vd=0 rise=1 td=61n
-meas tran t3 when vd=0 rise=1 td=75n
-meas tran qbase integ i(vr) from=$&t0 to=$&t1
-meas tran qramp integ i(vr) from=$&t2 to=$&t3
+meas tran t3 when vd=0 rise=1 td=109n
+* Trap makes the source current ring from point to point, so the charge at each crossing is read
+* from the running integral over the simulator's own points, not integrated to an interpolated end.
+let q = integ(i(vr))
+meas tran q0 find q at=$&t0
+meas tran q1 find q at=$&t1
+meas tran q2 find q at=$&t2
+meas tran q3 find q at=$&t3
+let qbase = q1 - q0
+let qramp = q3 - q2
 let cvctrl = -1e12 * (qramp - qbase * (t3 - t2) / (t1 - t0)) / 0.1
 echo "vco.cvctrl_pf = $&cvctrl"
 .endc
