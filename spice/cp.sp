@@ -26,11 +26,30 @@ XMN1 nref ngate VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u p
 XMN3 downsource ngate VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; twice MN1
 XMN4 downout ncasc downsource VSS sg13_lv_nmos w=120u l=3u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; twice MN2
 
+* Switch drivers
+* Each switch gate has its own inverter, fed from the opposite phase, so the four PFD outputs see
+* equal loads and the VCTRL switches get sharp edges. Driven straight from the PFD, the down switch
+* hung on the slow single-inversion DN edge and the pump gave +0.9 to +3.2 fC a cycle.
+* The PMOS pair's drivers pull down harder and the NMOS pair's pull up harder, so each pair
+* makes before it breaks and its common node barely moves.
+XMNgu gu UP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast fall turns MSU on
+XMPgu gu UP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; trimmed for zero net charge, 0.3 um moves it by about 0.1 fC
+XMNgub gub UPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as gu
+XMPgub gub UPB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; slow rise, MSUD turns off after MSU is on
+XMNgd gd DNB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trimmed for zero net charge with gu
+XMPgd gd DNB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; fast rise turns MSD on
+XMNgdb gdb DN VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; slow fall, MSDD turns off after MSD is on
+XMPgdb gdb DN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; same as gd
+Cwgu gu VSS 0.5f ; wire estimate
+Cwgub gub VSS 0.5f ; wire estimate
+Cwgd gd VSS 0.5f ; wire estimate
+Cwgdb gdb VSS 0.5f ; wire estimate
+
 * Steering switches
 * The up pair and the down pair see the same drain voltage because the buffer holds DUMP at VCTRL.
-XMSU VCTRL UPB upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 6.6 fF on UPB, 50 mV drop at VCTRL 0.8 V slow
-XMSUD DUMP UP upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as MSU so the edges match
-XMSD VCTRL DN downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 5.3 fF on DN, 40 mV drop at VCTRL 0.4 V slow
-XMSDD DUMP DNB downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as MSD
+XMSU VCTRL gu upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 50 mV drop at VCTRL 0.8 V slow
+XMSUD DUMP gub upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as MSU
+XMSD VCTRL gd downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 40 mV drop at VCTRL 0.4 V slow
+XMSDD DUMP gdb downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as MSD
 
 .ends cp

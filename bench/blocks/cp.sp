@@ -79,7 +79,8 @@ op
 let power = -i(Vdd) * vsup * 1e6
 echo "cp.power_uw = $&power"
 
-* Net charge per cycle with UP and DN both 200 ps wide
+* Net charge per cycle with UP and DN both 200 ps wide and all four edges together
+* Behind the PFD the edges are not together, so the pump bench gives the figure that counts.
 tran 2p 42n
 meas tran qnet integ i(Vctrl) from=30n to=40n
 let qnet_fc = qnet * 1e15

@@ -1,0 +1,199 @@
+"""pump mode: net charge per cycle, zero-charge phase and reference spur of PFD, pump, buffer and filter."""
+import subprocess
+
+import numpy as np
+
+import measure
+import pump_measure
+import run_block
+import vco_bench
+from common import F_REF, N_DIV, T_REF, BenchError
+
+CELLS = ["bias", "pfd", "cp", "cpbuf", "lpf", "vreg", "coil", "vco", "tspc", "splitter"]
+PARENTS = []
+
+CONTROLS = (0.40, 0.60, 0.80)
+# 5 ps reads the charge within 0.01 fC of a 2 ps run in half the time
+STEP = 5e-12
+EDGE = 50e-12
+ENABLE_AT = 1e-9
+FIRST_EDGE = 2e-9
+LEAD = 1e-9
+
+# REF ahead of FB in each cycle of the probe run, of which cycles 1 and 3 are read
+PROBE = 20e-12
+PROBE_CYCLES = (0.0, 0.0, PROBE, PROBE)
+PROBE_MEASURED = (1, 3)
+ZERO_CYCLES = 2
+
+# the holding resistor sets VCTRL at DC only, so the filter sees the pump as in the loop
+HOLD_RESISTANCE = 1e6
+HOLD_TOLERANCE = 20e-3
+
+TARGET = N_DIV * F_REF
+DIVISION = 4
+
+
+# clock sources
+
+def clock_pwl(rises, high):
+    """PWL text of a 50% clock with 50 ps edges rising at the given times."""
+    points = [(0.0, 0.0)]
+    for start in rises:
+        points += [(start, 0.0), (start + EDGE, high),
+                   (start + T_REF / 2, high), (start + T_REF / 2 + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def pump_body(setting, control, offsets, stop):
+    """PFD, pump, buffer and filter, VCTRL held at control through a large resistor."""
+    vdd = setting.vdd
+    references = [FIRST_EDGE + k * T_REF for k in range(len(offsets))]
+    feedbacks = [t + offset for t, offset in zip(references, offsets)]
+    enable = f"0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {vdd}"
+    return f"""Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vref refsrc 0 pwl({clock_pwl(references, vdd)})
+Vfb fbsrc 0 pwl({clock_pwl(feedbacks, vdd)})
+Ven ensrc 0 pwl({enable})
+Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
+Xfbbuf fb fbsrc vbench 0 sg13g2_buf_2
+Xenbuf pfden ensrc vbench 0 sg13g2_buf_2
+Xbias vdd 0 vdd ipump ivco iamp ireg vmid vlo vhi bias
+Rivco ivco vdd 5k
+Rireg ireg vdd 10k
+Xpfd vdd 0 pfden ref fb up upb dn dnb ldet pfd
+Cldet ldet 0 3f
+Xcp vdd 0 up upb dn dnb pumpout dump ipump cp
+* ammeter
+Vprobe pumpout vctrl 0
+Xcpbuf vdd 0 vctrl dump iamp cpbuf
+Xlpf vdd 0 vctrl vmid 0 vdd lpf
+Vhold hold 0 {control}
+Rhold hold vctrl {HOLD_RESISTANCE:g}
+.tran {STEP} {stop} 0 {STEP}
+"""
+
+
+def pump_cycles(setting, name, control, offsets):
+    """Charge, fundamental and pin offset of each reference cycle of one run."""
+    stop = FIRST_EDGE + len(offsets) * T_REF
+    vectors = ["i(vprobe)", "v(ref)", "v(fb)", "v(vctrl)", "v(dump)"]
+    waves = setting.run(name, pump_body(setting, control, offsets, stop), vectors, stop)
+    time = waves["time"]
+    level = setting.vdd / 2
+    reference = measure.crossings(time, waves["v(ref)"], level)
+    feedback = measure.crossings(time, waves["v(fb)"], level)
+    if len(reference) != len(offsets) or len(feedback) != len(offsets):
+        raise BenchError(f"{name}: {len(reference)} REF and {len(feedback)} FB edges "
+                         f"at the pins, expected {len(offsets)}")
+    drift = np.max(np.abs(waves["v(vctrl)"] - control))
+    if drift > HOLD_TOLERANCE:
+        raise BenchError(f"{name}: VCTRL moved {drift * 1e3:.1f} mV from {control} V")
+    cycles = []
+    for k, edge in enumerate(reference):
+        start = FIRST_EDGE + k * T_REF - LEAD
+        cycles.append({
+            "charge": pump_measure.net_charge(time, waves["i(vprobe)"], start, start + T_REF),
+            "fundamental": pump_measure.fundamental(time, waves["i(vprobe)"], start, T_REF),
+            "offset": feedback[k] - edge,
+            "dump": measure.window_mean(time, waves["v(dump)"] - waves["v(vctrl)"], (start, start + LEAD)),
+        })
+    return cycles
+
+
+def pump_point(setting, control):
+    """Net charge with REF and FB in phase at the pins, the zero-charge offset, and the current there."""
+    tag = f"{round(control * 100):03d}"
+    probe = pump_cycles(setting, f"pump_{tag}", control, PROBE_CYCLES)
+    pairs = [probe[k] for k in PROBE_MEASURED]
+    charge, zero, slope = pump_measure.zero_charge([c["offset"] for c in pairs],
+                                                   [c["charge"] for c in pairs])
+    # the buffers' skew carries over, so aim the sources at the zero-charge offset at the pins
+    skew = np.mean([c["offset"] - o for c, o in zip(probe, PROBE_CYCLES)])
+    held = pump_cycles(setting, f"pump_{tag}_zero", control, (zero - skew,) * ZERO_CYCLES)[-1]
+    return {"charge": charge, "zero": zero, "slope": slope, "held": held}
+
+
+# filter impedance at the reference frequency
+
+def filter_impedance(setting, control, varactors):
+    """Impedance of the filter with the varactors' capacitance on VCTRL, from an AC run."""
+    folder = setting.folder / f"filter_{round(control * 100):03d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(run_block.spiceinit())
+    (folder / "header.spice").write_text(setting.header)
+    (folder / "cells.spice").write_text(setting.cells)
+    deck = f"""* voltquietclock filter impedance
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {setting.vdd}
+Vset vset 0 {control}
+Xlpf vdd 0 vctrl vset 0 vdd lpf
+Cvaractors vctrl 0 {varactors:.6e}
+Rhold vset vctrl {HOLD_RESISTANCE:g}
+Iprobe 0 vctrl dc 0 ac 1
+.ac lin 1 {F_REF:g} {F_REF:g}
+.control
+run
+print real(v(vctrl)) imag(v(vctrl))
+.endc
+.end
+"""
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    found = {}
+    for line in log.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] in ("real(v(vctrl))", "imag(v(vctrl))"):
+            found[words[0][:4]] = float(words[1])
+    if result.returncode != 0 or set(found) != {"real", "imag"}:
+        raise BenchError(f"filter AC run failed in {folder}")
+    return complex(found["real"], found["imag"])
+
+
+# oscillator
+
+def tuning(setting):
+    """Band nearest 2.4 GHz, its gain over 0.55 to 0.65 V and the varactors' capacitance on VCTRL."""
+    code, _ = vco_bench.nearest_band(setting, TARGET)
+    gain = (vco_bench.vco_frequency(setting, "gain_065", code, 0.65)
+            - vco_bench.vco_frequency(setting, "gain_055", code, 0.55)) / 0.10
+    if gain <= 0:
+        raise BenchError(f"tuning gain {gain / 1e6:.1f} MHz/V at band {code}")
+    return code, gain, vco_bench.vctrl_capacitance(setting, code, 0.6)
+
+
+def run(setting, args):
+    points = {}
+    for control in CONTROLS:
+        tag = f"{round(control * 100):03d}"
+        point = pump_point(setting, control)
+        points[tag] = point
+        print(f"net_charge_{tag}_fc = {point['charge'] * 1e15:.4f}")
+        print(f"zero_offset_{tag}_ps = {point['zero'] * 1e12:.2f}")
+        print(f"charge_slope_{tag}_ua = {point['slope'] * 1e6:.2f}")
+        print(f"residual_{tag}_fc = {point['held']['charge'] * 1e15:.4f}")
+        print(f"fundamental_{tag}_na = {abs(point['held']['fundamental']) * 1e9:.3f}")
+        print(f"buffer_offset_{tag}_mv = {point['held']['dump'] * 1e3:.3f}")
+
+    code, gain, varactors = tuning(setting)
+    print(f"lock_band = {code}")
+    print(f"gain_mhz_v = {gain / 1e6:.2f}")
+    print(f"cvctrl_pf = {varactors * 1e12:.4f}")
+
+    spurs = {}
+    for tag, point in points.items():
+        impedance = filter_impedance(setting, int(tag) / 100, varactors)
+        spurs[tag] = pump_measure.spur_dbc(point["held"]["fundamental"], impedance, gain, F_REF, DIVISION)
+        print(f"impedance_{tag}_ohm = {abs(impedance):.1f}")
+        print(f"spur_{tag}_dbc = {spurs[tag]:.2f}")
+
+    _, charge = pump_measure.worst_charge({tag: p["charge"] for tag, p in points.items()})
+    _, zero = pump_measure.worst_charge({tag: p["zero"] for tag, p in points.items()})
+    _, spur = pump_measure.worst_spur(spurs)
+    print(f"net_charge_fc = {charge * 1e15:.4f}")
+    print(f"zero_offset_ps = {zero * 1e12:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
