@@ -1,0 +1,1 @@
+"""Edge-by-edge loop model of voltquietclock and its linear figures."""
