@@ -1,25 +1,74 @@
-"""loop mode: the whole transistor deck from its presets through settling and a phase step."""
+"""loop mode: the whole transistor deck for 2.0 us from its presets and a 250 ps phase error."""
+import dataclasses
+import sys
+
 import numpy as np
 
 import measure
 import netlist
-from common import (BLOCKS, CLKOUT, F_REF, HERE, LOOP_STEP, N_DIV, PLL, T_REF, BenchError,
+from common import (BLOCKS, CLKOUT, F_REF, HERE, LOOP_STEP, N_DIV, PLL, ROOT, T_REF, BenchError,
                     mid_level, reference_pwl)
-from vco_bench import VCO_PERIODS, VCO_RUN, nearest_band
+from vco_bench import nearest_band
 
 CELLS = BLOCKS
 PARENTS = [CLKOUT, PLL]
 
-# loop sequence
+# loop run
 PHASE_ERROR = 250e-12
 PHASE_ERROR_TOLERANCE = 50e-12
-SETTLE = 2.0e-6
-PHASE_STEP = 500e-12
-RESPONSE = 1.0e-6
+LOOP_RUN = 2.0e-6
 LOCK_CYCLES = 20
+SUPPLY_RESISTANCE = 0.1
+
+# held runs
+HELD_CONTROL = 0.6
+GAIN_GUESS = 150e6
+SETTLE_RUN = 250e-9
+HELD_RUN = 60e-9
+HELD_WINDOW = 20e-9
+PRESET_TOLERANCE = 0.1e6
+HELD_TRIES = 4
+
+# start offset read over the tank cycles just before the first REF edge
+START_WINDOW = 5e-9
+
+# VCTRL of a cycle, averaged over two tank cycles
+VCTRL_AVERAGE = 2 / (N_DIV * F_REF)
 
 PRESETS_FILE = HERE / "loop_presets.txt"
 
+# tank state handed from a held run to the next
+TANK_NETS = ("lp", "ln", "ivco", "ckv", "vddq", "dump")
+TANK_BLOCKS = ("vco", "coil", "vreg", "cp", "cpbuf")
+
+
+@dataclasses.dataclass
+class Deck:
+    """What a run of the whole deck starts from and how it is driven."""
+    code: int
+    control: float
+    stop: float
+    step: float = LOOP_STEP
+    first_edge: float = 2e-9
+    hold: float | None = None
+    tank: dict | None = None
+    vctrl_ripple: float = 0.0
+    supply: str | None = None
+    supply_resistance: float = SUPPLY_RESISTANCE
+
+
+@dataclasses.dataclass
+class Held:
+    """One held run: VCTRL's mean and the tank frequency over its last window, and its tank state."""
+    hold: float
+    control: float
+    frequency: float
+    drift: float
+    tank: dict | None
+    vctrl_ripple: float
+
+
+# presets
 
 def divider_presets(setting):
     """.ic lines for the transistor dividers' state, from the presets table."""
@@ -36,32 +85,185 @@ def divider_presets(setting):
     return "\n".join(lines)
 
 
-def loop_body(setting, code, lock_voltage, first_edge, stop, step_at, held=False):
+def block_nodes(cells, name):
+    """Ports and internal nodes of one subcircuit, lower case."""
+    ports, internal, inside = [], set(), False
+    for line in netlist.logical_lines(cells):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == name:
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            if head[0] == "x":
+                nodes = [w for w in words[1:] if "=" not in w][:-1]
+            elif head[0] in "rcl":
+                nodes = words[1:3]
+            elif head[0] == "m":
+                nodes = words[1:5]
+            else:
+                raise BenchError(f"no node rule for {line!r} in {name}")
+            internal.update(n.lower() for n in nodes)
+    if not ports:
+        raise BenchError(f"no subcircuit {name} in the cells")
+    return ports, sorted(internal - set(ports) - {"0"})
+
+
+def tank_nodes(setting):
+    """Nodes whose state a held run hands to the next run: the tank and its coil, the oscillator's
+    internal nodes (varactor gates, their bias, band switches, tail), the quiet rail, and the pump
+    and its buffer, which follow VCTRL's ripple.
+
+    The coil's series node is left out, because the inductor is a short in the operating point.
+    """
+    if {"vco", "coil"} & setting.behavioural:
+        return []
+    nodes = [f"xpll.{net}" for net in TANK_NETS]
+    for block in TANK_BLOCKS:
+        if block not in setting.behavioural:
+            _, internal = block_nodes(setting.cells, block)
+            nodes += [f"xpll.x{block}.{n}" for n in internal if (block, n) != ("coil", "mid")]
+    return nodes
+
+
+def tank_state(time, waves, nodes, window, control):
+    """Every tank node, and VCTRL's ripple about its mean, at the last instant in the window
+    where the coil's inductor voltage crosses zero rising, so the coil current is at its peak.
+
+    There v(lp) equals the series node, so v(lp) - v(ln) across the series resistor gives the
+    coil current in the next run's operating point. VCTRL ripples by tens of mV at twice the
+    tank frequency, and a preset at its mean alone puts a 20 mV step on it.
+    """
+    if not nodes:
+        return None, 0.0
+    inductor = waves["v(xpll.lp)"] - waves["v(xpll.xcoil.mid)"]
+    instants = measure.edges_between(measure.crossings(time, inductor, 0.0), *window)
+    if instants.size == 0:
+        raise BenchError("the tank does not swing in the held run")
+    instant = instants[-1]
+    tank = {node: float(np.interp(instant, time, waves[f"v({node})"])) for node in nodes}
+    return tank, float(np.interp(instant, time, waves["v(vctrl)"])) - control
+
+
+def tank_frequency(time, ckv, window):
+    """Mean tank frequency over an even number of whole CKV cycles inside a window.
+
+    The TSPC loads CKV differently on alternate cycles, so its periods alternate by up to
+    7 ps at fast, and an odd count would bias a 5 ns window by 1.7 MHz.
+    """
+    edges = measure.edges_between(measure.crossings(time, ckv, mid_level(ckv)), *window)
+    periods = (edges.size - 1) // 2 * 2
+    return measure.frequency(edges, periods)
+
+
+# decks
+
+def loop_body(setting, deck):
     """The whole deck. Held, the PFD is off and a source holds VCTRL, for oscillator runs."""
-    hi_lo = ["hi" if code >> i & 1 else "lo" for i in range(4)]
-    pfd_enable = "lo" if held else "hi"
+    hi_lo = ["hi" if deck.code >> i & 1 else "lo" for i in range(4)]
+    pfd_enable = "lo" if deck.hold is not None else "hi"
+    supply = deck.supply or f"{setting.vdd}"
     # held through a resistor, so the node keeps its own ripple from the varactors
-    hold_source = (f"Vhold hold 0 {lock_voltage:.5f}\nRhold hold vctrl 5k") if held else ""
-    return f"""Vsupply vsupply 0 {setting.vdd}
-Rsupply vsupply vdd 0.1
+    hold = (f"Vhold hold 0 {deck.hold:.5f}\nRhold hold vctrl 5k") if deck.hold is not None else ""
+    if deck.tank:
+        tank = "\n".join(f".ic v({node})={value:.6f}" for node, value in deck.tank.items())
+    else:
+        tank = ".ic v(xpll.lp)=0.75 v(xpll.ln)=0.35"
+    return f"""Vsupply vsupply 0 {supply}
+Rsupply vsupply vdd {deck.supply_resistance}
 Vbench vbench 0 {setting.vdd}
-Vref refsrc 0 pwl({reference_pwl(first_edge, stop, step_at, setting.vdd, PHASE_STEP)})
+Vref refsrc 0 pwl({reference_pwl(deck.first_edge, deck.stop, deck.stop, setting.vdd)})
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
 Xpll vdd 0 ref hi {pfd_enable} lo hi {' '.join(hi_lo)} clkout cnt fb ldet vctrl pll
 Cload clkout 0 1p
 Ccount cnt 0 5f
-{hold_source}
-.ic v(vctrl)={lock_voltage:.5f} v(xpll.xlpf.c1top)={lock_voltage:.5f}
-.ic v(xpll.lp)=0.75 v(xpll.ln)=0.35
+{hold}
+.ic v(vctrl)={deck.control + deck.vctrl_ripple:.5f} v(xpll.xlpf.c1top)={deck.control:.5f}
+{tank}
 {divider_presets(setting)}
-.tran {LOOP_STEP} {stop} 0 {LOOP_STEP}
+.tran {deck.step} {deck.stop} 0 {deck.step}
 """
 
 
+def device_count(setting, body):
+    top = [line for line in body.splitlines() if line.startswith(("x", "X"))]
+    return netlist.count_devices(setting.library(), top)
+
+
+# held runs
+
+def held_run(setting, name, deck):
+    """Tank frequency, VCTRL's mean and drift over the last windows of a held run.
+
+    The varactors ripple VCTRL at twice the tank frequency and shift its mean, so
+    the mean is taken over the same window as the frequency.
+    """
+    nodes = tank_nodes(setting)
+    extra = ["v(xpll.xcoil.mid)"] if nodes else []
+    vectors = ["v(xpll.ckv)", "v(vctrl)"] + [f"v({n})" for n in nodes] + extra
+    waves = setting.run(name, loop_body(setting, deck), vectors, deck.stop)
+    time, ckv = waves["time"], waves["v(xpll.ckv)"]
+    last = (deck.stop - HELD_WINDOW, deck.stop)
+    before = (deck.stop - 2 * HELD_WINDOW, deck.stop - HELD_WINDOW)
+    frequency = tank_frequency(time, ckv, last)
+    drift = frequency - tank_frequency(time, ckv, before)
+    control = measure.window_mean(time, waves["v(vctrl)"], last)
+    tank, vctrl_ripple = tank_state(time, waves, nodes, last, control)
+    return Held(deck.hold, control, frequency, drift, tank, vctrl_ripple)
+
+
+def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANCE):
+    """Lock voltage and tank state of one band from held runs of the whole deck at one step.
+
+    A run from rest at the loop's step settles the varactor gates and their bias first. The
+    runs at the bench's own step then start from its tank state and close in on the target
+    frequency by secants.
+    """
+    target = N_DIV * F_REF
+    settle = held_run(setting, f"{prefix}_settle",
+                      Deck(code, HELD_CONTROL, SETTLE_RUN, hold=HELD_CONTROL,
+                           supply_resistance=supply_resistance))
+    print(f"{prefix}_settle_drift_mhz = {settle.drift / 1e6:.3f}")
+
+    points = []
+    point, hold = settle, HELD_CONTROL
+    for attempt in range(HELD_TRIES):
+        deck = Deck(code, hold, HELD_RUN, step=step, hold=hold, tank=point.tank,
+                    vctrl_ripple=point.vctrl_ripple, supply_resistance=supply_resistance)
+        point = held_run(setting, f"{prefix}_{attempt}", deck)
+        points.append(point)
+        if abs(point.frequency - target) < PRESET_TOLERANCE:
+            break
+        if len(points) == 1:
+            gain = GAIN_GUESS
+        else:
+            gain = ((points[-1].frequency - points[-2].frequency)
+                    / (points[-1].control - points[-2].control))
+        if not gain > 0:
+            raise BenchError(f"the tank does not tune upwards in band {code}: {gain:.3e} Hz/V")
+        hold = point.hold + (target - point.frequency) / gain
+        if not 0.3 < hold < 0.9:
+            raise BenchError(f"band {code} needs VCTRL {hold:.3f} V for {target:.4e} Hz")
+    else:
+        raise BenchError(f"held runs stayed {(point.frequency - target) / 1e6:.3f} MHz off target")
+    print(f"{prefix}_held_runs = {len(points)}")
+    print(f"{prefix}_offset_mhz = {(point.frequency - target) / 1e6:.3f}")
+    print(f"{prefix}_drift_mhz = {point.drift / 1e6:.3f}")
+    if point.tank:
+        rows = [f"{node} {value:.6f}" for node, value in point.tank.items()]
+        rows.append(f"vctrl_ripple {point.vctrl_ripple:.6f}")
+        (setting.folder / f"{prefix}_tank.txt").write_text("\n".join(rows) + "\n")
+    return point
+
+
+# loop runs
+
 LOOP_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(clkout)",
-                "i(vsupply)", "v(vctrl)"]
+                "i(vsupply)", "v(vctrl)", "v(xpll.ckv)"]
 
 
 def loop_edges(waves, vdd):
@@ -71,75 +273,112 @@ def loop_edges(waves, vdd):
                                  ("ref", "v(ref)"), ("fb", "v(fb)"), ("clkout", "v(clkout)"))}
 
 
-def held_frequency(setting, name, code, control):
-    """Tank frequency and VCTRL's mean in the whole deck with the PFD off and VCTRL held.
+def aligned_first_edge(setting, deck, phase_error, name):
+    """REF source's first edge that puts REF at the pins phase_error ahead of the first FB edge.
 
-    The varactors ripple VCTRL at twice the tank frequency and shift its mean, so
-    the mean is taken over the same periods as the frequency.
+    The alignment run's REF comes after that FB edge, so no pump pulse moves it.
     """
-    body = loop_body(setting, code, control, 2e-9, VCO_RUN, VCO_RUN, held=True)
-    waves = setting.run(name, body, ["v(xpll.ck2)", "v(vctrl)"], VCO_RUN)
-    time, ck2 = waves["time"], waves["v(xpll.ck2)"]
-    edges = measure.crossings(time, ck2, mid_level(ck2))
-    frequency = 2 * measure.frequency(edges, VCO_PERIODS)
-    mean = measure.window_mean(time, waves["v(vctrl)"], (edges[-1 - VCO_PERIODS], edges[-1]))
-    return mean, frequency
-
-
-def run(setting, args):
-    # band from the oscillator deck, lock voltage from the whole deck held at the
-    # loop's own step, so the quiet rail carries the whole divider chain as in lock
-    target = N_DIV * F_REF
-    code, _ = nearest_band(setting, target, prefix="preset_band")
-    points = [held_frequency(setting, f"preset_{int(v * 100):03d}", code, v) for v in (0.45, 0.75)]
-    points.append(held_frequency(setting, "preset_refined", code,
-                                 measure.interpolate_control(points, target)))
-    lock_voltage = measure.interpolate_control(points, target)
-    print(f"band = {code}")
-    print(f"preset_vctrl_v = {lock_voltage:.4f}")
-
-    # align the first REF edge at the pins PHASE_ERROR ahead of the first FB edge;
-    # the alignment run's REF comes after that FB edge, so no pump pulse moves it
     guess = 20e-9
-    probe_stop = 24e-9
-    waves = setting.run("loop_align", loop_body(setting, code, lock_voltage, guess, probe_stop,
-                                                 probe_stop), LOOP_VECTORS, probe_stop)
+    probe = dataclasses.replace(deck, first_edge=guess, stop=24e-9)
+    waves = setting.run(name, loop_body(setting, probe), LOOP_VECTORS, probe.stop)
     edges = loop_edges(waves, setting.vdd)
     if edges["refck"].size == 0 or edges["fbck"].size == 0:
         raise BenchError("no REF or FB edge at the pins in the alignment run")
     if edges["fbck"][0] >= edges["refck"][0]:
         raise BenchError("the first FB edge comes after the alignment run's REF edge")
-    first_edge = guess + (edges["fbck"][0] - PHASE_ERROR) - edges["refck"][0]
+    first_edge = guess + (edges["fbck"][0] - phase_error) - edges["refck"][0]
     if first_edge < 1e-9:
         raise BenchError(f"the first FB edge at {edges['fbck'][0]:.3e} s leaves no room for REF")
+    return first_edge
 
-    stop = SETTLE + RESPONSE
-    step_at = SETTLE
-    body = loop_body(setting, code, lock_voltage, first_edge, stop, step_at)
-    top = [line for line in body.splitlines() if line.startswith(("x", "X"))]
-    print(f"devices = {netlist.count_devices(setting.library(), top)}")
-    waves = setting.run("loop", body, LOOP_VECTORS, stop)
+
+def start_offset(waves, edges, held):
+    """Tank frequency over the cycles just before the first REF edge at the pins, less the held run's."""
+    first = edges["refck"][0]
+    window = (max(first - START_WINDOW, 1e-9), first)
+    return tank_frequency(waves["time"], waves["v(xpll.ckv)"], window) - held.frequency
+
+
+def cycle_arrays(waves, edges):
+    """REF edge at the pins, REF-to-FB error and VCTRL just before each REF edge.
+
+    VCTRL carries tens of mV of ripple at twice the tank frequency, whose phase at the REF
+    edge moves as the loop settles, so it is averaged over the two tank cycles before the edge.
+    """
+    reference = edges["refck"]
+    error = measure.edge_gaps(reference, edges["fbck"])
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (vctrl[1:] + vctrl[:-1]) / 2)])
+    end = reference - 50e-12
+    start = end - VCTRL_AVERAGE
+    if start[0] < time[0]:
+        raise BenchError("the first REF edge comes before VCTRL can be averaged")
+    mean = (np.interp(end, time, area) - np.interp(start, time, area)) / VCTRL_AVERAGE
+    return {"ref_time": reference, "error": error, "vctrl": mean}
+
+
+def model_error(cycles, parameters, band):
+    """model_error_pct of the run's cycles against the loop model's replay of the same start.
+
+    parameters is the model's LoopParameters for this corner. The replay starts at the model's
+    own lock voltage for the band, as the run starts at the whole deck's. The model's band table
+    comes from the oscillator deck, whose lock voltage lies about 25 mV from the whole deck's, so
+    a replay from the run's VCTRL would compare a 4 MHz frequency error instead of the settling.
+    """
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    try:
+        from model import agreement, loop
+    except ImportError as error:
+        raise BenchError(f"no loop model to replay the run: {error}") from None
+    for module, names in ((loop, ("LoopParameters", "replay")), (agreement, ("model_error_pct",))):
+        missing = [n for n in names if not hasattr(module, n)]
+        if missing:
+            raise BenchError(f"{module.__name__} lacks {missing}")
+    if not isinstance(parameters, loop.LoopParameters):
+        raise BenchError("the replay needs the model's LoopParameters")
+    run = {key: np.asarray(value, dtype=float) for key, value in cycles.items()}
+    try:
+        vctrl = parameters.lock_voltage(band, N_DIV * F_REF)
+        replayed = loop.replay(parameters, F_REF, band, vctrl, vctrl, PHASE_ERROR,
+                               len(run["ref_time"]))
+        return float(agreement.model_error_pct(run, replayed))
+    except loop.ModelError as error:
+        raise BenchError(f"model replay: {error}") from None
+
+
+def run(setting, args):
+    # band from the oscillator deck, lock voltage and tank state from the whole deck held
+    # at the loop's own step, so the quiet rail carries the whole divider chain as in lock
+    code, _ = nearest_band(setting, N_DIV * F_REF, prefix="preset_band")
+    held = lock_presets(setting, code, LOOP_STEP, "preset")
+    print(f"band = {code}")
+    print(f"preset_vctrl_v = {held.control:.4f}")
+
+    deck = Deck(code, held.control, LOOP_RUN, tank=held.tank,
+                vctrl_ripple=held.vctrl_ripple)
+    deck.first_edge = aligned_first_edge(setting, deck, PHASE_ERROR, "loop_align")
+    body = loop_body(setting, deck)
+    print(f"devices = {device_count(setting, body)}")
+    waves = setting.run("loop", body, LOOP_VECTORS, deck.stop)
     edges = loop_edges(waves, setting.vdd)
+    print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
 
     first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
     print(f"first_gap_ps = {first_gap * 1e12:.2f}")
     if abs(first_gap - PHASE_ERROR) > PHASE_ERROR_TOLERANCE:
         raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
 
-    window, start, end = measure.lock_window(edges["refck"], step_at, LOCK_CYCLES)
+    cycles = cycle_arrays(waves, edges)
+    np.savetxt(setting.folder / "cycles.txt",
+               np.column_stack([cycles["ref_time"], cycles["error"], cycles["vctrl"]]),
+               header=f"band {code} vctrl_v {held.control:.5f} c1_v {held.control:.5f} "
+                      f"phase_error_s {PHASE_ERROR:.3e}\nref_time_s error_s vctrl_v")
+
+    window, start, end = measure.lock_window(edges["refck"], deck.stop, LOCK_CYCLES)
     print(f"lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
     ports = measure.edges_between(edges["ref"], start - T_REF / 2, end - T_REF / 2)
     print(f"port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
     print(f"count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
-    time = waves["time"]
-    current = -measure.window_mean(time, waves["i(vsupply)"], (start, end))
+    current = -measure.window_mean(waves["time"], waves["i(vsupply)"], (start, end))
     print(f"power_mw = {setting.vdd * current * 1e3:.3f}")
-
-    after = edges["refck"][edges["refck"] > step_at]
-    gaps = measure.edge_gaps(after, edges["fbck"])
-    print(f"step_peak_ps = {np.max(np.abs(gaps)) * 1e12:.1f}")
-    print(f"step_final_ps = {np.max(np.abs(gaps[-10:])) * 1e12:.2f}")
-    vctrl = np.interp(after - 50e-12, time, waves["v(vctrl)"])
-    np.savetxt(setting.folder / "step_response.txt",
-               np.column_stack([after - step_at, gaps, vctrl]),
-               header="time_after_step_s gap_s vctrl_v")

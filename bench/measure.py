@@ -225,3 +225,29 @@ def lock_window(reference, before, cycles):
         raise MeasureError(f"{edges.size} reference edges before {before:.4e} s, need {cycles + 1}")
     return edges[:-1], float(edges[0]), float(edges[-1])
 
+
+
+# supply jitter
+
+def interval_error_pp(edges, window, least=8):
+    """Peak-to-peak time-interval error of the edges in [start, stop) against a least-squares line.
+
+    The line takes out the clock's own frequency, so only the wander around it remains. A
+    missing or extra edge would read as a whole period of error, so uneven periods fail.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("non-finite edge time")
+    inside = edges_between(edges, *window)
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} edges in {window}, need {least}")
+    periods = np.diff(inside)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times do not increase")
+    typical = np.median(periods)
+    if np.any(np.abs(periods - typical) > 0.25 * typical):
+        raise MeasureError(f"uneven periods in {window}: a missing or extra edge")
+    index = np.arange(inside.size)
+    offset = inside - inside[0]
+    slope, intercept = np.polyfit(index, offset, 1)
+    return float(np.ptp(offset - (intercept + slope * index)))

@@ -225,3 +225,43 @@ def test_lock_window_takes_the_cycles_just_before():
     with pytest.raises(MeasureError):
         measure.lock_window(reference, 100e-9, 20)
 
+
+
+# supply jitter
+
+def ripple_edges(error_pp, offset=1e-3, ripple=20e6, start=200e-9, stop=400e-9):
+    """600 MHz edges off by `offset` in frequency, with a cosine error over [start, stop).
+
+    The cosine is even about the window's centre, so a straight line takes none of it out.
+    """
+    period = 1 / (600e6 * (1 + offset))
+    time = 5e-9 + np.arange(300) * period
+    centre = (start + stop) / 2
+    wander = error_pp / 2 * np.cos(2 * np.pi * ripple * (time - centre))
+    return time + np.where((time >= start) & (time < stop), wander, 0.0)
+
+
+@pytest.mark.parametrize("error_pp", [5e-12, 11e-12])
+def test_interval_error_of_a_known_sinusoid(error_pp):
+    edges = ripple_edges(error_pp)
+    assert measure.interval_error_pp(edges, (200e-9, 400e-9)) == pytest.approx(error_pp, rel=0.02)
+
+
+def test_interval_error_removes_the_frequency_offset():
+    # 1e-3 off over 200 ns is 200 ps of drift that the line must take out
+    quiet = measure.interval_error_pp(ripple_edges(11e-12, offset=1e-3), (100e-9, 200e-9))
+    assert quiet < 1e-15
+    fast = measure.interval_error_pp(ripple_edges(5e-12, offset=-2e-3), (200e-9, 400e-9))
+    assert fast == pytest.approx(5e-12, rel=0.02)
+
+
+def test_interval_error_fails_on_too_few_or_missing_edges():
+    edges = ripple_edges(5e-12)
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(edges, (200e-9, 210e-9))
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(np.delete(edges, 150), (200e-9, 400e-9))
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp([], (200e-9, 400e-9))
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(np.append(edges, np.nan), (200e-9, 400e-9))

@@ -1,0 +1,52 @@
+"""ripple mode: the whole deck in lock with 20 mV peak-to-peak on VDD through 1 Ohm."""
+import dataclasses
+
+import measure
+from common import BLOCKS, CLKOUT, F_REF, N_DIV, PLL
+from loop_bench import (Deck, LOOP_VECTORS, aligned_first_edge, device_count, lock_presets,
+                        loop_body, loop_edges, start_offset)
+from vco_bench import nearest_band
+
+CELLS = BLOCKS
+PARENTS = [CLKOUT, PLL]
+
+# 200 steps a cycle at 2.4 GHz, from the held runs to the end
+RIPPLE_STEP = 1 / (200 * 2.4e9)
+
+SETTLE = 0.1e-6
+QUIET = 100e-9
+RIPPLE_PP = 20e-3
+SUPPLY_RESISTANCE = 1.0
+
+# ripple frequency and length by mode; the slow case keeps two whole periods
+RIPPLES = {"ripple": (20e6, 200e-9), "ripple-2mhz": (2e6, 1000e-9)}
+
+
+def run(setting, args):
+    frequency, length = RIPPLES[args.mode]
+    code, _ = nearest_band(setting, N_DIV * F_REF, prefix="preset_band")
+    held = lock_presets(setting, code, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE)
+    print(f"band = {code}")
+    print(f"preset_vctrl_v = {held.control:.4f}")
+
+    quiet = (SETTLE, SETTLE + QUIET)
+    ripple = (quiet[1], quiet[1] + length)
+    supply = f"sin({setting.vdd} {RIPPLE_PP / 2} {frequency:.6e} {ripple[0]:.6e} 0)"
+    deck = Deck(code, held.control, ripple[1], step=RIPPLE_STEP, tank=held.tank,
+                vctrl_ripple=held.vctrl_ripple, supply=supply,
+                supply_resistance=SUPPLY_RESISTANCE)
+
+    # REF and FB in step at the pins from the first edge
+    quiet_deck = dataclasses.replace(deck, supply=None)
+    deck.first_edge = aligned_first_edge(setting, quiet_deck, 0.0, "ripple_align")
+    body = loop_body(setting, deck)
+    print(f"devices = {device_count(setting, body)}")
+    waves = setting.run("ripple", body, LOOP_VECTORS, deck.stop)
+    edges = loop_edges(waves, setting.vdd)
+    print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
+
+    reference = measure.edges_between(edges["refck"], *quiet)
+    print(f"quiet_gap_ps = {measure.largest_gap(reference, edges['fbck']) * 1e12:.2f}")
+    print(f"ripple_mhz = {frequency / 1e6:g}")
+    print(f"quiet_ps = {measure.interval_error_pp(edges['clkout'], quiet) * 1e12:.3f}")
+    print(f"sij_ps = {measure.interval_error_pp(edges['clkout'], ripple) * 1e12:.3f}")
