@@ -38,3 +38,7 @@ lock:
 
 clean:
 	rm -rf build
+
+# ripple at 2 MHz, near the loop bandwidth, at typ outside CI
+ripple-2mhz: $(VENV)/ready
+	python3 bench/pll_bench.py ripple-2mhz --corner typ --out build/ripple-2mhz/typ

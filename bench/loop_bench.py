@@ -1,4 +1,5 @@
 """loop mode: the whole transistor deck for 2.0 us from its presets and a 250 ps phase error."""
+import concurrent.futures
 import dataclasses
 import sys
 
@@ -8,6 +9,7 @@ import measure
 import netlist
 from common import (BLOCKS, CLKOUT, F_REF, HERE, LOOP_STEP, N_DIV, PLL, ROOT, T_REF, BenchError,
                     mid_level, reference_pwl)
+import model_bench
 from vco_bench import nearest_band
 
 CELLS = BLOCKS
@@ -27,7 +29,10 @@ SETTLE_RUN = 250e-9
 HELD_RUN = 60e-9
 HELD_WINDOW = 20e-9
 PRESET_TOLERANCE = 0.1e6
-HELD_TRIES = 4
+HELD_TRIES = 6
+# Closer steps than this leave the secant to the drift of the chained held runs, which at
+# slow still moves the tank by 0.3 MHz after 250 ns, so the planned gain stands in.
+SECANT_STEP = 10e-3
 
 # start offset read over the tank cycles just before the first REF edge
 START_WINDOW = 5e-9
@@ -238,13 +243,13 @@ def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANC
         points.append(point)
         if abs(point.frequency - target) < PRESET_TOLERANCE:
             break
-        if len(points) == 1:
-            gain = GAIN_GUESS
-        else:
-            gain = ((points[-1].frequency - points[-2].frequency)
-                    / (points[-1].control - points[-2].control))
-        if not gain > 0:
-            raise BenchError(f"the tank does not tune upwards in band {code}: {gain:.3e} Hz/V")
+        gain = GAIN_GUESS
+        if len(points) > 1 and abs(points[-1].control - points[-2].control) > SECANT_STEP:
+            secant = ((points[-1].frequency - points[-2].frequency)
+                      / (points[-1].control - points[-2].control))
+            if not secant > 0:
+                raise BenchError(f"the tank does not tune upwards in band {code}: {secant:.3e} Hz/V")
+            gain = min(max(secant, GAIN_GUESS / 2), 2 * GAIN_GUESS)
         hold = point.hold + (target - point.frequency) / gain
         if not 0.3 < hold < 0.9:
             raise BenchError(f"band {code} needs VCTRL {hold:.3f} V for {target:.4e} Hz")
@@ -348,6 +353,21 @@ def model_error(cycles, parameters, band):
 
 
 def run(setting, args):
+    # the model's fit runs beside the whole deck, for the replay at the end
+    if setting.behavioural:
+        print("behavioural blocks: the model's fit needs transistor blocks, so model_error_pct "
+              "is not measured", file=sys.stderr)
+        run_loop(setting, None)
+        return
+    fitting = concurrent.futures.ThreadPoolExecutor(1)
+    fitted = fitting.submit(model_bench.fit_corner, setting)
+    try:
+        run_loop(setting, fitted)
+    finally:
+        fitting.shutdown(cancel_futures=True)
+
+
+def run_loop(setting, fitted):
     # band from the oscillator deck, lock voltage and tank state from the whole deck held
     # at the loop's own step, so the quiet rail carries the whole divider chain as in lock
     code, _ = nearest_band(setting, N_DIV * F_REF, prefix="preset_band")
@@ -382,3 +402,5 @@ def run(setting, args):
     print(f"count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
     current = -measure.window_mean(waves["time"], waves["i(vsupply)"], (start, end))
     print(f"power_mw = {setting.vdd * current * 1e3:.3f}")
+    if fitted is not None:
+        print(f"model_error_pct = {model_error(cycles, fitted.result(), code):.2f}")

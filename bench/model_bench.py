@@ -355,7 +355,18 @@ def run(setting, args):
         pool.shutdown(cancel_futures=True)
 
 
-def fit_and_run(setting, pool):
+def fit_corner(setting):
+    """The corner's LoopParameters from the block runs alone, for a bench that replays in the model."""
+    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    try:
+        return fit_parameters(setting, pool)[0]
+    except ModelError as error:
+        raise BenchError(str(error)) from error
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+
+def fit_parameters(setting, pool):
     # block runs that need nothing else
     bank = {code: pool.submit(vco_bench.vco_frequency, setting, f"bank_{code}", code, VMID)
             for code in BANK_CODES}
@@ -417,6 +428,11 @@ def fit_and_run(setting, pool):
         ldet_strobe=sensed["reset_pulse"] + min(thresholds))
     params_file = setting.folder / "loop_parameters.json"
     params_file.write_text(params.to_json() + "\n")
+    return params, picked, params_file
+
+
+def fit_and_run(setting, pool):
+    params, picked, params_file = fit_parameters(setting, pool)
 
     # linear figures with the band the search picks
     for f_ref in REFERENCES:
@@ -425,8 +441,9 @@ def fit_and_run(setting, pool):
         vctrl = params.lock_voltage(code, N_DIV * f_ref)
         current = (params.up_current(vctrl) + params.down_current(vctrl)) / 2
         kvco = params.gain(code, vctrl)
-        figures = open_loop(current, r, c1, params.c2, kvco, N_DIV, f_ref, lag=gain_lag,
-                            delay=params.sampling_delay + delay)
+        figures = open_loop(current, params.r, params.c1, params.c2, kvco, N_DIV, f_ref,
+                            lag=params.gain_lag,
+                            delay=params.sampling_delay + params.divider_delay)
         print(f"band_{name} = {code}")
         print(f"lock_vctrl_{name} = {vctrl:.4f}")
         print(f"gain_mhz_v_{name} = {kvco / 1e6:.2f}")

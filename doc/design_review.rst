@@ -66,16 +66,18 @@ it comes with where that part is not built yet (those parts stand on
      - lock_time would not measure lock
      - Phase-based lock detection (LDET from the PFD), 64 clean cycles and a
        count within one of 384. ``lock_lost`` is armed only after lock.
-     - The PFD block deck prints LDET for both signs of phase error. The
-       logic cases (dead pump, target out of reach) come with the logic.
+     - The logic bench's cases dead_pump (released at 10.8 us, never
+       ``locked`` over 40 us), beyond_top_band and beyond_bottom_band
+       (``search_fail``, never ``locked``) and the three loss-of-lock cases.
    * - R6
      - The model-agreement figure compared the time of the raw VCTRL peak,
        which moves by a third on 0.4 mV of per-cycle ripple.
      - spurious miss of model_agreement
      - VCTRL sampled once a cycle just before each REF edge, and the time of
        the first zero crossing of the phase error.
-     - The loop bench writes VCTRL sampled before each REF edge after the
-       step. The measure and its test come with the model.
+     - ``model/agreement.py`` and its tests: a model waveform with 0.5 mV of
+       per-cycle noise and with C2 moved by 0.2 pF stays under 5%, a doubled
+       gain fails, in both orders.
    * - R7
      - The varactors add 0.35 to 0.9 pF on VCTRL beside C2, and the phase
        margin fell to about 50 degrees at high gain.
@@ -88,15 +90,18 @@ it comes with where that part is not built yet (those parts stand on
      - blocks lock_corners at slow
      - Control window 0.40 to 0.80 V for pump, buffer and oscillator, and a
        reset delay that varies less than 1.5 times over corners.
-     - The pump block deck at 0.40, 0.60 and 0.80 V at every corner, and the
-       PFD block deck's reset pulse at every corner. The pump bench comes
-       later.
+     - The pump bench at 0.40, 0.60 and 0.80 V at every corner. Up and down
+       match within 1.4% over the window, and the reset pulse spans 310 to
+       457 ps (1.47 times).
    * - R9
      - Search failure judged at VMID flags a reachable target or misses an
        unreachable one, depending on the gain.
      - breaks the failure case near its edge
-     - The end band is counted again at VHI or VLO before ``search_fail``.
-     - Comes with the logic.
+     - The end band is counted again at VHI or VLO before ``search_fail``,
+       over 256 reference cycles, because 128 cycles resolve only 0.8 of a
+       count at 5 MHz.
+     - Twelve logic-bench cases with the end band's reach 5 MHz short of and
+       beyond the target at both ends, at 0.6, 1.0 and 1.6 times the gain.
    * - R10
      - A buffer on REF alone put 53 to 109 ps between the ports in lock.
      - blocks the lock rows as measured at the ports
@@ -129,8 +134,9 @@ it comes with where that part is not built yet (those parts stand on
      - wrong band chosen
      - ``pll.sp`` has separate EN (bias) and PFDEN (PFD) ports. The logic
        gets an output ``pfd_en``, low until HOLD is released.
-     - The port split is in ``pll.sp``. The logic's ``pfd_en`` comes with the
-       logic.
+     - The port split is in ``pll.sp``, and ``rtl/vqc_ctrl.sv`` drives
+       ``pfd_en``. The logic bench checks every cycle that ``pfd_en`` and
+       ``hold`` are never high together.
    * - S3
      - The target lies 23 MHz below band 1 and 5 MHz above band 2. An
        MSB-first search ends on the pair 0 and 1 and never counts band 2.
@@ -138,4 +144,86 @@ it comes with where that part is not built yet (those parts stand on
      - The fifth step compares the two adjacent bands that bracket the target
        (last kept and last rejected code), with a logic case whose target is
        just above an even band.
-     - Comes with the logic.
+     - The logic-bench cases fifth_step_above_even_band and
+       fifth_step_above_odd_band, guarded by the planted fault
+       ``fifth_step_wrong_neighbour``.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed from its netlists, failure notes and
+CI run, and the changes that followed went through one more review against
+the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The tank drifted 4.1 MHz between 150 to 200 ns and 400 to 450 ns
+       after start-up (typ, band 7), because the tank swing rectified at the
+       AC-coupled varactor gates and their 52 kOhm, 0.94 pF bias tap took
+       hundreds of ns to recover. Every lock voltage from a short run was 30
+       to 60 mV off, and the loop read 26.4 ps at typ and 49.9 ps at fast.
+     - blocks lock_typical and lock_corners
+     - Gate resistors of 4.0 kOhm straight to VDDQ, so Rg(Cc + Cvar) is
+       about 9 ns against a rail that the rectified charge does not move.
+       The loop and ripple runs preset the tank, the coil current and the
+       gate nodes from a held run of the whole deck at their own step.
+     - The vco bench's ``drift_mhz`` (row vco_drift) at every corner, 0.000
+       to 0.006 MHz. The loop bench prints ``start_offset_mhz``.
+   * - R13
+     - The whole deck took 34 to 36 minutes a corner for 3.0 us, and timed
+       out at 45 minutes on another machine of this kind.
+     - blocks the lock rows as measured, and CI time
+     - One whole-deck run of 2.0 us from the presets and a 250 ps error,
+       with no second step. Its settling is the phase-step response that the
+       model replays.
+     - CI prints each bench's wall time, and the loop bench prints
+       ``devices`` and ``wall_s``.
+   * - R14
+     - The ripple run started its oscillator from rest and settled only
+       0.3 us, which left 1.2 to 2.4 ps over the quiet window against 1 ps.
+     - blocks supply_jitter_floor, CI time
+     - The ripple run is preset in lock as the loop run is, from its own
+       held runs at 200 steps a cycle, and settles 0.1 us.
+     - Row supply_jitter_floor at typ, slow and fast.
+   * - R15
+     - A Rg(Cc + Cvar) of about 55 ns lagged VCTRL steps by 6 to 7 degrees
+       at the 1.2 MHz crossover, which neither the gain table nor the
+       behavioural oscillator shows.
+     - degrades phase_margin, and hides from the model
+     - The same gate network. About 0.85 of a step arrives at once through
+       Cc and the rest within about 9 ns, 0.6 degrees at 1.2 MHz. The model's
+       linear gain carries the measured lag and the sampling delay.
+     - The vco bench's ``gain_lag_pct`` at every corner (-0.25 to 0.47%).
+   * - R16
+     - Pushing reads -170 to -200 MHz/V at DC, because the gate bias follows
+       VDDQ and VDDQ follows VDD at DC.
+     - degrades supply rejection below the ripple row's frequency
+     - No change within the specification. With the gates on VDDQ the ripple
+       at 20 MHz now reaches them about -3.5 dB down instead of -34 dB.
+     - The vco bench prints ``pushing_mhz_v`` at every corner; the ripple
+       bench judges 20 MHz, and ``make ripple-2mhz`` is a recorded run at
+       typ outside CI.
+   * - R17
+     - Behind the real PFD the pump gave +0.9 to +3.2 fC a cycle with REF
+       and FB in phase (the block deck's identical switch edges had shown
+       -0.5 to -0.7 fC), a static offset of 32 to 48 ps at typ.
+     - blocks lock_typical and lock_corners
+     - Each pump switch gate has its own inverter fed from the opposite
+       phase, skewed so each pair makes before it breaks and trimmed for zero
+       charge: -0.21 to +0.24 fC over five corners and the control window.
+     - The pump bench's ``net_charge_fc`` at every corner, and the lock rows.
+   * - R18
+     - With the gate bias on VDDQ, the quiet rail's noise reaches the
+       varactors at the full tuning gain, as the filter resistor's does.
+     - would understate random_jitter
+     - The jitter bench's ``.noise`` takes in vreg, bias and the gate network
+       beside the tank and pump.
+     - Comes with the jitter bench (``signoff/pending``).

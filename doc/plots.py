@@ -3,7 +3,8 @@
 
     python3 doc/plots.py build/signoff/voltquietclock/spec
 
-writes doc/tuning.png (vco bench, every corner) and doc/lock.png (loop bench, typ).
+writes doc/tuning.png (vco bench, every corner) and doc/lock.png (loop bench at typ with the
+model's replay of the same start).
 """
 import pathlib
 import re
@@ -16,9 +17,11 @@ import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "bench"))
-import measure  # noqa: E402
+sys.path.insert(0, str(HERE.parent))
+import common  # noqa: E402
 import loop_bench  # noqa: E402
 import vco_bench  # noqa: E402
+from model.loop import LoopParameters, replay  # noqa: E402
 
 
 def band_table(log):
@@ -50,21 +53,28 @@ def tuning(spec, out):
 
 
 def lock(spec, out):
-    waves = measure.read_wrdata(spec / "loop" / "typ" / "loop" / "waves.txt", loop_bench.LOOP_VECTORS)
-    vdd = 1.2
-    edges = loop_bench.loop_edges(waves, vdd)
-    gaps = measure.edge_gaps(edges["refck"], edges["fbck"])
-    control = np.interp(edges["refck"] - 50e-12, waves["time"], waves["v(vctrl)"])
+    folder = spec / "loop" / "typ"
+    cycles = folder / "cycles.txt"
+    if not cycles.is_file():
+        raise SystemExit(f"no loop run at {folder}")
+    band = int(cycles.read_text().split()[2])
+    run = np.loadtxt(cycles)
+    params = LoopParameters.from_json((folder / "loop_parameters.json").read_text())
+    start = params.lock_voltage(band, common.N_DIV * common.F_REF)
+    model = replay(params, common.F_REF, band, start, start, loop_bench.PHASE_ERROR, len(run))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.plot(edges["refck"] * 1e6, gaps * 1e12, ".", markersize=2)
+    top.plot(run[:, 0] * 1e6, run[:, 1] * 1e12, ".", markersize=2, label="transistors")
+    top.plot(np.asarray(model["ref_time"]) * 1e6, np.asarray(model["error"]) * 1e12, "-",
+             linewidth=0.8, label="model")
     top.axhspan(-25, 25, color="0.9", zorder=0)
     top.set_ylabel("FB after REF (ps)", fontsize=8)
-    bottom.plot(edges["refck"] * 1e6, control, ".", markersize=2)
+    top.legend(fontsize=7)
+    bottom.plot(run[:, 0] * 1e6, run[:, 2], ".", markersize=2)
     bottom.set_ylabel("VCTRL before REF (V)", fontsize=8)
     bottom.set_xlabel("time (us)", fontsize=8)
     for axis in (top, bottom):
         axis.tick_params(labelsize=7)
-    fig.suptitle("Lock from 250 ps and a 500 ps step at 2 us, schematic, loop bench at typ", fontsize=9)
+    fig.suptitle("Lock from a 250 ps phase error at typ, schematic (loop bench) and model", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

@@ -10,7 +10,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Wide single fingers mirrored badly.** The kit model gives an 80 um single-finger PMOS a Vsg 0.23 V higher than the same width in 5 um fingers. Every mirror now uses 5 um fingers.
 - **The buffer could not reach 0.8 V.** A PMOS input pair needs a Vsg of 0.32 to 0.42 V at 10 uA, which 1.14 V does not leave. The buffer has a wide NMOS pair with a wide PMOS load.
 - **The first buffer netlist had positive feedback.** The pair's inputs were swapped.
-- **Net charge per cycle with UP and DN both pulsing 200 ps is -0.47 to -0.74 fC, not zero.** Most of it comes from the switch edges in the first 150 ps. Resizing the switches or driving them harder moved it only between -0.48 and -0.74 fC. It is about 12 ps of static phase offset in lock and is still open.
+- **Behind the PFD the pump gave +0.9 to +3.2 fC a cycle with REF and FB in phase, not the -0.5 to -0.7 fC of the block deck.** The block deck drove all four switches with identical edges. In the loop, the VCTRL-side down switch hung on DN, the PFD's single-inversion output, whose slow edges cut the down current early, while the up switch had the sharp UPB. The zero-charge phase sat 32 to 48 ps off at typ, about the loop's gap at the ports. Each switch gate now has its own inverter fed from the opposite phase, skewed so that each pair makes before it breaks, which gave -0.3 to -0.95 fC.
+- **The residual was trimmed to -0.21 to +0.24 fC** (pump bench, five corners, 0.40 to 0.80 V) with the down switch driver's pull-down (2.0 um) and the up switch driver's pull-up (1.2 um). Complementary dummies on VCTRL and DUMP and equal switch widths left it unchanged, and dummies on the switch pairs' common nodes made it depend more on VCTRL.
+- **Still open at 0.24 fC (5 ps) against the 0.15 fC aimed for,** after those three attempts. At slow the 1.1% DC mismatch over the 460 ps overlap of UP and DN gives 0.2 fC, and a -0.2 fC hump near 0.6 V comes from the switch pairs' common nodes recovering during the pulse. Both scale with the reset pulse, which spans 310 to 457 ps over the corners.
 
 ## Quiet rail
 
@@ -37,6 +39,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The TSPC failed at 2.65 GHz at skew_sf and slow.** The tank buffer's threshold sat above the tank common mode, so CKV's low phase was short and the precharge node reached only 0.5 V. A 3u/4u buffer and wider TSPC stacks fixed it.
 - **The bands moved 12 MHz down** once wire estimates were added. The fixed capacitor was retuned.
 - **The gain varies 2.3 to 2.5 times over the window, bands and corners, against a 1.8 target** (three attempts: L of 0.5 um; L of 0.2 and 0.13 um; L of 1.0 um and a larger coupling capacitor). The varactor threshold rises with VCTRL through body effect and the gate bias cannot exceed VDDQ, so the steepest slope sits near 0.5 V. The gain at 0.6 V stays within 146 to 167 MHz/V over corners. Still open.
+- **The tank drifted 4.1 MHz between 150 to 200 ns and 400 to 450 ns after start-up, and was still moving at 450 ns** (typ, band 7). The rectified gate charge and the start-up kick pulled the 52 kOhm, 0.94 pF bias tap of the varactor gates down by about 60 mV, and 26 kOhm gate resistors behind it let it recover only over hundreds of ns. The gate resistors are now 4.0 kOhm straight to VDDQ, whose 118 pF does not move, and the tap is gone. The vco bench reads a drift of 0.000 to 0.006 MHz at the five corners.
+- **The vco bench read the bands about 0.3% fast,** because its 50 ns runs measured the tank before the gate bias had recovered. It now reads each end of a band after 50 ns of settling, and the fixed tank capacitor was trimmed by 7.9 fF to put band 7 back on 2.40 GHz.
+- **The VCTRL capacitance read 0.52 pF, too low.** A 15 ns ramp saw the varactor partly in series with its coupling capacitor. The bench now takes the charge of a settled 0.1 V step, read from the running integral at the simulator's own points because trap rings the source current by about 10 mA from point to point. It reads 0.655 pF at typ, and C2 was redrawn from 0.79 to 0.74 pF.
+- **The vco bench did not halve.** Its 16 band runs replace 32, but each now settles 50 ns at both ends, and the drift figure needs a 450 ns run from rest, so it takes 6 to 7.5 minutes a corner.
+- **On the first gate network, `gain_lag_pct` read -30%,** because the tank was still drifting by about 1 MHz per 100 ns, which swamps a 3.3 MHz step. The figure means something only where the drift is small.
 
 ## Symmetric divider, splitter and output buffer
 
@@ -64,3 +71,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The loop settled 30 to 60 mV above its preset and missed 25 ps at fast (59 ps).** The tank slows by about 0.3% over the first microseconds: the varactor gates are AC-coupled, the tank swing rectifies at them, and their bias node VBV (52 kOhm into about 5 pF of coupling and filter capacitance) takes hundreds of ns to recover, so a 50 ns oscillator run reads the tank fast. The loop then tracks a slow frequency ramp, which leaves a phase error of the order of 20 ps. Taking the lock voltage from the whole deck with VCTRL held through 5 kOhm brought typ to 7 ps and slow to 13 ps. A 400 ns settled run whose slow nodes preset the loop made typ worse (21 ps), because the tank's start-up transient pulls VBV down again whatever its preset. A CI run with the finished core-clock chain then read 26.4 ps at typ, 21.1 ps at slow and 49.9 ps at fast. A stiffer varactor bias (5 kOhm and 10 pF on VBV for the same 3 MHz pole, and 10 kOhm gate resistors) cut the tank's drift after start-up from 8 MHz, still moving at 400 ns, to 4 MHz settled within 200 ns, but the loop then read 57.6, 56.4 and 37.7 ps, so that change was taken back. The three recorded attempts leave lock_typical unmet at 26.4 ps. The residual is the preset: the lock voltage is still 30 to 60 mV away from where the loop settles, and the slow pole of the filter (about 0.5 us) leaves that error visible at 2 us. Still open.
 - **Pushing reads -190 to -210 MHz/V at every corner, against the 20 MHz/V aimed for.** The varactor gates are biased from VDDQ, and the quiet rail follows VDD at DC by design (a filtered tap of VDD less 0.15 V), so a DC step on VDD moves the bands. At 20 MHz the rail passes about -21 dB of the ripple and the varactor bias filter (3 MHz) another -16 dB or so, so the ripple's share should be far smaller, but the ripple bench that would show it is not built yet. A bias for the varactor gates that does not follow VDD would remove it. Still open.
 - **The divide-by-6 needs 44 devices against a budget of 36.** A static divide-by-6 needs at least six latches of six devices. The loop deck has 247 devices, inside the 260 allowed.
+
+## Loop model
+
+- **The in-phase pump charge blocked lock in the model.** With the pump before its switch drivers, the model bench measured +2.19 fC a cycle, so the model settled with FB 43 ps ahead, past the 36 ps at which LDET fires, and `locked` never rose at 97.5 MHz. With the drivers it measures -0.24 fC and the model locks in 13.2 to 13.9 us.
+- **The LDET sweep stopped with "timestep too small"** on the bench supply's branch at 2 ps and at 2.5 ps. The clock buffers are now fed through 0.1 Ohm and the sweep runs at 2.5 ps.
+- **The varactor capacitance read 1.17 pF** from one step run 60 ns after start-up, because start-up current into VCTRL was counted as step charge. The bench subtracts an identical run without the step and reads 0.657 pF, as the vco bench does.
+- **The bank fit missed by 2.03 MHz at slow.** Measured bands now keep their own values and the fit only fills bands that were not run, within 5 MHz, a fifth of a band step.
+- **The LDET threshold read 42.5 ps at typ (36 ps true) and 15 ps at skew_fs** with 15 ps offset steps. The offsets now step by 4 to 8 ps.
+- **The gate lag reads 1.3 ns, not 10 ns.** About 80% of a VCTRL step reaches the varactors at once through the coupling capacitors, and only the rest follows Rg(Cc + Cvar). The bench fits the first-order lag with the same phase deficit, about 0.6 degrees at the crossover.
+
+## Control logic
+
+- **With 128-cycle windows on the last search step, the fifth step and the end recount, the end band reaching 5 MHz short of the target at high gain never raised `search_fail`.** Band 0 reaching 2395 MHz at VHI counts 383.2 on average, which reads 384, because 5 MHz is 0.8 of a count at 128 cycles. Those three counts now use 256-cycle windows (768 counts, 3.1 MHz a count), so 5 MHz short reads 766 or 767 and 5 MHz beyond reads 769 or 770.
