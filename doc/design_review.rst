@@ -24,13 +24,13 @@ it comes with where that part is not built yet (those parts stand on
      - blocks lock_typical and lock_corners
      - The loop bench presets VCTRL and the C1 node at the lock voltage from
        its own oscillator runs at the loop's time step, presets the dividers,
-       starts 250 ps off, settles 2.0 us and then runs 1.0 us after a 500 ps
-       step. The lock voltage comes from the whole deck with the PFD off and
+       starts 250 ps off and runs 2.0 us (the second step was dropped by
+       R13). The lock voltage comes from the whole deck with the PFD off and
        VCTRL held through 5 kOhm, so the quiet rail and VCTRL's ripple are
        as in lock.
      - The loop bench prints ``first_gap_ps`` and fails unless it is 250 ps
-       within 50 ps. The model test at 0.6, 1.0 and 1.6 times the gain comes
-       with the model.
+       within 50 ps. ``tests/test_model.py`` replays the sequence at 0.6, 1.0
+       and 1.6 times the gain, under 10 ps at the end of 2.0 us.
    * - R2
      - The supply-jitter budget took a delay sensitivity of 1.0, where the
        kit's inverters give 1.3 to 1.9, and a chain of 250 ps where it is
@@ -39,8 +39,8 @@ it comes with where that part is not built yet (those parts stand on
      - Every stage from the tank buffers to the last-but-one output stage runs
        on the quiet rail VDDQ (block vreg), which passes at most 0.2 of the
        ripple at 20 MHz.
-     - The vreg block deck prints the rejection at 20 MHz at every corner.
-       The ripple bench comes with the jitter work.
+     - The vreg block deck prints the rejection at 20 MHz at every corner,
+       and the ripple bench judges supply_jitter at typ, slow and fast.
    * - R3
      - With an NMOS tail the varactors see the whole supply ripple, so
        pushing equals the tuning gain (8 to 11 ps of supply jitter alone).
@@ -57,9 +57,9 @@ it comes with where that part is not built yet (those parts stand on
      - blocks supply_jitter as measured
      - One maximum time step for a whole run, and the oscillator runs that
        preset a deck use that deck's step.
-     - ``bench/pll_bench.py`` sets one step per deck and presets the loop from
-       runs at the loop's step. ``ripple.quiet_ps`` comes with the ripple
-       bench.
+     - Every bench run keeps one step, and the ripple bench takes its presets
+       from held runs at its own 200 steps a cycle. ``ripple.quiet_ps`` over
+       the 100 ns before the ripple is row supply_jitter_floor.
    * - R5
      - A lock test of a count within one of 192 asserted ``locked`` on a dead
        pump and kept it high on a slipping loop.
@@ -210,7 +210,8 @@ the specification alone.
        at 20 MHz now reaches them about -3.5 dB down instead of -34 dB.
      - The vco bench prints ``pushing_mhz_v`` at every corner; the ripple
        bench judges 20 MHz, and ``make ripple-2mhz`` is a recorded run at
-       typ outside CI.
+       typ outside CI: 47.6 ps peak to peak for 20 mV at 2 MHz (schematic),
+       with no row to hold it.
    * - R17
      - Behind the real PFD the pump gave +0.9 to +3.2 fC a cycle with REF
        and FB in phase (the block deck's identical switch edges had shown

@@ -1,60 +1,81 @@
 # voltquietclock
 
-voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG13G2 at 1.2 V. An LC oscillator runs at 2.4 GHz and is divided by 4, and the last divide-by-2 is a symmetric static divider that sets a 50% duty cycle without trim. The oscillator's tail source sits at the top and every stage between the tank and the last output inverter runs from a quiet local rail, because the PLL shares its supply with the switching cores it clocks.
+voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG13G2 at 1.2 V. An LC oscillator runs at 2.4 GHz and is divided by 4, and the last divide-by-2 is a symmetric static divider that sets a 50% duty cycle without trim. The oscillator's tail source sits at the top and every stage between the tank and the last output inverter runs from a quiet local rail, because the PLL shares its supply with the switching cores it clocks. A small control block brings the loop up: it waits for the bias, searches the oscillator's 16 bands against the reference, releases the loop and watches it for lock.
 
 ```
               +-----+   UP/UPB   +----+        +-----+       +-----------------+
  REF 100 MHz->| pfd |----------->| cp |--VCTRL-| lpf |------>| vco + coil      |--CKV 2.4 GHz
          +--->|     |   DN/DNB   |    |<-DUMP->|cpbuf|       | 16 bands        |
          |    +-----+--LDET      +----+        +-----+       +-----------------+
-         |                                                           |
-         |  FB 100 MHz  +------+  QB  +--------------------------+   | CKV
-         +--------------| div6 |<-----| clkout: splitter, divsym |<--+ tspc /2, CK2 1.2 GHz
+         |       |                                 ^ HOLD, VSET       ^ B[3:0]   | CKV
+         |       v LDET                            |                  |          |
+         |    +------------------------------------------------------+          |
+         |    | vqc_ctrl (REF domain): sequencer, band search, lock   |<- CNT -+  |
+         |    +------------------------------------------------------+        |  |
+         |  FB 100 MHz  +------+  QB  +--------------------------+            |  |
+         +--------------| div6 |<-----| clkout: splitter, divsym |<-----------+--+ tspc /2, CK2 1.2 GHz
                CNT 300  +------+      | (sym /2), outbuf         |----> CLKOUT 600 MHz, 1 pF
                                       +--------------------------+
-  bias: IPUMP IVCO IAMP IREG, VMID VLO VHI        vreg: VDDQ for vco buffers, tspc, clkout
+  bias: IPUMP IVCO IAMP IREG, VMID VLO VHI        vreg: VDDQ for vco buffers, varactor gates, tspc, clkout
 ```
 
 ## Results
 
-Every figure is from the schematic with kit devices, junction areas and estimated wire loads, made by `signoff run signoff/voltquietclock.toml` in CI (run folder `build/signoff/voltquietclock/spec/BENCH/CORNER`). The loop runs on transistors with the band, dividers, VCTRL and the C1 node preset. Figures that come from the model, the ripple, pump and jitter benches, the logic and the layout do not exist yet and stand on `signoff/pending`.
+Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone (run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). Rows on transistors come from the schematic with kit devices, junction areas and estimated wire loads, and nothing is extracted yet. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs on the schematic. The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows of the jitter bench and the logic's flow, which are not built yet, stand on `signoff/pending`.
 
-| Row | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
-|---|---|---|---|---|---|---|---|
-| vco_low: lowest tank frequency (GHz) | at most 2.34 | 2.234 | 2.171 | 2.292 | 2.247 | 2.233 | met |
-| vco_high: highest tank frequency (GHz) | at least 2.46 | 2.580 | 2.526 | 2.624 | 2.601 | 2.580 | met |
-| band_overlap: least overlap of adjacent bands (%) | at least 30 | 66.1 | 62.2 | 67.2 | 66.3 | 66.6 | met |
-| duty: core clock at 1 pF (%) | 48 to 52 | 49.65 | 50.14 | 49.94 | 50.52 | 49.78 | met |
-| duty_mismatch: 20 seeds at typ, mean and 3 sigma (%) | 48 to 52 | 49.60 +- 1.18 | | | | | met |
-| lock_typical: REF to FB at the PFD's flops (ps) | at most 25 | 26.4 | | | | | unmet, pending |
-| lock_corners (ps) | at most 25 | 26.4 | 21.1 | 49.9 | | | unmet at typ and fast, pending |
-| lock_count: core-clock cycles off 120 | 0 | 0 | 0 | 0 | | | met |
-| power in lock, 1 pF load included (mW) | at most 36 | 12.5 | | | | | met |
-| lock_detect_both_signs: LDET readings wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Row | Source | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
+|---|---|---|---|---|---|---|---|---|
+| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic, loop | at most 25 | 6.34 | 3.46 | 15.78 | | | met |
+| lock_count: core-clock cycles off 120 | schematic, loop | 0 | 0 | 0 | 0 | | | met |
+| model_agreement: model against the loop run (%) | model and schematic, loop | at most 20 | 4.56 | 1.23 | 12.53 | | | met |
+| power in lock, 1 pF load included (mW) | schematic, loop | at most 36 | 12.46 | | | | | met |
+| supply_jitter: 20 mV at 20 MHz on VDD (ps peak to peak) | schematic, ripple | at most 12 | 5.93 | 7.50 | 5.76 | | | met (stretch 6: missed at slow) |
+| supply_jitter_floor: the same over the quiet 100 ns (ps) | schematic, ripple | at most 1 | 0.23 | 0.44 | 0.43 | | | met |
+| vco_low: lowest tank frequency (GHz) | schematic, vco | at most 2.34 | 2.233 | 2.169 | 2.295 | 2.244 | 2.231 | met |
+| vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.580 | 2.527 | 2.624 | 2.604 | 2.576 | met |
+| band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.1 | 63.3 | 63.7 | 68.0 | 63.7 | met |
+| bandwidth at 97.5 / 100 / 102.5 MHz (MHz) | model | 1 to 3 | 1.87 / 1.98 / 2.07 | 2.05 / 2.14 / 2.12 | 1.53 / 1.85 / 1.63 | 1.98 / 2.06 / 2.12 | 1.89 / 2.02 / 2.09 | met |
+| phase_margin, worst of the three (deg) | model | at least 50 | 61.3 | 60.6 | 58.7 | 61.8 | 60.8 | met |
+| lock_time: cold start with the logic, worst of the three (us) | model and RTL | at most 20 | 13.9 | 13.9 | 13.9 | 13.9 | 13.9 | met |
+| reference_spur, worst of 0.40 / 0.60 / 0.80 V (dBc) | schematic, pump | at most -40 | -100.4 | -98.5 | -101.5 | -98.7 | -99.5 | met |
+| reference_spur_mismatch: 10 seeds at typ, worst (dBc) | schematic, pump | at most -40 | -97.2 | | | | | met |
+| duty: core clock at 1 pF (%) | schematic, duty | 48 to 52 | 49.65 | 50.14 | 49.94 | 50.52 | 49.78 | met |
+| duty_mismatch: 20 seeds at typ, mean less 3 sigma (%) | schematic, duty | 48 to 52 | 48.42 | | | | | met |
+| logic_bench, logic_cases: failed and run cases | RTL in Icarus against the model | 0, at least 6 | 0 of 26 | | | | | met |
+| random_jitter (estimate) | | at most 1.5 | | | | | | no bench yet, pending |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | | | | no flow yet, pending |
+| vco_drift (own row): tank drift after start-up (MHz) | schematic, vco | at most 0.5 | 0.002 | 0.006 | 0.005 | 0.000 | 0.003 | met |
+| lock_detect_both_signs (own row): LDET readings wrong | schematic, ldet | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
-Further figures of the same runs:
+The three planted faults (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught by the same run.
+
+Further figures of the same run:
 
 | Figure | typ | slow | fast | skew_sf | skew_fs |
 |---|---|---|---|---|---|
-| gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 168 | 163 | 164 | 162 | 172 |
-| pushing at DC through the quiet rail (MHz/V) | -201 | -192 | -200 | -211 | -203 |
-| capacitance of the varactors on VCTRL (pF) | 0.52 | 0.68 | 0.76 | 0.50 | 0.53 |
-| loop: band, lock voltage (V) | 7, 0.571 | 4, 0.541 | 10, 0.593 | | |
-| loop: gap at the ports (ps) | 48.6 | 51.2 | 65.1 | | |
-| loop: devices in the whole deck | 247 | 247 | 247 | | |
+| gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 163 | 168 | 145 | 173 | 158 |
+| pushing at DC through the quiet rail (MHz/V) | -182 | -172 | -171 | -199 | -171 |
+| capacitance of the varactors on VCTRL (pF) | 0.655 | 0.686 | 0.709 | 0.613 | 0.721 |
+| gain lag 100 ns after a 20 mV step (%) | 0.47 | -0.01 | -0.04 | -0.25 | -0.25 |
+| pump net charge at 0.40 / 0.60 / 0.80 V, in phase at the pins (fC) | 0.09 / -0.18 / 0.01 | 0.24 / -0.14 / -0.16 | 0.17 / -0.05 / 0.09 | 0.11 / -0.10 / 0.10 | -0.03 / -0.21 / -0.16 |
+| loop: band, preset lock voltage (V) | 7, 0.596 | 4, 0.570 | 10, 0.616 | | |
+| loop: tank's start offset from its held frequency (MHz) | 0.10 | -0.17 | 0.30 | | |
+| loop: gap at the ports (ps) | 28.9 | 26.8 | 31.1 | | |
+| loop: devices in the whole deck | 255 | 255 | 255 | | |
+| loop bench wall time in CI, with every other bench beside it (min) | 30.5 | 29.0 | 39.9 | | |
 
-The loop locks on transistors at every corner with the right count, but over the last 20 cycles before the step it is still settling: the preset lock voltage lies 30 to 60 mV from where the loop ends up, and the filter's slow pole (about 0.5 us) leaves that visible at 2 us. doc/failures.md records the three attempts. The rows of the loop model, random jitter, reference spur, supply jitter and the logic have no bench yet. Random jitter will be an estimate from device noise and simulated sensitivities when its bench exists, and the noiseless runs above say nothing about it.
+The loop settles from its 250 ps error within about 0.5 us at typ and then sits at the pump's small static offset (about -6 ps at typ). The model's replay of the same start follows it within 4.6% at typ. The 2.0 us of the whole deck take about 18.5 minutes at typ on a quiet machine of this kind, so the specification's single transistor run serves and the split into a behavioural settling run is not used. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter will be an estimate from device noise and simulated sensitivities when its bench exists, and the noiseless runs above say nothing about it.
 
 ## Getting started
 
-On a fresh machine of this project's kind (ngspice, the IHP kit under `$PDK_ROOT` and `signoff` installed), each of these makes its own Python environment in `build/venv` first:
+On a fresh machine of this project's kind (ngspice, Icarus Verilog, Yosys, the IHP kit under `$PDK_ROOT` and `signoff` installed), each of these makes its own Python environment in `build/venv` first:
 
 ```
 make loop
 make test
 ```
 
-The first runs the closed loop on transistors at the typical corner and prints its figures (about 35 minutes). The second is the test command: the unit tests of the measurement code, then the whole sign-off run `signoff run signoff/voltquietclock.toml`. `.ci/run` does the same and prints the open items and each bench's wall time.
+The first runs the closed loop on transistors at the typical corner and prints its figures (about 25 minutes). The second is the test command: the unit tests of the measurement code, the model and the logic bench's figures, then the whole sign-off run `signoff run signoff/voltquietclock.toml`. `.ci/run` does the same and prints the open items and each bench's wall time.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
@@ -63,29 +84,48 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Folder | Contents |
 |---|---|
 | spice | one block a file, and the parents `pll.sp` and `clkout.sp` |
-| bench | `pll_bench.py` (benches vco, loop and duty), its measurement code, block decks in `blocks`, behavioural blocks in `behavioural` |
+| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `duty_bench.py`, `ldet_bench.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
+| model | the edge-by-edge loop model, its linear figures, the fits from block runs and the agreement measure |
+| rtl, tb | the control logic and its cocotb testbench, closed around the model |
 | tables | gm/ID and inverter delay tables with their generator (`make tables`) |
 | signoff | the configuration, the copied limits and the pending list |
-| doc | design review table, failure notes |
-| tests | unit tests of the measurement code |
+| doc | design review table, failure notes, plots and their generator |
+| tests | unit tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
 
 ## Benches
 
-`bench/pll_bench.py` serves every bench. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, simulates in its own folder under `$SIGNOFF_DIR`, keeps one maximum time step for each ngspice run and fails when a simulation or a measurement fails.
+`bench/pll_bench.py MODE` serves every transistor bench. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, simulates in its own folder under `$SIGNOFF_DIR`, keeps one maximum time step for each ngspice run and fails when a simulation or a measurement fails.
 
 | Bench | What it runs |
 |---|---|
-| vco | every band at VCTRL 0.40 and 0.80 V through the TSPC, with bias and quiet rail, at 50 steps a cycle; gain and pushing at the band nearest 2.4 GHz; the capacitance the varactors put on VCTRL |
-| loop | band search and lock voltage from the whole deck with the PFD off and VCTRL held, an alignment run, then 3.0 us of the whole transistor deck: 250 ps phase error, 2.0 us settling, a 500 ps reference phase step, 1.0 us response |
-| duty | TSPC driven at 2.4 GHz through a kit buffer on the quiet rail, then splitter, symmetric divider and output buffer into 1 pF, with the feedback divider on QB |
+| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current, then 2.0 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
+| ripple | the whole deck at 200 steps a cycle, preset in lock from its own held runs, 0.1 us of settling, 100 ns quiet, then 200 ns of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm |
+| vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
+| pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, and the reference spur through the filter and the tuning gain |
+| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter), the linear figures at 97.5, 100 and 102.5 MHz, and the cold start with the logic under cocotb |
+| duty | TSPC driven at 2.4 GHz through a kit buffer, then splitter, symmetric divider and output buffer into 1 pF, with the feedback divider on QB |
+| ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step |
+| logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 
-The same loop sequence runs on behavioural blocks (`make loop-behavioural`, XSPICE oscillator and dividers) in under two minutes, and any block can be swapped back with `--behavioural`.
+`make loop-behavioural` runs the loop bench's sequence on behavioural blocks (XSPICE oscillator and dividers) in a few minutes, without the model replay, and any block can be swapped back with `--behavioural`. The block decks in `bench/blocks` are design aids for one block at a time (`python3 bench/run_block.py DECK --corner typ`); their figures are not sign-off figures.
 
-The block decks in `bench/blocks` are design aids for one block at a time: `python3 bench/run_block.py DECK --corner typ` (see each deck's title for the cells it needs). Their figures are not sign-off figures.
+## Control logic
+
+`rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 64 reference cycles, holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) is counted again with VCTRL at VHI or VLO, and a count still on the wrong side raises `search_fail`. The loop is then released, `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | bit 0 enable, bit 1 restart (self-clearing), bit 2 band override |
+| 1 | BAND_OVR | band used when override is set |
+| 2 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 search_fail, bits 6:4 state |
+| 3 | BAND | band chosen by the search |
+| 4, 5 | COUNT | last count, low and high byte |
+
+`vset` selects VMID (00), VLO (01) or VHI (10). The analog selector in front of the filter is not built yet, so `spice/pll.sp` ties VSET to VMID.
 
 ## Plots
 
-`doc/plots.py` made these from the CI sign-off run of the figures above (`python3 doc/plots.py build/signoff/voltquietclock/spec`). Both come from the schematic.
+`doc/plots.py` made these from the sign-off run named under Results (`python3 doc/plots.py build/signoff/voltquietclock/spec`). The tuning curves come from the schematic; the lock transient shows the schematic's loop run at typ with the model's replay of the same start.
 
 ![Tuning curves](doc/tuning.png)
 
@@ -93,6 +133,6 @@ The block decks in `bench/blocks` are design aids for one block at a time: `pyth
 
 ## Open items
 
-`signoff/pending` lists every row that is unmet or has no bench yet and every part of the specification not built yet, each with its reason, and CI prints it. The main ones are the control logic, the loop model, the pump, ripple and jitter benches, the drawn block, lock at the fast corner and the loop bench's run time. Design failures met so far, with their causes and fixes, are in `doc/failures.md`, and the review of the plan is in `doc/design_review.rst`.
+`signoff/pending` lists every row that is unmet or has no bench yet and every part of the specification not built yet, each with its reason, and CI prints it. The main ones are the random-jitter bench, the logic's OpenROAD flow, the drawn clkout block with its pulse-width estimator and layout fault, the datasheet, the crossings, the analog VSET selector and the pump's residual net charge. Design failures met so far, with their causes and fixes, are in `doc/failures.md`, and the review of the plan is in `doc/design_review.rst`.
 
-The block decks' own `.control` measures have no unit tests. Only the measurement code of `bench/pll_bench.py` (in `bench/measure.py` and `bench/netlist.py`) is tested, by `tests/`.
+The block decks' own `.control` measures have no unit tests. The measurement code of the benches (`bench/measure.py`, `bench/oscillator_measure.py`, `bench/pump_measure.py`, `bench/netlist.py`), the model (`model/`) and the logic bench's figures (`tb/test_figures.py`) are tested by `tests/` and `tb/test_figures.py`.

@@ -68,9 +68,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Whole loop
 
 - **The loop run needed 192 time points a nanosecond instead of 120.** The varactors used the kit's rf model (rfmode=1), whose non-quasi-static nodes held the step near 2.3 ps on every divider edge, and 3.0 us of the whole deck would have taken about 45 minutes. The varactors use the plain PSP model (rfmode=0). The deck now runs at 122 points a nanosecond, and the bands moved down by about 1%, so the fixed tank capacitor was made 1.4% smaller.
-- **The loop settled 30 to 60 mV above its preset and missed 25 ps at fast (59 ps).** The tank slows by about 0.3% over the first microseconds: the varactor gates are AC-coupled, the tank swing rectifies at them, and their bias node VBV (52 kOhm into about 5 pF of coupling and filter capacitance) takes hundreds of ns to recover, so a 50 ns oscillator run reads the tank fast. The loop then tracks a slow frequency ramp, which leaves a phase error of the order of 20 ps. Taking the lock voltage from the whole deck with VCTRL held through 5 kOhm brought typ to 7 ps and slow to 13 ps. A 400 ns settled run whose slow nodes preset the loop made typ worse (21 ps), because the tank's start-up transient pulls VBV down again whatever its preset. A CI run with the finished core-clock chain then read 26.4 ps at typ, 21.1 ps at slow and 49.9 ps at fast. A stiffer varactor bias (5 kOhm and 10 pF on VBV for the same 3 MHz pole, and 10 kOhm gate resistors) cut the tank's drift after start-up from 8 MHz, still moving at 400 ns, to 4 MHz settled within 200 ns, but the loop then read 57.6, 56.4 and 37.7 ps, so that change was taken back. The three recorded attempts leave lock_typical unmet at 26.4 ps. The residual is the preset: the lock voltage is still 30 to 60 mV away from where the loop settles, and the slow pole of the filter (about 0.5 us) leaves that error visible at 2 us. Still open.
-- **Pushing reads -190 to -210 MHz/V at every corner, against the 20 MHz/V aimed for.** The varactor gates are biased from VDDQ, and the quiet rail follows VDD at DC by design (a filtered tap of VDD less 0.15 V), so a DC step on VDD moves the bands. At 20 MHz the rail passes about -21 dB of the ripple and the varactor bias filter (3 MHz) another -16 dB or so, so the ripple's share should be far smaller, but the ripple bench that would show it is not built yet. A bias for the varactor gates that does not follow VDD would remove it. Still open.
-- **The divide-by-6 needs 44 devices against a budget of 36.** A static divide-by-6 needs at least six latches of six devices. The loop deck has 247 devices, inside the 260 allowed.
+- **The loop settled 30 to 60 mV above its preset and missed 25 ps at fast (59 ps).** The tank slows by about 0.3% over the first microseconds: the varactor gates are AC-coupled, the tank swing rectifies at them, and their bias node VBV (52 kOhm into about 5 pF of coupling and filter capacitance) takes hundreds of ns to recover, so a 50 ns oscillator run reads the tank fast. The loop then tracks a slow frequency ramp, which leaves a phase error of the order of 20 ps. Taking the lock voltage from the whole deck with VCTRL held through 5 kOhm brought typ to 7 ps and slow to 13 ps. A 400 ns settled run whose slow nodes preset the loop made typ worse (21 ps), because the tank's start-up transient pulls VBV down again whatever its preset. A CI run with the finished core-clock chain then read 26.4 ps at typ, 21.1 ps at slow and 49.9 ps at fast. A stiffer varactor bias (5 kOhm and 10 pF on VBV for the same 3 MHz pole, and 10 kOhm gate resistors) cut the tank's drift after start-up from 8 MHz, still moving at 400 ns, to 4 MHz settled within 200 ns, but the loop then read 57.6, 56.4 and 37.7 ps, so that change was taken back. The three recorded attempts leave lock_typical unmet at 26.4 ps. The residual was put down to the preset at the time. The pump bench later showed that most of it was the pump's static offset (+2.2 fC a cycle behind the PFD, about 50 ps), and the loop bench found the PFD's DN flop starting high at fast. It was closed by the oscillator's gate network (R12 in the review table), the pump's switch drivers and the tank preset below.
+- **Pushing reads -170 to -200 MHz/V at every corner, against the 20 MHz/V aimed for.** The varactor gates are biased from VDDQ, and the quiet rail follows VDD at DC by design (a filtered tap of VDD less 0.15 V), so a DC step on VDD moves the bands. Since the gate resistors go straight to VDDQ, the gates follow the rail up to about 18 MHz, and at 20 MHz they see it about -3.5 dB down. The ripple bench reads 6.0 ps at 20 MHz at typ, inside the 12 ps row. Near the loop bandwidth the loop gain is still low: `make ripple-2mhz` read 47.6 ps peak to peak at typ with the same 20 mV at 2 MHz (run folder `build/ripple-2mhz/typ`, schematic). No row covers 2 MHz; a gate bias that does not follow VDD would remove it and waits until the specification is met.
+- **The tank started 1.4 to 1.9 MHz off its held frequency** when the loop run was preset from the tank, coil and gate nodes alone. VCTRL had been preset at its mean although it carries about 57 mV peak to peak at twice the tank frequency, which put a 20 mV step on its mean, and IVCO, VDDQ and the pump and buffer nodes sat at their DC operating point. The loop bench now presets VCTRL at its value at the chosen instant, where the coil current peaks, and hands those nodes over too. The start offset reads 0.10 MHz at typ and 0.31 MHz at fast.
+- **The PFD's DN flop came up high at fast** from the operating point, so VCTRL fell 240 mV before the first REF edge and the start offset read -19.8 MHz. The presets table now starts both flops idle.
+- **Tank frequency windows read up to 1.7 MHz off at fast,** because the TSPC makes CKV's periods alternate (415 and 419 ps). The bench reads the tank over an even number of CKV periods.
+- **The held runs at slow never reached the target within 0.1 MHz.** In one run the settle run still drifted by 0.36 MHz, two chained 60 ns runs 4 mV apart then differed by only 0.02 MHz, and the secant through them threw the next try to 0.70 V. The secant now stands only for steps over 10 mV and within half to twice the planned gain, and six tries are allowed.
+- **The loop read 55.2 ps with the pump before its switch drivers, and the ripple bench's quiet floor 0.92 ps.** The loop was settling towards a -53 ps static offset. With the drivers the loop reads 6.3 ps at typ and the quiet floor 0.25 ps.
+- **The divide-by-6 needs 44 devices against a budget of 36.** A static divide-by-6 needs at least six latches of six devices. With the pump's switch drivers the loop deck has 255 devices, inside the 260 allowed.
 
 ## Loop model
 
