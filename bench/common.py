@@ -67,13 +67,28 @@ class Setting:
         parts += [p.read_text() for p in self.parents]
         return "\n".join(parts)
 
-    def run(self, name, body, vectors, stop):
-        """Run one deck in its own folder and return its waveforms."""
+    def simulate(self, name, deck):
+        """Write deck into its own folder beside the corner's header and cells, run ngspice there
+        and return the folder and the log. Fails on an ngspice error."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(run_block.spiceinit())
         (folder / "header.spice").write_text(self.header)
         (folder / "cells.spice").write_text(self.cells)
+        (folder / "deck.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "deck.log").write_text(log)
+        failed = [line for line in log.splitlines()
+                  if line.lower().startswith("error") or "aborted" in line
+                  or "timestep too small" in line]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed in {folder}: {failed[:3] or result.returncode}")
+        return folder, log
+
+    def run(self, name, body, vectors, stop):
+        """Run one transient deck in its own folder and return its waveforms."""
         includes = "\n".join(f".include {p}" for p in self.parents)
         probes = " ".join(vectors)
         deck = f"""* voltquietclock {name}
@@ -92,21 +107,37 @@ wrdata waves.txt {probes}
 .endc
 .end
 """
-        (folder / "deck.sp").write_text(deck)
-        (folder / "waves.txt").unlink(missing_ok=True)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / "deck.log").write_text(log)
-        failed = [line for line in log.splitlines()
-                  if line.lower().startswith("error") or "aborted" in line
-                  or "timestep too small" in line]
-        if result.returncode != 0 or failed:
-            raise BenchError(f"ngspice failed in {folder}: {failed[:3] or result.returncode}")
+        (self.folder / name / "waves.txt").unlink(missing_ok=True)
+        folder, _ = self.simulate(name, deck)
         waves = measure.read_wrdata(folder / "waves.txt", list(vectors))
         if waves["time"][-1] < stop * 0.999:
             raise BenchError(f"{name} stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
         return waves
+
+    def run_ac(self, name, body, nodes, frequency):
+        """Complex voltage of each node at one frequency from an AC run of the cells alone."""
+        values = " ".join(f"real(v({n})) imag(v({n}))" for n in nodes)
+        deck = f"""* voltquietclock {name}
+.include header.spice
+.include cells.spice
+{body}
+.ac lin 1 {frequency:g} {frequency:g}
+.control
+run
+print {values}
+.endc
+.end
+"""
+        folder, log = self.simulate(name, deck)
+        found = {}
+        for line in log.splitlines():
+            words = line.replace("=", " ").split()
+            if len(words) == 2 and words[0].startswith(("real(", "imag(")):
+                found[words[0]] = float(words[1])
+        missing = [n for n in nodes if f"real(v({n}))" not in found or f"imag(v({n}))" not in found]
+        if missing:
+            raise BenchError(f"AC run in {folder} printed no value of {missing}")
+        return {n: complex(found[f"real(v({n}))"], found[f"imag(v({n}))"]) for n in nodes}
 
 
 def mid_level(wave):

@@ -7,9 +7,10 @@ import numpy as np
 
 import measure
 import netlist
-from common import (BLOCKS, CLKOUT, F_REF, HERE, LOOP_STEP, N_DIV, PLL, ROOT, T_REF, BenchError,
+from common import (BLOCKS, CLKOUT, F_REF, HERE, LOOP_STEP, N_DIV, PLL, T_REF, BenchError,
                     mid_level, reference_pwl)
-import model_bench
+import model_bench  # puts the project root on the path for the model package
+from model import agreement, loop
 from vco_bench import nearest_band
 
 CELLS = BLOCKS
@@ -330,16 +331,6 @@ def model_error(cycles, parameters, band):
     comes from the oscillator deck, whose lock voltage lies about 25 mV from the whole deck's, so
     a replay from the run's VCTRL would compare a 4 MHz frequency error instead of the settling.
     """
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    try:
-        from model import agreement, loop
-    except ImportError as error:
-        raise BenchError(f"no loop model to replay the run: {error}") from None
-    for module, names in ((loop, ("LoopParameters", "replay")), (agreement, ("model_error_pct",))):
-        missing = [n for n in names if not hasattr(module, n)]
-        if missing:
-            raise BenchError(f"{module.__name__} lacks {missing}")
     if not isinstance(parameters, loop.LoopParameters):
         raise BenchError("the replay needs the model's LoopParameters")
     run = {key: np.asarray(value, dtype=float) for key, value in cycles.items()}

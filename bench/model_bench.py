@@ -7,7 +7,6 @@ import sys
 import numpy as np
 
 import measure
-import run_block
 import vco_bench
 from common import BLOCKS, CLKOUT, N_DIV, ROOT, T_REF, BenchError, mid_level
 
@@ -287,40 +286,13 @@ def divider_delay(setting):
 
 def filter_values(setting):
     """R, C1 and C2 of the drawn filter from one small-signal point, hold switches off."""
-    folder = setting.folder / "filter"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(run_block.spiceinit())
-    (folder / "header.spice").write_text(setting.header)
-    (folder / "cells.spice").write_text(setting.cells)
-    deck = f"""* voltquietclock filter values
-.include header.spice
-.include cells.spice
-Vdd vdd 0 {setting.vdd}
+    body = f"""Vdd vdd 0 {setting.vdd}
 Vset vset 0 {VMID}
 Xlpf vdd 0 vctrl vset 0 vdd lpf
 Rbias vset vctrl 1G
-Iprobe 0 vctrl dc 0 ac 1
-.ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}
-.control
-run
-print real(v(vctrl)) imag(v(vctrl)) real(v(xlpf.c1top)) imag(v(xlpf.c1top))
-.endc
-.end
-"""
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    found = {}
-    for line in log.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0].startswith(("real(", "imag(")):
-            found[words[0]] = float(words[1])
-    names = ["real(v(vctrl))", "imag(v(vctrl))", "real(v(xlpf.c1top))", "imag(v(xlpf.c1top))"]
-    if result.returncode != 0 or any(name not in found for name in names):
-        raise BenchError(f"filter AC run failed in {folder}")
-    vctrl = complex(found[names[0]], found[names[1]])
-    c1top = complex(found[names[2]], found[names[3]])
+Iprobe 0 vctrl dc 0 ac 1"""
+    found = setting.run_ac("filter", body, ["vctrl", "xlpf.c1top"], FILTER_FREQUENCY)
+    vctrl, c1top = found["vctrl"], found["xlpf.c1top"]
     admittance = 1 / vctrl - 1e-9
     return fit.filter_values(FILTER_FREQUENCY, admittance, c1top / vctrl)
 

@@ -1,11 +1,9 @@
 """pump mode: net charge per cycle, zero-charge phase and reference spur of PFD, pump, buffer and filter."""
-import subprocess
 
 import numpy as np
 
 import measure
 import pump_measure
-import run_block
 import vco_bench
 from common import F_REF, N_DIV, T_REF, BenchError
 
@@ -119,39 +117,14 @@ def pump_point(setting, control):
 
 def filter_impedance(setting, control, varactors):
     """Impedance of the filter with the varactors' capacitance on VCTRL, from an AC run."""
-    folder = setting.folder / f"filter_{round(control * 100):03d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(run_block.spiceinit())
-    (folder / "header.spice").write_text(setting.header)
-    (folder / "cells.spice").write_text(setting.cells)
-    deck = f"""* voltquietclock filter impedance
-.include header.spice
-.include cells.spice
-Vdd vdd 0 {setting.vdd}
+    body = f"""Vdd vdd 0 {setting.vdd}
 Vset vset 0 {control}
 Xlpf vdd 0 vctrl vset 0 vdd lpf
 Cvaractors vctrl 0 {varactors:.6e}
 Rhold vset vctrl {HOLD_RESISTANCE:g}
-Iprobe 0 vctrl dc 0 ac 1
-.ac lin 1 {F_REF:g} {F_REF:g}
-.control
-run
-print real(v(vctrl)) imag(v(vctrl))
-.endc
-.end
-"""
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    found = {}
-    for line in log.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] in ("real(v(vctrl))", "imag(v(vctrl))"):
-            found[words[0][:4]] = float(words[1])
-    if result.returncode != 0 or set(found) != {"real", "imag"}:
-        raise BenchError(f"filter AC run failed in {folder}")
-    return complex(found["real"], found["imag"])
+Iprobe 0 vctrl dc 0 ac 1"""
+    name = f"filter_{round(control * 100):03d}"
+    return setting.run_ac(name, body, ["vctrl"], F_REF)["vctrl"]
 
 
 # oscillator
