@@ -58,3 +58,8 @@ clean:
 # ripple at 2 MHz, near the loop bandwidth, at typ outside CI
 ripple-2mhz: $(VENV)/ready
 	python3 bench/pll_bench.py ripple-2mhz --corner typ --out build/ripple-2mhz/typ
+
+# the logic through the stock OpenROAD flow, timed at the slow and the fast corner
+.PHONY: flow
+flow:
+	python3 flow/flow_bench.py --out build/flow
