@@ -164,7 +164,7 @@ Vref refsrc 0 pwl({reference_pwl(deck.first_edge, deck.stop, deck.stop, setting.
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd 0 ref hi {pfd_enable} lo hi {' '.join(hi_lo)} clkout cnt fb ldet vctrl pll
+Xpll vdd 0 ref hi {pfd_enable} lo hi lo lo {' '.join(hi_lo)} clkout cnt fb ldet vctrl pll
 Cload clkout 0 1p
 Ccount cnt 0 5f
 {hold}

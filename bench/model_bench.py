@@ -35,6 +35,9 @@ LAG_STOP = 160e-9
 
 # pump and detector
 PUMP_CONTROLS = (0.40, 0.60, 0.80)
+# Past the window the pump's sources run out of headroom. Pull-in after release swings VCTRL
+# there, so the model takes the currents at these points and at VDD too.
+COMPLIANCE_CONTROLS = (0.0, 0.15, 1.05)
 DETECTOR_STEP = 2e-12
 SWEEP_STEP = 2.5e-12
 # The clock buffers' supply goes through a small resistor. Tied straight to its source, the
@@ -83,7 +86,7 @@ def lag_run(setting, name, code, low, high):
 def pump_body(setting):
     """Bias, pump and buffer for each control voltage and side, the switches held by tie cells."""
     lines = [f"Vdd vdd 0 {setting.vdd}", "Xhi hi vdd 0 sg13g2_tiehi", "Xlo lo vdd 0 sg13g2_tielo"]
-    for control in PUMP_CONTROLS:
+    for control in pump_points(setting):
         for side, gates in (("up", "hi lo lo hi"), ("dn", "lo hi hi lo")):
             n = f"{side}{tag(control)}"
             lines += [
@@ -100,17 +103,26 @@ def pump_body(setting):
 
 
 def pump_currents(setting):
-    vectors = [f"i(vprobe{side}{tag(v)})" for v in PUMP_CONTROLS for side in ("up", "dn")]
+    """Up and down currents at every point of pump_points."""
+    controls = pump_points(setting)
+    vectors = [f"i(vprobe{side}{tag(v)})" for v in controls for side in ("up", "dn")]
     waves = setting.run("pump_dc", pump_body(setting), vectors, 20e-9)
     window = (15e-9, 20e-9)
     up = [measure.window_mean(waves["time"], waves[f"i(vprobeup{tag(v)})"], window)
-          for v in PUMP_CONTROLS]
+          for v in controls]
     down = [-measure.window_mean(waves["time"], waves[f"i(vprobedn{tag(v)})"], window)
-            for v in PUMP_CONTROLS]
-    for value in up + down:
-        if not 10e-6 < value < 200e-6:
-            raise BenchError(f"pump current {value * 1e6:.2f} uA: bias or switch not working")
+            for v in controls]
+    for control, i_up, i_down in zip(controls, up, down):
+        if control in PUMP_CONTROLS and not (10e-6 < i_up < 200e-6 and 10e-6 < i_down < 200e-6):
+            raise BenchError(f"pump current {i_up * 1e6:.2f} / {i_down * 1e6:.2f} uA at "
+                             f"{control} V: bias or switch not working")
+        if not (-1e-6 < i_up < 200e-6 and -1e-6 < i_down < 200e-6):
+            raise BenchError(f"pump current {i_up * 1e6:.2f} / {i_down * 1e6:.2f} uA at {control} V")
     return up, down
+
+
+def pump_points(setting):
+    return sorted(PUMP_CONTROLS + COMPLIANCE_CONTROLS + (setting.vdd,))
 
 
 # detector: reset pulse, sampling delay, net charge and the lock-detect threshold
@@ -300,6 +312,44 @@ Iprobe 0 vctrl dc 0 ac 1"""
 
 # cold start under the logic
 
+# presets in hold
+
+PRESET_STOP = 4e-6
+PRESET_START = 0.3
+
+
+def preset_body(setting):
+    return f"""Vdd vdd 0 {setting.vdd}
+Xbias vdd 0 vdd ipump ivco iamp ireg vmid vlo vhi bias
+XLR ireg ireg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xmid vdd 0 vmid vlo vhi 0 0 set_mid vsel
+Xlo vdd 0 vmid vlo vhi vdd 0 set_lo vsel
+Xhi vdd 0 vmid vlo vhi 0 vdd set_hi vsel
+Xbias2 vdd 0 vdd ipump2 ivco2 iamp2 ireg2 vmid2 vlo2 vhi2 bias
+XLR2 ireg2 ireg2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xheld vdd 0 vmid2 vlo2 vhi2 0 0 set_held vsel
+Xlpf vdd 0 vctrl set_held vdd 0 lpf
+.ic v(vctrl)={PRESET_START} v(xlpf.c1top)={PRESET_START}
+.tran 1n {PRESET_STOP} 0 1n
+"""
+
+
+def preset_values(setting):
+    """VMID, VLO and VHI through the selector, and the time constant of C1 charging to VMID
+    in hold from PRESET_START."""
+    vectors = ["v(set_mid)", "v(set_lo)", "v(set_hi)", "v(xlpf.c1top)"]
+    waves = setting.run("presets", preset_body(setting), vectors, PRESET_STOP)
+    vmid, vlo, vhi = (float(waves[v][-1]) for v in vectors[:3])
+    if not vlo < vmid < vhi:
+        raise BenchError(f"presets out of order: VLO {vlo:.3f}, VMID {vmid:.3f}, VHI {vhi:.3f} V")
+    c1 = waves["v(xlpf.c1top)"]
+    level = PRESET_START + (1 - np.exp(-1)) * (vmid - PRESET_START)
+    crossed = measure.crossings(waves["time"], c1, level)
+    if crossed.size == 0:
+        raise BenchError("presets: C1 never came within 1/e of VMID in hold")
+    return vmid, vlo, vhi, float(crossed[0])
+
+
 def lock_time(setting, params_file, f_ref):
     if not LOGIC_BENCH.exists():
         raise BenchError(f"no logic bench at {LOGIC_BENCH}, so lock_time cannot be measured")
@@ -347,6 +397,7 @@ def fit_parameters(setting, pool):
     chain = pool.submit(divider_delay, setting)
     sweep = pool.submit(ldet_threshold, setting)
     drawn = pool.submit(filter_values, setting)
+    held = pool.submit(preset_values, setting)
     points = [(code, VMID, job.result()) for code, job in bank.items()]
 
     # bands the search picks, from the bank alone
@@ -361,7 +412,7 @@ def fit_parameters(setting, pool):
     lag_jobs = [pool.submit(lag_run, setting, name, middle, low, low + step)
                 for name, step in (("lag_step", LAG_STEP), ("lag_plain", 0.0))]
     up, down = pumps.result()
-    pulses = pool.submit(pump_pulses, setting, float(np.interp(VMID, PUMP_CONTROLS, up)))
+    pulses = pool.submit(pump_pulses, setting, float(np.interp(VMID, pump_points(setting), up)))
 
     for code in used:
         points += [p for p in window[code].result() if p[1] != VMID or p[0] not in BANK_CODES]
@@ -385,20 +436,26 @@ def fit_parameters(setting, pool):
     print(f"reset_pulse_ps = {sensed['reset_pulse'] * 1e12:.1f}")
     print(f"sampling_delay_ps = {sensed['sampling_delay'] * 1e12:.1f}")
     print(f"net_charge_fc = {sensed['net_charge'] * 1e15:.3f}")
+    vmid, vlo, vhi, hold_tau = held.result()
+    print(f"preset_vmid_v = {vmid:.4f}")
+    print(f"preset_vlo_v = {vlo:.4f}")
+    print(f"preset_vhi_v = {vhi:.4f}")
+    print(f"hold_tau_ns = {hold_tau * 1e9:.1f}")
     thresholds = sweep.result()
     print(f"ldet_threshold_up_ps = {thresholds[0] * 1e12:.1f}")
     print(f"ldet_threshold_dn_ps = {thresholds[1] * 1e12:.1f}")
-    for control, i_up, i_down in zip(PUMP_CONTROLS, up, down):
+    for control, i_up, i_down in zip(pump_points(setting), up, down):
         print(f"pump_up_ua_{tag(control)} = {i_up * 1e6:.3f}")
         print(f"pump_down_ua_{tag(control)} = {i_down * 1e6:.3f}")
 
     params = LoopParameters(
         controls=list(CONTROLS), bands=bands, pump_up=up, pump_down=down,
-        pump_controls=list(PUMP_CONTROLS), net_charge=sensed["net_charge"],
+        pump_controls=pump_points(setting), net_charge=sensed["net_charge"],
         reset_pulse=sensed["reset_pulse"], divider_delay=delay, r=r, c1=c1,
         c2=c2_drawn + cvar, n=N_DIV, gain_lag=gain_lag,
         sampling_delay=max(sensed["sampling_delay"], 0.0),
-        ldet_strobe=sensed["reset_pulse"] + min(thresholds))
+        ldet_strobe=sensed["reset_pulse"] + min(thresholds),
+        vmid=vmid, vlo=vlo, vhi=vhi, hold_time_constant=hold_tau)
     params_file = setting.folder / "loop_parameters.json"
     params_file.write_text(params.to_json() + "\n")
     return params, picked, params_file

@@ -3,8 +3,9 @@
 
     python3 doc/plots.py build/signoff/voltquietclock/spec
 
-writes doc/tuning.png (vco bench, every corner) and doc/lock.png (loop bench at typ with the
-model's replay of the same start).
+writes doc/tuning.png (vco bench, every corner), doc/lock.png (loop bench at typ with the
+model's replay of the same start) and doc/cold_start.png (model bench at typ: the logic in Icarus
+against the model from EN to lock at 100 MHz).
 """
 import pathlib
 import re
@@ -79,12 +80,45 @@ def lock(spec, out):
     fig.savefig(out, dpi=90)
 
 
+def cold_start(spec, out):
+    folder = spec / "model" / "typ"
+    trace = folder / "cold_100" / "cold_start_given_trace.csv"
+    if not trace.is_file():
+        raise SystemExit(f"no cold start trace at {trace}")
+    rows = np.genfromtxt(trace, delimiter=",", names=True)
+    if rows.size < 100 or not np.all(np.isfinite(rows["vctrl_v"])):
+        raise SystemExit(f"{trace}: short or garbled trace")
+    params = LoopParameters.from_json((folder / "loop_parameters.json").read_text())
+    time = rows["ref_time_us"]
+    enabled = time[np.argmax(rows["hold"] > 0)] if np.any(rows["hold"] > 0) else time[0]
+    tank = [params.frequency(int(b), v) / 1e9 for b, v in zip(rows["band"], rows["vctrl_v"])]
+    fig, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    axes[0].plot(time, tank, linewidth=0.8)
+    axes[0].axhline(common.N_DIV * common.F_REF / 1e9, color="0.6", linewidth=0.6)
+    axes[0].set_ylabel("tank (GHz)", fontsize=8)
+    axes[1].plot(time, rows["vctrl_v"], linewidth=0.8)
+    axes[1].set_ylabel("VCTRL (V)", fontsize=8)
+    axes[2].step(time, rows["band"], where="post", linewidth=0.8, label="band")
+    axes[2].step(time, 16 * rows["locked"], where="post", linewidth=0.8, label="locked")
+    axes[2].set_ylabel("band code", fontsize=8)
+    axes[2].set_xlabel("time (us)", fontsize=8)
+    axes[2].legend(fontsize=7, loc="center right")
+    for axis in axes:
+        axis.axvline(enabled, color="0.8", linewidth=0.6)
+        axis.tick_params(labelsize=7)
+    fig.suptitle("Cold start at 100 MHz, typ: the logic in Icarus against the model (model bench)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: plots.py SIGNOFF_SPEC_FOLDER")
     spec = pathlib.Path(sys.argv[1])
     tuning(spec, HERE / "tuning.png")
     lock(spec, HERE / "lock.png")
+    cold_start(spec, HERE / "cold_start.png")
 
 
 if __name__ == "__main__":

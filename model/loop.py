@@ -44,6 +44,7 @@ class LoopParameters:
     vmid: float = 0.6
     vlo: float = 0.45
     vhi: float = 0.75
+    hold_time_constant: float = 0.0
     pump_controls: list = None
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
@@ -72,12 +73,14 @@ class LoopParameters:
             if len(values) != pump_controls.size or not np.all(np.isfinite(values)):
                 raise ModelError(f"{name} needs one finite current at each pump control point")
         scalars = ("net_charge", "reset_pulse", "divider_delay", "r", "c1", "c2", "gain_lag",
-                   "sampling_delay", "ldet_strobe", "vmid", "vlo", "vhi")
+                   "sampling_delay", "ldet_strobe", "vmid", "vlo", "vhi", "hold_time_constant")
         for name in scalars:
             if not math.isfinite(float(getattr(self, name))):
                 raise ModelError(f"{name} is not a number")
         if self.r <= 0 or self.c1 <= 0 or self.c2 < 0:
             raise ModelError("the filter needs R > 0, C1 > 0 and C2 >= 0")
+        if self.hold_time_constant < 0:
+            raise ModelError("the hold time constant can't be negative")
         if min(self.reset_pulse, self.divider_delay, self.gain_lag, self.sampling_delay,
                self.ldet_strobe) < 0:
             raise ModelError("delays cannot be negative")
@@ -353,7 +356,7 @@ class Loop:
         """Run the filter and tank towards stop, halting at the next divider count."""
         p = self.params
         span = min(stop - self.time, MAX_CHUNK)
-        held = p.preset(self.vset) if self.hold else None
+        held = self.c1_voltage if self.hold else None
         stretch = _Stretch(p, self.band, self.vctrl, self.c1_voltage, self.lagged,
                            self._current(), held)
         cycles, _ = stretch.cycles(span)
@@ -382,8 +385,14 @@ class Loop:
         next_ref = ref_time + self.period
         self.next_ref = next_ref
 
+        # In hold, C1 charges towards the preset through the ladder, the selector and its switch,
+        # and VCTRL follows it on its own much smaller capacitance.
         if self.hold:
-            self.vctrl = self.c1_voltage = p.preset(self.vset)
+            target = p.preset(self.vset)
+            tau = p.hold_time_constant
+            settled = 1.0 if tau == 0 else -math.expm1(-self.period / tau)
+            self.c1_voltage += (target - self.c1_voltage) * settled
+            self.vctrl = self.c1_voltage
         if not self.pfd_en:
             self.up = self.dn = False
             self.pump_on = {"up": False, "dn": False}

@@ -1,16 +1,16 @@
 * pll: voltquietclock core-clock PLL
-* The filter's preset input takes VMID until the VLO/VHI selector of the control logic exists.
-.subckt pll VDD VSS REF EN PFDEN HOLD HOLDB B0 B1 B2 B3 CLKOUT CNT FB LDET VCTRL
+.subckt pll VDD VSS REF EN PFDEN HOLD HOLDB VSET0 VSET1 B0 B1 B2 B3 CLKOUT CNT FB LDET VCTRL
 
 * bias and quiet rail
 Xbias VDD VSS EN ipump ivco iamp ireg vmid vlo vhi bias
+Xvsel VDD VSS vmid vlo vhi VSET0 VSET1 vset vsel
 Xvreg VDD VSS ireg vddq vreg
 
 * detector, pump and filter
 Xpfd VDD VSS PFDEN REF FB up upb dn dnb LDET pfd
 Xcp VDD VSS up upb dn dnb VCTRL dump ipump cp
 Xcpbuf VDD VSS VCTRL dump iamp cpbuf
-Xlpf VDD VSS VCTRL vmid HOLD HOLDB lpf
+Xlpf VDD VSS VCTRL vset HOLD HOLDB lpf
 
 * oscillator
 Xcoil lp ln VSS coil

@@ -268,6 +268,14 @@ class ClosedLoop:
                 "search_fail": bool(last.search_fail), "vctrl": round(last.vctrl, 4),
                 "cycles": len(self.records)}
 
+    def trace(self):
+        """One line a reference cycle, for plots."""
+        lines = ["ref_time_us,error_ps,vctrl_v,band,hold,pfd_en,locked"]
+        for r in self.records:
+            lines.append(f"{r.ref_time * 1e6:.5f},{r.error * 1e12:.2f},{r.vctrl:.5f},"
+                         f"{r.band},{r.hold},{r.pfd_en},{r.locked}")
+        return "\n".join(lines) + "\n"
+
     def ever(self, name, start=0):
         return any(getattr(r, name) for r in self.records[start:])
 

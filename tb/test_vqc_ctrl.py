@@ -31,6 +31,7 @@ def case(function):
             if folder and benches and benches[-1].records:
                 figures = benches[-1].summary()
                 pathlib.Path(folder, f"{function.__name__}.json").write_text(json.dumps(figures))
+                pathlib.Path(folder, f"{function.__name__}_trace.csv").write_text(benches[-1].trace())
     return cocotb.test()(run)
 
 

@@ -230,6 +230,24 @@ def test_hold_ties_vctrl_to_its_preset():
     assert len(edges) == pytest.approx(3 * 2.5305e9 / 8 / F_REF, abs=1)
 
 
+@pytest.mark.parametrize("preset, start", [("hi", 0.6), ("lo", 0.6)])
+def test_hold_settles_with_its_time_constant(preset, start):
+    params = dataclasses.replace(planned(), hold_time_constant=10 / F_REF)
+    loop = Loop(params, F_REF, 7, start, phase_error=1e-9)
+    loop.hold, loop.pfd_en, loop.vset = True, False, preset
+    target = params.preset(preset)
+    for cycle_count in range(1, 21):
+        cycle = loop.advance()
+        expected = target + (start - target) * math.exp(-cycle_count / 10)
+        assert cycle.vctrl == pytest.approx(expected, abs=1e-6), cycle_count
+    assert loop.c1_voltage == pytest.approx(cycle.vctrl, abs=1e-9)
+
+
+def test_negative_hold_time_constant_fails():
+    with pytest.raises(ModelError):
+        dataclasses.replace(planned(), hold_time_constant=-1e-9)
+
+
 def test_dead_pump_never_settles():
     params = planned()
     loop = Loop(params, F_REF, 7, 0.6, phase_error=STEP)
