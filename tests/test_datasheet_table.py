@@ -1,0 +1,118 @@
+import pathlib
+import shutil
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_table  # noqa: E402
+from datasheet_table import TableError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "datasheet_values.csv"
+
+
+@pytest.fixture
+def spec(tmp_path):
+    shutil.copy(CASE, tmp_path / "values.csv")
+    return tmp_path
+
+
+@pytest.mark.parametrize("numbers", [[2.0, 7.0, 3.0], [7.0, 3.0, 2.0]])
+def test_worst_of_a_max_row_is_the_largest(numbers):
+    assert datasheet_table.worst({"max": 12}, numbers) == 7.0
+
+
+@pytest.mark.parametrize("numbers", [[58.7, 61.4], [61.4, 58.7]])
+def test_worst_of_a_min_row_is_the_smallest(numbers):
+    assert datasheet_table.worst({"min": 50}, numbers) == 58.7
+
+
+@pytest.mark.parametrize("numbers", [[49.1, 51.3], [51.3, 49.1]])
+def test_worst_of_a_window_is_furthest_from_its_middle(numbers):
+    assert datasheet_table.worst({"min": 48, "max": 52}, numbers) == 51.3
+
+
+def test_corners_and_three_references(spec):
+    values = datasheet_table.read_values(spec)
+    cells = datasheet_table.cells_of({"name": "lock_corners", "max": 25}, values["lock_corners"])
+    assert cells == {"typ": "2.95", "slow": "1.84", "fast": "10.45"}
+    cells = datasheet_table.cells_of({"name": "bandwidth", "min": 1, "max": 3}, values["bandwidth"])
+    assert cells == {"typ": "1.874 / 1.979 / 2.067"}
+
+
+def test_samples_give_their_worst(spec):
+    values = datasheet_table.read_values(spec)
+    cells = datasheet_table.cells_of({"name": "reference_spur_mismatch", "max": -40},
+                                     values["reference_spur_mismatch"])
+    assert cells == {"typ": "worst -97.16 of 3 samples"}
+
+
+def test_statistic_keeps_both_ends(spec):
+    values = datasheet_table.read_values(spec)
+    cells = datasheet_table.cells_of({"name": "duty_mismatch", "min": 48, "max": 52},
+                                     values["duty_mismatch"])
+    assert cells == {"typ": "49.33 / 50.64 (3sigma of 20 samples)"}
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(TableError):
+        datasheet_table.cells_of({"name": "x", "max": 1}, [("nocorner", 1.0)])
+
+
+def test_garbled_value_fails(spec):
+    text = (spec / "values.csv").read_text().replace("10.45", "ten")
+    (spec / "values.csv").write_text(text)
+    with pytest.raises(TableError):
+        datasheet_table.read_values(spec)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError):
+        datasheet_table.read_values(tmp_path)
+
+
+def test_wrong_header_fails(spec):
+    (spec / "values.csv").write_text("name,value\nlock,1\n")
+    with pytest.raises(TableError):
+        datasheet_table.read_values(spec)
+
+
+# jitter budget
+
+JITTER = ROOT / "tests" / "cases" / "datasheet_jitter.log"
+
+
+@pytest.fixture
+def jitter_spec(tmp_path):
+    folder = tmp_path / "jitter" / "typ"
+    folder.mkdir(parents=True)
+    shutil.copy(JITTER, folder / "command.log")
+    return tmp_path
+
+
+def test_budget_adds_groups_in_power(jitter_spec):
+    text = datasheet_table.budget(jitter_spec, "a run")
+    # reference 0.0350 and dividers 0.1354 add to 0.1398 in power, not 0.1704 in amplitude
+    assert "| Reference path and dividers | 0.1 | 0.14 | 1.2% |" in text
+    assert "| Oscillator: tank, coil, tail source and its reference | 0.2 | 1.00 | 61.8% |" in text
+    assert "| Total | 0.35 | 1.28 | |" in text
+
+
+def test_budget_without_a_source_fails(jitter_spec):
+    log = jitter_spec / "jitter" / "typ" / "command.log"
+    log.write_text(log.read_text().replace("rj_pump_ps", "rj_pumps_ps"))
+    with pytest.raises(TableError):
+        datasheet_table.budget(jitter_spec, "a run")
+
+
+def test_budget_with_a_garbled_figure_fails(jitter_spec):
+    log = jitter_spec / "jitter" / "typ" / "command.log"
+    log.write_text(log.read_text().replace("rj_gate_ps = 0.0734", "rj_gate_ps = 0.07.34"))
+    with pytest.raises(TableError):
+        datasheet_table.budget(jitter_spec, "a run")
+
+
+def test_budget_without_a_run_fails(tmp_path):
+    with pytest.raises(TableError):
+        datasheet_table.budget(tmp_path, "a run")

@@ -7,9 +7,9 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
  REF 100 MHz->| pfd |----------->| cp |--VCTRL-| lpf |------>| vco + coil      |--CKV 2.4 GHz
          +--->|     |   DN/DNB   |    |<-DUMP->|cpbuf|       | 16 bands        |
          |    +-----+--LDET      +----+        +-----+       +-----------------+
-         |       |                                 ^ HOLD, VSET       ^ B[3:0]   | CKV
-         |       v LDET                            |                  |          |
-         |    +------------------------------------------------------+          |
+         |       |                          HOLD ^  ^ VSET           ^ B[3:0]   | CKV
+         |       v LDET                          |  |                |          |
+         |    +----------------------------------|--+-- vsel <- VMID VLO VHI    |
          |    | vqc_ctrl (REF domain): sequencer, band search, lock   |<- CNT -+  |
          |    +------------------------------------------------------+        |  |
          |  FB 100 MHz  +------+  QB  +--------------------------+            |  |
@@ -88,9 +88,11 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | model | the edge-by-edge loop model, its linear figures, the fits from block runs, the agreement measure and the pulse-width estimator of the output buffer |
 | layout | the gdstk script of the drawn clkout block (`make layout`), and the finger merge of its extraction for the loop's decks (`make extract`) |
 | rtl, tb | the control logic and its cocotb testbench, closed around the model |
+| flow | the OpenROAD flow configuration, SDC and timing script of the control logic (`make flow`) |
+| crossings | the configuration and script of the short benches at the specification's crossings (`make crossings`), outside CI |
 | tables | gm/ID and inverter delay tables with their generator (`make tables`) |
 | signoff | the two configurations (the loop in `voltquietclock.toml`, the drawn block alone in `clkout.toml`), the copied limits and the pending list |
-| doc | design review table, failure notes, plots and their generator |
+| doc | the datasheet and its table generator, the crossings record, design review table, failure notes, plots and their generators |
 | tests | unit tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
 
 ## Benches
@@ -106,7 +108,9 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter), the linear figures at 97.5, 100 and 102.5 MHz, and the cold start with the logic under cocotb |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step |
+| jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
+| flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
 
 `make loop-behavioural` runs the loop bench's sequence on behavioural blocks (XSPICE oscillator and dividers) in a few minutes, without the model replay, and any block can be swapped back with `--behavioural`. The block decks in `bench/blocks` are design aids for one block at a time (`python3 bench/run_block.py DECK --corner typ`); their figures are not sign-off figures.
 
@@ -122,7 +126,9 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | 3 | BAND | band chosen by the search |
 | 4, 5 | COUNT | last count, low and high byte |
 
-`vset` selects VMID (00), VLO (01) or VHI (10). The analog selector in front of the filter is not built yet, so `spice/pll.sp` ties VSET to VMID.
+`vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The model bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (404 ns at typ), and the model holds VCTRL with that time constant.
+
+The logic goes through the kit's stock OpenROAD flow by `flow/run_flow.sh` (`make flow`), with REF at 102.5 MHz and CNT at 330 MHz (the top band's highest tank frequency at fast, 2.62 GHz, over 8). The clocks are asynchronous, and each crossing is bounded by one period of its capturing clock without a hold check: the count window into CNT, the done toggle and the held count back into REF, LDET into its synchroniser, and the reset's release in CNT. Routed, the block has 1089 standard cells (fill excluded) and 16,664 um2 of cell area at 44% utilisation of a 195 by 193 um core, with 144 flip-flops. The flow bench times the routed block at the slow and the fast Liberty corner one at a time with a 5% derate, from the flow's single nominal extraction: worst setup slack 0.382 ns (slow, the CNT counter's carry chain), worst hold slack 0.094 ns (fast, the reset synchroniser's removal check), and no detailed-route violation.
 
 ## Drawn block
 

@@ -101,6 +101,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The LDET threshold read 42.5 ps at typ (36 ps true) and 15 ps at skew_fs** with 15 ps offset steps. The offsets now step by 4 to 8 ps.
 - **The gate lag reads 1.3 ns, not 10 ns.** About 80% of a VCTRL step reaches the varactors at once through the coupling capacitors, and only the rest follows Rg(Cc + Cvar). The bench fits the first-order lag with the same phase deficit, about 0.6 degrees at the crossover.
 
+- **In hold the model set VCTRL and C1 to their preset at once.** C1 (22 pF) charges through the ladder's 15 kOhm taps, the preset selector and its own hold switch, with a time constant of 404 ns at typ (the model bench's presets run, C1 from 0.3 V to VMID), so VCTRL still moves during the first search count. The model bench now measures the presets and that time constant, and the model moves C1 towards the preset by it every reference cycle in hold. The cold start picks the same bands and locks in the same 13.2 to 13.9 us at typ.
+- **Pull-in after release drove VCTRL to 1.45 V in the model's cold start,** above VDD, because the pump table held its 0.40 and 0.80 V currents beyond the control window. The model bench now also reads the pump's currents at 0, 0.15 and 1.05 V and at VDD, where the up source falls to zero, and VCTRL peaks at 0.97 V before each REF edge at typ. The lock time did not change.
+
 ## Control logic
 
 - **With 128-cycle windows on the last search step, the fifth step and the end recount, the end band reaching 5 MHz short of the target at high gain never raised `search_fail`.** Band 0 reaching 2395 MHz at VHI counts 383.2 on average, which reads 384, because 5 MHz is 0.8 of a count at 128 cycles. Those three counts now use 256-cycle windows (768 counts, 3.1 MHz a count), so 5 MHz short reads 766 or 767 and 5 MHz beyond reads 769 or 770.
+
+## Random-jitter estimate
+
+- **The first pump, filter and bias estimates were 10^5 to 10^9 too large.** ngspice's noise summary line for a whole device does not hold the sum of that device's sources with the kit's compiled models (PSP, rppd): one pump mirror device read 2.0e-5 V against 2.2e-11 V summed. Each device's noise is now the sum of its own source lines, and every `.noise` point must add up to ngspice's total within 2%.
+- **The linearity kicks landed on the wrong phase.** The kick plan spaced the kicks with the tank period fitted at 50 steps a cycle, which runs 0.12% slow against 200, so the phases drifted by 0.4 cycle over the run and the double kick read -0.43 times the kick it copied. The plan corrects the period for trap's (2 pi / steps)^2 / 12, and each extra kick is compared with the impulse sensitivity at its own measured phase.
+- **The estimate reads 1.28 ps at typ against 0.35 ps planned.** The plan counted the tank's white noise (0.12 ps) but not the tail current's flicker: the vco's tail reference device and the bias block's PMOS mirror into IVCO, both multiplied by the 1:40 tail mirror, put the tank's flicker corner near 70 MHz (1.00 ps from the oscillator, 0.59 ps from the bias). The row (1.5 ps) is met and its stretch (1.2 ps) is not.
+
+## Logic flow
+
+- **The reset crossing's bound missed by 0.14 ns.** A set_max_delay from an input port counts the port's input delay (2.93 ns), so the bound from rst_n to the CNT reset synchroniser is the port budget plus one CNT period.
+- **check_setup reported ldet without an input delay, and its synchroniser's D pin as unconstrained,** with the max delay in place. A 0 ns input delay on REF gives the port a clock, and the max delay then replaces the clock relation.
