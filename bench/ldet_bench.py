@@ -32,6 +32,8 @@ Cupb upb 0 8f
 Cdn dn 0 8f
 Cdnb dnb 0 8f
 Cldet ldet 0 3f
+* the PFD's dynamic nodes have no DC path, which leaves the operating point NaN at ss and -40 C
+.options rshunt=1e12
 .tran {STEP} {LDET_STOP} 0 {STEP}
 """
         waves = setting.run(f"ldet_{case}", body, ["v(ldet)"], LDET_STOP)

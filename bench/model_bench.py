@@ -228,6 +228,8 @@ Cupb upb 0 8f
 Cdn dn 0 8f
 Cdnb dnb 0 8f
 Cldet ldet 0 3f
+* the PFD's dynamic nodes have no DC path, which leaves the operating point NaN at ss and -40 C
+.options rshunt=1e12
 .tran {SWEEP_STEP} {stop} 0 {SWEEP_STEP}
 """
 

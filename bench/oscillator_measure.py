@@ -33,6 +33,11 @@ def window_frequency(edges, start, stop):
     return 1.0 / period
 
 
+def division(fast_edges, slow_edges, start, stop):
+    """Frequency of the fast train over that of the slow one, over the same window."""
+    return window_frequency(fast_edges, start, stop) / window_frequency(slow_edges, start, stop)
+
+
 # start-up drift and gain lag
 
 def drift(edges, early, late):

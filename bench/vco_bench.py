@@ -16,6 +16,8 @@ WINDOW = (0.40, 0.80)
 STEP_DWELL = 50e-9
 STEP_EDGE = 0.1e-9
 READ = 10e-9
+# a skipped tank cycle in the read window moves the ratio by at least 1/12
+DIVISION_TOLERANCE = 0.05
 
 # lock-band run
 LOCK_CONTROL = 0.6
@@ -76,8 +78,16 @@ def stepped_frequencies(setting, name, code, controls, vdd=None):
         raise BenchError("no control voltages to step through")
     ends = [VCO_RUN + k * STEP_DWELL for k in range(len(controls))]
     vctrl = control_pwl(list(zip(controls, ends)))
-    waves = setting.run(name, vco_body(setting, code, vctrl, ends[-1], vdd), ["v(ck2)"], ends[-1])
+    waves = setting.run(name, vco_body(setting, code, vctrl, ends[-1], vdd), ["v(ck2)", "v(ckv)"],
+                        ends[-1])
     edges = ck2_edges(waves)
+    tank = measure.crossings(waves["time"], waves["v(ckv)"], mid_level(waves["v(ckv)"]))
+
+    # A TSPC that skips a cycle would read as a lower band, so its ratio is checked.
+    for end in ends:
+        ratio = oscillator_measure.division(tank, edges, end - READ, end)
+        if abs(ratio - 2) > DIVISION_TOLERANCE:
+            raise BenchError(f"{name}: the TSPC divides by {ratio:.3f} before {end * 1e9:.0f} ns")
     return [2 * oscillator_measure.window_frequency(edges, end - READ, end) for end in ends]
 
 

@@ -201,3 +201,22 @@ def test_whole_periods_picks_the_edges_inside():
     assert vco_bench.whole_periods(edges, 10.5e-9, 20.5e-9) == pytest.approx((11e-9, 20e-9))
     with pytest.raises(vco_bench.BenchError):
         vco_bench.whole_periods(edges, 10.2e-9, 10.8e-9)
+
+
+@pytest.mark.parametrize("ratio", [2, 3, 4])
+def test_division_of_a_divided_clock(ratio):
+    fast = np.arange(200) / 2.4e9
+    slow = fast[::ratio]
+    assert om.division(fast, slow, 20e-9, 50e-9) == pytest.approx(ratio, rel=1e-6)
+
+
+def test_division_with_a_skipped_cycle_is_not_two():
+    fast = np.arange(200) / 2.4e9
+    slow = np.concatenate((fast[:60:2], fast[61::2]))
+    assert abs(om.division(fast, slow, 20e-9, 30e-9) - 2) > 0.05
+
+
+def test_division_of_a_stopped_output_fails():
+    fast = np.arange(200) / 2.4e9
+    with pytest.raises(MeasureError):
+        om.division(fast, fast[:40:2], 20e-9, 50e-9)
