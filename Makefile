@@ -63,3 +63,8 @@ ripple-2mhz: $(VENV)/ready
 .PHONY: flow
 flow:
 	python3 flow/flow_bench.py --out build/flow
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: $(VENV)/ready extract
+	$(MAKE) -f crossings/crossings.mk
