@@ -114,6 +114,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The linearity kicks landed on the wrong phase.** The kick plan spaced the kicks with the tank period fitted at 50 steps a cycle, which runs 0.12% slow against 200, so the phases drifted by 0.4 cycle over the run and the double kick read -0.43 times the kick it copied. The plan corrects the period for trap's (2 pi / steps)^2 / 12, and each extra kick is compared with the impulse sensitivity at its own measured phase.
 - **The estimate reads 1.28 ps at typ against 0.35 ps planned.** The plan counted the tank's white noise (0.12 ps) but not the tail current's flicker: the vco's tail reference device and the bias block's PMOS mirror into IVCO, both multiplied by the 1:40 tail mirror, put the tank's flicker corner near 70 MHz (1.00 ps from the oscillator, 0.59 ps from the bias). The row (1.5 ps) is met and its stretch (1.2 ps) is not.
 
+- **Three attempts to cut the tail's flicker did not give a signed estimate** (copies of the tree before the tank buffer mend, typ). A 16 kOhm, 20 pF low-pass (0.5 MHz) from the tail's reference diode to the tail gate, with a start-up bypass PMOS gated by TAIL, held the DC exactly, but nothing charges the 20 pF at start-up (the vco has no enable), so the oscillator started at about 750 ns instead of 450 ns, the tank was still 14 MHz high at 1.2 us and the vco bench read 0.124 MHz of drift. A 1:10 tail mirror with a four times larger reference (and 200 uA from the bias, 0.18 mW more) met every vco row at typ, slow and fast with the tail current within 0.05%, and so did the same with 10 pF on IVCO, but the jitter bench refused both: a negative kick read 13.0% off the impulse sensitivity against its 5% limit (0.6% on the 1:40 tail). The cause is not found; a diagnostic run without that check read 0.97 ps, which is not a bench figure. The 1:40 tail stays, and its estimate is 1.28 ps.
+
 ## Logic flow
 
 - **The reset crossing's bound missed by 0.14 ns.** A set_max_delay from an input port counts the port's input delay (2.93 ns), so the bound from rst_n to the CNT reset synchroniser is the port budget plus one CNT period.
