@@ -63,9 +63,9 @@ XMI3N BN3 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMI3P BN3 B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
 
 * tank buffers
-XMBPN CKV LP VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ drives the TSPC clock gates (about 11 fF) with a threshold near the 0.39 to 0.47 V common mode, 4.5 um so CKV reaches ground on the smallest swing at ss and -40 C
-XMBPP CKV LP VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ against 4.5 um NMOS, still lifts CKV to 0.97 V at ss and -40 C
-XMBNN DUMMY LN VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ matches XMBPN
+XMBPN CKV LP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ drives the TSPC clock gates (about 11 fF) with a threshold near the 0.39 to 0.47 V common mode
+XMBPP CKV LP VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4:3 keeps the clock's low phase long enough for the TSPC precharge at slow
+XMBNN DUMMY LN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ matches XMBPN
 XMBNP DUMMY LN VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches XMBPP
 
 * dummy load

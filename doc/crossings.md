@@ -225,4 +225,4 @@ The ripple bench was not run at any crossing, and the loop bench at one crossing
 
 ## Since these runs
 
-The oscillator buffer mend is now in `spice/vco.sp`, and the vco bench fails when CK2 does not run at half the tank, so a skipping TSPC can no longer read as a low band. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`. The duty cycle under mismatch at slow and fast is held in CI by the project's own row `duty_mismatch_corners`. The lock detector at ss_bcs and slow_cold and the duty cycle under mismatch at ss and 1.14 V stay open on `signoff/pending`.
+The vco bench now fails when CK2 does not run at half the tank, so a skipping TSPC can no longer read as a low band. The oscillator buffer mend went into `spice/vco.sp` and came out again: in the CI run with it, the ripple bench's quiet floor read 1.80 ps at slow against 0.56 ps before (limit 1 ps), with consecutive CLKOUT periods alternating by about 1.6 ps at the CNT rate, so the TSPC at slow_cold stays open on `signoff/pending`. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`. The duty cycle under mismatch at slow and fast is held in CI by the project's own row `duty_mismatch_corners`. The lock detector at ss_bcs and slow_cold and the duty cycle under mismatch at ss and 1.14 V stay open on `signoff/pending`.
