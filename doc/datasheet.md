@@ -152,4 +152,4 @@ Most of the estimate is flicker noise of the oscillator's tail current. The tail
 
 ## Limitations
 
-Items that are open in this release are listed with their reasons in `signoff/pending`. Two of them limit the operating range. At slow transistors with fast passives, and at slow and cold, the lock detector reads a fault with REF and FB in step, so `locked` does not rise there although the loop itself locks (the loop bench at slow and cold settles to 5.5 ps). At ss and 1.14 V the duty cycle under mismatch can fall below 48%, because the TSPC's output is high for 68 to 70% of its period and the symmetric divider's master latch does not finish its write in the short phase. The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
+Items that are open in this release are listed with their reasons in `signoff/pending`. Three of them limit the operating range. At ss, 1.14 V and -40 C the TSPC skips tank cycles in the six highest band codes, where the tank swings least. At slow transistors with fast passives, and at slow and cold, the lock detector reads a fault with REF and FB in step, so `locked` does not rise there although the loop itself locks (the loop bench at slow and cold settles to 5.5 ps). At ss and 1.14 V the duty cycle under mismatch can fall below 48%, because the TSPC's output is high for 68 to 70% of its period and the symmetric divider's master latch does not finish its write in the short phase. The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
