@@ -21,31 +21,32 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
 
 ## Results
 
-Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone (run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs. The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows of the jitter bench and the logic's flow, which are not built yet, stand on `signoff/pending`. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block).
+Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone (run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs. The verdict of that run (commit c126926) is SIGNOFF OPEN: every row of the specification is met, and the one row missed, the project's own `duty_mismatch_corners` at slow, stands on `signoff/pending`. `doc/datasheet.md` gives every row at every corner from the same run. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block).
 
 | Row | Source | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 2.95 | 1.84 | 10.45 | | | met |
+| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 3.07 | 0.93 | 10.42 | | | met |
 | lock_count: core-clock cycles off 120 | schematic and extracted clkout, loop | 0 | 0 | 0 | 0 | | | met |
-| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 5.44 | 1.38 | 9.40 | | | met |
+| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 5.39 | 2.04 | 9.38 | | | met |
 | power in lock, 1 pF load included (mW) | schematic and extracted clkout, loop | at most 36 | 12.46 | | | | | met |
-| supply_jitter: 20 mV at 20 MHz on VDD (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 5.89 | 7.60 | 5.85 | | | met (stretch 6: missed at slow) |
+| supply_jitter: 20 mV at 20 MHz on VDD (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 5.90 | 7.60 | 5.85 | | | met (stretch 6: missed at slow) |
 | supply_jitter_floor: the same over the quiet 100 ns (ps) | schematic and extracted clkout, ripple | at most 1 | 0.67 | 0.56 | 0.59 | | | met |
 | vco_low: lowest tank frequency (GHz) | schematic (splitter as the TSPC's load), vco | at most 2.34 | 2.233 | 2.169 | 2.295 | 2.244 | 2.231 | met |
 | vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.580 | 2.527 | 2.624 | 2.604 | 2.576 | met |
 | band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.1 | 63.3 | 63.7 | 68.0 | 63.7 | met |
-| bandwidth at 97.5 / 100 / 102.5 MHz (MHz) | model | 1 to 3 | 1.87 / 1.98 / 2.07 | 2.05 / 2.14 / 2.12 | 1.53 / 1.85 / 1.63 | 1.98 / 2.06 / 2.12 | 1.89 / 2.02 / 2.09 | met |
-| phase_margin, worst of the three (deg) | model | at least 50 | 61.3 | 60.6 | 58.7 | 61.8 | 60.8 | met |
-| lock_time: cold start with the logic, worst of the three (us) | model and RTL | at most 20 | 13.9 | 13.9 | 13.9 | 13.9 | 13.9 | met |
+| bandwidth at 97.5 / 100 / 102.5 MHz (MHz) | model | 1 to 3 | 1.87 / 1.98 / 2.07 | 2.06 / 2.14 / 2.12 | 1.53 / 1.85 / 1.64 | 1.99 / 2.06 / 2.13 | 1.89 / 2.02 / 2.09 | met |
+| phase_margin, worst of the three (deg) | model | at least 50 | 61.3 | 60.5 | 58.7 | 61.8 | 60.7 | met |
+| lock_time: cold start with the logic, worst of the three (us) | model and RTL | at most 20 | 13.9 | 13.9 | 13.9 | 13.9 | 14.8 | met |
 | reference_spur, worst of 0.40 / 0.60 / 0.80 V (dBc) | schematic, pump | at most -40 | -100.4 | -98.5 | -101.5 | -98.7 | -99.5 | met |
 | reference_spur_mismatch: 10 seeds at typ, worst (dBc) | schematic, pump | at most -40 | -97.2 | | | | | met |
 | duty: core clock at 1 pF (%) | extracted clkout, duty | 48 to 52 | 50.03 | 49.15 | 50.25 | 51.05 | 50.13 | met |
 | duty_mismatch: 20 seeds at typ, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | 49.33 / 50.64 | | | | | met |
 | logic_bench, logic_cases: failed and run cases | RTL in Icarus against the model | 0, at least 6 | 0 of 26 | | | | | met |
-| random_jitter (estimate) | | at most 1.5 | | | | | | no bench yet, pending |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | | | | no flow yet, pending |
+| random_jitter (estimate): 10 kHz to 50 MHz (ps rms) | estimate from schematic device noise, shaped by the model, jitter | at most 1.5 | 1.28 | | | | | met (stretch 1.2: missed) |
+| logic_setup_slack, logic_hold_slack (ns), logic_route_violations | routed logic, OpenROAD and OpenSTA at the slow and fast Liberty corners, flow | at least 0, at least 0, 0 | 0.382, 0.094, 0 | | | | | met |
 | vco_drift (own row): tank drift after start-up (MHz) | schematic, vco | at most 0.5 | 0.003 | 0.005 | 0.004 | 0.000 | 0.001 | met |
 | lock_detect_both_signs (own row): LDET readings wrong | schematic, ldet | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| duty_mismatch_corners (own row): 10 seeds, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | | 41.38 / 55.01 | 49.62 / 50.79 | | | missed at slow, pending |
 
 The three planted faults of that configuration (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught by the same run, and the layout's (`slave_clock_swapped`) by the run of `signoff/clkout.toml`.
 
@@ -58,13 +59,13 @@ Further figures of the same run:
 | capacitance of the varactors on VCTRL (pF) | 0.654 | 0.693 | 0.712 | 0.614 | 0.723 |
 | gain lag 100 ns after a 20 mV step (%) | 0.45 | 0.14 | -0.03 | -0.22 | -0.23 |
 | pump net charge at 0.40 / 0.60 / 0.80 V, in phase at the pins (fC) | 0.09 / -0.18 / 0.01 | 0.24 / -0.14 / -0.16 | 0.17 / -0.05 / 0.09 | 0.11 / -0.10 / 0.10 | -0.03 / -0.21 / -0.16 |
-| loop: band, preset lock voltage (V) | 7, 0.596 | 4, 0.570 | 10, 0.615 | | |
+| loop: band, preset lock voltage (V) | 7, 0.596 | 4, 0.570 | 10, 0.616 | | |
 | loop: tank's start offset from its held frequency (MHz) | 0.09 | -0.15 | -0.17 | | |
 | loop: gap at the ports (ps) | 19.6 | 29.7 | 5.0 | | |
-| loop: devices in the whole deck | 255 | 255 | 255 | | |
-| loop bench wall time in CI, with every other bench beside it (min) | 28.8 | 28.2 | 31.2 | | |
+| loop: devices in the whole deck | 271 | 271 | 271 | | |
+| loop bench wall time in CI, with every other bench beside it (min) | 30.6 | 30.3 | 32.9 | | |
 
-The loop settles from its 250 ps error within about 0.5 us at typ and then sits at the pump's small static offset (about +3 ps at the pins at typ). The model's replay of the same start follows it within 5.4% at typ. The 2.0 us of the whole deck take about 18.5 minutes at typ on a quiet machine of this kind, so the specification's single transistor run serves and the split into a behavioural settling run is not used. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter will be an estimate from device noise and simulated sensitivities when its bench exists, and the noiseless runs above say nothing about it.
+The loop settles from its 250 ps error within about 0.5 us at typ and then sits at the pump's small static offset (about +3 ps at the pins at typ). The model's replay of the same start follows it within 5.4% at typ. The 2.0 us of the whole deck take about 18.5 minutes at typ on a quiet machine of this kind, so the specification's single transistor run serves and the split into a behavioural settling run is not used. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
 
 ## Getting started
 
@@ -158,6 +159,12 @@ The estimate lies within 0.53% of the simulated duty and above it at every corne
 ![Tuning curves](doc/tuning.png)
 
 ![Lock transient at typ](doc/lock.png)
+
+![Cold start at typ](doc/cold_start.png)
+
+`python3 doc/phase_noise.py build/signoff/voltquietclock/spec/jitter/typ` draws the phase noise by source from the jitter bench's run at typ (an estimate).
+
+![Phase noise by source](doc/phase_noise.png)
 
 `python3 layout/clkout.py --png doc/clkout_layout.png` draws the layout of the clkout block.
 

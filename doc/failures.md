@@ -123,7 +123,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Crossings
 
-- **The TSPC divided by 3 and 4 in bands 10 to 15 at ss, 1.14 V and -40 C.** The tank swung only 0.12 to 0.78 V there, and the 3 um buffer NMOS left CKV at 0.20 V, too short a low phase for the TSPC's input stack to charge X. A buffer NMOS and dummy of 4.5 um mend it, and the vco bench meets its rows at typ, slow, fast and the four crossings with it, but the CI run with that mend read the ripple bench's quiet floor at 1.80 ps at slow (0.56 ps before, limit 1 ps), with consecutive CLKOUT periods alternating by about 1.6 ps at the CNT rate, so the buffer went back to 3 um and the case stays open. A 3 um TSPC stack did not help. The vco bench counted the false 1.087 GHz reading as meeting vco_low, so it now checks that CK2 runs at exactly half the tank in every read window.
+- **The TSPC divided by 3 and 4 in bands 10 to 15 at ss, 1.14 V and -40 C.** The tank swung only 0.12 to 0.78 V there, and the 3 um buffer NMOS left CKV at 0.20 V, too short a low phase for the TSPC's input stack to charge X. A buffer NMOS and dummy of 4.5 um mend it, and the vco bench meets its rows at typ, slow, fast and the four crossings with it, but the CI run with that mend read the ripple bench's quiet floor at 1.80 ps at slow (0.56 ps before, limit 1 ps), with consecutive CLKOUT periods alternating by about 1.6 ps at the CNT rate, so the buffer went back to 3 um (the next CI run read 0.56 ps again) and the case stays open. A free-running oscillator deck with the whole output chain at slow shows the same alternation at only 0.03 ps with 4.5 um (0.005 ps with 3 um), so most of it arises in the closed loop's deck, and its path is not found yet. A 3 um TSPC stack did not help. The vco bench counted the false 1.087 GHz reading as meeting vco_low, so it now checks that CK2 runs at exactly half the tank in every read window.
 - **LDET reads a fault with REF and FB in step at ss_bcs and slow_cold.** The strobe (one rhigh RC and a starved NMOS) does not track the in-step reset pulse (six gate stages and one rhigh RC), and falls 88 and 152 ps before UP ends, against 28 ps at typ. Strobe resistors of 4.25 and 5.5 um clear the fault but widen the typ threshold to 150 ps and more. Open.
 - **The duty cycle under mismatch falls below 48% at ss and 1.14 V** (42.73% in one of ten samples at slow, 38.96% at slow_cold), because CK2 is high for 68 to 70% of its period there and the master latch does not finish its write in CLKP's short phase. Open.
 - **The ldet bench stopped at its operating point at slow_cold,** because the PFD's dynamic nodes have no DC path and their leakage is too small to pin them at -40 C. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`.
