@@ -8,6 +8,7 @@ import measure
 import model_bench  # puts the project root on the path for the model package
 import oscillator_measure
 import run_block
+import vco_bench
 from common import F_REF, N_DIV, WHOLE, BenchError
 from model import phase_noise as pn
 from model.loop import ModelError
@@ -66,21 +67,7 @@ def noise_tag(value):
 # oscillator decks
 
 def oscillator_lines(setting, code, vctrl):
-    vdd = setting.vdd
-    bits = "\n".join(f"Vb{i} b{i} 0 {vdd if code >> i & 1 else 0}" for i in range(4))
-    return f"""Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-{bits}
-Vctrl vctrl 0 {vctrl:.6f}
-Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
-Rpump ipump vdd 10k
-Ramplifier iamp vdd 10k
-Xvreg vdd 0 ireg vddq vreg
-Xcoil lp ln 0 coil
-Xvco vdd vddq 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
-Xtspc vddq 0 ckv ck2 tspc
-Xsplitter vddq 0 ck2 clkn clkp splitter
-"""
+    return vco_bench.oscillator_lines(setting, code, f"{vctrl:.6f}")
 
 
 def kick_plan(period):

@@ -34,7 +34,8 @@ GAIN_DWELL = 50e-9
 
 # oscillator runs
 
-def vco_body(setting, code, vctrl, stop, vdd=None):
+def oscillator_lines(setting, code, vctrl, vdd=None):
+    """The oscillator with its bias, quiet rail, TSPC and splitter load, VCTRL from a source."""
     vdd = setting.vdd if vdd is None else vdd
     bits = "\n".join(f"Vb{i} b{i} 0 {vdd if code >> i & 1 else 0}" for i in range(4))
     return f"""Vdd vdd 0 {vdd}
@@ -49,7 +50,11 @@ Xcoil lp ln 0 coil
 Xvco vdd vddq 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
 Xtspc vddq 0 ckv ck2 tspc
 Xsplitter vddq 0 ck2 clkn clkp splitter
-.ic v(lp)=0.75 v(ln)=0.35
+"""
+
+
+def vco_body(setting, code, vctrl, stop, vdd=None):
+    return oscillator_lines(setting, code, vctrl, vdd) + f""".ic v(lp)=0.75 v(ln)=0.35
 .tran {LOOP_STEP} {stop} 0 {LOOP_STEP}
 """
 
