@@ -119,6 +119,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Logic flow
 
 - **The reset crossing's bound missed by 0.14 ns.** A set_max_delay from an input port counts the port's input delay (2.93 ns), so the bound from rst_n to the CNT reset synchroniser is the port budget plus one CNT period.
+- **The flow failed in CI with 2_1_floorplan.sdc missing.** Under `make -j2` the jobserver reached the stock flow's own make through signoff and the bench, and its steps raced for each other's files. `flow/run_flow.sh` unsets the make flags before it starts the flow.
 - **check_setup reported ldet without an input delay, and its synchroniser's D pin as unconstrained,** with the max delay in place. A 0 ns input delay on REF gives the port a clock, and the max delay then replaces the clock relation.
 
 ## Crossings
