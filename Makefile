@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 BLOCKS = bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
 
-.PHONY: test unit signoff signoff-pll signoff-clkout tables loop loop-behavioural vco duty ldet pump ripple model logic ripple-2mhz lock clean layout extract
+.PHONY: test unit signoff signoff-pll signoff-clkout tables loop loop-behavioural vco duty ldet pump ripple model logic stress startup ripple-2mhz lock clean layout extract
 
 # the two sign-off runs side by side, each log printed whole when it ends
 test: unit
@@ -32,8 +32,8 @@ signoff-clkout: $(VENV)/ready layout
 tables: $(VENV)/ready
 	python3 tables/make_tables.py
 
-# one bench at the typical corner, through signoff
-loop vco duty ldet pump ripple model logic: $(VENV)/ready
+# one bench at the typical corner, through signoff, which needs the drawn block extracted
+loop vco duty ldet pump ripple model logic stress startup: $(VENV)/ready extract
 	signoff sim $(CONFIG) $@ --corner typ
 
 # the same loop sequence on behavioural blocks
@@ -61,7 +61,7 @@ ripple-2mhz: $(VENV)/ready
 
 # the logic through the stock OpenROAD flow, timed at the slow and the fast corner
 .PHONY: flow
-flow:
+flow: $(VENV)/ready
 	python3 flow/flow_bench.py --out build/flow
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -10,8 +10,13 @@ from model import pulse_width  # noqa: E402
 CELLS = ["bias", "vreg", "tspc", "clkout", "div6"]
 PARENTS = []
 
-DUTY_STEP = 2e-12
+# 4 ps reads the duty within 0.001% of a 2 ps run at typ in half the time
+DUTY_STEP = 4e-12
 CYCLES = 20
+# The output settles within its first cycle, so the run holds one cycle of start-up before
+# the cycles read, and a quarter period after them for the stages' last edges.
+DUTY_STOP = 40e-9
+SETTLE = 1
 
 # divider output and the buffer's stages, as paths into the schematic
 PROBES = {"q": "xclkout.q", "o1": "xclkout.xoutbuf.o1", "o2": "xclkout.xoutbuf.o2",
@@ -19,7 +24,7 @@ PROBES = {"q": "xclkout.q", "o1": "xclkout.xoutbuf.o1", "o2": "xclkout.xoutbuf.o
 
 
 def run(setting, args):
-    stop = 45e-9
+    stop = DUTY_STOP
     period = 1 / 2.4e9
     edge = 30e-12
     points = ["0 0"]
@@ -39,10 +44,13 @@ Vclock clocksrc 0 pwl({' '.join(points)})
 Xdrive ckv clocksrc vddq 0 sg13g2_buf_2
 Xtspc vddq 0 ckv ck2 tspc
 Xclkout vdd vddq 0 ck2 out qb clkout
-Xdiv6 vdd 0 qb cnt fb div6
+Xdiv6 vdd 0 qb cnt fb 0 div6
 Cload out 0 1p
 Ccount cnt 0 5f
 Cfb fb 0 5f
+* One mismatch sample at ss and -40 C found no operating point (NaN from the bias's folded node),
+* with the TSPC's and the divider's dynamic nodes floating at the start.
+.options rshunt=1e12
 .tran {DUTY_STEP} {stop} 0 {DUTY_STEP}
 """
     vectors = {name: f"v({setting.net(path)})" for name, path in PROBES.items()}
@@ -50,6 +58,10 @@ Cfb fb 0 5f
     time, out = waves["time"], waves[vectors["out"]]
     rise = measure.crossings(time, out, setting.vdd / 2, "rise")
     fall = measure.crossings(time, out, setting.vdd / 2, "fall")
+    rise = rise[rise < stop - 0.25 * 4 * period]
+    if rise.size < CYCLES + 1 + SETTLE:
+        raise measure.MeasureError(f"{rise.size} output rising edges, need {CYCLES + 1 + SETTLE} "
+                                   "with the start-up cycle")
     duty = measure.duty(rise, fall, CYCLES)
     frequency = measure.frequency(rise, CYCLES)
 

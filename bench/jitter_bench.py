@@ -277,7 +277,7 @@ def loop_noise_body(setting, vctrl, c_varactor):
         ]
     lines += [
         f"Vset vset 0 dc {vctrl:.6f} ac 1",
-        "Xlpf vdd 0 vctrlf vset 0 vdd lpf",
+        "Xlpf vdd 0 vctrlf vset 0 lpf",
         "Rbias vset vctrlf 1G",
         f"Cvaractor vctrlf 0 {c_varactor:.6e}",
     ]

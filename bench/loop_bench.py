@@ -20,6 +20,8 @@ PARENTS = [PLL]
 # loop run
 PHASE_ERROR = 250e-12
 PHASE_ERROR_TOLERANCE = 50e-12
+# The model's replay settles within 10 ps by 1.2 us, but the transistor loop rings more slowly
+# than the model since the divider-chain and detector changes: 25.1 ps at fast after 1.2 us.
 LOOP_RUN = 2.0e-6
 LOCK_CYCLES = 20
 SUPPLY_RESISTANCE = 0.1
@@ -31,7 +33,7 @@ SETTLE_RUN = 250e-9
 HELD_RUN = 60e-9
 HELD_WINDOW = 20e-9
 PRESET_TOLERANCE = 0.1e6
-HELD_TRIES = 6
+HELD_TRIES = 8
 # Closer steps than this leave the secant to the drift of the chained held runs, which at
 # slow still moves the tank by 0.3 MHz after 250 ns, so the planned gain stands in.
 SECANT_STEP = 10e-3
@@ -164,15 +166,21 @@ Vref refsrc 0 pwl({reference_pwl(deck.first_edge, deck.stop, deck.stop, setting.
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
-Xpll vdd 0 ref hi {pfd_enable} lo hi lo lo {' '.join(hi_lo)} clkout cnt fb ldet vctrl pll
+Xpll vdd 0 ref hi {pfd_enable} lo lo lo {' '.join(hi_lo)} clkout cnt fb ldet vctrl pll
 Cload clkout 0 1p
 Ccount cnt 0 5f
 {hold}
 .ic v(vctrl)={deck.control + deck.vctrl_ripple:.5f} v(xpll.xlpf.c1top)={deck.control:.5f}
 {tank}
 {divider_presets(setting)}
-.tran {deck.step} {deck.stop} 0 {deck.step}
+.tran {deck.step} {tran_stop(setting, deck)} 0 {deck.step}
 """
+
+
+def tran_stop(setting, deck):
+    """Stop time of a run. XSPICE blocks refuse the last step of about 1e-23 s that ngspice
+    leaves where the stop is a whole number of steps, so behavioural runs go half a step on."""
+    return deck.stop + deck.step / 2 if setting.behavioural else deck.stop
 
 
 def device_count(setting, body):
@@ -200,6 +208,15 @@ def held_run(setting, name, deck):
     control = measure.window_mean(time, waves["v(vctrl)"], last)
     tank, vctrl_ripple = tank_state(time, waves, nodes, last, control)
     return Held(deck.hold, control, frequency, drift, tank, vctrl_ripple)
+
+
+def under_delivered(before, after, target):
+    """True where a step toward the target moved the tank less than half as far as the
+    planned gain says, and the error kept its sign."""
+    stepped = after.control - before.control
+    if stepped == 0 or (before.frequency - target) * (after.frequency - target) <= 0:
+        return False
+    return (after.frequency - before.frequency) / stepped < GAIN_GUESS / 2
 
 
 def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANCE):
@@ -231,6 +248,10 @@ def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANC
             if not secant > 0:
                 raise BenchError(f"the tank does not tune upwards in band {code}: {secant:.3e} Hz/V")
             gain = min(max(secant, GAIN_GUESS / 2), 2 * GAIN_GUESS)
+        elif len(points) > 1 and under_delivered(points[-2], points[-1], target):
+            # At slow VDDQ creeps up by 1 to 2 mV from one chained run to the next, and the
+            # pushing takes back most of a small step, so the steps are doubled.
+            gain = GAIN_GUESS / 2
         hold = point.hold + (target - point.frequency) / gain
         if not 0.3 < hold < 0.9:
             raise BenchError(f"band {code} needs VCTRL {hold:.3f} V for {target:.4e} Hz")
@@ -250,13 +271,16 @@ def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANC
 
 LOOP_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(clkout)",
                 "i(vsupply)", "v(vctrl)", "v(xpll.ckv)"]
+ALIGN_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)"]
 
 
 def loop_edges(waves, vdd):
+    """Rising edges of every clock that the run saved."""
     time = waves["time"]
     return {name: measure.crossings(time, waves[vector], vdd / 2)
             for name, vector in (("refck", "v(xpll.xpfd.refck)"), ("fbck", "v(xpll.xpfd.fbck)"),
-                                 ("ref", "v(ref)"), ("fb", "v(fb)"), ("clkout", "v(clkout)"))}
+                                 ("ref", "v(ref)"), ("fb", "v(fb)"), ("clkout", "v(clkout)"))
+            if vector in waves}
 
 
 def aligned_first_edge(setting, deck, phase_error, name):
@@ -266,7 +290,7 @@ def aligned_first_edge(setting, deck, phase_error, name):
     """
     guess = 20e-9
     probe = dataclasses.replace(deck, first_edge=guess, stop=24e-9)
-    waves = setting.run(name, loop_body(setting, probe), LOOP_VECTORS, probe.stop)
+    waves = setting.run(name, loop_body(setting, probe), ALIGN_VECTORS, probe.stop)
     edges = loop_edges(waves, setting.vdd)
     if edges["refck"].size == 0 or edges["fbck"].size == 0:
         raise BenchError("no REF or FB edge at the pins in the alignment run")

@@ -229,12 +229,71 @@ def lock_window(reference, before, cycles):
 
 # supply jitter
 
-def interval_error_pp(edges, window, least=8):
-    """Peak-to-peak time-interval error of the edges in [start, stop) against a least-squares line.
+def interval_error_pp(edges, window, period, least=8):
+    """Peak-to-peak time-interval error of the edges in [start, stop) against an ideal clock.
 
-    The line takes out the clock's own frequency, so only the wander around it remains. A
-    missing or extra edge would read as a whole period of error, so uneven periods fail.
+    The ideal clock runs at the given period, which in lock is the reference's period over the
+    division, and only its mean phase is fitted. A frequency offset is therefore error, as a line
+    fit would hide it. A missing or extra edge, or a period that is not the clock's, moves a
+    cycle by a large part of a period, so any cycle off the period by more than a quarter fails.
     """
+    try:
+        period = float(period)
+    except (TypeError, ValueError):
+        raise MeasureError(f"no ideal period: {period!r}") from None
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"the ideal period must be positive: {period}")
+    if not window[0] < window[1]:
+        raise MeasureError(f"empty window {window}")
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("non-finite edge time")
+    inside = edges_between(edges, *window)
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} edges in {window}, need {least}")
+    cycles = np.diff(inside) / period
+    if np.any(cycles <= 0):
+        raise MeasureError("edge times do not increase")
+    if np.any(np.abs(cycles - 1) > 0.25):
+        worst = cycles[np.argmax(np.abs(cycles - 1))]
+        raise MeasureError(f"a cycle in {window} lasts {worst:.3f} ideal periods: "
+                           "a missing or extra edge, or the wrong period")
+    error = inside - inside[0] - period * np.arange(inside.size)
+    return float(np.ptp(error - error.mean()))
+
+
+def line_error_pp(edges, window, least=8):
+    """Peak-to-peak error of the edges in [start, stop) about their least-squares line.
+
+    The line takes out the clock's own frequency, so a loop still pulling in reads only its
+    wander. Uneven periods, from a missing or extra edge, fail.
+    """
+    inside, _ = _line(edges, window, least)
+    index = np.arange(inside.size)
+    offset = inside - inside[0]
+    slope, intercept = np.polyfit(index, offset, 1)
+    return float(np.ptp(offset - (intercept + slope * index)))
+
+
+def frequency_offset_ppm(edges, window, period, least=8):
+    """Frequency of the edges in [start, stop) from their least-squares line, against 1 / period (ppm)."""
+    try:
+        period = float(period)
+    except (TypeError, ValueError):
+        raise MeasureError(f"no ideal period: {period!r}") from None
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"the ideal period must be positive: {period}")
+    inside, typical = _line(edges, window, least)
+    if abs(typical / period - 1) > 0.25:
+        raise MeasureError(f"the edges' period {typical:.4e} s is not near {period:.4e} s")
+    slope = np.polyfit(np.arange(inside.size), inside - inside[0], 1)[0]
+    return float((period / slope - 1) * 1e6)
+
+
+def _line(edges, window, least):
+    """Edges inside the window, checked for even periods, and their median period."""
+    if not window[0] < window[1]:
+        raise MeasureError(f"empty window {window}")
     edges = np.asarray(edges, dtype=float)
     if not np.all(np.isfinite(edges)):
         raise MeasureError("non-finite edge time")
@@ -244,10 +303,7 @@ def interval_error_pp(edges, window, least=8):
     periods = np.diff(inside)
     if np.any(periods <= 0):
         raise MeasureError("edge times do not increase")
-    typical = np.median(periods)
+    typical = float(np.median(periods))
     if np.any(np.abs(periods - typical) > 0.25 * typical):
         raise MeasureError(f"uneven periods in {window}: a missing or extra edge")
-    index = np.arange(inside.size)
-    offset = inside - inside[0]
-    slope, intercept = np.polyfit(index, offset, 1)
-    return float(np.ptp(offset - (intercept + slope * index)))
+    return inside, typical

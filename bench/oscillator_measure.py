@@ -94,3 +94,29 @@ def step_capacitance(time, current, span, baseline, change):
 
     mean = delivered(*baseline) / (baseline[1] - baseline[0])
     return (delivered(*span) - mean * (span[1] - span[0])) / change
+
+
+# high fraction of a divided clock
+
+def high_fraction_pct(rise, fall, start, stop):
+    """Mean share of each whole period spent high, over the cycles inside [start, stop].
+
+    A cycle runs from one rising edge to the next and must hold exactly one
+    falling edge. The rising edges must cover the window as in window_frequency.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    for name, edges in (("rising", rise), ("falling", fall)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise MeasureError(f"{name} edges must be a list of finite times")
+        if np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"{name} edges do not increase")
+    window_frequency(rise, start, stop)
+    inside = rise[(rise >= start) & (rise <= stop)]
+    fractions = []
+    for begin, end in zip(inside[:-1], inside[1:]):
+        falls = fall[(fall > begin) & (fall < end)]
+        if falls.size != 1:
+            raise MeasureError(f"{falls.size} falling edges in the cycle at {begin:.4e} s")
+        fractions.append((falls[0] - begin) / (end - begin))
+    return 100.0 * float(np.mean(fractions))

@@ -3,9 +3,10 @@
 import numpy as np
 
 import measure
+import oscillator_measure
 import pump_measure
 import vco_bench
-from common import F_REF, N_DIV, T_REF, BenchError
+from common import F_REF, N_DIV, T_REF, BenchError, mid_level
 
 CELLS = ["bias", "pfd", "cp", "cpbuf", "lpf", "vreg", "coil", "vco", "tspc", "splitter"]
 PARENTS = []
@@ -30,6 +31,7 @@ HOLD_TOLERANCE = 20e-3
 
 TARGET = N_DIV * F_REF
 DIVISION = 4
+GAIN_CONTROLS = (0.55, 0.65)
 
 
 # clock sources
@@ -66,7 +68,7 @@ Xcp vdd 0 up upb dn dnb pumpout dump ipump cp
 * ammeter
 Vprobe pumpout vctrl 0
 Xcpbuf vdd 0 vctrl dump iamp cpbuf
-Xlpf vdd 0 vctrl vmid 0 vdd lpf
+Xlpf vdd 0 vctrl vmid 0 lpf
 Vhold hold 0 {control}
 Rhold hold vctrl {HOLD_RESISTANCE:g}
 .tran {STEP} {stop} 0 {STEP}
@@ -119,7 +121,7 @@ def filter_impedance(setting, control, varactors):
     """Impedance of the filter with the varactors' capacitance on VCTRL, from an AC run."""
     body = f"""Vdd vdd 0 {setting.vdd}
 Vset vset 0 {control}
-Xlpf vdd 0 vctrl vset 0 vdd lpf
+Xlpf vdd 0 vctrl vset 0 lpf
 Cvaractors vctrl 0 {varactors:.6e}
 Rhold vset vctrl {HOLD_RESISTANCE:g}
 Iprobe 0 vctrl dc 0 ac 1"""
@@ -130,13 +132,32 @@ Iprobe 0 vctrl dc 0 ac 1"""
 # oscillator
 
 def tuning(setting):
-    """Band nearest 2.4 GHz, its gain over 0.55 to 0.65 V and the varactors' capacitance on VCTRL."""
+    """Band nearest 2.4 GHz, its gain over 0.55 to 0.65 V and the varactors' capacitance on VCTRL.
+
+    One run steps VCTRL from 0.55 to 0.65 V. The tank frequency at the end of each dwell gives
+    the gain, and the charge drawn across the step gives the capacitance.
+    """
     code, _ = vco_bench.nearest_band(setting, TARGET)
-    gain = (vco_bench.vco_frequency(setting, "gain_065", code, 0.65)
-            - vco_bench.vco_frequency(setting, "gain_055", code, 0.55)) / 0.10
+    low, high = GAIN_CONTROLS
+    ends = (vco_bench.VCO_RUN, vco_bench.VCO_RUN + vco_bench.STEP_DWELL)
+    vctrl = vco_bench.control_pwl([(low, ends[0]), (high, ends[1])])
+    body = vco_bench.vco_body(setting, code, vctrl, ends[1])
+    waves = setting.run("vco_step", body, ["v(ck2)", "v(ckv)", "i(vctrl)"], ends[1])
+    edges = vco_bench.ck2_edges(waves)
+    tank = measure.crossings(waves["time"], waves["v(ckv)"], mid_level(waves["v(ckv)"]))
+
+    frequencies = []
+    for end in ends:
+        window = (end - vco_bench.READ, end)
+        ratio = oscillator_measure.division(tank, edges, *window)
+        if abs(ratio - 2) > vco_bench.DIVISION_TOLERANCE:
+            raise BenchError(f"vco_step: the TSPC divides by {ratio:.3f} before {end * 1e9:.0f} ns")
+        frequencies.append(2 * oscillator_measure.window_frequency(edges, *window))
+    gain = (frequencies[1] - frequencies[0]) / (high - low)
     if gain <= 0:
         raise BenchError(f"tuning gain {gain / 1e6:.1f} MHz/V at band {code}")
-    return code, gain, vco_bench.vctrl_capacitance(setting, code, 0.6)
+    varactors = vco_bench.settled_step_capacitance(waves, edges, ends[0], ends[1], high - low)
+    return code, gain, varactors
 
 
 def run(setting, args):

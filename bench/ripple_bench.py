@@ -2,8 +2,8 @@
 import dataclasses
 
 import measure
-from common import F_REF, N_DIV, PLL, WHOLE
-from loop_bench import (Deck, LOOP_VECTORS, aligned_first_edge, device_count, lock_presets,
+from common import F_REF, N_DIV, PLL, T_REF, WHOLE
+from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
                         loop_body, loop_edges, start_offset)
 from vco_bench import nearest_band
 
@@ -11,8 +11,9 @@ from vco_bench import nearest_band
 CELLS = WHOLE + ["splitter"]
 PARENTS = [PLL]
 
-# 200 steps a cycle at 2.4 GHz, from the held runs to the end
-RIPPLE_STEP = 1 / (200 * 2.4e9)
+# 100 steps a cycle at 2.4 GHz, from the held runs to the end. At typ they read sij_ps 5.56 and
+# quiet_ps 0.78 ps against 5.80 and 0.67 ps at 200 steps, in 60% of the time.
+RIPPLE_STEP = 1 / (100 * 2.4e9)
 
 # In this deck the pins settle about 20 ps apart at typ from the in-step start, with a time
 # constant near 140 ns, so 0.1 us left the quiet window on the tail of that walk.
@@ -21,8 +22,14 @@ QUIET = 100e-9
 RIPPLE_PP = 20e-3
 SUPPLY_RESISTANCE = 1.0
 
-# ripple frequency and length by mode; the slow case keeps two whole periods
-RIPPLES = {"ripple": (20e6, 200e-9), "ripple-2mhz": (2e6, 1000e-9)}
+# the ideal core clock: the REF source's period over six
+CLKOUT_PERIOD = T_REF / 6
+
+# ripple frequency and length by mode, two whole periods each
+RIPPLES = {"ripple": (20e6, 100e-9), "ripple-2mhz": (2e6, 1000e-9)}
+
+# the main run saves only what it reads
+RIPPLE_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(clkout)", "v(xpll.ckv)"]
 
 
 def run(setting, args):
@@ -44,12 +51,19 @@ def run(setting, args):
     deck.first_edge = aligned_first_edge(setting, quiet_deck, 0.0, "ripple_align")
     body = loop_body(setting, deck)
     print(f"devices = {device_count(setting, body)}")
-    waves = setting.run("ripple", body, LOOP_VECTORS, deck.stop)
+    waves = setting.run("ripple", body, RIPPLE_VECTORS, deck.stop)
     edges = loop_edges(waves, setting.vdd)
     print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
 
     reference = measure.edges_between(edges["refck"], *quiet)
     print(f"quiet_gap_ps = {measure.largest_gap(reference, edges['fbck']) * 1e12:.2f}")
     print(f"ripple_mhz = {frequency / 1e6:g}")
-    print(f"quiet_ps = {measure.interval_error_pp(edges['clkout'], quiet) * 1e12:.3f}")
-    print(f"sij_ps = {measure.interval_error_pp(edges['clkout'], ripple) * 1e12:.3f}")
+
+    # The loop is still pulling in the start's small frequency offset over the quiet window, which
+    # the ideal clock reads as a drift of a few ps, so the floor is read about a line and the
+    # drift is printed beside it.
+    clkout = edges["clkout"]
+    print(f"quiet_ps = {measure.line_error_pp(clkout, quiet) * 1e12:.3f}")
+    print(f"quiet_ideal_ps = {measure.interval_error_pp(clkout, quiet, CLKOUT_PERIOD) * 1e12:.3f}")
+    print(f"quiet_drift_ppm = {measure.frequency_offset_ppm(clkout, quiet, CLKOUT_PERIOD):.2f}")
+    print(f"sij_ps = {measure.interval_error_pp(clkout, ripple, CLKOUT_PERIOD) * 1e12:.3f}")

@@ -18,6 +18,8 @@ STEP_EDGE = 0.1e-9
 READ = 10e-9
 # a skipped tank cycle in the read window moves the ratio by at least 1/12
 DIVISION_TOLERANCE = 0.05
+# CK2 high fraction (%) of each stepped run, one a control
+CK2_HIGH = {}
 
 # lock-band run
 LOCK_CONTROL = 0.6
@@ -89,10 +91,14 @@ def stepped_frequencies(setting, name, code, controls, vdd=None):
     tank = measure.crossings(waves["time"], waves["v(ckv)"], mid_level(waves["v(ckv)"]))
 
     # A TSPC that skips a cycle would read as a lower band, so its ratio is checked.
+    ck2 = waves["v(ck2)"]
+    falls = measure.crossings(waves["time"], ck2, mid_level(ck2), "fall")
+    CK2_HIGH[name] = []
     for end in ends:
         ratio = oscillator_measure.division(tank, edges, end - READ, end)
         if abs(ratio - 2) > DIVISION_TOLERANCE:
             raise BenchError(f"{name}: the TSPC divides by {ratio:.3f} before {end * 1e9:.0f} ns")
+        CK2_HIGH[name].append(oscillator_measure.high_fraction_pct(edges, falls, end - READ, end))
     return [2 * oscillator_measure.window_frequency(edges, end - READ, end) for end in ends]
 
 
@@ -189,6 +195,9 @@ def run(setting, args):
     print(f"f_low_ghz = {f_low / 1e9:.5f}")
     print(f"f_high_ghz = {f_high / 1e9:.5f}")
     print(f"overlap_pct = {measure.overlap_pct(bands):.2f}")
+    duties = [d for code in range(16) for d in CK2_HIGH[f"b{code}"]]
+    print(f"ck2_duty_low_pct = {min(duties):.2f}")
+    print(f"ck2_duty_high_pct = {max(duties):.2f}")
 
     target = N_DIV * F_REF
     centre = {code: (lo + hi) / 2 for code, (lo, hi) in bands.items()}

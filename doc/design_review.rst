@@ -230,3 +230,108 @@ the specification alone.
      - The jitter bench prints each source's share. At typ the quiet rail
        gives 0.09 ps, the bias 0.59 ps and the gate network 0.07 ps of the
        1.28 ps estimate.
+
+Review of the built loop
+------------------------
+
+The loop with every row of the specification met at its five corners was
+reviewed from its netlists, run folders, crossings record and failure notes.
+The findings below were fixed in the blocks, and each case is now a row of
+``signoff/voltquietclock.toml`` that CI judges, at slow and -40 C where the
+crossing needs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - Off bank switches had source and drain pulled to VDD, with the tank
+       swing riding on top: drains peaked at 1.62 V at typ and 1.71 V at
+       fast against the kit's 1.6 V safe-operating limit.
+     - device reliability, no row saw it
+     - The bit inverters of the off switches run from VBANK, a divider near
+       the middle of the supply with 1 pF of decoupling, so the off drains
+       swing between about 0.13 and 1.08 V at typ. Band ends, overlap,
+       drift and pushing kept.
+     - The stress bench (``stress.exceedances``, row ``device_stress`` at
+       every corner at 1.26 V) with the kit's ``SWSOA`` check on and a
+       device stressed on purpose to prove it reports.
+   * - R20
+     - The filter's hold switches took HOLD and HOLDB, and nothing in the IP
+       made HOLDB.
+     - the IP could not be assembled as documented
+     - One inverter on VDD inside ``lpf`` makes the PMOS switches' gate
+       from HOLD; ``pll`` has one HOLD port, as the logic has one ``hold``.
+     - The model bench's preset run drives HOLD from a kit buffer and holds
+       VCTRL at VLO, VMID and VHI through vsel (row ``hold_error``).
+   * - R21
+     - The logic's cases ran on planned loop parameters, so the built bank,
+       pump and detector never met the band-end, search-failure and
+       loss-of-lock cases.
+     - overstated what the logic bench shows
+     - The model bench runs the cases that depend on the loop in one cocotb
+       session against the fit at its corner. They found the end-band
+       recount starting before C1 had followed VHI (0.93 us time constant),
+       so the recount now waits 320 reference cycles.
+     - Row ``fit_case_failures`` at every corner; the logic bench keeps
+       ``logic_bench`` and ``logic_cases``.
+   * - R22
+     - The logic counted 0.64 us after EN, but the quiet rail took 10.3 us
+       at typ and 13.2 us at slow and -40 C to come within 1%: its reference
+       filter starts far from its final value and the replica's source gate
+       slews slowly.
+     - the search's first steps counted a tank on a moving rail
+     - A timer in ``vreg`` shorts the reference filter's resistor for the
+       first 2.8 to 3.6 us; the logic waits 314 reference cycles (3.06 us at
+       102.5 MHz), the slowest ready time (2.55 us at slow) with 20% margin.
+     - The start-up bench at every corner and at slow and -40 C (rows
+       ``startup_ready`` and ``startup_ready_cold``).
+   * - R23
+     - The ripple measure took out a least-squares line, whose slope
+       depends on the ripple's phase: 7 to 10% high over 8 periods.
+     - mismeasured supply_jitter
+     - ``ripple.sij_ps`` is taken against the ideal clock of the
+       reference's period over 6 with only its mean removed. The quiet
+       floor keeps the line, because the loop is still pulling in there.
+     - Unit tests at six ripple phases and five window lengths, each within
+       2% of the known figure.
+   * - R24
+     - The TSPC's output was high 63% of its period at typ and 68 to 70%
+       at ss and 1.14 V, so the master latch failed to write under mismatch
+       at slow, and at slow and -40 C the TSPC divided by 3 and 4 in bands
+       10 to 15.
+     - the divider chain failed inside the specified range
+     - A clocked inverter retimes the TSPC's state on the tank clock's
+       falling edge, so both edges of CK2 follow one clock edge. The tank
+       buffer NMOS went from 3 to 4.5 um to hold CKV's low level at slow
+       and -40 C.
+     - Rows ``ck2_duty_low`` and ``ck2_duty_high`` at every corner and at
+       slow and -40 C (the vco bench fails on a wrong division),
+       ``duty_mismatch_corners`` and ``duty_mismatch_cold``, and
+       ``supply_jitter_floor`` at slow.
+   * - R25
+     - The lock-detect strobe did not track the reset pulse: at ss_bcs and
+       at slow and -40 C LDET read a fault with REF and FB in step, and at
+       fast and hot the threshold widened to 65 to 75 ps.
+     - the cold start never ended inside the specified range
+     - Each strobe is a copy of the in-step reset path driven by its own
+       clock, so it ends a fixed margin after the reset pulse.
+     - Rows ``lock_detect_both_signs`` (every corner and slow and -40 C),
+       ``ldet_threshold`` (at most 50 ps) and ``ldet_threshold_least``;
+       the crossings record for ss_bcs; the model bench's sweep from 0 to
+       80 ps.
+   * - R26
+     - The search released the loop with the dividers at any phase, so
+       VCTRL swung to 0.95 V in the model's cold start.
+     - took VCTRL outside its window and the model outside its fit
+     - The divide-by-3 of ``div6`` is held while HOLD is high and restarts
+       on the third CNT rising edge after the first CNT falling edge that
+       follows HOLD's fall, so FB's first edge lands within about half a
+       CNT period of the next REF edge.
+     - Rows ``release_vctrl_max`` and ``release_vctrl_min`` (0.40 to
+       0.80 V); the model bench's release run at five phases of CNT.

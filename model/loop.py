@@ -24,6 +24,11 @@ MAX_CHUNK = 2e-9
 
 # parameters
 
+# How FB comes back after HOLD falls: "cnt" on the third CNT rising edge after the fall,
+# "cnt_falling" on the third after the first CNT falling edge that follows it (the divider
+# as built), "tank" with the whole chain started afresh.
+RESTARTS = ("cnt", "cnt_falling", "tank")
+
 @dataclass
 class LoopParameters:
     controls: list
@@ -45,6 +50,8 @@ class LoopParameters:
     vlo: float = 0.45
     vhi: float = 0.75
     hold_time_constant: float = 0.0
+    hold_delay: float = 0.0
+    fb_restart: str = "cnt"
     pump_controls: list = None
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
@@ -73,7 +80,8 @@ class LoopParameters:
             if len(values) != pump_controls.size or not np.all(np.isfinite(values)):
                 raise ModelError(f"{name} needs one finite current at each pump control point")
         scalars = ("net_charge", "reset_pulse", "divider_delay", "r", "c1", "c2", "gain_lag",
-                   "sampling_delay", "ldet_strobe", "vmid", "vlo", "vhi", "hold_time_constant")
+                   "sampling_delay", "ldet_strobe", "vmid", "vlo", "vhi", "hold_time_constant",
+                   "hold_delay")
         for name in scalars:
             if not math.isfinite(float(getattr(self, name))):
                 raise ModelError(f"{name} is not a number")
@@ -82,8 +90,10 @@ class LoopParameters:
         if self.hold_time_constant < 0:
             raise ModelError("the hold time constant can't be negative")
         if min(self.reset_pulse, self.divider_delay, self.gain_lag, self.sampling_delay,
-               self.ldet_strobe) < 0:
+               self.ldet_strobe, self.hold_delay) < 0:
             raise ModelError("delays cannot be negative")
+        if self.fb_restart not in RESTARTS:
+            raise ModelError(f"FB restarts on one of {RESTARTS}, not {self.fb_restart!r}")
         if self.n <= 0 or self.cnt_ratio <= 0 or self.n % self.cnt_ratio:
             raise ModelError("N must be a whole number of CNT periods")
 
@@ -250,6 +260,7 @@ class Loop:
         self.vset = "mid"
         self.pfd_en = True
         self.pump_scale = 1.0
+        self.fb_held = False
 
         self.vctrl = float(vctrl)
         self.c1_voltage = self.vctrl if c1_voltage is None else float(c1_voltage)
@@ -271,6 +282,8 @@ class Loop:
         self.time = min(0.0, crossing)
         self.count = -1
         self.cycles_since = params.cnt_ratio - params.frequency(band, self.vctrl) * (crossing - self.time)
+        self.last_count = -math.inf
+        self.skip_count = False
         self.next_ref = 0.0
         self.fb_edges = []
         self.cnt_edges = []
@@ -307,6 +320,8 @@ class Loop:
                 self._push(time + p.ldet_strobe, "strobe", "dn")
         elif kind == "cnt":
             self.cnt_edges.append(time)
+        elif kind == "restart":
+            self._restart(time)
         elif kind == "reset":
             self.reset_pending = False
             if self.up and self.dn:
@@ -322,6 +337,29 @@ class Loop:
         elif kind == "strobe":
             if (self.up if value == "up" else self.dn):
                 self.sampled_fault = True
+
+    def _restart(self, time):
+        self.fb_held = False
+        self.fb_edges = []
+        p = self.params
+        if p.fb_restart == "tank":
+            # the whole chain starts afresh, CNT with it
+            self.count = 0
+            self.cycles_since = 0.0
+        elif p.fb_restart == "cnt":
+            self.count = 1 if self.last_count > time else 0
+        else:
+            # CNT falls half a CNT period of tank cycles after each count. The first count
+            # after that falling edge is the first that counts.
+            half = p.cnt_ratio / 2
+            cnt_period = p.cnt_ratio / p.frequency(self.band, self.vctrl)
+            self.skip_count = False
+            if self.last_count > time:
+                self.count = 1 if self.last_count - time > cnt_period / 2 else 0
+            else:
+                phase = self.cycles_since - (self.time - time) * p.cnt_ratio / cnt_period
+                self.count = 0
+                self.skip_count = phase >= half
 
     def _arm_reset(self, time):
         if not self.reset_pending:
@@ -371,10 +409,13 @@ class Loop:
         self.time = stop if not counted and span == stop - self.time else self.time + span
         if counted:
             self.cycles_since = 0.0
-            self.count += 1
+            skipped, self.skip_count = self.skip_count, False
+            if not skipped:
+                self.count += 1
+            self.last_count = self.time
             edge = self.time + p.divider_delay
             self._push(edge, "cnt")
-            if (self.count * p.cnt_ratio) % p.n == 0:
+            if not skipped and (self.count * p.cnt_ratio) % p.n == 0 and not self.fb_held:
                 self._push(edge, "fb")
         else:
             self.cycles_since += cycles
@@ -397,7 +438,27 @@ class Loop:
             self.up = self.dn = False
             self.pump_on = {"up": False, "dn": False}
 
-        self._push(ref_time, "ref")
+        # HOLD holds FB's counter in reset while CNT runs on. HOLD falls on this edge, so the
+        # PFD, enabled by the same edge, first compares the next one.
+        quiet = self.fb_held
+        if self.hold and not self.fb_held:
+            self.fb_held = quiet = True
+        releasing = self.fb_held and not self.hold
+        # With fb_restart "cnt" CNT runs on and FB rises on the n / cnt_ratio-th CNT edge after
+        # the release. A CNT edge counts if it leaves the divider after HOLD falls, and the
+        # divider delay stands for CNT's own, so the count is released that much earlier in
+        # the tank's time. With "cnt_falling" the same holds for the CNT falling edge that takes
+        # the release. With "tank" FB comes n tank cycles and the divider delay after it.
+        if releasing:
+            release = ref_time + p.hold_delay
+            if p.fb_restart != "tank":
+                release -= p.divider_delay
+            if release > self.time:
+                self._push(release, "restart")
+            else:
+                self._restart(release)
+        else:
+            self._push(ref_time, "ref")
         self.cnt_edges = []
         self.sampled_fault = False
         self.fb_edges = self.fb_edges[-2:]
@@ -412,10 +473,13 @@ class Loop:
                 stop = next_ref
             self._integrate(stop)
 
+        cnt = [t for t in self.cnt_edges if t >= ref_time]
+        if quiet:
+            # no FB edge belongs to this REF edge
+            return Cycle(ref_time, math.nan, math.nan, cnt, self.sampled_fault, self.vctrl)
         if not self.fb_edges:
             raise ModelError(f"no FB edge by {next_ref:.4e} s")
         fb_time = min(self.fb_edges, key=lambda t: abs(t - ref_time))
-        cnt = [t for t in self.cnt_edges if t >= ref_time]
         return Cycle(ref_time, fb_time, fb_time - ref_time, cnt, self.sampled_fault, self.vctrl)
 
 

@@ -5,7 +5,11 @@
 // the loop is released, and the released loop is watched through LDET and the same counter.
 `timescale 1ns / 1ps
 
-module vqc_ctrl (
+module vqc_ctrl #(
+    // Start-up wait after enable, in reference cycles. 314 cycles at 102.5 MHz are 3.06 us,
+    // the quiet rail's 2.55 us to within 1% at slow with 20% margin.
+    parameter int STARTUP_CYCLES = 314
+) (
     input  logic       clk_ref,
     input  logic       clk_cnt,
     input  logic       rst_n,
@@ -25,8 +29,10 @@ module vqc_ctrl (
 );
 
   // timing in reference cycles
-  localparam int STARTUP_CYCLES = 64;
   localparam int SETTLE_CYCLES = 16;
+  // The end band is recounted with the preset moved from VMID to VHI or VLO, and C1 follows
+  // the preset with the hold path's time constant (0.9 us at typ), so that count waits longer.
+  localparam int EDGE_SETTLE_CYCLES = 320;
   localparam int SHORT_WINDOW = 128;
   localparam int LONG_WINDOW = 256;
   localparam int CLEAN_CYCLES = 64;
@@ -41,6 +47,11 @@ module vqc_ctrl (
   localparam logic [11:0] LOCK_TOLERANCE = 12'd1;
   localparam logic [11:0] LOSS_ERROR = 12'd3;
   localparam int LOSS_FAULTS = 4;
+
+  // the sequencer's timer counts the start-up wait and the preset settling
+  localparam int TIMER_BITS = $clog2(STARTUP_CYCLES > SETTLE_CYCLES ? STARTUP_CYCLES : SETTLE_CYCLES);
+  localparam logic [TIMER_BITS-1:0] STARTUP_LAST = TIMER_BITS'(STARTUP_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_CYCLES - 1);
 
   localparam logic [1:0] VSET_MID = 2'd0;
   localparam logic [1:0] VSET_LO = 2'd1;
@@ -213,7 +224,7 @@ module vqc_ctrl (
           end
           M_SETTLE: begin
             done_seen <= done_sync[1];
-            if (phase_timer == 9'(SETTLE_CYCLES - 1)) begin
+            if (phase_timer == (state == S_EDGE ? 9'(EDGE_SETTLE_CYCLES - 1) : 9'(SETTLE_CYCLES - 1))) begin
               phase_timer <= 9'd0;
               phase <= M_COUNT;
               window <= 1'b1;
@@ -252,7 +263,7 @@ module vqc_ctrl (
     end
 
   // sequencer
-  logic [5:0] seq_timer;
+  logic [TIMER_BITS-1:0] seq_timer;
   logic [3:0] kept_code;
   logic [1:0] bit_index;
   logic pair_step;
@@ -284,7 +295,7 @@ module vqc_ctrl (
       search_fail <= 1'b0;
       seq_band <= 4'd0;
       search_band <= 4'd0;
-      seq_timer <= 6'd0;
+      seq_timer <= '0;
       kept_code <= 4'd0;
       bit_index <= 2'd0;
       pair_step <= 1'b0;
@@ -321,7 +332,7 @@ module vqc_ctrl (
         search_fail <= 1'b0;
       end else if (restart) begin
         state <= S_WAIT;
-        seq_timer <= 6'd0;
+        seq_timer <= '0;
         en <= 1'b1;
         hold <= 1'b0;
         vset <= VSET_MID;
@@ -333,18 +344,18 @@ module vqc_ctrl (
         case (state)
           S_OFF: begin
             state <= S_WAIT;
-            seq_timer <= 6'd0;
+            seq_timer <= '0;
             en <= 1'b1;
           end
 
           // bias and oscillator start-up
           S_WAIT:
-            if (seq_timer == 6'(STARTUP_CYCLES - 1)) begin
+            if (seq_timer == STARTUP_LAST) begin
               hold <= 1'b1;
               vset <= VSET_MID;
               if (ctrl_override) begin
                 state <= S_PRESET;
-                seq_timer <= 6'd0;
+                seq_timer <= '0;
               end else begin
                 state <= S_SEARCH;
                 kept_code <= 4'd0;
@@ -355,7 +366,7 @@ module vqc_ctrl (
                 meas_request_long <= 1'b0;
                 meas_request_settle <= 1'b1;
               end
-            end else seq_timer <= seq_timer + 6'd1;
+            end else seq_timer <= seq_timer + 1'b1;
 
           // Binary search, MSB first. A higher code adds bank capacitance and
           // lowers the frequency, so a trial that counts at or above nominal
@@ -399,6 +410,9 @@ module vqc_ctrl (
                   meas_request_long <= 1'b1;
                   meas_request_settle <= 1'b1;
                 end else begin
+                  // HOLD falls on the edge that enables the PFD. The feedback divider restarts
+                  // as HOLD falls, so the PFD first compares the next REF edge with an FB edge
+                  // a fraction of a period from it.
                   state <= S_TRACK;
                   hold <= 1'b0;
                   pfd_en <= 1'b1;
@@ -415,16 +429,16 @@ module vqc_ctrl (
           S_EDGE:
             if (meas_done) begin
               vset <= VSET_MID;
-              seq_timer <= 6'd0;
+              seq_timer <= '0;
               if (seq_band == 4'd0 ? meas_count < LONG_NOMINAL : meas_count > LONG_NOMINAL) begin
                 search_fail <= 1'b1;
                 state <= S_FAIL;
               end else state <= S_PRESET;
             end
 
-          // back to VMID before release
+          // back to VMID before release, HOLD and the PFD as above
           S_PRESET:
-            if (seq_timer == 6'(SETTLE_CYCLES - 1)) begin
+            if (seq_timer == SETTLE_LAST) begin
               state <= S_TRACK;
               hold <= 1'b0;
               pfd_en <= 1'b1;
@@ -433,7 +447,7 @@ module vqc_ctrl (
               meas_request <= 1'b1;
               meas_request_long <= 1'b0;
               meas_request_settle <= 1'b0;
-            end else seq_timer <= seq_timer + 6'd1;
+            end else seq_timer <= seq_timer + 1'b1;
 
           // Windows run back to back after release. The first one is skipped
           // because pull-in moves the frequency during it.

@@ -1,6 +1,6 @@
 * Static divide-by-6 feedback divider, divide-by-2 tap on CNT
 
-.subckt div6 VDD VSS IN CNT FB
+.subckt div6 VDD VSS IN CNT FB HOLD
 
 * Every latch is a pass gate into an inverter with a weak long-channel keeper
 * that the pass gate overwrites, which saves the clocked feedback devices.
@@ -51,14 +51,40 @@ XMakp a_master a_master_out VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p a
 * divide-by-3 flop A, slave
 XMasn a_master_out CNT a_slave VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ writes over a keeper at every corner
 XMasp a_master_out cntb a_slave VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ writes over a keeper at every corner
-XMaon qa a_slave VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the NOR and flop B
+XMaon qa a_slave VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the NOR and the keeper
 XMaop qa a_slave VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 1.5 times the NMOS for equal edges
 XMaqn a_slave qa VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
 XMaqp a_slave qa VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
 
+* release retimed on CNT's falling edge
+* HOLD falls at any phase of CNT. The latch passes it only while CNT and t_master (CNT a
+* quarter period later) are both high, so holdb moves only in the last quarter of CNT's
+* high phase, well clear of the CNT rising edges that flop B takes. FB's first edge then
+* comes on the third CNT rising edge after the first CNT falling edge that follows HOLD's
+* fall, within half a CNT period of the next REF edge. The latch's six devices put div6
+* at 56, over its budget of 50, until the fractional divider replaces it.
+XMlwn HOLD t_master hold_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, writes over a keeper at every corner
+XMlcn hold_mid CNT hold_latch VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shuts on CNT's falling edge
+XMlwp HOLD t_master_out hold_mid_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, passes HOLD's high in full
+XMlcp hold_mid_p cntb hold_latch VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shuts on CNT's falling edge
+XMhn holdb hold_latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one gate pair and a keeper of load
+XMhp holdb hold_latch VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 1.5 times the NMOS for equal edges
+XMhkn hold_latch holdb VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
+XMhkp hold_latch holdb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
+
+* restart on HOLD
+* Flop B takes NAND(a_slave, holdb), which is qa while HOLD is low. With HOLD high
+* it loads a one and the NOR then clears A, so the count waits in A=0 B=1 while CNT
+* runs on for the band search. After the release the count goes 00, 10, 01, and FB
+* rises on the third CNT rising edge.
+XMrna b_data a_slave restart_foot VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=2.08u pd=2.08u $ series pair at twice the width, as strong as the inverter it replaces
+XMrnh restart_foot holdb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=2.08u pd=2.08u $ series pair at twice the width
+XMrpa b_data a_slave VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ writes a one over the master B keeper, as qa did
+XMrph b_data holdb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ forces the one while the retimed HOLD is high
+
 * divide-by-3 flop B, master open while CNT is low
-XMbmn qa cntb b_master VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ writes over a keeper at every corner
-XMbmp qa CNT b_master VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ writes over a keeper at every corner
+XMbmn b_data cntb b_master VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ writes over a keeper at every corner
+XMbmp b_data CNT b_master VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ writes over a keeper at every corner
 XMbin b_master_out b_master VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ light load, one pass gate and a keeper
 XMbip b_master_out b_master VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 1.5 times the NMOS for equal edges
 XMbkn b_master b_master_out VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, long channel

@@ -68,16 +68,54 @@ XMNresetenable resetfoot EN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad
 Cwreset reset VSS 1f $ wire estimate
 
 * lock-detect strobes
-* Each strobe is its own clock delayed by an RC of the same kind as the reset
-* delay, sensed by a starved NMOS whose gate delay tracks the gates in the
-* reset loop. The strobe falls about 30 ps after the reset pulse ends.
-XRrefdelay refck refdelay VSS rhigh w=0.5u l=2.75u b=0
-XMNrefstrobe refstrobe refdelay VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starved, sets the gate-delay share of the strobe
-XMPrefstrobe refstrobe refdelay VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate is the delay capacitor, pull-up edge is idle
+* Each strobe is a copy of the in-step reset path driven by its own clock:
+* the flop's clocked stack, upint, the reset NAND, the same rhigh RC and
+* sensing PMOS, the clear device and the store's pull-up, each sized as the
+* original. Its end follows the reset pulse over process, supply, temperature
+* and the passives, and one inverter after it sets the margin. In step the
+* strobe falls about 15 ps before upstore crosses VDD/2, and the sampler's
+* own evaluation time puts the threshold at 20 to 45 ps at every corner.
+
+* REF strobe
+XMNrefcopyclock refcopystore refck refcopyfoot VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upclock
+XMNrefcopyset refcopyfoot VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upset, held on
+XMPrefcopyclock refcopystore refck VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, returns in half a period
+XMNrefcopyint refcopyint refcopystore VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upint
+XMPrefcopyint refcopyint refcopystore VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as upint
+XMNrefcopynand refcopynand refcopyint refcopystack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as resetup
+XMNrefcopystack refcopystack refcopyint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as resetdn
+XMPrefcopynand refcopynand refcopyint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as resetup
+XRrefcopy refcopynand refcopyrc VSS rhigh w=0.5u l=6.5u b=0
+XMPrefcopyreset refcopyreset refcopyrc VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as resetrc, gate is the delay capacitor
+XMNrefcopyreset refcopyreset refcopyrc VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as resetrc
+Cwrefcopyreset refcopyreset VSS 0.5f $ wire estimate
+XMNrefcopyeval refcopyeval refcopyreset VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as upclear
+XMPrefcopyeval refcopyeval refcopyreset VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ loads the reset copy as the two flops load reset
+XMPrefcopyend refcopyend refcopyeval VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as upreset
+XMNrefcopyend refcopyend refcopyeval VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upset
+XMNrefstrobe refstrobe refcopyend VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upint, its delay sets the margin
+XMPrefstrobe refstrobe refcopyend VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as upint
 Cwrefstrobe refstrobe VSS 0.5f $ wire estimate
-XRfbdelay fbck fbdelay VSS rhigh w=0.5u l=2.75u b=0
-XMNfbstrobe fbstrobe fbdelay VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as refstrobe
-XMPfbstrobe fbstrobe fbdelay VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as refstrobe
+
+* FB strobe
+XMNfbcopyclock fbcopystore fbck fbcopyfoot VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopyclock
+XMNfbcopyset fbcopyfoot VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopyset
+XMPfbcopyclock fbcopystore fbck VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as refcopyclock
+XMNfbcopyint fbcopyint fbcopystore VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopyint
+XMPfbcopyint fbcopyint fbcopystore VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as refcopyint
+XMNfbcopynand fbcopynand fbcopyint fbcopystack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopynand
+XMNfbcopystack fbcopystack fbcopyint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopystack
+XMPfbcopynand fbcopynand fbcopyint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as refcopynand
+XRfbcopy fbcopynand fbcopyrc VSS rhigh w=0.5u l=6.5u b=0
+XMPfbcopyreset fbcopyreset fbcopyrc VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as refcopyreset
+XMNfbcopyreset fbcopyreset fbcopyrc VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as refcopyreset
+Cwfbcopyreset fbcopyreset VSS 0.5f $ wire estimate
+XMNfbcopyeval fbcopyeval fbcopyreset VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as refcopyeval
+XMPfbcopyeval fbcopyeval fbcopyreset VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as refcopyeval
+XMPfbcopyend fbcopyend fbcopyeval VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as refcopyend
+XMNfbcopyend fbcopyend fbcopyeval VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopyend
+XMNfbstrobe fbstrobe fbcopyend VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refstrobe
+XMPfbstrobe fbstrobe fbcopyend VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as refstrobe
 Cwfbstrobe fbstrobe VSS 0.5f $ wire estimate
 
 * UP sampler

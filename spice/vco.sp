@@ -31,46 +31,50 @@ XMV4 VCTRL VGN VCTRL VSS sg13_lv_nmos w=84u l=0.5u ng=42 rfmode=0 as=16.64p ad=1
 XCF LP LN cap_cmim w=26.35u l=26.35u  $ 1.05 pF across the tank, centres band 7 on 2.40 GHz at typical
 
 * band bank
-* Each bit is a capacitor pair around one switch. Off switches are held at VDD through the bit's own
-* inverter and rppd, so the tank swing never forward-biases their junctions or turns them on.
+* Each bit is a capacitor pair around one switch. Off switches are held at mid-supply (VBANK) through
+* the bit's own inverter and rppd. The tank swing rides on that level, so the drains stay well under
+* the kit's 1.6 V limit and the trough still keeps their junctions reverse-biased and the gates off.
+XRBT VDD VBANK VSS rppd w=0.5u l=88u b=0  $ 46 kOhm, divider of 11 uA
+XRBB VBANK VSS VSS rppd w=0.5u l=112u b=0  $ 58 kOhm, VBANK 56% of VDD because the off branches pull it down by 40 mV
+XCBK VBANK VSS cap_cmim w=26u l=26u  $ 1 pF, holds VBANK against the common-mode current of the off branches
 XCB0P LP SP0 cap_cmim w=6.55u l=6.55u  $ 65 fF, one LSB of about 22 MHz
 XCB0N LN SN0 cap_cmim w=6.55u l=6.55u  $ as XCB0P
 XMS0 SP0 B0 SN0 VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  $ switch scaled with its capacitor, branch Q near 30
 XRS0P SP0 BN0 VSS rppd w=0.5u l=50u b=0  $ 26 kOhm off-state bias
 XRS0N SN0 BN0 VSS rppd w=0.5u l=50u b=0  $ as XRS0P
 XMI0N BN0 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ bias only, no speed needed
-XMI0P BN0 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
+XMI0P BN0 B0 VBANK VBANK sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only, in its own well on VBANK so Vsg is the full 0.6 V
 XCB1P LP SP1 cap_cmim w=9.26u l=9.26u  $ 2 LSB
 XCB1N LN SN1 cap_cmim w=9.26u l=9.26u  $ as XCB1P
 XMS1 SP1 B1 SN1 VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u  $ 2 LSB switch
 XRS1P SP1 BN1 VSS rppd w=0.5u l=50u b=0
 XRS1N SN1 BN1 VSS rppd w=0.5u l=50u b=0
 XMI1N BN1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ bias only
-XMI1P BN1 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
+XMI1P BN1 B1 VBANK VBANK sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
 XCB2P LP SP2 cap_cmim w=13.1u l=13.1u  $ 4 LSB
 XCB2N LN SN2 cap_cmim w=13.1u l=13.1u  $ as XCB2P
 XMS2 SP2 B2 SN2 VSS sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  $ 4 LSB switch
 XRS2P SP2 BN2 VSS rppd w=0.5u l=50u b=0
 XRS2N SN2 BN2 VSS rppd w=0.5u l=50u b=0
 XMI2N BN2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ bias only
-XMI2P BN2 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
+XMI2P BN2 B2 VBANK VBANK sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
 XCB3P LP SP3 cap_cmim w=18.53u l=18.53u  $ 8 LSB
 XCB3N LN SN3 cap_cmim w=18.53u l=18.53u  $ as XCB3P
 XMS3 SP3 B3 SN3 VSS sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  $ 8 LSB switch
 XRS3P SP3 BN3 VSS rppd w=0.5u l=50u b=0
 XRS3N SN3 BN3 VSS rppd w=0.5u l=50u b=0
 XMI3N BN3 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ bias only
-XMI3P BN3 B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
+XMI3P BN3 B3 VBANK VBANK sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bias only
 
 * tank buffers
-XMBPN CKV LP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ drives the TSPC clock gates (about 11 fF) with a threshold near the 0.39 to 0.47 V common mode
+XMBPN CKV LP VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ drives the TSPC clock gates (about 14 fF), 4.5 um so CKV reaches ground at slow and -40 C, where the tank swings only 0.12 to 0.78 V
 XMBPP CKV LP VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4:3 keeps the clock's low phase long enough for the TSPC precharge at slow
-XMBNN DUMMY LN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ matches XMBPN
+XMBNN DUMMY LN VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ matches XMBPN
 XMBNP DUMMY LN VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches XMBPP
 
 * dummy load
-XMLN VSS DUMMY VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=12.36u pd=6.76u  $ gate area of the TSPC's clocked NMOS (XM6, XM8)
-XMLP VDDQ DUMMY VDDQ VDDQ sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ gate area of the TSPC's clocked PMOS (XM2, XM4)
+XMLN VSS DUMMY VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=14.36u pd=7.76u  $ gate area of the TSPC's clocked NMOS (XM6, XM8, XM12)
+XMLP VDDQ DUMMY VDDQ VDDQ sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ gate area of the TSPC's clocked PMOS (XM2, XM4, XM13, XM15)
 
 * wire estimates
 CwLP LP VSS 10f

@@ -59,4 +59,19 @@ XCQ14 VDDQ VSS cap_cmim w=70u l=70u
 XCQ15 VDDQ VSS cap_cmim w=70u l=70u
 XCQ16 VDDQ VSS cap_cmim w=70u l=70u
 
+* filter bypass at start-up
+* At rest the replica carries no current and the filter charges to about 0.89 V, so a
+* transmission gate shorts RF until a timer runs out. The timer charges only from a copy of
+* IREG, so it starts once the source gate has slewed. Only a long NMOS discharges it, so a
+* supply dip cannot retrigger the bypass, and after EN falls it takes 20 to 40 us to re-arm.
+XMPT timer IREG VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1/10 of MPB, 2 uA
+XCT timer VSS cap_cmim w=70u l=70u ; 7.4 pF, the gate opens 2.8 to 3.6 us after EN
+XMNT timer VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; re-arm leak, 0.3 to 1 uA, so the timer ends within 25 mV of VDD
+XMI1 run timer VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long to limit the crowbar current on the slow timer ramp
+XMI2 run timer VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long to limit the crowbar current on the slow timer ramp
+XMI3 runb run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+XMI4 runb run VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
+XMNX repl run vref VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 2 kOhm with the PMOS, 30 ns on the filter capacitance
+XMPX repl runb vref vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; own well, so no junction to VDD on the filtered node
+
 .ends vreg

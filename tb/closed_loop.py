@@ -1,4 +1,5 @@
 """The control logic in Icarus with the loop model closing its loops."""
+import dataclasses
 import heapq
 import json
 import math
@@ -33,7 +34,12 @@ class BenchError(RuntimeError):
 
 def load_params(path=None):
     path = pathlib.Path(path or cocotb.plusargs.get("vqc_params") or NOMINAL_PARAMS)
-    return LoopParameters.from_json(path.read_text())
+    text = path.read_text()
+    params = LoopParameters.from_json(text)
+    # parameters that name no restart follow the divider as built
+    if "fb_restart" not in json.loads(text):
+        params = dataclasses.replace(params, fb_restart="cnt_falling")
+    return params
 
 
 def shifted(params, offset):
@@ -236,7 +242,8 @@ class ClosedLoop:
             return None
         settled = None
         for record in reversed(records):
-            if abs(record.error) > LOCK_ERROR:
+            # a cycle without an FB edge (NaN) is not settled
+            if not abs(record.error) <= LOCK_ERROR:
                 break
             settled = record.ref_time
         if settled is None:
@@ -257,6 +264,7 @@ class ClosedLoop:
         released = self.first_time(lambda r: r.pfd_en)
         locked = self.first_time(lambda r: r.locked)
         lock_time = self.lock_time()
+        after = self.after_release()
 
         def since(time):
             return None if time is None or enabled is None else round((time - enabled) * 1e6, 3)
@@ -266,7 +274,15 @@ class ClosedLoop:
                 "lock_time_us": None if lock_time is None else round(lock_time * 1e6, 3),
                 "locked_at_end": bool(last.locked), "lock_lost": bool(last.lock_lost),
                 "search_fail": bool(last.search_fail), "vctrl": round(last.vctrl, 4),
+                "release_vctrl_max_v": max(after) if after else None,
+                "release_vctrl_min_v": min(after) if after else None,
                 "cycles": len(self.records)}
+
+    def after_release(self, start=0):
+        """VCTRL of every cycle from the first release of the loop on."""
+        records = self.records[start:]
+        first = next((k for k, r in enumerate(records) if r.pfd_en), None)
+        return [] if first is None else [r.vctrl for r in records[first:]]
 
     def trace(self):
         """One line a reference cycle, for plots."""
@@ -278,6 +294,11 @@ class ClosedLoop:
 
     def ever(self, name, start=0):
         return any(getattr(r, name) for r in self.records[start:])
+
+
+def startup_cycles(dut):
+    """The logic's start-up wait in reference cycles, as built."""
+    return int(dut.STARTUP_CYCLES.value)
 
 
 def nearest_bands(params, f_ref, margin_counts=2):

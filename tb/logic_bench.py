@@ -26,6 +26,17 @@ GROUPS = [
      for side in ("short", "beyond")],
 ]
 
+# Cases that depend on the loop, run in one simulator against the parameters given (the
+# model bench's fit at its corner). The cold starts give lock_time_us.
+COLD_STARTS = {"cold_start_97p5": 97.5e6, "cold_start_100": 100e6, "cold_start_102p5": 102.5e6}
+FITTED = list(COLD_STARTS) + [
+    "beyond_top_band", "beyond_bottom_band",
+    "reach_top_short_given", "reach_top_beyond_given",
+    "reach_bottom_short_given", "reach_bottom_beyond_given",
+    "fifth_step_above_even_band", "fifth_step_above_odd_band",
+    "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
+]
+
 
 class BenchError(RuntimeError):
     pass
@@ -41,13 +52,14 @@ def run_folder(out, mode):
     return pathlib.Path(tempfile.mkdtemp(prefix=f"{mode}-", dir=base))
 
 
-def build(folder):
+def build(folder, startup=None):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
+    parameters = {} if startup is None else {"STARTUP_CYCLES": startup}
     try:
         runner.build(sources=[RTL], hdl_toplevel="vqc_ctrl", build_dir=folder / "sim_build",
-                     timescale=("1ns", "1ps"), always=True,
+                     timescale=("1ns", "1ps"), always=True, parameters=parameters,
                      log_file=folder / "build.log")
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"Icarus build failed ({error}), see {folder / 'build.log'}") from error
@@ -106,8 +118,8 @@ def check_params(path):
         raise BenchError(f"{path.name}: {error}") from error
 
 
-def whole_bench(params, folder, jobs):
-    build_dir = build(folder)
+def whole_bench(params, folder, jobs, startup):
+    build_dir = build(folder, startup)
     plusargs = {"vqc_params": params, "vqc_results": folder / "figures"}
     (folder / "figures").mkdir(exist_ok=True)
     groups = GROUPS if jobs > 1 else [sum(GROUPS, [])]
@@ -128,8 +140,54 @@ def whole_bench(params, folder, jobs):
     print(f"cases = {len(outcome)}")
 
 
-def cold_start(params, folder, f_ref, seed):
-    build_dir = build(folder)
+def fitted_cases(params, folder, startup):
+    """The loop's cases against params in one simulator, with the cold starts' figures."""
+    build_dir = build(folder, startup)
+    figures_dir = folder / "figures"
+    figures_dir.mkdir(exist_ok=True)
+    plusargs = {"vqc_params": params, "vqc_results": figures_dir}
+    outcome = simulate(build_dir, folder / "run", FITTED, plusargs)
+
+    failures = 0
+    for case in FITTED:
+        passed, seconds, message = outcome[case]
+        failures += not passed
+        note = "pass" if passed else f"FAIL: {message}"
+        print(f"{case}: {note} ({seconds:.1f} s)")
+
+    problems, highest, lowest = [], None, None
+    for case, f_ref in COLD_STARTS.items():
+        figures_file = figures_dir / f"{case}.json"
+        if not figures_file.exists():
+            problems.append(f"the cold start at {f_ref / 1e6:g} MHz left no figures")
+            continue
+        figures = json.loads(figures_file.read_text())
+        if not figures["locked_at_end"]:
+            problems.append(f"locked is not high at the end of the cold start at {f_ref / 1e6:g} MHz")
+        if figures["lock_time_us"] is None:
+            problems.append(f"the model's error never settled within 25 ps at {f_ref / 1e6:g} MHz")
+        else:
+            print(f"lock_time_us = {figures['lock_time_us']:.3f}")
+        swing = figures["release_vctrl_max_v"]
+        if swing is None:
+            problems.append(f"the cold start at {f_ref / 1e6:g} MHz never released the loop")
+        else:
+            name = f"{f_ref / 1e6:g}".replace(".", "p")
+            print(f"release_vctrl_max_{name}_v = {swing:.4f}")
+            highest = swing if highest is None else max(highest, swing)
+            low = figures["release_vctrl_min_v"]
+            lowest = low if lowest is None else min(lowest, low)
+    if highest is not None:
+        print(f"release_vctrl_max_v = {highest:.4f}")
+        print(f"release_vctrl_min_v = {lowest:.4f}")
+    print(f"fit_case_failures = {failures}")
+    print(f"fit_cases = {len(outcome)}")
+    if problems:
+        raise BenchError("; ".join(problems))
+
+
+def cold_start(params, folder, f_ref, seed, startup):
+    build_dir = build(folder, startup)
     plusargs = {"vqc_params": params, "vqc_results": folder, "vqc_f_ref": f_ref, "vqc_seed": seed}
     outcome = simulate(build_dir, folder / "run", ["cold_start_given"], plusargs)
     passed, _, message = outcome["cold_start_given"]
@@ -155,6 +213,10 @@ def main():
     parser.add_argument("--seed", type=int, default=2400,
                         help="the cold start's seed, which draws the dividers' starting phase")
     parser.add_argument("--out", help="run folder")
+    parser.add_argument("--fitted", action="store_true",
+                        help="run the cases that depend on the loop against --params in one simulator")
+    parser.add_argument("--startup-cycles", type=int, metavar="CYCLES",
+                        help="build the logic with this start-up wait instead of its own")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--corner", help="accepted and ignored; no corner bears on the logic")
     args = parser.parse_args()
@@ -165,10 +227,13 @@ def main():
     try:
         check_tools()
         check_params(params)
-        if args.cold_start is not None:
-            cold_start(params, run_folder(args.out, "cold"), args.cold_start, args.seed)
+        if args.fitted:
+            fitted_cases(params, run_folder(args.out, "fitted"), args.startup_cycles)
+        elif args.cold_start is not None:
+            cold_start(params, run_folder(args.out, "cold"), args.cold_start, args.seed,
+                       args.startup_cycles)
         else:
-            whole_bench(params, run_folder(args.out, "bench"), args.jobs)
+            whole_bench(params, run_folder(args.out, "bench"), args.jobs, args.startup_cycles)
     except BenchError as error:
         sys.exit(f"logic: {error}")
     print(f"wall_s = {time.monotonic() - start:.0f}")

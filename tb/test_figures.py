@@ -66,3 +66,20 @@ def test_garbled_parameters_fail(tmp_path):
         load_params(garbled)
     with pytest.raises(FileNotFoundError):
         load_params(tmp_path / "missing.json")
+
+
+def test_cycles_without_feedback_are_not_settled():
+    bench = run(2, 8, 5)
+    bench.records[20].error = float("nan")
+    assert bench.lock_time() == pytest.approx(19e-6)
+
+
+def test_vctrl_after_release():
+    bench = run(2, 8, 5, end=6)
+    for record, (pfd_en, vctrl) in zip(bench.records, [(0, 0.9), (0, 0.2), (1, 0.6), (1, 0.71),
+                                                       (0, 0.3), (1, 0.65)]):
+        record.pfd_en, record.vctrl = pfd_en, vctrl
+    assert bench.after_release() == [0.6, 0.71, 0.3, 0.65]
+    assert bench.after_release(4) == [0.65]
+    bench.records = bench.records[:2]
+    assert bench.after_release() == []

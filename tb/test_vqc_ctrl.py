@@ -10,11 +10,15 @@ from cocotb.triggers import ClockCycles, FallingEdge, Timer
 from closed_loop import (ADDR_BAND, ADDR_BAND_OVR, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_CTRL,
                          ADDR_STATUS, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, OUTPUTS,
                          STATE_FAIL, STATE_LOCKED, ClosedLoop, assert_close, load_params,
-                         nearest_bands, scaled_gain, shifted)
+                         nearest_bands, scaled_gain, shifted, startup_cycles)
 
 LOCK_LIMIT = 20e-6
 CONFIRM_CYCLES = 500
 SEED = 2400
+
+# counts of the long window (768 nominal) between a band end and the target, 5 MHz at 2.4 GHz
+REACH_COUNTS = 1.6
+LONG_NOMINAL = 768
 
 benches = []
 
@@ -70,6 +74,12 @@ async def lock_from_cold(bench, params, f_ref, start=0, bands=None):
     assert not bench.ever("search_fail", start), "search_fail rose for a reachable target"
     bands = bands or nearest_bands(params, f_ref)
     assert last.band in bands, f"band {last.band}, expected one of {bands}"
+    records = bench.records[start:]
+    release = next((k for k in range(1, len(records))
+                    if records[k].pfd_en and not records[k - 1].pfd_en), None)
+    assert release is not None, "the PFD was never enabled"
+    assert records[release - 1].hold and not records[release].hold, \
+        "HOLD did not fall on the REF edge that enabled the PFD"
     assert_close(last.vctrl, params.vlo, params.vhi, "lock voltage (V)")
     lock_time = bench.lock_time(start)
     assert lock_time is not None, "no lock time"
@@ -219,6 +229,34 @@ for _end in ("top", "bottom"):
             reach_case(_end, _offset, _gain)
 
 
+# End band reach on the bank as given (the fitted one in the model bench): the reference is
+# placed REACH_COUNTS long-window counts inside or outside the end band's frequency at the
+# lock-range end, with the tuning gain as it is.
+
+def reach_given_case(end, side):
+    async def run(dut):
+        params = load_params()
+        end_band, preset, outward = (0, params.vhi, 1) if end == "top" else (15, params.vlo, -1)
+        edge = params.frequency(end_band, preset)
+        offset = REACH_COUNTS * edge / LONG_NOMINAL
+        inward = -1 if side == "beyond" else 1
+        f_ref = (edge + outward * inward * offset) / params.n
+        if side == "short":
+            await search_fails(dut, params, f_ref, end_band)
+            return
+        bench = new_bench(dut, params, f_ref)
+        await enable(bench)
+        await lock_from_cold(bench, params, f_ref, bands=[end_band])
+
+    run.__name__ = run.__qualname__ = f"reach_{end}_{side}_given"
+    globals()[run.__name__] = case(run)
+
+
+for _end in ("top", "bottom"):
+    for _side in ("short", "beyond"):
+        reach_given_case(_end, _side)
+
+
 # fifth step
 
 async def fifth_step(dut, band):
@@ -347,7 +385,7 @@ async def restart(dut):
     await bench.run(2)
     assert not bench.records[-1].locked, "locked stayed high after restart"
     assert await bench.read(ADDR_CTRL) == CTRL_ENABLE, "restart did not clear itself"
-    found = await bench.run_until(lambda r: r.hold, 100)
+    found = await bench.run_until(lambda r: r.hold, startup_cycles(dut) + 36)
     assert found, "no search after restart"
     lock_time = await lock_from_cold(bench, params, 100e6, start)
     assert lock_time <= LOCK_LIMIT, f"relock took {lock_time * 1e6:.2f} us"

@@ -229,6 +229,9 @@ def test_lock_window_takes_the_cycles_just_before():
 
 # supply jitter
 
+CORE = 1 / 600e6
+
+
 def ripple_edges(error_pp, offset=1e-3, ripple=20e6, start=200e-9, stop=400e-9):
     """600 MHz edges off by `offset` in frequency, with a cosine error over [start, stop).
 
@@ -241,27 +244,124 @@ def ripple_edges(error_pp, offset=1e-3, ripple=20e6, start=200e-9, stop=400e-9):
     return time + np.where((time >= start) & (time < stop), wander, 0.0)
 
 
+def locked_edges(error_pp, phase, periods, ripple=20e6, start=200e-9, offset=0.0):
+    """Core-clock edges at the reference's period over six, a sinusoidal error of error_pp
+    peak to peak from `start` at `phase` (rad), and a fixed offset, over `periods` ripple periods."""
+    time = 3e-9 + np.arange(700) * CORE
+    stop = start + periods / ripple
+    wander = error_pp / 2 * np.sin(2 * np.pi * ripple * (time - start) + phase)
+    return time + offset + np.where((time >= start) & (time < stop), wander, 0.0), (start, stop)
+
+
 @pytest.mark.parametrize("error_pp", [5e-12, 11e-12])
 def test_interval_error_of_a_known_sinusoid(error_pp):
     edges = ripple_edges(error_pp)
-    assert measure.interval_error_pp(edges, (200e-9, 400e-9)) == pytest.approx(error_pp, rel=0.02)
+    period = 1 / (600e6 * (1 + 1e-3))
+    assert measure.interval_error_pp(edges, (200e-9, 400e-9), period) == pytest.approx(error_pp, rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="against the ideal clock a frequency offset is error, "
+                                       "so the 1e-3 offset reads as 200 ps of drift")
 def test_interval_error_removes_the_frequency_offset():
     # 1e-3 off over 200 ns is 200 ps of drift that the line must take out
-    quiet = measure.interval_error_pp(ripple_edges(11e-12, offset=1e-3), (100e-9, 200e-9))
+    quiet = measure.interval_error_pp(ripple_edges(11e-12, offset=1e-3), (100e-9, 200e-9), CORE)
     assert quiet < 1e-15
-    fast = measure.interval_error_pp(ripple_edges(5e-12, offset=-2e-3), (200e-9, 400e-9))
+    fast = measure.interval_error_pp(ripple_edges(5e-12, offset=-2e-3), (200e-9, 400e-9), CORE)
     assert fast == pytest.approx(5e-12, rel=0.02)
 
 
 def test_interval_error_fails_on_too_few_or_missing_edges():
     edges = ripple_edges(5e-12)
+    period = 1 / (600e6 * (1 + 1e-3))
     with pytest.raises(MeasureError):
-        measure.interval_error_pp(edges, (200e-9, 210e-9))
+        measure.interval_error_pp(edges, (200e-9, 210e-9), period)
     with pytest.raises(MeasureError):
-        measure.interval_error_pp(np.delete(edges, 150), (200e-9, 400e-9))
+        measure.interval_error_pp(np.delete(edges, 150), (200e-9, 400e-9), period)
     with pytest.raises(MeasureError):
-        measure.interval_error_pp([], (200e-9, 400e-9))
+        measure.interval_error_pp([], (200e-9, 400e-9), period)
     with pytest.raises(MeasureError):
-        measure.interval_error_pp(np.append(edges, np.nan), (200e-9, 400e-9))
+        measure.interval_error_pp(np.append(edges, np.nan), (200e-9, 400e-9), period)
+
+
+@pytest.mark.parametrize("periods", [2, 2.6, 3, 4, 8])
+@pytest.mark.parametrize("phase", [0.0, 0.5, np.pi / 2, 2.0, np.pi, 4.4])
+def test_interval_error_at_any_ripple_phase_and_length(phase, periods):
+    edges, window = locked_edges(6e-12, phase, periods)
+    assert measure.interval_error_pp(edges, window, CORE) == pytest.approx(6e-12, rel=0.02)
+
+
+def test_interval_error_ignores_a_fixed_offset_and_scales_with_the_error():
+    edges, window = locked_edges(4e-12, 1.0, 3, offset=37e-12)
+    small = measure.interval_error_pp(edges, window, CORE)
+    edges, window = locked_edges(8e-12, 1.0, 3, offset=-37e-12)
+    large = measure.interval_error_pp(edges, window, CORE)
+    assert small == pytest.approx(4e-12, rel=0.02)
+    assert large == pytest.approx(8e-12, rel=0.02)
+    assert large / small == pytest.approx(2.0, rel=0.02)
+
+
+def test_interval_error_reads_a_wrong_period_as_drift():
+    # 1e-4 off over 150 ns of ripple is 15 ps, far above the 6 ps of ripple
+    edges, window = locked_edges(6e-12, 1.0, 3)
+    slightly = measure.interval_error_pp(edges, window, CORE * (1 + 1e-4))
+    assert slightly > 2 * 6e-12
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(edges, window, CORE * 6)
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(edges, window, CORE / 4)
+
+
+@pytest.mark.parametrize("period", [0.0, -CORE, float("nan"), None, "fast"])
+def test_interval_error_refuses_a_bad_period(period):
+    edges, window = locked_edges(6e-12, 0.0, 3)
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(edges, window, period)
+
+
+def test_interval_error_refuses_a_bad_window_or_garbled_edges():
+    edges, window = locked_edges(6e-12, 0.0, 3)
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(edges, (window[1], window[0]), CORE)
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(edges[::-1], window, CORE)
+    with pytest.raises(MeasureError):
+        measure.interval_error_pp(np.insert(edges, 200, edges[200] + CORE / 2), window, CORE)
+
+
+def test_line_error_removes_the_frequency_offset():
+    # 1e-3 off over 100 ns is 100 ps of drift that the line takes out
+    assert measure.line_error_pp(ripple_edges(11e-12, offset=1e-3), (100e-9, 200e-9)) < 1e-15
+    edges, window = locked_edges(6e-12, np.pi / 2, 8)
+    assert measure.line_error_pp(edges, window) == pytest.approx(6e-12, rel=0.02)
+    edges, window = locked_edges(12e-12, np.pi / 2, 8)
+    assert measure.line_error_pp(edges, window) == pytest.approx(12e-12, rel=0.02)
+
+
+def test_line_error_fails_on_missing_or_garbled_edges():
+    edges = ripple_edges(5e-12)
+    with pytest.raises(MeasureError):
+        measure.line_error_pp(np.delete(edges, 150), (200e-9, 400e-9))
+    with pytest.raises(MeasureError):
+        measure.line_error_pp(np.append(edges, np.nan), (200e-9, 400e-9))
+    with pytest.raises(MeasureError):
+        measure.line_error_pp(edges, (200e-9, 210e-9))
+    with pytest.raises(MeasureError):
+        measure.line_error_pp(edges, (400e-9, 200e-9))
+
+
+@pytest.mark.parametrize("offset", [40e-6, -80e-6])
+def test_frequency_offset_sign_and_size(offset):
+    edges = 3e-9 + np.arange(200) / (600e6 * (1 + offset))
+    assert measure.frequency_offset_ppm(edges, (100e-9, 300e-9), CORE) == pytest.approx(offset * 1e6, rel=0.01)
+
+
+def test_frequency_offset_refuses_a_wrong_period_or_garbled_edges():
+    edges = 3e-9 + np.arange(200) * CORE
+    with pytest.raises(MeasureError):
+        measure.frequency_offset_ppm(edges, (100e-9, 300e-9), CORE * 6)
+    with pytest.raises(MeasureError):
+        measure.frequency_offset_ppm(edges, (100e-9, 300e-9), None)
+    with pytest.raises(MeasureError):
+        measure.frequency_offset_ppm(np.delete(edges, 100), (100e-9, 300e-9), CORE)
+    with pytest.raises(MeasureError):
+        measure.frequency_offset_ppm([], (100e-9, 300e-9), CORE)

@@ -432,3 +432,131 @@ def test_loop_bench_sequence_settles_with_fitted_typ(factor):
     params = scaled_gain(LoopParameters.from_json(FITTED_TYP.read_text()), factor)
     response = settled(params)
     assert np.max(np.abs(response["error"][-20:])) < 10e-12
+
+
+# release from hold
+
+def held_then_released(params, cycles=40, band=7, seed=3):
+    loop = Loop(params, F_REF, band, 0.6, seed=seed)
+    loop.hold, loop.pfd_en = True, False
+    held = [loop.advance() for _ in range(cycles)]
+    loop.hold, loop.pfd_en = False, True
+    return loop, held
+
+
+def test_hold_stops_feedback_but_not_cnt():
+    _, held = held_then_released(planned())
+    assert all(math.isnan(cycle.error) for cycle in held[1:])
+    assert all(len(cycle.cnt_edges) >= 3 for cycle in held)
+
+
+@pytest.mark.parametrize("delay", [0.0, 150e-12])
+def test_release_restarts_feedback_on_the_tank(delay):
+    # the whole chain restarts: FB comes 24 tank cycles and the divider delay after HOLD falls
+    params = dataclasses.replace(planned(), fb_restart="tank", divider_delay=300e-12,
+                                 hold_delay=delay)
+    loop, _ = held_then_released(params)
+    release = loop.advance()
+    assert math.isnan(release.error)
+    first = loop.advance()
+    f = params.frequency(7, 0.6)
+    expected = delay + 24 / f + 300e-12 - 1 / F_REF
+    assert first.error == pytest.approx(expected, abs=2e-12)
+
+
+def test_release_edge_is_not_compared():
+    # the PFD, enabled on the release edge, first sees the next one, so nothing is pumped before it
+    params = dataclasses.replace(planned(), fb_restart="tank", divider_delay=300e-12)
+    loop, held = held_then_released(params)
+    release = loop.advance()
+    assert release.vctrl == pytest.approx(held[-1].vctrl, abs=1e-9)
+    assert not release.ldet
+
+
+@pytest.mark.parametrize("seed", [3, 4, 5, 6, 7, 8])
+def test_release_on_cnt_comes_on_the_third_cnt_edge(seed):
+    params = dataclasses.replace(planned(), divider_delay=300e-12, hold_delay=100e-12)
+    loop, _ = held_then_released(params, cycles=40 + seed, seed=seed)
+    release = loop.advance()
+    first = loop.advance()
+    falls = release.ref_time + 100e-12
+    cnt = [t for t in release.cnt_edges + first.cnt_edges if t > falls]
+    assert first.fb_time == pytest.approx(cnt[2], abs=1e-15)
+    # early by at most one CNT period, never late past the hold flop
+    assert -1 / (3 * F_REF) - 5e-12 < first.error <= 100e-12 + 5e-12
+
+
+def test_unknown_restart_fails():
+    with pytest.raises(ModelError):
+        dataclasses.replace(planned(), fb_restart="nokind")
+    with pytest.raises(ModelError):
+        dataclasses.replace(planned(), hold_delay=-1e-12)
+
+
+def flat_tank(restart, hold_delay=100e-12, divider_delay=300e-12):
+    """Planned parameters with band 7 at exactly 24 REF periods at every control."""
+    params = planned()
+    bands = {7: [F_TANK] * len(params.controls)}
+    return dataclasses.replace(params, bands=bands, fb_restart=restart, hold_delay=hold_delay,
+                               divider_delay=divider_delay)
+
+
+def released_at_phase(params, phase, cycles=20):
+    """The first compared cycle after a release, CNT rising phase after each REF edge."""
+    loop = Loop(params, F_REF, 7, 0.6, phase_error=phase)
+    loop.hold, loop.pfd_en = True, False
+    for _ in range(cycles):
+        loop.advance()
+    loop.hold, loop.pfd_en = False, True
+    release = loop.advance()
+    return release, loop.advance()
+
+
+@pytest.mark.parametrize("phase, expected", [(1.0e-9, 1.0e-9), (-1.0e-9, -1.0e-9),
+                                             (0.2e-9, 0.2e-9), (0.0, 0.0)])
+def test_release_on_cnt_falling_gives_a_known_first_error(phase, expected):
+    # HOLD falls 0.1 ns after REF; CNT falls half a CNT period after each rise, and FB comes
+    # 2.5 CNT periods after the first of those falls that follows HOLD
+    _, first = released_at_phase(flat_tank("cnt_falling"), phase)
+    assert first.error == pytest.approx(expected, abs=2e-12)
+
+
+@pytest.mark.parametrize("phase, expected", [(1.0e-9, 1.0e-9 - 1 / (3 * F_REF)),
+                                             (-1.0e-9, -1.0e-9)])
+def test_release_on_cnt_rising_differs_from_cnt_falling(phase, expected):
+    # taken straight, the same phases put FB on the third CNT rising edge after HOLD's fall
+    _, first = released_at_phase(flat_tank("cnt"), phase)
+    assert first.error == pytest.approx(expected, abs=2e-12)
+
+
+def test_release_on_cnt_falling_with_the_hold_flop_later_than_the_divider():
+    # the restart falls before the model's time, after a count that left the divider too early
+    params = flat_tank("cnt_falling", hold_delay=400e-12, divider_delay=100e-12)
+    _, early = released_at_phase(params, -1.0e-9)
+    _, late = released_at_phase(params, 1.0e-9)
+    assert early.error == pytest.approx(-1.0e-9, abs=2e-12)
+    assert late.error == pytest.approx(1.0e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("seed", [3, 4, 5, 6, 7, 8])
+def test_release_on_cnt_falling_comes_on_the_third_edge_after_the_fall(seed):
+    params = dataclasses.replace(planned(), fb_restart="cnt_falling", divider_delay=300e-12,
+                                 hold_delay=100e-12)
+    loop, _ = held_then_released(params, cycles=40 + seed, seed=seed)
+    release = loop.advance()
+    first = loop.advance()
+    falls = release.ref_time + 100e-12
+    cnt = np.array(release.cnt_edges + first.cnt_edges)
+    cnt_falls = cnt - np.mean(np.diff(cnt)) / 2
+    taken = cnt_falls[cnt_falls > falls][0]
+    assert first.fb_time == pytest.approx(cnt[cnt > taken][2], abs=1e-15)
+    # within half a CNT period of the REF edge, shifted by the hold flop
+    half = 1 / (6 * F_REF)
+    assert -half + 100e-12 - 5e-12 < first.error <= half + 100e-12 + 5e-12
+
+
+def test_restart_kinds_are_known():
+    for kind in ("cnt", "cnt_falling", "tank"):
+        assert dataclasses.replace(planned(), fb_restart=kind).fb_restart == kind
+    with pytest.raises(ModelError):
+        dataclasses.replace(planned(), fb_restart="falling")

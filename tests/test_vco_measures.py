@@ -220,3 +220,47 @@ def test_division_of_a_stopped_output_fails():
     fast = np.arange(200) / 2.4e9
     with pytest.raises(MeasureError):
         om.division(fast, fast[:40:2], 20e-9, 50e-9)
+
+
+# high fraction of the divided clock
+
+def divided_clock(high, period=1 / 1.2e9, count=40, start=1e-9):
+    rise = start + np.arange(count) * period
+    return rise, rise + high * period
+
+
+@pytest.mark.parametrize("high", [0.3, 0.5, 0.63])
+def test_high_fraction_of_a_known_clock(high):
+    rise, fall = divided_clock(high)
+    assert om.high_fraction_pct(rise, fall, 5e-9, 25e-9) == pytest.approx(100 * high, abs=1e-6)
+
+
+def test_high_fraction_reads_only_its_window():
+    rise, fall = divided_clock(0.6)
+    fall[rise > 20e-9] = rise[rise > 20e-9] + 0.4 / 1.2e9
+    assert om.high_fraction_pct(rise, fall, 3e-9, 18e-9) == pytest.approx(60.0, abs=1e-6)
+    assert om.high_fraction_pct(rise, fall, 22e-9, 32e-9) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_high_fraction_with_swapped_edges_reads_the_low_phase():
+    rise, fall = divided_clock(0.3)
+    assert om.high_fraction_pct(fall, rise[1:], 5e-9, 25e-9) == pytest.approx(70.0, abs=1e-6)
+
+
+def test_high_fraction_of_a_skipped_cycle_fails():
+    rise, fall = divided_clock(0.5)
+    with pytest.raises(MeasureError):
+        om.high_fraction_pct(rise, np.delete(fall, 12), 5e-9, 25e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [([], []), ([1e-9, float("nan"), 3e-9, 4e-9], [1.5e-9, 2.5e-9, 3.5e-9]),
+                                        ([1e-9, 2e-9, 3e-9, 4e-9], [3.5e-9, 2.5e-9, 1.5e-9])])
+def test_high_fraction_of_garbled_edges_fails(rise, fall):
+    with pytest.raises(MeasureError):
+        om.high_fraction_pct(rise, fall, 0.5e-9, 4.5e-9)
+
+
+def test_high_fraction_past_the_run_fails():
+    rise, fall = divided_clock(0.5)
+    with pytest.raises(MeasureError):
+        om.high_fraction_pct(rise, fall, 20e-9, 60e-9)

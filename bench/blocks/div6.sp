@@ -18,7 +18,7 @@ Vsrc src 0 pulse(0 1.0 0.5n 30p 30p {period/2-30p} {period})
 Bhold drive 0 v = time < tstop ? v(src) : 1.0
 Xbuf in drive vddq 0 sg13g2_buf_1
 
-Xdut vdd 0 in cnt fb div6
+Xdut vdd 0 in cnt fb 0 div6
 
 * loads
 Ccnt cnt 0 5f

@@ -9,13 +9,12 @@ Vset vset 0 dc 0.6
 * Hold control through kit cells
 Vhold_src hold_src 0 dc 0
 Xholdbuf hold hold_src vdd 0 sg13g2_buf_1
-Xholdinv holdb hold_src vdd 0 sg13g2_inv_1
 
 * Control node driven for the small-signal runs
 Vac vctrl_drive 0 dc 0.6 ac 1
 Rdrive vctrl_drive vctrl 1m
 
-Xlpf vdd 0 vctrl vset hold holdb lpf
+Xlpf vdd 0 vctrl vset hold lpf
 
 .control
 let vsup = @vdd[dc]

@@ -103,12 +103,14 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Bench | What it runs |
 |---|---|
 | loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current, then 2.0 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
-| ripple | the whole deck at 200 steps a cycle, preset in lock from its own held runs, 0.2 us of settling, 100 ns quiet, then 200 ns of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm |
-| vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
+| ripple | the whole deck at 100 steps a cycle, preset in lock from its own held runs, 0.2 us of settling, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. The ripple window's error is taken against the ideal clock whose period is the reference's over 6, with only its mean removed; the quiet window's floor is taken about a least-squares line, and the same window against the ideal clock is printed beside it as `quiet_ideal_ps` |
+| vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, and the reference spur through the filter and the tuning gain |
-| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter), the linear figures at 97.5, 100 and 102.5 MHz, and the cold start with the logic under cocotb |
+| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
-| ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step |
+| ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
+| stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
+| startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
 | jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
@@ -117,7 +119,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 ## Control logic
 
-`rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 64 reference cycles, holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) is counted again with VCTRL at VHI or VLO, and a count still on the wrong side raises `search_fail`. The loop is then released, `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
+`rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), then holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) is counted again with VCTRL at VHI or VLO after 320 cycles, because C1 follows the new preset with a time constant near 0.9 us, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
 
 | Address | Register | Fields |
 |---|---|---|

@@ -128,3 +128,50 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **LDET reads a fault with REF and FB in step at ss_bcs and slow_cold.** The strobe (one rhigh RC and a starved NMOS) does not track the in-step reset pulse (six gate stages and one rhigh RC), and falls 88 and 152 ps before UP ends, against 28 ps at typ. Strobe resistors of 4.25 and 5.5 um clear the fault but widen the typ threshold to 150 ps and more. Open.
 - **The duty cycle under mismatch falls below 48% at ss and 1.14 V** (42.73% in one of ten samples at slow, 38.96% at slow_cold), because CK2 is high for 68 to 70% of its period there and the master latch does not finish its write in CLKP's short phase. Open.
 - **The ldet bench stopped at its operating point at slow_cold,** because the PFD's dynamic nodes have no DC path and their leakage is too small to pin them at -40 C. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`.
+
+## Hold path and divider restart
+
+- **The preset run's 4 us left every held VCTRL 3.0 to 3.5 mV short of its preset,** because the held path (ladder tap, selector, hold switches and the 22 pF of C1) settles with a 0.93 us time constant at typ. The run now lasts 10 us, which leaves 4 uV.
+- **The loop sequence on behavioural blocks stopped at the end of its first held run** with "Timestep too small" at the stop time. The loop step of 1/120 GHz does not divide the 250 ns run exactly, and the remainder of about 1e-23 s at the end is refused once XSPICE blocks are in the deck. With an 8 ps step the same sequence runs through.
+- **Taken straight, HOLD let FB's first edge come up to a CNT period early.** HOLD falls at any phase of CNT, and the divide-by-3 counted from the first CNT rising edge after it, so the first error lay between -3.1 and +0.2 ns at typ and VCTRL dipped to 0.39 V after release. HOLD now reaches the restart gate through a latch that is open only while CNT and t_master are both high, the last quarter of CNT's high phase, so it is taken on CNT's falling edge and never changes near a CNT rising edge. FB then comes on the third CNT rising edge after that falling edge. Over five phases of HOLD the first edge reads -1.08 to +1.59 ns against the nominal 10 ns at typ and -0.94 to +1.73 ns at slow, and the model's cold start (fb_restart "cnt_falling") keeps VCTRL within 0.60 to 0.72 V at typ and 0.47 to 0.74 V at slow. The latch brings div6 to 56 devices, six over its budget, and adds 0.8 uW and 5 ps of FB delay at typ.
+
+## TSPC retiming stage
+
+The TSPC's QB falls one stage after the clock's rising edge and rises two stages after it, so CK2 taken from QB was high for 63% of its period at typ and 68 to 70% at slow. CK2 now comes from a clocked inverter that reads QB while CKV is low, so both of its edges follow the clock's falling edge by one stage.
+
+- **With the 3 um tank buffer the retiming stage stopped at slow and -40 C.** The stage's clock gates (its inverter for CKB and one PMOS) slowed CKV, whose low level rose from 0.07 to 0.19 to 0.32 V, so CKB swung only to 0.6 to 0.75 V and Z never fell. With smaller clock devices (0.5/1 um) the core divided by 3 there. The buffer NMOS and its dummy are 4.5 um, which brings CKV to ground at every corner, and the dummy load now carries the stage's clock gates too.
+- **CK2 read 46.0% at slow in band 0 (2.52 GHz).** QB's rise through Y came after the clock's falling edge, so the retiming stage passed its late edge on. A PMOS for QB of 3 and 4 um (2 um before) brought it to 48.1 and 48.4%. Putting the clock devices at the rails instead of at Z read 1.7% lower again, because late data must then charge the stack's inner node.
+- **The stage's pull-down NMOS sets the centre steeply.** With the 4 um PMOS, 1.0 um read 48.2 to 49.7% at three test points, 1.2 um 50.0 to 53.0% over the whole set and 1.5 um 52.0 to 53.3%, and 1.1 um reads 49.2 to 52.0% over the five corners, both band ends and slow at -40 C (free-running oscillator deck with the vreg, 40 ns runs).
+
+## Bank bias and start-up
+
+- **Off bank switches stood past the kit's 1.6 V limit.** Their source and drain sat at VDD through the bit's inverter, and the tank swing rode on top through the bank capacitor, so the drains peaked at 1.62 V at typ and 1.70 V at fast with the gate at 0 V. The inverters' PMOS now take their source and well from VBANK, a divider near mid-supply decoupled by 1 pF. With equal resistors VBANK read 0.56 V in band 0 at typ, 40 mV under its open-circuit level, because the off branches pull it down, and the trough of SP3 came to 0.06 V. The divider is now 46 and 58 kOhm, which puts the off switches' drains between 0.13 and 1.08 V at typ and between 0.18 and 1.17 V at fast and 1.26 V.
+- **The kit's safe-operating lines come from the operating point too.** With SWSOA on, the Newton steps from the tank's kick print lines such as Vgs = -9 V on the cross-coupled PMOS, which no device ever sees. The stress bench reads the lines only after the tank has settled, between two marks that the deck echoes to the log, and a sentinel device outside the IP, driven past its gate-bulk limit at the end of every window, shows that the check was on.
+- **VDDQ takes about 10 us to come within 1% of its final value,** against the logic's wait of 0.64 us. At rest the replica carries no current, so the reference filter (200 kOhm, 14.7 pF, 2.9 us) starts at about 0.89 V instead of 0.63 V, and the rail follows it down after overshooting to 1.19 V. The replica itself settles in about 3 us, because the 20 uA from IREG slews the source gate and its 3000 um MOS capacitor. The count is within 1/384 of its final value about 7 us after EN at typ. Open.
+
+## Control logic on the fitted loop
+
+- **The end band reaching 1.6 counts beyond the target at VHI raised `search_fail` in the model at typ.** The end recount started 16 cycles after the preset moved from VMID to VHI, but C1 follows the preset with the hold path's 0.93 us time constant, so VCTRL averaged about 40 mV short of VHI over the 256-cycle window and the count came out about two counts low. The recount now waits 320 cycles (3.2 us, about 3.5 time constants at typ).
+- **Released on CNT, the first FB edge comes up to a third of a period early.** The divider's restart lets FB rise on the third CNT edge after HOLD falls, and HOLD falls at any phase of CNT, so the first error lies anywhere from -3.1 to +0.2 ns at typ. VCTRL then dips to 0.39 V in the model's cold start at typ, and to 0.30 V over 40 divider phases at each reference in the model alone, below the 0.40 V end of the window, while its peak stays at 0.64 V. Open. In the same model run, HOLD retimed on CNT's falling edge gives -1.5 to +1.8 ns and 0.46 to 0.75 V, and a restart of the whole chain from the release gives +1.4 ns and 0.60 to 0.73 V.
+
+## Ripple bench
+
+- **Against the ideal clock the quiet floor read 3.2 to 4.1 ps at typ.** The whole deck starts in step at the pins with the tank about 0.2 MHz below its held frequency (start_offset_mhz -0.19 to -0.21), and the loop pulls that in with a time constant near 150 ns, so over the quiet window CLKOUT still runs 32 to 41 ppm slow. About a least-squares line the same window reads 0.67 to 0.78 ps, so the floor is read about a line and the drift is printed beside it (quiet_ideal_ps, quiet_drift_ppm). An exponential fitted to the pull-in puts the floor under 1 ps against the ideal clock only after about 0.5 us of settling. A start without the offset would remove the drift without the longer run, and is not built yet.
+
+## Lock detector
+
+- **LDET read a fault with REF and FB in step at ss_bcs and slow_cold, and its threshold widened to 65 to 75 ps at fast_hot_low and ff_wcs.** The strobe was its own clock through one rhigh RC into a large PMOS gate and a starved NMOS, while the in-step UP pulse ends after six gate stages and the reset's rhigh RC, so the two drifted apart with the passives and in the cold. Each strobe is now a copy of the reset path driven by its own clock (the flop's clocked stack, upint, the reset NAND, the same rhigh RC and sensing PMOS, the clear device and the store's pull-up, sized as the originals), followed by one inverter. The ldet bench reads thresholds of 31 ps at typ, 37 ps at ss_bcs, 37 and 43 ps at slow_cold and 25 ps at fast_hot_low.
+- **A copy that stopped at the clear device fell too early.** With the strobe taken straight from the copy of the clear device, it fell 50 to 100 ps before upstore rose, and LDET faulted in step at typ. Lengthening that copy's resistor from 6.5 to 8 um gave 18 to 23 ps at typ but under 10 ps at slow and skew_fs, because the missing gate stages scale with the transistors and the added resistance does not.
+- **The duty bench found no operating point in one mismatch sample at slow and -40 C** (NaN from the bias's folded node, with the TSPC's and the divider's dynamic nodes floating at the start). The duty deck takes `.options rshunt=1e12` as the ldet deck does, and that sample reads 48.92%.
+- **The ripple bench at slow stopped in its presets with this TSPC and the 4.5 um buffer.** Six held runs ended 0.123 MHz below 2.4 GHz against the 0.1 MHz allowed, the tank moving only 28 to 126 MHz/V from one run to the next, so the quiet floor was not read. Whether the buffer or the TSPC has a part in it is not known yet.
+
+## Quiet rail start-up
+
+- **VDDQ took 8 to 13 us to come within 1% of its final value** (see "Bank bias and start-up"). A transmission gate (4 um NMOS, and 4 um PMOS in the filter node's own well) now shorts the filter resistor while a timer runs. The timer is 7.4 pF charged by a 1/10 copy of IREG, so it only starts once the source gate has slewed, and two inverters drive the gate from it. The gate opens 2.8 to 3.6 us after EN. In the start-up bench VDDQ is now within 1% after 2.00 us at typ, 1.59 us at fast, 1.96 us at skew_sf, 2.28 us at skew_fs, 2.55 us at slow and 2.41 us at slow and -40 C, and the start-up is ready when VDDQ is. The block bench reads the same VDDQ, 1.05435 V at typ, and 21.50 dB of rejection at 20 MHz against 21.52 dB before (17.69 against 17.71 dB at slow). The timer's leak adds 0.7 uW.
+- **A PMOS bypass alone stayed half on.** With its gate on the timer and both ends near 0.5 V, it had only 0.5 V of drive at slow and -40 C, and the filter still lagged the replica by 13 mV at 4 us (4.7 us to 1%). The NMOS and PMOS pair with full-rail gate drive reaches 1% at 2.4 us.
+- **The timer's leak was as strong as its charge.** The always-on NMOS (0.15 by 40 um) that re-arms the timer draws 0.34 to 0.96 uA over the corners, against 1 uA from a 1/20 copy of IREG. At fast a small mismatch could stop the timer below the inverter's threshold and leave the filter shorted for good, so the copy is now 1/10. Note that after EN falls the timer needs 20 to 40 us at rest to re-arm, because IREG returns to VDD only as the source gate recharges. A shorter rest gives a shorter bypass or none, and that start is as slow as before.
+- **The start-up bench's whole deck finds no operating point at slow and -40 C,** with the previous regulator as well. Newton fails in the bias (nfold, sink or ngate, changing with unrelated device sizes) and the pseudo-transient ends in NaN. With `.options rshunt=1e12` in that deck it converges, and the figures at slow and -40 C above come from a bench with that option.
+
+## CI time and the loop run's length
+
+The whole CI took about 500 CPU-minutes on a clean clone of another machine of this kind, against about 300 aimed for. Three cuts were tried. The loop run went from 2.0 to 1.2 us, where the model's replay of the slowest corner settles within 10 ps, but the transistor loop with the retimed TSPC, the strobe copies and the divider restart rings more slowly than the model: at fast the error crossed zero at 0.3 us, fell to -27 ps at 0.6 us and stood at +22 ps and rising at 1.1 us (lock_error 25.1 ps, model_error_pct 27.6%, against 10.4 ps and 9.4% before), so the run is back at 2.0 us and the cause is not found yet. The ripple run went to 100 steps a cycle and two ripple periods (0.4 us), which reads sij_ps within 0.23 ps of 200 steps at typ, and the duty runs to a 4 ps step over 40 ns (duty within 0.0003%). The pump's gain comes from one stepped run. The estimate after them is about 450 CPU-minutes.
