@@ -226,3 +226,25 @@ The ripple bench was not run at any crossing, and the loop bench at one crossing
 ## Since these runs
 
 The vco bench now fails when CK2 does not run at half the tank, so a skipping TSPC can no longer read as a low band. The oscillator buffer mend went into `spice/vco.sp` and came out again: in the CI run with it, the ripple bench's quiet floor read 1.80 ps at slow against 0.56 ps before (limit 1 ps), with consecutive CLKOUT periods alternating by about 1.6 ps at the CNT rate, so the TSPC at slow_cold stays open on `signoff/pending`. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`. The duty cycle under mismatch at slow and fast is held in CI by the project's own row `duty_mismatch_corners`. The lock detector at ss_bcs and slow_cold and the duty cycle under mismatch at ss and 1.14 V stay open on `signoff/pending`.
+
+## After the repairs for the whole specified range
+
+The TSPC retimed on the clock's falling edge, the strobes that copy the reset path, the bank's mid-supply bias, the filter's own HOLDB, the divider restart and the quiet rail's start-up timer changed the vco, pump, duty, ldet and oscillator decks, so the short benches were run again at the four crossings with `make -f crossings/crossings.mk short JOBS=2` from the tree of commit be3146e less the quiet rail's start-up timer and the start-up bench's shunt option, which came in after these runs were started. The stress and start-up benches are new. Mismatch samples were left out. signoff also ran each bench's rows at -40 C where a row asks for it, so the vco bench ran twice at each crossing.
+
+| Figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| f_low_ghz (vco_low, at most 2.34) | 2.1727 | 2.2925 | 2.3297 | 2.1452 |
+| f_high_ghz (vco_high, at least 2.46) | 2.5505 | 2.6206 | 2.6831 | 2.4858 |
+| overlap_pct (band_overlap, at least 30) | 66.83 | 64.38 | 65.79 | 63.73 |
+| CK2 high, lowest and highest over bands (%) | 50.34 / 52.45 | 49.58 / 49.88 | 50.27 / 50.34 | 50.12 / 50.99 |
+| pushing_mhz_v | -176.5 | -170.5 | -193.8 | -170.9 |
+| drift_mhz (vco_drift, at most 0.5) | 0.023 | 0.003 | 0.001 | 0.041 |
+| net charge at 0.40 / 0.60 / 0.80 V (fC) | 0.11 / -0.20 / -0.15 | 0.09 / 0.11 / 0.26 | 0.07 / -0.29 / -0.14 | 0.14 / 0.00 / 0.13 |
+| spur_dbc (reference_spur, at most -40) | -96.0 | -99.7 | -103.6 | -99.3 |
+| duty_pct (duty, 48 to 52) | 49.23 | 51.45 | 49.52 | 50.54 |
+| ldet_missed (lock_detect_both_signs, 0) | 0 | 0 | 0 | 0 |
+| LDET threshold, REF ahead / FB ahead (ps) | 37 / 43 | 25 / 25 | 37 / 37 | 25 / 25 |
+| stress exceedances at 1.26 V | bench stopped (operating point) | 0 | 2 | 0 |
+| start-up ready (us) | bench stopped (operating point) | 2.07 | bench stopped (operating point) | 2.17 |
+
+The TSPC divides by exactly 2 in every band at every crossing, and CK2 stays within 49.6 to 52.5% of its period, so the division failure of slow_cold is mended. The lock detector reads right at ss_bcs and slow_cold, where the old strobe faulted in step, and its threshold stays under 50 ps at fast_hot_low and ff_wcs. At ss_bcs at 1.26 V the varactors' gates reach 1.61 and 1.62 V against their bulk (xvco.xmv3 and xmv4, Vgb) in band 0 at VCTRL 0.80 V, because the bcs MIM coupling capacitors pass more of the larger tank swing onto the gates above VDDQ; that crossing of slow transistors, fast passives and the highest supply is outside CI and stands on the pending list with the PFD's exceedance at skew_sf. The stress bench at slow_cold and the start-up bench at slow_cold and ss_bcs stopped on the chain's operating point at rest, which the start-up bench now takes with a shunt option on every node; the start-up bench at slow and -40 C then reads 2.42 us in its own run. The model bench and the long benches were not run at the crossings in this state.

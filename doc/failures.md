@@ -175,3 +175,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 ## CI time and the loop run's length
 
 The whole CI took about 500 CPU-minutes on a clean clone of another machine of this kind, against about 300 aimed for. Three cuts were tried. The loop run went from 2.0 to 1.2 us, where the model's replay of the slowest corner settles within 10 ps, but the transistor loop with the retimed TSPC, the strobe copies and the divider restart rings more slowly than the model: at fast the error crossed zero at 0.3 us, fell to -27 ps at 0.6 us and stood at +22 ps and rising at 1.1 us (lock_error 25.1 ps, model_error_pct 27.6%, against 10.4 ps and 9.4% before), so the run is back at 2.0 us and the cause is not found yet. The ripple run went to 100 steps a cycle and two ripple periods (0.4 us), which reads sij_ps within 0.23 ps of 200 steps at typ, and the duty runs to a 4 ps step over 40 ns (duty within 0.0003%). The pump's gain comes from one stepped run. The estimate after them is about 450 CPU-minutes.
+
+## Static phase offset after the divider-chain and detector changes
+
+With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The cause is not found. The next runs are the loop at typ with each changed block swapped back in turn (div6 first, for its slower FB edge), and the pump bench with FB from div6.
