@@ -22,6 +22,7 @@ PLL = ROOT / "spice" / "pll.sp"
 F_REF = 100e6
 N_DIV = 24
 T_REF = 1 / F_REF
+CLOCK_EDGE = 50e-12
 
 # one maximum step for every run of a deck: 50 a cycle at 2.4 GHz
 LOOP_STEP = 1 / (50 * 2.4e9)
@@ -181,6 +182,15 @@ def mid_level(wave):
 
 
 # clock sources
+
+def clock_pwl(rises, high):
+    """PWL text of a 50% clock at the reference's period with 50 ps edges, rising at the given times."""
+    points = [(0.0, 0.0)]
+    for start in rises:
+        points += [(start, 0.0), (start + CLOCK_EDGE, high),
+                   (start + T_REF / 2, high), (start + T_REF / 2 + CLOCK_EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
 
 def reference_pwl(first_edge, stop, step_at, high, phase_step=0.0):
     """REF source: 100 MHz, 50 ps edges, delayed by phase_step from the first edge after step_at."""

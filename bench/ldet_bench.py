@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 import measure
-from common import ROOT, T_REF, BenchError
+from common import ROOT, T_REF, BenchError, clock_pwl
 
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
@@ -14,7 +14,6 @@ CELLS = ["pfd"]
 PARENTS = []
 
 STEP = 2e-12
-EDGE = 50e-12
 FIRST_EDGE = 5e-9
 
 # REF ahead of FB by this much in each read cycle; negative means FB leads
@@ -37,13 +36,6 @@ def cycle_offsets():
     cycles += [(-offset, "sweep_lag") for offset in THRESHOLD_OFFSETS]
     return cycles
 
-
-def clock_pwl(rises, high):
-    points = [(0.0, 0.0)]
-    for start in rises:
-        points += [(start, 0.0), (start + EDGE, high),
-                   (start + T_REF / 2, high), (start + T_REF / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
 def threshold_lines(sweeps):

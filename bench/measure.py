@@ -237,23 +237,9 @@ def interval_error_pp(edges, window, period, least=8):
     fit would hide it. A missing or extra edge, or a period that is not the clock's, moves a
     cycle by a large part of a period, so any cycle off the period by more than a quarter fails.
     """
-    try:
-        period = float(period)
-    except (TypeError, ValueError):
-        raise MeasureError(f"no ideal period: {period!r}") from None
-    if not (math.isfinite(period) and period > 0):
-        raise MeasureError(f"the ideal period must be positive: {period}")
-    if not window[0] < window[1]:
-        raise MeasureError(f"empty window {window}")
-    edges = np.asarray(edges, dtype=float)
-    if not np.all(np.isfinite(edges)):
-        raise MeasureError("non-finite edge time")
-    inside = edges_between(edges, *window)
-    if inside.size < least:
-        raise MeasureError(f"{inside.size} edges in {window}, need {least}")
+    period = _ideal_period(period)
+    inside = _edges_inside(edges, window, least)
     cycles = np.diff(inside) / period
-    if np.any(cycles <= 0):
-        raise MeasureError("edge times do not increase")
     if np.any(np.abs(cycles - 1) > 0.25):
         worst = cycles[np.argmax(np.abs(cycles - 1))]
         raise MeasureError(f"a cycle in {window} lasts {worst:.3f} ideal periods: "
@@ -277,12 +263,7 @@ def line_error_pp(edges, window, least=8):
 
 def frequency_offset_ppm(edges, window, period, least=8):
     """Frequency of the edges in [start, stop) from their least-squares line, against 1 / period (ppm)."""
-    try:
-        period = float(period)
-    except (TypeError, ValueError):
-        raise MeasureError(f"no ideal period: {period!r}") from None
-    if not (math.isfinite(period) and period > 0):
-        raise MeasureError(f"the ideal period must be positive: {period}")
+    period = _ideal_period(period)
     inside, typical = _line(edges, window, least)
     if abs(typical / period - 1) > 0.25:
         raise MeasureError(f"the edges' period {typical:.4e} s is not near {period:.4e} s")
@@ -292,6 +273,26 @@ def frequency_offset_ppm(edges, window, period, least=8):
 
 def _line(edges, window, least):
     """Edges inside the window, checked for even periods, and their median period."""
+    inside = _edges_inside(edges, window, least)
+    periods = np.diff(inside)
+    typical = float(np.median(periods))
+    if np.any(np.abs(periods - typical) > 0.25 * typical):
+        raise MeasureError(f"uneven periods in {window}: a missing or extra edge")
+    return inside, typical
+
+
+def _ideal_period(period):
+    try:
+        period = float(period)
+    except (TypeError, ValueError):
+        raise MeasureError(f"no ideal period: {period!r}") from None
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"the ideal period must be positive: {period}")
+    return period
+
+
+def _edges_inside(edges, window, least):
+    """Finite, increasing edge times inside [start, stop), at least least of them."""
     if not window[0] < window[1]:
         raise MeasureError(f"empty window {window}")
     edges = np.asarray(edges, dtype=float)
@@ -300,10 +301,6 @@ def _line(edges, window, least):
     inside = edges_between(edges, *window)
     if inside.size < least:
         raise MeasureError(f"{inside.size} edges in {window}, need {least}")
-    periods = np.diff(inside)
-    if np.any(periods <= 0):
+    if np.any(np.diff(inside) <= 0):
         raise MeasureError("edge times do not increase")
-    typical = float(np.median(periods))
-    if np.any(np.abs(periods - typical) > 0.25 * typical):
-        raise MeasureError(f"uneven periods in {window}: a missing or extra edge")
-    return inside, typical
+    return inside

@@ -9,7 +9,7 @@ import numpy as np
 
 import measure
 import vco_bench
-from common import N_DIV, ROOT, T_REF, WHOLE, BenchError, mid_level
+from common import N_DIV, ROOT, T_REF, WHOLE, BenchError, clock_pwl, mid_level
 
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
@@ -130,14 +130,6 @@ def pump_points(setting):
 
 
 # detector: reset pulse, sampling delay, net charge and the lock-detect threshold
-
-def clock_pwl(rises, high):
-    points = [(0.0, 0.0)]
-    for start in rises:
-        points += [(start, 0.0), (start + EDGE, high),
-                   (start + T_REF / 2, high), (start + T_REF / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
 
 def pulse_body(setting, offsets, stop):
     """PFD, pump and buffer with VCTRL held at VMID, REF ahead of FB by offsets[k] in cycle k."""

@@ -6,7 +6,7 @@ import measure
 import oscillator_measure
 import pump_measure
 import vco_bench
-from common import F_REF, N_DIV, T_REF, BenchError, mid_level
+from common import F_REF, N_DIV, T_REF, BenchError, clock_pwl, mid_level
 
 CELLS = ["bias", "pfd", "cp", "cpbuf", "lpf", "vreg", "coil", "vco", "tspc", "splitter"]
 PARENTS = []
@@ -32,17 +32,6 @@ HOLD_TOLERANCE = 20e-3
 TARGET = N_DIV * F_REF
 DIVISION = 4
 GAIN_CONTROLS = (0.55, 0.65)
-
-
-# clock sources
-
-def clock_pwl(rises, high):
-    """PWL text of a 50% clock with 50 ps edges rising at the given times."""
-    points = [(0.0, 0.0)]
-    for start in rises:
-        points += [(start, 0.0), (start + EDGE, high),
-                   (start + T_REF / 2, high), (start + T_REF / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
 def pump_body(setting, control, offsets, stop):
