@@ -622,7 +622,7 @@ def report(setting, grid, curves, free_total):
 
 
 def estimate(setting, pool):
-    params = model_bench.fit_corner(setting)
+    params = model_bench.fit_corner(setting, detector=False)
     code = min(params.bands, key=lambda c: abs(params.frequency(c, params.vmid) - F_TANK))
     vctrl = params.lock_voltage(code, F_TANK)
     print(f"lock_band = {code}")

@@ -1,4 +1,4 @@
-"""loop mode: the whole transistor deck for 2.0 us from its presets and a 250 ps phase error."""
+"""loop mode: the whole transistor deck for 1.6 us from its presets and a 250 ps phase error."""
 import concurrent.futures
 import dataclasses
 import sys
@@ -20,9 +20,9 @@ PARENTS = [PLL]
 # loop run
 PHASE_ERROR = 250e-12
 PHASE_ERROR_TOLERANCE = 50e-12
-# The model's replay settles within 10 ps by 1.2 us, but the transistor loop rings more slowly
-# than the model since the divider-chain and detector changes: 25.1 ps at fast after 1.2 us.
-LOOP_RUN = 2.0e-6
+# The transistor loop settles to its static offset by about 1.5 us (the last 20 cycles read
+# within 0.2 ps of a 2.0 us run at typ and fast), where the model's replay is within 10 ps by 1.2 us.
+LOOP_RUN = 1.6e-6
 LOCK_CYCLES = 20
 SUPPLY_RESISTANCE = 0.1
 
@@ -355,7 +355,7 @@ def run(setting, args):
         run_loop(setting, None)
         return
     fitting = concurrent.futures.ThreadPoolExecutor(1)
-    fitted = fitting.submit(model_bench.fit_corner, setting)
+    fitted = fitting.submit(model_bench.fit_corner, setting, detector=False)
     try:
         run_loop(setting, fitted)
     finally:

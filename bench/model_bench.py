@@ -565,24 +565,28 @@ def run(setting, args):
         pool.shutdown(cancel_futures=True)
 
 
-def fit_corner(setting):
-    """The corner's LoopParameters from the block runs alone, for a bench that replays in the model."""
+def fit_corner(setting, detector=True):
+    """The corner's LoopParameters from the block runs alone, for a bench that replays in the model.
+
+    A replay of the loop's settling never reads LDET, so detector=False leaves out the
+    detector's threshold sweep and the strobe then sits at the reset pulse's end.
+    """
     pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
-        return fit_parameters(setting, pool)[0]
+        return fit_parameters(setting, pool, detector)[0]
     except ModelError as error:
         raise BenchError(str(error)) from error
     finally:
         pool.shutdown(cancel_futures=True)
 
 
-def fit_parameters(setting, pool):
+def fit_parameters(setting, pool, detector=True):
     # block runs that need nothing else
     bank = {code: pool.submit(vco_bench.vco_frequency, setting, f"bank_{code}", code, VMID)
             for code in BANK_CODES}
     pumps = pool.submit(pump_currents, setting)
     chain = pool.submit(divider_delay, setting)
-    sweep = pool.submit(ldet_threshold, setting)
+    sweep = pool.submit(ldet_threshold, setting) if detector else None
     drawn = pool.submit(filter_values, setting)
     held = pool.submit(preset_values, setting)
     points = [(code, VMID, job.result()) for code, job in bank.items()]
@@ -629,9 +633,10 @@ def fit_parameters(setting, pool):
     print(f"preset_vhi_v = {vhi:.4f}")
     print(f"hold_tau_ns = {hold_tau * 1e9:.1f}")
     print(f"hold_error_mv = {hold_offset * 1e3:.3f}")
-    thresholds = sweep.result()
-    print(f"ldet_threshold_up_ps = {thresholds[0] * 1e12:.1f}")
-    print(f"ldet_threshold_dn_ps = {thresholds[1] * 1e12:.1f}")
+    thresholds = sweep.result() if sweep is not None else (0.0, 0.0)
+    if sweep is not None:
+        print(f"ldet_threshold_up_ps = {thresholds[0] * 1e12:.1f}")
+        print(f"ldet_threshold_dn_ps = {thresholds[1] * 1e12:.1f}")
     for control, i_up, i_down in zip(pump_points(setting), up, down):
         print(f"pump_up_ua_{tag(control)} = {i_up * 1e6:.3f}")
         print(f"pump_down_ua_{tag(control)} = {i_down * 1e6:.3f}")

@@ -255,19 +255,19 @@ def build():
         inverter(1800, 3600, "ckd", "CLKP"),
     ]
     master = [
-        (nmos(1800, 160, ["VSS", None, "mx"], ["QB", "CLKP"]),
-         pmos(4950, 130, ["VDDQ", None, "mx"], ["QB", "CLKN"])),
+        (nmos(2700, 160, ["VSS", None, "mx"], ["QB", "CLKP"]),
+         pmos(7400, 130, ["VDDQ", None, "mx"], ["QB", "CLKN"])),
         inverter(800, 1600, "mx", "mxb", length=160),
         inverter(150, 600, "mxb", "mx", length=500, p_length=500),
     ]
     slave = [
-        (nmos(1800, 160, ["VSS", None, "Q"], ["mx", "CLKN"]),
-         pmos(4950, 130, ["VDDQ", None, "Q"], ["mx", "CLKP"])),
-        inverter(800, 1600, "Q", "QB", length=160),
+        (nmos(2700, 160, ["VSS", None, "Q"], ["mx", "CLKN"]),
+         pmos(7600, 130, ["VDDQ", None, "Q"], ["mx", "CLKP"])),
+        inverter(1200, 2400, "Q", "QB", length=160),
         inverter(150, 600, "QB", "Q", length=500, p_length=500),
     ]
     buffer = [
-        inverter(2400, 4800, "Q", "o1"),
+        inverter(3600, 7200, "Q", "o1"),
         inverter(7000, 14000, "o1", "o2", n_fingers=2, p_fingers=4),
         inverter(24000, 44000, "o2", "o3", n_fingers=8, p_fingers=16),
     ]

@@ -47,9 +47,16 @@ Cwgdb gdb VSS 0.5f ; wire estimate
 
 * Steering switches
 * The up pair and the down pair see the same drain voltage because the buffer holds DUMP at VCTRL.
-XMSU VCTRL gu upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 50 mV drop at VCTRL 0.8 V slow
+XMSU PUMPOUT gu upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 50 mV drop at VCTRL 0.8 V slow
 XMSUD DUMP gub upout VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same as MSU
-XMSD VCTRL gd downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 40 mV drop at VCTRL 0.4 V slow
+XMSD PUMPOUT gd downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 40 mV drop at VCTRL 0.4 V slow
 XMSDD DUMP gdb downout VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as MSD
+
+* output filter
+* The varactors draw their charge from VCTRL at twice the tank frequency, about 57 mV peak to peak.
+* Its phase at the switches' edges moved the net charge by up to 0.6 fC a cycle, which the loop took
+* out as a static offset of 18 ps at the PFD's pins, so the switches see VCTRL through a low-pass.
+XRO PUMPOUT VCTRL VSS rppd w=1u l=3.85u b=0 ; 1.0 kOhm, 50 mV drop at the full 50 uA
+XCO PUMPOUT VSS cap_cmim w=11.5u l=11.5u ; 0.2 pF, pole near 800 MHz, cuts that charge to about 0.1 fC
 
 .ends cp

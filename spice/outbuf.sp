@@ -2,12 +2,11 @@
 .subckt outbuf VDD VDDQ VSS IN OUT
 
 * stage 1, VDDQ
-* Twice the first cut, because its threshold mismatch on the slow Q edge set the largest
-* share of the duty spread. 7.2 um of gate on Q roughly matches what QB carries (keeper,
-* the wider master data gates, the div6 input).
-XMN1 o1 IN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* Three times the first cut, because its threshold mismatch on the slow Q edge set the
+* largest share of the duty spread (a sixth of it at slow and -40 C even at twice the first cut).
+XMN1 o1 IN VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u
 * P/N 2 for equal rise and fall on VDDQ
-XMP1 o1 IN VDDQ VDDQ sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XMP1 o1 IN VDDQ VDDQ sg13_lv_pmos w=7.2u l=0.13u ng=1 ad=2.448p as=2.448p pd=15.08u ps=15.08u
 
 * stage 2, VDDQ, fan-out 2, widened with stage 1 for matching
 XMN2 o2 o1 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u

@@ -60,6 +60,7 @@ XMPresetup resetnand upint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=
 XMPresetdn resetnand dnint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ release edge only, not critical
 XMNresetup resetnand upint resetstack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2x stack for a fast assert edge
 XMNresetdn resetstack dnint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as resetup
+XMNresetbleed resetstack VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, returns the stack node to ground after both inputs fall, which left it 0.38 V below ground and resetup at 1.61 V
 XRreset resetnand resetrc VSS rhigh w=0.5u l=6.5u b=0
 XMPresetrc reset resetrc VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ gate is the delay capacitor, and a strong pull-up keeps the sensing edge sharp
 XMPresetenable reset EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static hold while EN is low
@@ -85,6 +86,7 @@ XMPrefcopyint refcopyint refcopystore VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 a
 XMNrefcopynand refcopynand refcopyint refcopystack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as resetup
 XMNrefcopystack refcopystack refcopyint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as resetdn
 XMPrefcopynand refcopynand refcopyint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as resetup
+XMNrefcopybleed refcopystack VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as resetbleed
 XRrefcopy refcopynand refcopyrc VSS rhigh w=0.5u l=6.5u b=0
 XMPrefcopyreset refcopyreset refcopyrc VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as resetrc, gate is the delay capacitor
 XMNrefcopyreset refcopyreset refcopyrc VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as resetrc
@@ -106,6 +108,7 @@ XMPfbcopyint fbcopyint fbcopystore VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0
 XMNfbcopynand fbcopynand fbcopyint fbcopystack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopynand
 XMNfbcopystack fbcopystack fbcopyint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopystack
 XMPfbcopynand fbcopynand fbcopyint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as refcopynand
+XMNfbcopybleed fbcopystack VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as resetbleed
 XRfbcopy fbcopynand fbcopyrc VSS rhigh w=0.5u l=6.5u b=0
 XMPfbcopyreset fbcopyreset fbcopyrc VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as refcopyreset
 XMNfbcopyreset fbcopyreset fbcopyrc VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as refcopyreset

@@ -102,7 +102,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 | Bench | What it runs |
 |---|---|
-| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current, then 2.0 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
+| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
 | ripple | the whole deck at 100 steps a cycle, preset in lock from its own held runs, 0.2 us of settling, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. The ripple window's error is taken against the ideal clock whose period is the reference's over 6, with only its mean removed; the quiet window's floor is taken about a least-squares line, and the same window against the ideal clock is printed beside it as `quiet_ideal_ps` |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, and the reference spur through the filter and the tuning gain |

@@ -143,11 +143,15 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 - **CK2 read 46.0% at slow in band 0 (2.52 GHz).** QB's rise through Y came after the clock's falling edge, so the retiming stage passed its late edge on. A PMOS for QB of 3 and 4 um (2 um before) brought it to 48.1 and 48.4%. Putting the clock devices at the rails instead of at Z read 1.7% lower again, because late data must then charge the stack's inner node.
 - **The stage's pull-down NMOS sets the centre steeply.** With the 4 um PMOS, 1.0 um read 48.2 to 49.7% at three test points, 1.2 um 50.0 to 53.0% over the whole set and 1.5 um 52.0 to 53.3%, and 1.1 um reads 49.2 to 52.0% over the five corners, both band ends and slow at -40 C (free-running oscillator deck with the vreg, 40 ns runs).
 
+- **Duty under mismatch of 47.75% at slow and -40 C** (mean less three sigma, limit 48). The master latch's write through the 0.8/1.6 um QB inverter was marginal there, so one seed in ten wrote MX late, read 48.3% and varied its output period over three cycles. Most of the remaining spread came from NMOS thresholds, in order the splitter's first NMOS, the slave's clock NMOS, the buffer's first NMOS and the CLKP driver, all with little overdrive at ss, 1.14 V and -40 C. The slow corner also reads 1.3 to 1.6% higher at 125 C than at -40 C, so it has to be centred between its two temperatures. Widening only the slave starved the master's write (46.9%), and an 8.5 um slave PMOS read 52.05% at 125 C. The master stacks are now 2.7/7.4 um, the slave stacks 2.7/7.6 um, the QB inverter 1.2/2.4 um and the buffer's first stage 3.6/7.2 um. Sigma fell from 0.51 to 0.28%, and the duty bench reads 48.39 / 50.05% at slow and -40 C and 49.70 / 51.38% at slow (schematic runs with the extracted block). The block grew from 1648 to 1806 um2.
+
 ## Bank bias and start-up
 
 - **Off bank switches stood past the kit's 1.6 V limit.** Their source and drain sat at VDD through the bit's inverter, and the tank swing rode on top through the bank capacitor, so the drains peaked at 1.62 V at typ and 1.70 V at fast with the gate at 0 V. The inverters' PMOS now take their source and well from VBANK, a divider near mid-supply decoupled by 1 pF. With equal resistors VBANK read 0.56 V in band 0 at typ, 40 mV under its open-circuit level, because the off branches pull it down, and the trough of SP3 came to 0.06 V. The divider is now 46 and 58 kOhm, which puts the off switches' drains between 0.13 and 1.08 V at typ and between 0.18 and 1.17 V at fast and 1.26 V.
 - **The kit's safe-operating lines come from the operating point too.** With SWSOA on, the Newton steps from the tank's kick print lines such as Vgs = -9 V on the cross-coupled PMOS, which no device ever sees. The stress bench reads the lines only after the tank has settled, between two marks that the deck echoes to the log, and a sentinel device outside the IP, driven past its gate-bulk limit at the end of every window, shows that the check was on.
 - **VDDQ takes about 10 us to come within 1% of its final value,** against the logic's wait of 0.64 us. At rest the replica carries no current, so the reference filter (200 kOhm, 14.7 pF, 2.9 us) starts at about 0.89 V instead of 0.63 V, and the rail follows it down after overshooting to 1.19 V. The replica itself settles in about 3 us, because the 20 uA from IREG slews the source gate and its 3000 um MOS capacitor. The count is within 1/384 of its final value about 7 us after EN at typ. Open.
+
+- **The PFD's reset NAND device xmnresetup reached Vds 1.61 V at skew_sf and 1.26 V.** When both flops reset, upint and dnint fall together and kick the NAND's stack node 0.38 V below ground, where it stayed with no path back but leakage while the NAND output rose to VDD. A weak long NMOS (0.15/4 um, gate on VDD) now returns the stack node to ground, and each strobe copy has the same device so that it still copies the reset path. The stress bench reads 0 at all five corners at 1.26 V, the pulse widths of the stress deck moved by under 5 ps, and the lock detector's threshold at typ stays at 31 ps.
 
 ## Control logic on the fitted loop
 
@@ -178,4 +182,4 @@ The whole CI took about 500 CPU-minutes on a clean clone of another machine of t
 
 ## Static phase offset after the divider-chain and detector changes
 
-With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The cause is not found. The next runs are the loop at typ with each changed block swapped back in turn (div6 first, for its slower FB edge), and the pump bench with FB from div6.
+With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
