@@ -169,8 +169,10 @@ def rising(waves, node, start):
 def from_rest(setting):
     """The whole deck from rest: when the tank has grown, and the quiet rail's load at rest."""
     # At slow and -40 C the operating point of the chain at rest ends in NaN in the bias's
-    # folded branch without a shunt on every node.
-    body = whole_lines(setting, enable_source(setting.vdd)) + ".options rshunt=1e12\n" + \
+    # folded branch without a shunt on every node, and at slow and 125 C it found no operating
+    # point with the widened divider at 1e12 Ohm. 1e10 Ohm leaks 0.1 nA a node, against the
+    # 2 uA that charges the quiet rail's start-up timer.
+    body = whole_lines(setting, enable_source(setting.vdd)) + ".options rshunt=1e10\n" + \
         f".tran {REST_STEP} {REST_RUN} 0 {REST_STEP}\n"
     vectors = ["v(lp)", "v(ln)", "v(vddq)", "i(vload)"]
     waves = setting.run("rest", body, vectors, REST_RUN)

@@ -257,7 +257,9 @@ crossing needs it.
      - The bit inverters of the off switches run from VBANK, a divider near
        the middle of the supply with 1 pF of decoupling, so the off drains
        swing between about 0.13 and 1.08 V at typ. Band ends, overlap,
-       drift and pushing kept.
+       drift and pushing kept. The same bench found the PFD's reset stack
+       node left 0.38 V below ground after a reset at skew_sf, which a weak
+       long NMOS to ground now returns.
      - The stress bench (``stress.exceedances``, row ``device_stress`` at
        every corner at 1.26 V) with the kit's ``SWSOA`` check on and a
        device stressed on purpose to prove it reports.
@@ -309,7 +311,9 @@ crossing needs it.
      - A clocked inverter retimes the TSPC's state on the tank clock's
        falling edge, so both edges of CK2 follow one clock edge. The tank
        buffer NMOS went from 3 to 4.5 um to hold CKV's low level at slow
-       and -40 C.
+       and -40 C. The symmetric divider's latches and the output buffer's
+       first stage were widened for its write margin and spread under
+       mismatch at slow and -40 C.
      - Rows ``ck2_duty_low`` and ``ck2_duty_high`` at every corner and at
        slow and -40 C (the vco bench fails on a wrong division),
        ``duty_mismatch_corners`` and ``duty_mismatch_cold``, and

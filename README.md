@@ -174,6 +174,6 @@ The estimate lies within 0.53% of the simulated duty and above it at every corne
 
 ## Open items
 
-`signoff/pending` lists every row that is unmet and every part of the specification not finished, each with its reason, and CI prints it. The main ones come from the crossings (`doc/crossings.md`): the lock detector's strobe does not track the reset pulse at slow transistors against fast passives and at slow and cold, and the symmetric divider's duty under mismatch falls below 48% in some samples at ss and 1.14 V, where the TSPC's output is high for 68 to 70% of its period and the master latch's write does not finish in the short phase. The project's own row `duty_mismatch_corners` holds that case at slow and fast in CI. The others are the pump's residual net charge and the CI time. Design failures met so far, with their causes and fixes, are in `doc/failures.md`, and the review of the plan is in `doc/design_review.rst`.
+`signoff/pending` lists every row that is unmet and every part of the specification not finished, each with its reason, and CI prints it. Open now are the varactors' gate stress at the ss_bcs crossing, the pump's residual net charge, the quiet floor's measure against the ideal clock, the long benches not yet run at the crossings, the CI time and the fractional mode's rows. Design failures met so far, with their causes and fixes, are in `doc/failures.md`, and the review of the plan is in `doc/design_review.rst`.
 
 The block decks' own `.control` measures have no unit tests. The measurement code of the benches (`bench/measure.py`, `bench/oscillator_measure.py`, `bench/pump_measure.py`, `bench/netlist.py`), the bench setting (`bench/common.py`), the model and the pulse-width estimator (`model/`), the finger merge (`layout/fingers.py`) and the logic bench's figures (`tb/test_figures.py`) are tested by `tests/` and `tb/test_figures.py`.

@@ -153,4 +153,4 @@ Most of the estimate is flicker noise of the oscillator's tail current. The tail
 
 ## Limitations
 
-Items that are open in this release are listed with their reasons in `signoff/pending`. Three of them limit the operating range. At ss, 1.14 V and -40 C the TSPC skips tank cycles in the six highest band codes, where the tank swings least. At slow transistors with fast passives, and at slow and cold, the lock detector reads a fault with REF and FB in step, so `locked` does not rise there although the loop itself locks (the loop bench at slow and cold settles to 5.5 ps). At ss and 1.14 V the duty cycle under mismatch can fall below 48%, because the TSPC's output is high for 68 to 70% of its period and the symmetric divider's master latch does not finish its write in the short phase. The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
+Items that are open in this release are listed with their reasons in `signoff/pending`. The TSPC divides by exactly 2 and the lock detector reads right at every corner and at the crossings of process, supply and temperature that `doc/crossings.md` records, and the duty cycle under mismatch holds 48 to 52% at slow and -40 C. At slow transistors with fast passives and 1.26 V the varactors see 1.61 to 1.62 V from gate to bulk in band 0 at VCTRL 0.80 V, just past the kit's 1.6 V limit, while every CI corner reads none. The pump leaves up to 0.24 fC a cycle of net charge with REF and FB in step. The supply pushes the oscillator by about -180 MHz/V at DC, because the quiet rail follows VDD, so supply noise near the loop bandwidth reaches the core clock (47.6 ps peak to peak for 20 mV at 2 MHz at typ, outside the specification's rows). The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
