@@ -21,51 +21,56 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
 
 ## Results
 
-Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone (run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs. The verdict of that run (commit c126926) is SIGNOFF OPEN: every row of the specification is met, and the one row missed, the project's own `duty_mismatch_corners` at slow, stands on `signoff/pending`. `doc/datasheet.md` gives every row at every corner from the same run. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block).
+Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit f338f73 (run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs. Every row of the specification that is built was met in that run. Its verdict was SIGNOFF FAIL for one own row, because the start-up bench found no operating point at slow and 125 C, which the next commit mends with a smaller shunt on the rest deck and nothing else. The fractional mode's rows stand on `signoff/pending`. `doc/datasheet.md` still gives every row at every corner from the earlier run of commit c126926. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block).
 
 | Row | Source | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 3.07 | 0.93 | 10.42 | | | met |
+| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 1.88 | 2.02 | 1.45 | | | met |
 | lock_count: core-clock cycles off 120 | schematic and extracted clkout, loop | 0 | 0 | 0 | 0 | | | met |
-| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 5.39 | 2.04 | 9.38 | | | met |
-| power in lock, 1 pF load included (mW) | schematic and extracted clkout, loop | at most 36 | 12.46 | | | | | met |
-| supply_jitter: 20 mV at 20 MHz on VDD (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 5.90 | 7.60 | 5.85 | | | met (stretch 6: missed at slow) |
-| supply_jitter_floor: the same over the quiet 100 ns (ps) | schematic and extracted clkout, ripple | at most 1 | 0.67 | 0.56 | 0.59 | | | met |
-| vco_low: lowest tank frequency (GHz) | schematic (splitter as the TSPC's load), vco | at most 2.34 | 2.233 | 2.169 | 2.295 | 2.244 | 2.231 | met |
-| vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.580 | 2.527 | 2.624 | 2.604 | 2.576 | met |
-| band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.1 | 63.3 | 63.7 | 68.0 | 63.7 | met |
-| bandwidth at 97.5 / 100 / 102.5 MHz (MHz) | model | 1 to 3 | 1.87 / 1.98 / 2.07 | 2.06 / 2.14 / 2.12 | 1.53 / 1.85 / 1.64 | 1.99 / 2.06 / 2.13 | 1.89 / 2.02 / 2.09 | met |
-| phase_margin, worst of the three (deg) | model | at least 50 | 61.3 | 60.5 | 58.7 | 61.8 | 60.7 | met |
-| lock_time: cold start with the logic, worst of the three (us) | model and RTL | at most 20 | 13.9 | 13.9 | 13.9 | 13.9 | 14.8 | met |
-| reference_spur, worst of 0.40 / 0.60 / 0.80 V (dBc) | schematic, pump | at most -40 | -100.4 | -98.5 | -101.5 | -98.7 | -99.5 | met |
-| reference_spur_mismatch: 10 seeds at typ, worst (dBc) | schematic, pump | at most -40 | -97.2 | | | | | met |
-| duty: core clock at 1 pF (%) | extracted clkout, duty | 48 to 52 | 50.03 | 49.15 | 50.25 | 51.05 | 50.13 | met |
-| duty_mismatch: 20 seeds at typ, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | 49.33 / 50.64 | | | | | met |
+| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 5.75 | 11.48 | 15.98 | | | met |
+| power in lock, 1 pF load included (mW) | schematic and extracted clkout, loop | at most 36 | 12.49 | | | | | met |
+| supply_jitter: 20 mV at 20 MHz on VDD (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 7.06 | 11.01 | 6.61 | | | met (stretch 6: missed) |
+| supply_jitter_floor: the same over the quiet 100 ns, about a line (ps) | schematic and extracted clkout, ripple | at most 1 | 0.45 | 0.91 | 0.24 | | | met |
+| vco_low: lowest tank frequency (GHz) | schematic (splitter as the TSPC's load), vco | at most 2.34 | 2.233 | 2.168 | 2.294 | 2.243 | 2.231 | met |
+| vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.578 | 2.525 | 2.621 | 2.602 | 2.574 | met |
+| band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.4 | 63.6 | 64.1 | 68.3 | 64.0 | met |
+| bandwidth at 97.5 / 100 / 102.5 MHz (MHz) | model | 1 to 3 | 1.91 / 2.01 / 2.10 | 2.08 / 2.15 / 2.17 | 1.57 / 1.33 / 1.72 | 2.00 / 2.08 / 2.14 | 1.93 / 1.50 / 1.58 | met |
+| phase_margin, worst of the three (deg) | model | at least 50 | 59.4 | 61.1 | 56.8 | 60.9 | 59.7 | met |
+| lock_time: cold start with the logic, worst of the three (us) | model and RTL | at most 20 | 16.4 | 16.4 | 16.4 | 16.4 | 16.4 | met |
+| reference_spur, worst of 0.40 / 0.60 / 0.80 V (dBc) | schematic, pump | at most -40 | -103.4 | -99.4 | -104.1 | -101.4 | -101.7 | met |
+| reference_spur_mismatch: 10 seeds at typ, worst (dBc) | schematic, pump | at most -40 | -99.2 | | | | | met |
+| duty: core clock at 1 pF (%) | extracted clkout, duty | 48 to 52 | 49.74 | 50.42 | 50.05 | 50.50 | 49.91 | met |
+| duty_mismatch: 20 seeds at typ, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | 48.91 / 50.51 | | | | | met |
+| duty_mismatch_corners: 10 seeds, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | | 49.70 / 51.38 | 49.60 / 50.61 | | | met |
+| duty_mismatch_cold (own row): 10 seeds at slow and -40 C (%) | extracted clkout, duty | 48 to 52 | | 48.39 / 50.05 | | | | met |
 | logic_bench, logic_cases: failed and run cases | RTL in Icarus against the model | 0, at least 6 | 0 of 26 | | | | | met |
-| random_jitter (estimate): 10 kHz to 50 MHz (ps rms) | estimate from schematic device noise, shaped by the model, jitter | at most 1.5 | 1.28 | | | | | met (stretch 1.2: missed) |
-| logic_setup_slack, logic_hold_slack (ns), logic_route_violations | routed logic, OpenROAD and OpenSTA at the slow and fast Liberty corners, flow | at least 0, at least 0, 0 | 0.382, 0.094, 0 | | | | | met |
-| vco_drift (own row): tank drift after start-up (MHz) | schematic, vco | at most 0.5 | 0.003 | 0.005 | 0.004 | 0.000 | 0.001 | met |
+| random_jitter (estimate): 10 kHz to 50 MHz (ps rms) | estimate from schematic device noise, shaped by the model, jitter | at most 1.5 | 1.31 | | | | | met (stretch 1.2: missed) |
+| logic_setup_slack, logic_hold_slack (ns), logic_route_violations | routed logic, OpenROAD and OpenSTA at the slow and fast Liberty corners, flow | at least 0, at least 0, 0 | 0.362, 0.104, 0 | | | | | met |
+| device_stress (own row): devices past the kit's limits at 1.26 V | schematic, stress | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| ck2_duty_low, ck2_duty_high (own rows): CK2 high time over the bands (%) | schematic, vco | 47 to 53 | 50.15 / 50.47 | 49.72 / 50.78 | 50.03 / 50.26 | 50.31 / 50.65 | 49.19 / 49.66 | met |
 | lock_detect_both_signs (own row): LDET readings wrong | schematic, ldet | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| duty_mismatch_corners (own row): 10 seeds, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | | 41.38 / 55.01 | 49.62 / 50.79 | | | missed at slow, pending |
+| ldet_threshold (own row): lock-detect threshold (ps) | schematic, ldet | at most 50 | 31 | 43 | 25 | 31 | 37 | met |
+| release_vctrl_max, release_vctrl_min (own rows): VCTRL after release (V) | model | 0.40 to 0.80 | 0.600 / 0.734 | 0.510 / 0.619 | 0.571 / 0.694 | 0.560 / 0.690 | 0.483 / 0.573 | met |
+| startup_ready_cold (own row): ready at slow and -40 C (us) | schematic, startup | at most 3.06 | | 2.40 | | | | met |
 
-The three planted faults of that configuration (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught by the same run, and the layout's (`slave_clock_swapped`) by the run of `signoff/clkout.toml`.
+The three planted faults of that configuration (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught by the same run, and the layout's (`slave_clock_swapped`) by the run of `signoff/clkout.toml`. The run took 73.5 minutes of wall time on 8 cores and 473 CPU-minutes of user time.
 
 Further figures of the same run:
 
 | Figure | typ | slow | fast | skew_sf | skew_fs |
 |---|---|---|---|---|---|
-| gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 163 | 168 | 145 | 173 | 158 |
-| pushing at DC through the quiet rail (MHz/V) | -182 | -172 | -171 | -199 | -171 |
-| capacitance of the varactors on VCTRL (pF) | 0.654 | 0.693 | 0.712 | 0.614 | 0.723 |
-| gain lag 100 ns after a 20 mV step (%) | 0.45 | 0.14 | -0.03 | -0.22 | -0.23 |
-| pump net charge at 0.40 / 0.60 / 0.80 V, in phase at the pins (fC) | 0.09 / -0.18 / 0.01 | 0.24 / -0.14 / -0.16 | 0.17 / -0.05 / 0.09 | 0.11 / -0.10 / 0.10 | -0.03 / -0.21 / -0.16 |
-| loop: band, preset lock voltage (V) | 7, 0.596 | 4, 0.570 | 10, 0.616 | | |
-| loop: tank's start offset from its held frequency (MHz) | 0.09 | -0.15 | -0.17 | | |
-| loop: gap at the ports (ps) | 19.6 | 29.7 | 5.0 | | |
-| loop: devices in the whole deck | 271 | 271 | 271 | | |
-| loop bench wall time in CI, with every other bench beside it (min) | 30.6 | 30.3 | 32.9 | | |
+| gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 163 | 168 | 146 | 174 | 158 |
+| pushing at DC through the quiet rail (MHz/V) | -181 | -172 | -171 | -200 | -171 |
+| capacitance of the varactors on VCTRL (pF) | 0.832 | 0.606 | 0.757 | 0.673 | 0.844 |
+| gain lag 100 ns after a 20 mV step (%) | 0.19 | 0.10 | -0.05 | -0.09 | 0.08 |
+| pump net charge at 0.40 / 0.60 / 0.80 V, in phase at the pins (fC) | -0.03 / -0.18 / 0.08 | 0.10 / -0.13 / 0.02 | 0.02 / -0.07 / 0.15 | -0.01 / -0.12 / 0.18 | -0.14 / -0.17 / 0.05 |
+| loop: band, preset lock voltage (V) | 7, 0.605 | 4, 0.579 | 10, 0.622 | | |
+| loop: tank's start offset from its held frequency (MHz) | -0.10 | -0.23 | 0.05 | | |
+| loop: gap at the ports (ps) | 23.8 | 32.4 | 15.0 | | |
+| loop: devices in the whole deck | 330 | 330 | 330 | | |
+| loop bench wall time in CI, with every other bench beside it (min) | 35.7 | 35.3 | 38.8 | | |
 
-The loop settles from its 250 ps error within about 0.5 us at typ and then sits at the pump's small static offset (about +3 ps at the pins at typ). The model's replay of the same start follows it within 5.4% at typ. The 2.0 us of the whole deck take about 18.5 minutes at typ on a quiet machine of this kind, so the specification's single transistor run serves and the split into a behavioural settling run is not used. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
+The loop settles from its 250 ps error within about 1.5 us and then sits within 2 ps at the pins. The pump's switches reach VCTRL through a 1 kOhm, 0.2 pF low-pass, because the varactors leave about 57 mV of ripple at twice the tank frequency on VCTRL, and its phase at the pump's edges otherwise shifted the net charge by up to 0.6 fC a cycle, a static offset of 18 ps (`doc/failures.md`, static phase offset). The model's replay of the same start follows the loop within 5.8% at typ and 16.0% at fast. The 1.6 us of the whole deck take about 35 minutes a corner in CI, so the specification's single transistor run serves and the split into a behavioural settling run is not used. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ in an earlier state (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
 
 ## Getting started
 
@@ -135,7 +140,7 @@ The logic goes through the kit's stock OpenROAD flow by `flow/run_flow.sh` (`mak
 
 ## Drawn block
 
-The clkout block (phase splitter, symmetric divide-by-2 and output buffer) is the one drawn layout. `layout/clkout.py` draws its 32 transistors and their wiring directly in gdstk, with the schematic's widths, lengths and finger counts. The two latches are mirror images, CLKN and CLKP run on adjacent tracks of equal length (7.94 and 7.91 fF extracted), Q runs beside QB and away from the clocks, and the supply rails are Metal1 to Metal3 stacked 6 um wide for the last stage's 30 mA peak. The last stage's PMOS sit in their own n-well on VDD and every other PMOS on VDDQ. The block is 1648 um2 with 127.6 fF of extracted wiring.
+The clkout block (phase splitter, symmetric divide-by-2 and output buffer) is the one drawn layout. `layout/clkout.py` draws its 32 transistors and their wiring directly in gdstk, with the schematic's widths, lengths and finger counts. The two latches are mirror images, CLKN and CLKP run on adjacent tracks of equal length (7.94 and 7.91 fF extracted), Q runs beside QB and away from the clocks, and the supply rails are Metal1 to Metal3 stacked 6 um wide for the last stage's 30 mA peak. The last stage's PMOS sit in their own n-well on VDD and every other PMOS on VDDQ. The block is 1806 um2.
 
 `signoff/clkout.toml` judges the block alone: DRC, LVS, extraction (capacitance only) and the duty row on Magic's extracted netlist at five corners. Its planted fault `slave_clock_swapped` draws the slave latch on the master's clock phases and is caught by LVS. In `signoff/voltquietclock.toml` the same extraction replaces the three schematic blocks in the duty, loop, ripple and model benches, while the vco and pump benches load the TSPC with the splitter's schematic alone. Magic gives each finger as its own device (138 for 32), which would add about 40% to the whole deck's time a point, so `layout/fingers.py` merges the fingers back into multi-finger devices for those benches (`make extract`); the merged netlist keeps all of Magic's wiring capacitance and matches the schematic in LVS.
 

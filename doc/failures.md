@@ -59,6 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Mismatch 3 sigma of 1.73%.** The first buffer stage gave about half the variance, then the slave stacks, then the splitter's first NMOS. Wider devices there (1.5 to 2 times) bring it to 1.18% over 20 seeds at typ. The length spread of 2 nm does not shrink with width, so devices at L = 0.13 um keep a floor of about 1.5% current spread.
 - **Centring with the splitter broke its skew** (16.6 ps at skew_sf). The splitter stays balanced and duty is centred downstream.
 - **Splitter skew of 6.27 ps at skew_fs, against a budget of 5 ps.** After the splitter was widened the falling-edge skew moves by about 11 ps between skew_sf and skew_fs, so no pass-gate width puts both under 5 ps. Still open. The duty bench, which includes this skew, reads 49.8% at skew_fs.
+- **Duty under mismatch of 47.75% at slow and -40 C** (mean less three sigma, limit 48). The master latch's write through the 0.8/1.6 um QB inverter was marginal there, so one seed in ten wrote MX late, read 48.3% and varied its output period over three cycles. Most of the remaining spread came from NMOS thresholds, in order the splitter's first NMOS, the slave's clock NMOS, the buffer's first NMOS and the CLKP driver, all with little overdrive at ss, 1.14 V and -40 C. The slow corner also reads 1.3 to 1.6% higher at 125 C than at -40 C, so it has to be centred between its two temperatures. Widening only the slave starved the master's write (46.9%), and an 8.5 um slave PMOS read 52.05% at 125 C. The master stacks are now 2.7/7.4 um, the slave stacks 2.7/7.6 um, the QB inverter 1.2/2.4 um and the buffer's first stage 3.6/7.2 um. Sigma fell from 0.51 to 0.28%, and the duty bench reads 48.39 / 50.05% at slow and -40 C and 49.70 / 51.38% at slow (schematic runs with the extracted block). The block grew from 1648 to 1806 um2.
 
 ## Drawn clkout block
 
@@ -143,15 +144,13 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 - **CK2 read 46.0% at slow in band 0 (2.52 GHz).** QB's rise through Y came after the clock's falling edge, so the retiming stage passed its late edge on. A PMOS for QB of 3 and 4 um (2 um before) brought it to 48.1 and 48.4%. Putting the clock devices at the rails instead of at Z read 1.7% lower again, because late data must then charge the stack's inner node.
 - **The stage's pull-down NMOS sets the centre steeply.** With the 4 um PMOS, 1.0 um read 48.2 to 49.7% at three test points, 1.2 um 50.0 to 53.0% over the whole set and 1.5 um 52.0 to 53.3%, and 1.1 um reads 49.2 to 52.0% over the five corners, both band ends and slow at -40 C (free-running oscillator deck with the vreg, 40 ns runs).
 
-- **Duty under mismatch of 47.75% at slow and -40 C** (mean less three sigma, limit 48). The master latch's write through the 0.8/1.6 um QB inverter was marginal there, so one seed in ten wrote MX late, read 48.3% and varied its output period over three cycles. Most of the remaining spread came from NMOS thresholds, in order the splitter's first NMOS, the slave's clock NMOS, the buffer's first NMOS and the CLKP driver, all with little overdrive at ss, 1.14 V and -40 C. The slow corner also reads 1.3 to 1.6% higher at 125 C than at -40 C, so it has to be centred between its two temperatures. Widening only the slave starved the master's write (46.9%), and an 8.5 um slave PMOS read 52.05% at 125 C. The master stacks are now 2.7/7.4 um, the slave stacks 2.7/7.6 um, the QB inverter 1.2/2.4 um and the buffer's first stage 3.6/7.2 um. Sigma fell from 0.51 to 0.28%, and the duty bench reads 48.39 / 50.05% at slow and -40 C and 49.70 / 51.38% at slow (schematic runs with the extracted block). The block grew from 1648 to 1806 um2.
-
 ## Bank bias and start-up
 
 - **Off bank switches stood past the kit's 1.6 V limit.** Their source and drain sat at VDD through the bit's inverter, and the tank swing rode on top through the bank capacitor, so the drains peaked at 1.62 V at typ and 1.70 V at fast with the gate at 0 V. The inverters' PMOS now take their source and well from VBANK, a divider near mid-supply decoupled by 1 pF. With equal resistors VBANK read 0.56 V in band 0 at typ, 40 mV under its open-circuit level, because the off branches pull it down, and the trough of SP3 came to 0.06 V. The divider is now 46 and 58 kOhm, which puts the off switches' drains between 0.13 and 1.08 V at typ and between 0.18 and 1.17 V at fast and 1.26 V.
 - **The kit's safe-operating lines come from the operating point too.** With SWSOA on, the Newton steps from the tank's kick print lines such as Vgs = -9 V on the cross-coupled PMOS, which no device ever sees. The stress bench reads the lines only after the tank has settled, between two marks that the deck echoes to the log, and a sentinel device outside the IP, driven past its gate-bulk limit at the end of every window, shows that the check was on.
 - **VDDQ takes about 10 us to come within 1% of its final value,** against the logic's wait of 0.64 us. At rest the replica carries no current, so the reference filter (200 kOhm, 14.7 pF, 2.9 us) starts at about 0.89 V instead of 0.63 V, and the rail follows it down after overshooting to 1.19 V. The replica itself settles in about 3 us, because the 20 uA from IREG slews the source gate and its 3000 um MOS capacitor. The count is within 1/384 of its final value about 7 us after EN at typ. Open.
-
 - **The PFD's reset NAND device xmnresetup reached Vds 1.61 V at skew_sf and 1.26 V.** When both flops reset, upint and dnint fall together and kick the NAND's stack node 0.38 V below ground, where it stayed with no path back but leakage while the NAND output rose to VDD. A weak long NMOS (0.15/4 um, gate on VDD) now returns the stack node to ground, and each strobe copy has the same device so that it still copies the reset path. The stress bench reads 0 at all five corners at 1.26 V, the pulse widths of the stress deck moved by under 5 ps, and the lock detector's threshold at typ stays at 31 ps.
+- **The start-up bench found no operating point at slow and 125 C** (CI run of f338f73, "timestep too small" in the rest deck) once the symmetric divider and the output buffer were widened, with `rshunt` at 1e12 Ohm. At 1e10 Ohm the same deck converges. That shunt leaks 0.1 nA from each node, against the 2 uA that charges the quiet rail's start-up timer.
 
 ## Control logic on the fitted loop
 
@@ -179,6 +178,8 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 ## CI time and the loop run's length
 
 The whole CI took about 500 CPU-minutes on a clean clone of another machine of this kind, against about 300 aimed for. Three cuts were tried. The loop run went from 2.0 to 1.2 us, where the model's replay of the slowest corner settles within 10 ps, but the transistor loop with the retimed TSPC, the strobe copies and the divider restart rings more slowly than the model: at fast the error crossed zero at 0.3 us, fell to -27 ps at 0.6 us and stood at +22 ps and rising at 1.1 us (lock_error 25.1 ps, model_error_pct 27.6%, against 10.4 ps and 9.4% before), so the run is back at 2.0 us and the cause is not found yet. The ripple run went to 100 steps a cycle and two ripple periods (0.4 us), which reads sij_ps within 0.23 ps of 200 steps at typ, and the duty runs to a 4 ps step over 40 ns (duty within 0.0003%). The pump's gain comes from one stepped run. The estimate after them is about 450 CPU-minutes.
+
+The CI run of f338f73 took 473 CPU-minutes and 73.5 minutes of wall time. With the static offset gone the loop settles by about 1.5 us, so the run is 1.6 us, and the loop and jitter benches fit the model without the detector's threshold sweep. A lock-detector deck with a 20 ps largest step in place of the fixed 2 ps ran nine times faster but moved the threshold at typ from 31 to 38.5 ps, so the fixed step stays.
 
 ## Static phase offset after the divider-chain and detector changes
 
