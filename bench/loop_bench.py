@@ -20,7 +20,7 @@ PARENTS = [PLL]
 # loop run
 PHASE_ERROR = 250e-12
 PHASE_ERROR_TOLERANCE = 50e-12
-# The transistor loop settles to its static offset by about 1.5 us (the last 20 cycles read
+# The transistor loop settles by about 1.5 us (the last 20 cycles read
 # within 0.2 ps of a 2.0 us run at typ and fast), where the model's replay is within 10 ps by 1.2 us.
 LOOP_RUN = 1.6e-6
 LOCK_CYCLES = 20

@@ -633,8 +633,9 @@ def fit_parameters(setting, pool, detector=True):
     print(f"preset_vhi_v = {vhi:.4f}")
     print(f"hold_tau_ns = {hold_tau * 1e9:.1f}")
     print(f"hold_error_mv = {hold_offset * 1e3:.3f}")
-    thresholds = sweep.result() if sweep is not None else (0.0, 0.0)
+    thresholds = (0.0, 0.0)
     if sweep is not None:
+        thresholds = sweep.result()
         print(f"ldet_threshold_up_ps = {thresholds[0] * 1e12:.1f}")
         print(f"ldet_threshold_dn_ps = {thresholds[1] * 1e12:.1f}")
     for control, i_up, i_down in zip(pump_points(setting), up, down):
