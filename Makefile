@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 BLOCKS = bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
 
-.PHONY: test unit signoff signoff-pll signoff-clkout tables loop loop-behavioural vco duty ldet pump ripple model logic stress startup ripple-2mhz lock clean layout extract
+.PHONY: test unit signoff signoff-pll signoff-clkout tables loop loop-behavioural vco duty ldet pump ripple model logic stress startup ripple-2mhz lock clean layout extract lock-states
 
 # the two sign-off runs side by side, each log printed whole when it ends
 test: unit
@@ -48,6 +48,20 @@ layout: $(VENV)/ready
 extract: layout
 	signoff extract signoff/clkout.toml clkout
 	python3 layout/fingers.py build/extracted/clkout.spice build/extracted/clkout.fingers.spice
+
+# The loop and ripple benches' held runs start from the lock states in bench/lock_states.json.
+# After a change to the oscillator, its rail or the dividers, these runs stop after their presets
+# and the table takes what they ended on. A missed row makes signoff exit non-zero, so each
+# run's status is ignored and the gatherer fails where a state file is missing.
+STATE_BENCHES = loop ripple
+STATE_CORNERS = typ slow fast
+lock-states: $(VENV)/ready extract
+	mkdir -p build/lock_states
+	for bench in $(STATE_BENCHES); do for corner in $(STATE_CORNERS); do \
+	  VQC_PRESETS_ONLY=1 signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/lock_states/$${bench}_$$corner > build/lock_states/$${bench}_$$corner.log 2>&1 & \
+	done; done; wait
+	python3 bench/lock_states.py $(foreach b,$(STATE_BENCHES),$(foreach c,$(STATE_CORNERS),build/lock_states/$(b)_$(c)))
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,6 +1,9 @@
 """loop mode: the whole transistor deck for 1.6 us from its presets and a 250 ps phase error."""
 import concurrent.futures
 import dataclasses
+import hashlib
+import json
+import os
 import sys
 
 import numpy as np
@@ -45,6 +48,12 @@ START_WINDOW = 5e-9
 VCTRL_AVERAGE = 2 / (N_DIV * F_REF)
 
 PRESETS_FILE = HERE / "loop_presets.txt"
+
+# Lock states that earlier runs ended on, by corner, step and supply resistance. The held runs
+# start from one where its band is the one the search picks, which skips the settling run from
+# rest, and start from rest where it is missing or does not close in within WARM_TRIES.
+STATES_FILE = HERE / "lock_states.json"
+WARM_TRIES = 3
 
 # tank state handed from a held run to the next
 TANK_NETS = ("lp", "ln", "ivco", "ckv", "vddq", "dump")
@@ -219,25 +228,15 @@ def under_delivered(before, after, target):
     return (after.frequency - before.frequency) / stepped < GAIN_GUESS / 2
 
 
-def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANCE):
-    """Lock voltage and tank state of one band from held runs of the whole deck at one step.
-
-    A run from rest at the loop's step settles the varactor gates and their bias first. The
-    runs at the bench's own step then start from its tank state and close in on the target
-    frequency by secants.
-    """
+def close_in(setting, code, start, step, name, supply_resistance, tries):
+    """Held runs at one step from a start point, closing in on the target frequency by secants."""
     target = N_DIV * F_REF
-    settle = held_run(setting, f"{prefix}_settle",
-                      Deck(code, HELD_CONTROL, SETTLE_RUN, hold=HELD_CONTROL,
-                           supply_resistance=supply_resistance))
-    print(f"{prefix}_settle_drift_mhz = {settle.drift / 1e6:.3f}")
-
     points = []
-    point, hold = settle, HELD_CONTROL
-    for attempt in range(HELD_TRIES):
+    point, hold = start, start.hold
+    for attempt in range(tries):
         deck = Deck(code, hold, HELD_RUN, step=step, hold=hold, tank=point.tank,
                     vctrl_ripple=point.vctrl_ripple, supply_resistance=supply_resistance)
-        point = held_run(setting, f"{prefix}_{attempt}", deck)
+        point = held_run(setting, f"{name}_{attempt}", deck)
         points.append(point)
         if abs(point.frequency - target) < PRESET_TOLERANCE:
             break
@@ -257,14 +256,91 @@ def lock_presets(setting, code, step, prefix, supply_resistance=SUPPLY_RESISTANC
             raise BenchError(f"band {code} needs VCTRL {hold:.3f} V for {target:.4e} Hz")
     else:
         raise BenchError(f"held runs stayed {(point.frequency - target) / 1e6:.3f} MHz off target")
-    print(f"{prefix}_held_runs = {len(points)}")
+    return point, len(points)
+
+
+def state_key(setting, step, supply_resistance):
+    """Name of a held-run search in the lock-states table: the corner's label, a digest of its
+    header with the kit's path taken out, the step and the supply resistance."""
+    lines = setting.header.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("the corner's header has no label line")
+    header = setting.header.replace(os.environ.get("PDK_ROOT", "/opt/pdk"), "$PDK_ROOT")
+    digest = hashlib.sha256(header.encode()).hexdigest()[:12]
+    return f"{lines[0][1:].strip()} {digest} step {step:.4e} supply {supply_resistance:g}"
+
+
+def stored_state(key, nodes, states_file=STATES_FILE):
+    """(band, Held) of the key from the lock-states table, or None where it has no usable row.
+
+    A row whose tank nodes are not this netlist's is of an earlier oscillator and is not used.
+    """
+    if not states_file.exists():
+        print(f"note: no {states_file.name}, so the held runs start from rest", file=sys.stderr)
+        return None
+    try:
+        row = json.loads(states_file.read_text())["states"].get(key)
+        if row is None:
+            return None
+        tank = {node: float(value) for node, value in row["tank"].items()} or None
+        held = Held(float(row["hold"]), float(row["control"]), float(row["frequency"]), 0.0,
+                    tank, float(row["vctrl_ripple"]))
+        band = int(row["band"])
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"{states_file.name} is not a lock-states table: {error!r}") from None
+    if sorted(tank or []) != sorted(nodes):
+        print(f"note: the stored lock state of {key} has other tank nodes", file=sys.stderr)
+        return None
+    return band, held
+
+
+def state_row(code, point):
+    return {"band": code, "hold": round(point.hold, 6), "control": round(point.control, 6),
+            "frequency": round(point.frequency, 1), "vctrl_ripple": round(point.vctrl_ripple, 6),
+            "tank": point.tank or {}}
+
+
+def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE):
+    """Band, lock voltage and tank state from held runs of the whole deck at one step.
+
+    The band comes from the oscillator deck's search. The held runs start from the stored lock
+    state of the same corner and step where it is of that band, and otherwise from a run from rest
+    at the loop's step, which settles the varactor gates and their bias first. Either way they
+    close in on the target frequency at the bench's own step.
+    """
+    code, _ = nearest_band(setting, N_DIV * F_REF, prefix=f"{prefix}_band")
+    key = state_key(setting, step, supply_resistance)
+    stored = stored_state(key, tank_nodes(setting))
+    point = None
+    if stored is not None and stored[0] == code:
+        try:
+            point, runs = close_in(setting, code, stored[1], step, f"{prefix}_stored",
+                                   supply_resistance, WARM_TRIES)
+        except BenchError as error:
+            print(f"note: held runs from the stored lock state: {error}", file=sys.stderr)
+    elif stored is not None:
+        print(f"note: the stored lock state is of band {stored[0]}, the search picks {code}",
+              file=sys.stderr)
+    print(f"{prefix}_from_stored = {int(point is not None)}")
+    if point is None:
+        settle = held_run(setting, f"{prefix}_settle",
+                          Deck(code, HELD_CONTROL, SETTLE_RUN, hold=HELD_CONTROL,
+                               supply_resistance=supply_resistance))
+        print(f"{prefix}_settle_drift_mhz = {settle.drift / 1e6:.3f}")
+        point, runs = close_in(setting, code, settle, step, prefix, supply_resistance, HELD_TRIES)
+
+    target = N_DIV * F_REF
+    print(f"{prefix}_held_runs = {runs}")
     print(f"{prefix}_offset_mhz = {(point.frequency - target) / 1e6:.3f}")
     print(f"{prefix}_drift_mhz = {point.drift / 1e6:.3f}")
-    if point.tank:
-        rows = [f"{node} {value:.6f}" for node, value in point.tank.items()]
-        rows.append(f"vctrl_ripple {point.vctrl_ripple:.6f}")
-        (setting.folder / f"{prefix}_tank.txt").write_text("\n".join(rows) + "\n")
-    return point
+    state = {"key": key} | state_row(code, point)
+    (setting.folder / f"{prefix}_state.json").write_text(json.dumps(state, indent=1) + "\n")
+    return code, point
+
+
+def presets_only():
+    """True where a run is to stop after its presets, for bench/lock_states.py."""
+    return os.environ.get("VQC_PRESETS_ONLY") == "1"
 
 
 # loop runs
@@ -352,6 +428,7 @@ def run(setting, args):
     if setting.behavioural:
         print("behavioural blocks: the model's fit needs transistor blocks, so model_error_pct "
               "is not measured", file=sys.stderr)
+    if setting.behavioural or presets_only():
         run_loop(setting, None)
         return
     fitting = concurrent.futures.ThreadPoolExecutor(1)
@@ -365,10 +442,11 @@ def run(setting, args):
 def run_loop(setting, fitted):
     # band from the oscillator deck, lock voltage and tank state from the whole deck held
     # at the loop's own step, so the quiet rail carries the whole divider chain as in lock
-    code, _ = nearest_band(setting, N_DIV * F_REF, prefix="preset_band")
-    held = lock_presets(setting, code, LOOP_STEP, "preset")
+    code, held = lock_presets(setting, LOOP_STEP, "preset")
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
+    if presets_only():
+        return
 
     deck = Deck(code, held.control, LOOP_RUN, tank=held.tank,
                 vctrl_ripple=held.vctrl_ripple)

@@ -47,6 +47,11 @@ BENCH_RESISTANCE = 0.1
 EDGE = 50e-12
 FIRST_EDGE = 2e-9
 SAMPLING_LEAD = 1e-9
+# In-phase cycles before the two that are read. At ss and -40 C the operating point leaves the
+# pump's NMOS bias about 0.15 V high, and it settles with a time constant near 13 ns, so where
+# the two read cycles differ the run is made again after more cycles.
+WARM_CYCLES = (1, 16)
+SETTLED_CHARGE = 0.02e-15
 # 4 ps apart over the thresholds the corners and crossings give (about 20 to 45 ps), wider
 # beyond, up to the 65 to 75 ps of a strobe that no longer follows the reset pulse
 LDET_OFFSETS = (0.0, 10e-12, 18e-12, 24e-12, 28e-12, 32e-12, 36e-12, 40e-12, 44e-12, 48e-12,
@@ -152,6 +157,9 @@ Xcp vdd 0 up upb dn dnb pumpout dump ipump cp
 Xcpbuf vdd 0 pumpout dump iamp cpbuf
 Vprobe pumpout hold 0
 Vhold hold 0 {VMID}
+* The PFD's dynamic nodes have no DC path, which leaves the operating point NaN at ss and -40 C.
+* At ss with bcs passives it fails even so, unless gmin is below its default.
+.options rshunt=1e12 gmin=1e-15
 .tran {DETECTOR_STEP} {stop} 0 {DETECTOR_STEP}
 """
 
@@ -166,25 +174,42 @@ def pin_edges(setting, waves, count):
     return refck, fbck
 
 
-def pump_pulses(setting, up_current):
-    """Reset pulse, net charge and the pump's delay behind REF.
+def charge_change(charges):
+    """Change of the net charge from the last cycle but one to the last."""
+    if len(charges) < 2:
+        raise BenchError("the settling check needs two in-phase cycles")
+    return charges[-1] - charges[-2]
 
-    Cycles: a warm-up and a measured cycle with REF and FB in phase, then REF SAMPLING_LEAD ahead.
-    """
-    offsets = (0.0, 0.0, SAMPLING_LEAD)
+
+def pump_pulses(setting, up_current):
+    """Reset pulse, net charge and the pump's delay behind REF, from the first run whose two
+    read in-phase cycles agree within SETTLED_CHARGE."""
+    for warm in WARM_CYCLES:
+        name = "pump_pulses" if warm == WARM_CYCLES[0] else f"pump_pulses_{warm}"
+        sensed, change = pulse_run(setting, up_current, warm, name)
+        if abs(change) < SETTLED_CHARGE:
+            return sensed
+    raise BenchError(f"the net charge still moves {change * 1e15:.3f} fC a cycle "
+                     f"after {warm} in-phase cycles")
+
+
+def pulse_run(setting, up_current, warm, name):
+    """One run: warm in-phase cycles, two more that are read, then REF SAMPLING_LEAD ahead."""
+    offsets = (0.0,) * (warm + 2) + (SAMPLING_LEAD,)
+    read, lead = warm + 1, warm + 2
     stop = FIRST_EDGE + len(offsets) * T_REF
     vectors = ["v(xpfd.refck)", "v(xpfd.fbck)", "v(up)", "v(dn)", "i(vprobe)"]
-    waves = setting.run("pump_pulses", pulse_body(setting, offsets, stop), vectors, stop)
+    waves = setting.run(name, pulse_body(setting, offsets, stop), vectors, stop)
     time, half = waves["time"], setting.vdd / 2
     refck, fbck = pin_edges(setting, waves, len(offsets))
-    skew = fbck[1] - refck[1]
+    skew = fbck[read] - refck[read]
 
     # UP and DN widths with REF and FB in phase
     widths = []
     for node in ("v(up)", "v(dn)"):
         rise = measure.crossings(time, waves[node], half, "rise")
         fall = measure.crossings(time, waves[node], half, "fall")
-        start = measure.edges_between(rise, refck[1] - 1e-9, refck[1] + 1e-9)
+        start = measure.edges_between(rise, refck[read] - 1e-9, refck[read] + 1e-9)
         if start.size != 1:
             raise BenchError(f"{start.size} {node} pulses in the in-phase cycle")
         end = fall[fall > start[0]]
@@ -193,17 +218,20 @@ def pump_pulses(setting, up_current):
         widths.append(end[0] - start[0])
     reset_pulse = float(np.mean(widths)) - abs(skew) / 2
 
-    # charge over the in-phase cycle
-    window = (refck[1] - 1e-9, refck[1] - 1e-9 + T_REF)
-    charge = measure.window_mean(time, waves["i(vprobe)"], window) * T_REF
+    # charge over each read in-phase cycle
+    charges = []
+    for cycle in (read - 1, read):
+        window = (refck[cycle] - 1e-9, refck[cycle] - 1e-9 + T_REF)
+        charges.append(measure.window_mean(time, waves["i(vprobe)"], window) * T_REF)
 
     # the current reaching half its DC value after the long UP's REF edge
-    after = (time > refck[2]) & (time < refck[2] + SAMPLING_LEAD)
+    after = (time > refck[lead]) & (time < refck[lead] + SAMPLING_LEAD)
     rising = measure.crossings(time[after], waves["i(vprobe)"][after], up_current / 2, "rise")
     if rising.size == 0:
         raise BenchError("the pump current never reached half its DC value")
-    return {"reset_pulse": reset_pulse, "net_charge": charge,
-            "sampling_delay": float(rising[0] - refck[2]), "skew": skew}
+    sensed = {"reset_pulse": reset_pulse, "net_charge": charges[-1],
+              "sampling_delay": float(rising[0] - refck[lead]), "skew": skew}
+    return sensed, charge_change(charges)
 
 
 def ldet_body(setting, offsets, stop):

@@ -2,10 +2,9 @@
 import dataclasses
 
 import measure
-from common import F_REF, N_DIV, PLL, T_REF, WHOLE
+from common import PLL, T_REF, WHOLE
 from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
-                        loop_body, loop_edges, start_offset)
-from vco_bench import nearest_band
+                        loop_body, loop_edges, presets_only, start_offset)
 
 # the splitter alone loads the TSPC in the oscillator decks
 CELLS = WHOLE + ["splitter"]
@@ -34,10 +33,11 @@ RIPPLE_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(clkout)", "v(xpl
 
 def run(setting, args):
     frequency, length = RIPPLES[args.mode]
-    code, _ = nearest_band(setting, N_DIV * F_REF, prefix="preset_band")
-    held = lock_presets(setting, code, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE)
+    code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
+    if presets_only():
+        return
 
     quiet = (SETTLE, SETTLE + QUIET)
     ripple = (quiet[1], quiet[1] + length)

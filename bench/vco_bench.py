@@ -16,6 +16,11 @@ WINDOW = (0.40, 0.80)
 STEP_DWELL = 50e-9
 STEP_EDGE = 0.1e-9
 READ = 10e-9
+# band runs
+# These dwells read every band within 0.2 MHz and the overlap within 0.2 points of 50 ns
+# dwells at typ and slow. The overlap moves first, by 0.3 points at 40 and 35 ns.
+BAND_RUN = 45e-9
+BAND_DWELL = 40e-9
 # a skipped tank cycle in the read window moves the ratio by at least 1/12
 DIVISION_TOLERANCE = 0.05
 # CK2 high fraction (%) of each stepped run, one a control
@@ -74,16 +79,16 @@ def ck2_edges(waves):
     return measure.crossings(waves["time"], ck2, mid_level(ck2))
 
 
-def stepped_frequencies(setting, name, code, controls, vdd=None):
+def stepped_frequencies(setting, name, code, controls, vdd=None, first=VCO_RUN, dwell=STEP_DWELL):
     """Tank frequencies (Hz) at each control in turn, from one run with VCTRL stepped by a source.
 
-    The first control runs from rest for VCO_RUN and each later one for STEP_DWELL
+    The first control runs from rest for first and each later one for dwell
     after its step. Each is read over the last READ of its dwell, as twice the
     TSPC output's frequency.
     """
     if not controls:
         raise BenchError("no control voltages to step through")
-    ends = [VCO_RUN + k * STEP_DWELL for k in range(len(controls))]
+    ends = [first + k * dwell for k in range(len(controls))]
     vctrl = control_pwl(list(zip(controls, ends)))
     waves = setting.run(name, vco_body(setting, code, vctrl, ends[-1], vdd), ["v(ck2)", "v(ckv)"],
                         ends[-1])
@@ -187,7 +192,8 @@ def whole_periods(edges, start, stop):
 def run(setting, args):
     bands = {}
     for code in range(16):
-        low, high = stepped_frequencies(setting, f"b{code}", code, WINDOW)
+        low, high = stepped_frequencies(setting, f"b{code}", code, WINDOW,
+                                        first=BAND_RUN, dwell=BAND_DWELL)
         bands[code] = (low, high)
         print(f"f_b{code}_low_ghz = {low / 1e9:.5f}")
         print(f"f_b{code}_high_ghz = {high / 1e9:.5f}")

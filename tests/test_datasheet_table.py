@@ -116,3 +116,91 @@ def test_budget_with_a_garbled_figure_fails(jitter_spec):
 def test_budget_without_a_run_fails(tmp_path):
     with pytest.raises(TableError):
         datasheet_table.budget(tmp_path, "a run")
+
+
+# rows on the list of open items
+
+FRAC_COUNT = {"name": "frac_count", "figure": "frac.count_error", "max": 0, "unit": "cycles",
+              "about": "Fractional count"}
+PENDING = """# open items
+ci_time        the CI run took too long
+voltquietclock:spec:frac_count    fractional mode not built yet: no frac bench
+"""
+
+
+@pytest.fixture
+def pending(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(PENDING)
+    return path
+
+
+def test_pending_row_without_a_source_is_open(pending):
+    line = datasheet_table.row_line(FRAC_COUNT, {}, datasheet_table.read_pending(pending))
+    assert line == ("| Fractional count (frac_count) | at most 0 | cycles | "
+                    "open: fractional mode not built yet |  |  |  |  | frac |  |")
+
+
+def test_pending_row_without_values_is_open(pending):
+    row = dict(FRAC_COUNT, figure="jitter.frac_rj_ps")
+    line = datasheet_table.row_line(row, {"random_jitter": [("typ", 1.3)]},
+                                    datasheet_table.read_pending(pending))
+    assert "| open: fractional mode not built yet |" in line
+    assert line.endswith(f"| jitter | {datasheet_table.SOURCES['jitter']} |")
+
+
+def test_pending_row_with_a_pattern_is_open(pending):
+    pending.write_text("voltquietclock:spec:frac_*  fractional mode not built yet\n")
+    line = datasheet_table.row_line(FRAC_COUNT, {}, datasheet_table.read_pending(pending))
+    assert "| open: fractional mode not built yet |" in line
+
+
+def test_row_without_a_source_that_is_not_pending_fails(pending):
+    pending.write_text(PENDING.replace("frac_count", "frac_spur"))
+    with pytest.raises(TableError, match="no source named for bench frac"):
+        datasheet_table.row_line(FRAC_COUNT, {}, datasheet_table.read_pending(pending))
+
+
+def test_row_without_values_that_is_not_pending_fails(pending):
+    row = dict(FRAC_COUNT, name="random_jitter", figure="jitter.rj_ps")
+    with pytest.raises(TableError, match="not pending"):
+        datasheet_table.row_line(row, {}, datasheet_table.read_pending(pending))
+
+
+def test_pending_line_without_a_reason_fails(pending):
+    pending.write_text(PENDING + "voltquietclock:spec:frac_spur\n")
+    with pytest.raises(TableError):
+        datasheet_table.read_pending(pending)
+
+
+def test_pending_key_listed_twice_fails(pending):
+    pending.write_text(PENDING + "voltquietclock:spec:frac_count  fractional mode not built\n")
+    with pytest.raises(TableError):
+        datasheet_table.read_pending(pending)
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(TableError):
+        datasheet_table.read_pending(tmp_path / "pending")
+
+
+def stretch_row():
+    rows = datasheet_table.rows_of(ROOT / "signoff" / "voltquietclock.toml")
+    return next(r for r in rows if r["name"] == "frac_random_jitter_stretch")
+
+
+def test_stretch_row_is_open_where_the_row_of_its_figure_is_pending(pending):
+    pending.write_text("voltquietclock:spec:frac_random_jitter  fractional mode not built yet\n")
+    line = datasheet_table.row_line(stretch_row(), {}, datasheet_table.read_pending(pending))
+    assert "| open: fractional mode not built yet |" in line
+
+
+def test_stretch_row_without_values_fails_where_nothing_of_its_figure_is_pending(pending):
+    with pytest.raises(TableError, match="not pending"):
+        datasheet_table.row_line(stretch_row(), {}, datasheet_table.read_pending(pending))
+
+
+def test_rows_at_a_raised_supply_go_to_their_corners():
+    cells = datasheet_table.cells_of({"name": "device_stress", "max": 0},
+                                     [("typ vdd=1.26", 0.0), ("slow vdd=1.26", 2.0)])
+    assert cells == {"typ": "0 (at 1.26 V)", "slow": "2 (at 1.26 V)"}

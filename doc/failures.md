@@ -129,6 +129,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **LDET reads a fault with REF and FB in step at ss_bcs and slow_cold.** The strobe (one rhigh RC and a starved NMOS) does not track the in-step reset pulse (six gate stages and one rhigh RC), and falls 88 and 152 ps before UP ends, against 28 ps at typ. Strobe resistors of 4.25 and 5.5 um clear the fault but widen the typ threshold to 150 ps and more. Open.
 - **The duty cycle under mismatch falls below 48% at ss and 1.14 V** (42.73% in one of ten samples at slow, 38.96% at slow_cold), because CK2 is high for 68 to 70% of its period there and the master latch does not finish its write in CLKP's short phase. Open.
 - **The ldet bench stopped at its operating point at slow_cold,** because the PFD's dynamic nodes have no DC path and their leakage is too small to pin them at -40 C. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`.
+- **The model's fit read a net charge of -45 fC at slow_cold, and its replay of the loop never crossed zero.** The transistor loop at slow_cold locked within 1.95 ps, so the fault was the fit's pump deck. It reads the second in-phase cycle after its operating point, where the pump's NMOS bias (NGATE, NCASC) still sat about 0.15 V high and settled with a time constant near 13 ns, so DN ran about 60 uA against no UP for the whole reset pulse (-99, -45, -20, -8, -3.6, -1.7 and -0.9 fC in seven cycles; at typ every cycle reads -0.211 fC). The deck now reads two in-phase cycles and runs again after 16 more where they differ by 0.02 fC or more. The same deck's operating point failed at ss_bcs with `rshunt` set, and passes with gmin at 1e-15.
+- **The jitter bench refused fast_hot_low on its kick-linearity check** (the impulse sensitivity moved 9.1% of its rms with kick size and sign, against 5%), as it refused two of the attempts on the tail's flicker. The cause is still not found, so there is no estimate at that crossing.
 
 ## Hold path and divider restart
 
@@ -180,6 +182,8 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 The whole CI took about 500 CPU-minutes on a clean clone of another machine of this kind, against about 300 aimed for. Three cuts were tried. The loop run went from 2.0 to 1.2 us, where the model's replay of the slowest corner settles within 10 ps, but the transistor loop with the retimed TSPC, the strobe copies and the divider restart rings more slowly than the model: at fast the error crossed zero at 0.3 us, fell to -27 ps at 0.6 us and stood at +22 ps and rising at 1.1 us (lock_error 25.1 ps, model_error_pct 27.6%, against 10.4 ps and 9.4% before), so the run is back at 2.0 us and the cause is not found yet. The ripple run went to 100 steps a cycle and two ripple periods (0.4 us), which reads sij_ps within 0.23 ps of 200 steps at typ, and the duty runs to a 4 ps step over 40 ns (duty within 0.0003%). The pump's gain comes from one stepped run. The estimate after them is about 450 CPU-minutes.
 
 The CI run of f338f73 took 473 CPU-minutes and 73.5 minutes of wall time. With the static offset gone the loop settles by about 1.5 us, so the run is 1.6 us, and the loop and jitter benches fit the model without the detector's threshold sweep. A lock-detector deck with a 20 ps largest step in place of the fixed 2 ps ran nine times faster but moved the threshold at typ from 31 to 38.5 ps, so the fixed step stays.
+
+The loop and ripple benches spent 10 to 14 minutes a corner on their presets before the main run: the band search, a 250 ns run of the whole deck from rest and two to five 60 ns held runs. They now start the held runs from the lock state that an earlier run at the same corner and step ended on (`bench/lock_states.json`, written by `make lock-states`), where the search picks the same band, and one held run then lands within 0.1 MHz. At typ the loop read 1.87 ps and model_error_pct 5.79% (1.88 ps and 5.75% from rest), and the ripple bench 7.19 ps against 7.06 ps, because its start lands on another point of the same lock. The ripple bench at typ took 654 s of user time against about 1400 s. The vco bench's band runs went from 50 and 50 ns to 45 and 40 ns, which keeps every band end within 0.2 MHz at typ and slow. At 40 and 35 ns the overlap moved by 0.3 points and at 30 ns the band ends by up to 1 MHz, so this saves only about a minute a corner. The model's pump deck gained a read cycle for its settling check, about 8 s a fit.
 
 ## Static phase offset after the divider-chain and detector changes
 
