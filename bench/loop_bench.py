@@ -300,7 +300,7 @@ def state_row(code, point):
             "tank": point.tank or {}}
 
 
-def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE):
+def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, stored_start=True):
     """Band, lock voltage and tank state from held runs of the whole deck at one step.
 
     The band comes from the oscillator deck's search. The held runs start from the stored lock
@@ -310,7 +310,7 @@ def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE):
     """
     code, _ = nearest_band(setting, N_DIV * F_REF, prefix=f"{prefix}_band")
     key = state_key(setting, step, supply_resistance)
-    stored = stored_state(key, tank_nodes(setting))
+    stored = stored_state(key, tank_nodes(setting)) if stored_start else None
     point = None
     if stored is not None and stored[0] == code:
         try:

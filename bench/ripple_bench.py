@@ -33,7 +33,10 @@ RIPPLE_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(clkout)", "v(xpl
 
 def run(setting, args):
     frequency, length = RIPPLES[args.mode]
-    code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE)
+    # From the stored lock state (0.08 MHz below target) the slow corner read sij_ps 12.58 and
+    # quiet_ps 1.08 against 11.01 and 0.91 from rest (0.06 MHz above), because both windows still
+    # carry the loop's pull-in, so this bench starts from rest.
+    code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE, stored_start=False)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
     if presets_only():

@@ -183,7 +183,7 @@ The whole CI took about 500 CPU-minutes on a clean clone of another machine of t
 
 The CI run of f338f73 took 473 CPU-minutes and 73.5 minutes of wall time. With the static offset gone the loop settles by about 1.5 us, so the run is 1.6 us, and the loop and jitter benches fit the model without the detector's threshold sweep. A lock-detector deck with a 20 ps largest step in place of the fixed 2 ps ran nine times faster but moved the threshold at typ from 31 to 38.5 ps, so the fixed step stays.
 
-The loop and ripple benches spent 10 to 14 minutes a corner on their presets before the main run: the band search, a 250 ns run of the whole deck from rest and two to five 60 ns held runs. They now start the held runs from the lock state that an earlier run at the same corner and step ended on (`bench/lock_states.json`, written by `make lock-states`), where the search picks the same band, and one held run then lands within 0.1 MHz. At typ the loop read 1.87 ps and model_error_pct 5.79% (1.88 ps and 5.75% from rest), and the ripple bench 7.19 ps against 7.06 ps, because its start lands on another point of the same lock. The ripple bench at typ took 654 s of user time against about 1400 s. The vco bench's band runs went from 50 and 50 ns to 45 and 40 ns, which keeps every band end within 0.2 MHz at typ and slow. At 40 and 35 ns the overlap moved by 0.3 points and at 30 ns the band ends by up to 1 MHz, so this saves only about a minute a corner. The model's pump deck gained a read cycle for its settling check, about 8 s a fit.
+The loop and ripple benches spent 10 to 14 minutes a corner on their presets before the main run: the band search, a 250 ns run of the whole deck from rest and two to five 60 ns held runs. The loop bench now starts the held runs from the lock state that an earlier run at the same corner and step ended on (`bench/lock_states.json`, written by `make lock-states`), where the search picks the same band, and one held run then lands within 0.1 MHz. At typ the loop read 1.87 ps and model_error_pct 5.79% (1.88 ps and 5.75% from rest), The ripple bench from a stored state read 7.19 ps at typ against 7.06 ps, in 654 s of user time against 1417 s of wall time in the CI run of dee21e5. In the CI run of 6be7e7f, though, it read 12.58 ps and a floor of 1.08 ps at slow (limits 12 and 1) against 11.01 and 0.91 ps from rest, with its held run 0.08 MHz below target instead of 0.06 MHz above, because both windows still carry the loop's pull-in. So the ripple bench starts from rest again, and the CI run took 482 CPU-minutes, with two crossing runs of the stress bench beside it. The vco bench's band runs went from 50 and 50 ns to 45 and 40 ns, which keeps every band end within 0.2 MHz at typ and slow. At 40 and 35 ns the overlap moved by 0.3 points and at 30 ns the band ends by up to 1 MHz, so this saves only about a minute a corner. The model's pump deck gained a read cycle for its settling check, about 8 s a fit.
 
 ## Static phase offset after the divider-chain and detector changes
 
