@@ -22,22 +22,31 @@ class StateError(RuntimeError):
     pass
 
 
+def row_of(state):
+    """One lock state's row, checked field by field: the table's rows and the runs' files alike."""
+    try:
+        row = {name: kind(state[name]) for name, kind in FIELDS.items()}
+        row["tank"] = {str(node): float(value) for node, value in state["tank"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise StateError(f"not a lock state: {error!r}") from None
+    values = [row[name] for name in FIELDS if name != "band"] + list(row["tank"].values())
+    if not all(math.isfinite(value) for value in values):
+        raise StateError("a value that is not finite")
+    if not 0 <= row["band"] <= 15:
+        raise StateError(f"band {row['band']}")
+    return row
+
+
 def read_state(path):
-    """Key and row of one run's preset_state.json, checked field by field."""
+    """Key and row of one run's preset_state.json."""
     try:
         state = json.loads(path.read_text())
         key = state.pop("key")
-        row = {name: kind(state[name]) for name, kind in FIELDS.items()}
-        row["tank"] = {str(node): float(value) for node, value in state["tank"].items()}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise StateError(f"{path}: not a lock state: {error!r}") from None
+        row = row_of(state)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError, StateError) as error:
+        raise StateError(f"{path}: {error}") from None
     if not isinstance(key, str) or not key:
         raise StateError(f"{path}: no key")
-    values = [row[name] for name in FIELDS if name != "band"] + list(row["tank"].values())
-    if not all(math.isfinite(value) for value in values):
-        raise StateError(f"{path}: a value that is not finite")
-    if not 0 <= row["band"] <= 15:
-        raise StateError(f"{path}: band {row['band']}")
     return key, row
 
 

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+import lock_states
 import measure
 import netlist
 from common import (BLOCKS, F_REF, HERE, LOOP_STEP, N_DIV, PLL, T_REF, WHOLE, BenchError,
@@ -279,15 +280,15 @@ def stored_state(key, nodes, states_file=STATES_FILE):
         print(f"note: no {states_file.name}, so the held runs start from rest", file=sys.stderr)
         return None
     try:
-        row = json.loads(states_file.read_text())["states"].get(key)
-        if row is None:
+        state = json.loads(states_file.read_text())["states"].get(key)
+        if state is None:
             return None
-        tank = {node: float(value) for node, value in row["tank"].items()} or None
-        held = Held(float(row["hold"]), float(row["control"]), float(row["frequency"]), 0.0,
-                    tank, float(row["vctrl_ripple"]))
-        band = int(row["band"])
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        row = lock_states.row_of(state)
+    except (ValueError, KeyError, TypeError, AttributeError, lock_states.StateError) as error:
         raise BenchError(f"{states_file.name} is not a lock-states table: {error!r}") from None
+    tank = row["tank"] or None
+    held = Held(row["hold"], row["control"], row["frequency"], 0.0, tank, row["vctrl_ripple"])
+    band = row["band"]
     if sorted(tank or []) != sorted(nodes):
         print(f"note: the stored lock state of {key} has other tank nodes", file=sys.stderr)
         return None

@@ -4,7 +4,7 @@ import dataclasses
 import measure
 from common import PLL, T_REF, WHOLE
 from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
-                        loop_body, loop_edges, presets_only, start_offset)
+                        loop_body, loop_edges, start_offset)
 
 # the splitter alone loads the TSPC in the oscillator decks
 CELLS = WHOLE + ["splitter"]
@@ -39,8 +39,6 @@ def run(setting, args):
     code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE, stored_start=False)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
-    if presets_only():
-        return
 
     quiet = (SETTLE, SETTLE + QUIET)
     ripple = (quiet[1], quiet[1] + length)
