@@ -34,7 +34,11 @@ KICK_WIDTH = 10e-12
 KICK_CHARGE = 10e-15
 SETTLE = 3.5e-9
 READ = 2e-9
-# largest departure of the double and negative kicks from the ISF, and of the DC step from the
+# A second kicked run repeats every kick at minus twice its charge. Each kick leaves a slow tail
+# (up to 3% of its step, returning over tens of ns) that the next kicks are read on top of, so
+# a kick is only compared with its own repeat, whose tails scale with it.
+REPEAT = -2
+# largest move of the ISF between a kick and its repeat, and departure of the DC step from the
 # ISF's DC term, as a share of the ISF's rms
 LINEARITY = 0.05
 
@@ -71,11 +75,10 @@ def oscillator_lines(setting, code, vctrl):
 
 
 def kick_plan(period):
-    """(time, node, charge) of every kick: the ISF set, then the linearity and mirror checks."""
+    """(time, node, charge) of every kick: the ISF set, then the mirror checks."""
     spacing = KICK_PERIODS * period
     offsets = [((k * 11) % KICKS) / KICKS for k in range(KICKS)]
-    extra = [("lp", 2 * KICK_CHARGE, offsets[8]), ("lp", -KICK_CHARGE, offsets[8]),
-             ("ln", KICK_CHARGE, offsets[8]), ("ln", KICK_CHARGE, offsets[24])]
+    extra = [("ln", KICK_CHARGE, offsets[8]), ("ln", KICK_CHARGE, offsets[24])]
     plan = [(WARM + k * spacing + offsets[k] * period, "lp", KICK_CHARGE) for k in range(KICKS)]
     for k, (node, charge, offset) in enumerate(extra, KICKS):
         plan.append((WARM + k * spacing + offset * period, node, charge))
@@ -99,7 +102,8 @@ def step_pwl(at, value):
 
 def kicked_body(setting, code, vctrl, plan, stop, scale, step_at, reference):
     """The oscillator with its kicks (scale 0 for the reference run, same breakpoints) and the
-    step after them: into the varactor gates in the reference run, into LP in the kicked run."""
+    step after them: into the varactor gates in the reference run, into LP in the kicked run,
+    none without step_at."""
     lines = oscillator_lines(setting, code, vctrl)
     lines += f"Ikickp 0 lp {kick_pwl(plan, 'lp', scale)}\n"
     lines += f"Ikickn 0 ln {kick_pwl(plan, 'ln', scale)}\n"
@@ -107,7 +111,7 @@ def kicked_body(setting, code, vctrl, plan, stop, scale, step_at, reference):
         # the gates are inner nets of the vco; ngspice joins a top-level net of the same name
         step = step_pwl(step_at, GATE_CURRENT)
         lines += f"Igatep 0 xvco.vgp {step}\nIgaten 0 xvco.vgn {step}\n"
-    else:
+    elif step_at is not None:
         lines += f"Idc 0 lp {step_pwl(step_at, DC_CURRENT)}\n"
     return lines + f".ic v(lp)=0.75 v(ln)=0.35\n.tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}\n"
 
@@ -130,32 +134,47 @@ def kick_runs(setting, pool, code, vctrl, period):
     reference = pool.submit(setting.run, "kick_reference",
                             kicked_body(setting, code, vctrl, plan, stop, 0.0, gate_at, True),
                             vectors + ["v(xvco.vgp)", "v(xvco.vgn)"], stop)
-    return plan, gate_at, kicked, reference
+    repeated = pool.submit(setting.run, "kick_repeat",
+                           kicked_body(setting, code, vctrl, plan, gate_at, REPEAT, None, False),
+                           vectors, gate_at)
+    return plan, gate_at, kicked, reference, repeated
 
 
-def sensitivity(plan, reference, kicked, until):
-    """ISF of LP (rad/C) from the kicks, and the checks of the extra kicks against it.
+def sensitivity(plan, reference, kicked, repeated, until):
+    """ISF of LP (rad/C) from the kicks, its move against the repeated kicks, and the mirror checks.
 
-    The extra kicks land near, not at, the phase of the kick they copy, because the fitted tank
+    Each kick's phase is where it landed in its own run, the reference run's phase plus the lead
+    that the kicks before it gave that run (about 35 mrad by the last kick at slow_cold). The
+    mirror kicks land near, not at, the phase of the kick they copy, because the fitted tank
     frequency is read at 50 steps a cycle. Each is compared with the ISF at its own phase.
     """
     rises, ref_edges = differential_edges(reference)
     _, kick_edges = differential_edges(kicked)
-    ref_edges, kick_edges = ref_edges[ref_edges < until], kick_edges[kick_edges < until]
+    _, repeat_edges = differential_edges(repeated)
+    ref_edges = ref_edges[ref_edges < until]
+    kick_edges, repeat_edges = kick_edges[kick_edges < until], repeat_edges[repeat_edges < until]
     frequency = oscillator_measure.window_frequency(rises, WARM - 10e-9, WARM)
     times = np.array([t for t, _, _ in plan])
     charges = np.array([q for _, _, q in plan])
     steps = pn.kick_phase_shifts(ref_edges, kick_edges, times, frequency, SETTLE, READ)
-    phases = pn.phase_of(times, rises)
+    again = pn.kick_phase_shifts(ref_edges, repeat_edges, times, frequency, SETTLE, READ)
+    landed = pn.phase_of(times, rises)
+    phases = np.mod(landed + pn.kick_leads(ref_edges, kick_edges, times, frequency, READ),
+                    2 * math.pi)
+    repeat_phases = landed + pn.kick_leads(ref_edges, repeat_edges, times, frequency, READ)
+    moves = pn.linearity_deviation(phases[:KICKS], steps[:KICKS], repeat_phases[:KICKS],
+                                   again[:KICKS], charges[:KICKS], REPEAT)
     isf = steps / charges
     curve = pn.periodic(phases[:KICKS], isf[:KICKS])
     rms = math.sqrt(np.mean(isf[:KICKS] ** 2))
-    expected = [curve(phases[KICKS]), curve(phases[KICKS + 1]),
-                curve(phases[KICKS + 2] + math.pi), curve(phases[KICKS + 3] + math.pi)]
     checks = {}
-    for k, (name, value) in enumerate(zip(("double", "negative", "mirror_a", "mirror_b"), expected)):
+    for k, name in enumerate(("mirror_a", "mirror_b")):
+        value = curve(phases[KICKS + k] + math.pi)
         checks[name] = (isf[KICKS + k] / value, abs(isf[KICKS + k] - value) / rms)
-    return phases[:KICKS], isf[:KICKS], curve, checks, rises
+    worst = int(np.argmax(moves))
+    ratio = again[worst] / (REPEAT * charges[worst]) / curve(repeat_phases[worst])
+    repeat = (moves[worst], float(np.mod(repeat_phases[worst], 2 * math.pi)), float(ratio))
+    return phases[:KICKS], isf[:KICKS], curve, checks, repeat, rises
 
 
 def gate_gain(reference, gate_at):
@@ -173,13 +192,19 @@ def gate_gain(reference, gate_at):
     return shift / change, change
 
 
-def dc_shift(kicked, step_at):
-    """Tank frequency change (Hz) from the DC current stepped into LP after the kicks."""
+def dc_shift(kicked, reference, step_at):
+    """Tank frequency change (Hz) from the DC current stepped into LP after the kicks.
+
+    The frequency before the step is read in the reference run. The same window of the kicked
+    run holds the last three kicks, whose phase steps moved its mean frequency by 56 and 67 kHz
+    at slow_cold and fast_hot_low.
+    """
     rises, _ = differential_edges(kicked)
+    quiet, _ = differential_edges(reference)
     before = (step_at - GATE_READ, step_at)
     after = (step_at + GATE_SETTLE, step_at + GATE_SETTLE + GATE_READ)
     return (oscillator_measure.window_frequency(rises, *after)
-            - oscillator_measure.window_frequency(rises, *before))
+            - oscillator_measure.window_frequency(quiet, *before))
 
 
 def frozen_points(reference, rises):
@@ -477,12 +502,12 @@ PUMP_GROUPS = {"xcpon": "pump", "xcpbufon": "pump", "xcpoff": "pump", "xcpbufoff
 FILTER_GROUPS = {"xlpf": "resistor"}
 
 
-def kick_figures(setting, pool, code, vctrl):
-    """ISF, its checks and the gate gain from the kicked and reference runs."""
-    plan, step_at, kicked_job, reference_job = kick_runs(setting, pool, code, vctrl,
-                                                         1 / (F_TANK * TRAP_SHIFT))
-    reference, kicked = reference_job.result(), kicked_job.result()
-    phases, isf, curve, checks, rises = sensitivity(plan, reference, kicked, step_at)
+def kick_figures(setting, runs):
+    """ISF, its checks and the gate gain from the kicked, repeated and reference runs."""
+    plan, step_at, kicked_job, reference_job, repeat_job = runs
+    reference, kicked, repeated = reference_job.result(), kicked_job.result(), repeat_job.result()
+    phases, isf, curve, checks, repeat, rises = sensitivity(plan, reference, kicked, repeated,
+                                                            step_at)
     order = np.argsort(phases)
     np.savetxt(setting.folder / "isf.csv", np.column_stack([phases[order], isf[order]]), delimiter=",",
                header="phase_rad,isf_rad_per_c", comments="", fmt="%.6e")
@@ -493,18 +518,21 @@ def kick_figures(setting, pool, code, vctrl):
     for name, (ratio, deviation) in checks.items():
         print(f"isf_{name}_ratio = {ratio:.4f}")
         print(f"isf_{name}_deviation_pct = {deviation * 100:.2f}")
-    linear = max(checks["double"][1], checks["negative"][1])
+    linear, worst_phase, worst_ratio = repeat
+    print(f"isf_repeat_deviation_pct = {linear * 100:.2f}")
+    print(f"isf_repeat_worst_phase_rad = {worst_phase:.3f}")
+    print(f"isf_repeat_worst_ratio = {worst_ratio:.4f}")
     verdict = "linear" if linear < LINEARITY else "NOT linear"
-    print(f"# the kicks are {verdict}: a double kick and a negative kick read "
-          f"{checks['double'][0]:.3f} and {checks['negative'][0]:.3f} times the ISF at their "
-          f"phases ({linear * 100:.1f}% of its rms at most), and kicks into LN read "
-          f"{checks['mirror_a'][0]:.3f} and {checks['mirror_b'][0]:.3f} times LP's half a cycle on")
+    print(f"# the kicks are {verdict}: repeated at {REPEAT:g} times their charge, they move the ISF "
+          f"by {linear * 100:.1f}% of its rms at most ({worst_ratio:.3f} times at "
+          f"{worst_phase:.2f} rad), and kicks into LN read {checks['mirror_a'][0]:.3f} and "
+          f"{checks['mirror_b'][0]:.3f} times LP's half a cycle on")
     if linear >= LINEARITY:
         raise BenchError(f"the kicks are not small: the ISF moves {linear * 100:.1f}% of its rms "
                          f"with kick size and sign")
 
     predicted = np.mean(isf) * DC_CURRENT / (2 * math.pi)
-    measured = dc_shift(kicked, step_at)
+    measured = dc_shift(kicked, reference, step_at)
     print(f"isf_dc_predicted_khz = {predicted / 1e3:.2f}")
     print(f"isf_dc_measured_khz = {measured / 1e3:.2f}")
     print(f"# the ISF's DC term, which sets the flicker upconversion, predicts "
@@ -627,12 +655,13 @@ def estimate(setting, pool):
     vctrl = params.lock_voltage(code, F_TANK)
     print(f"lock_band = {code}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
-    curve, gate_hz_v, (phases, lp, ln, means) = kick_figures(setting, pool, code, vctrl)
 
-    # noise decks, two at a time
+    # kick runs and the loop's noise, two decks at a time
     _, _, c2_drawn = model_bench.filter_values(setting)
-    tank_job = pool.submit(tank_noise, setting, code, vctrl, lp, ln, means)
+    runs = kick_runs(setting, pool, code, vctrl, 1 / (F_TANK * TRAP_SHIFT))
     loop_job = pool.submit(loop_noise, setting, vctrl, params.c2 - c2_drawn)
+    curve, gate_hz_v, (phases, lp, ln, means) = kick_figures(setting, runs)
+    tank_job = pool.submit(tank_noise, setting, code, vctrl, lp, ln, means)
     tank_points, loop_points = tank_job.result(), loop_job.result()
     chain_job = pool.submit(chain_run, setting)
     held_job = pool.submit(held_stages, setting)

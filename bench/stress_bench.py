@@ -19,6 +19,13 @@ CONTROLS = (0.40, 0.80)
 SETTLE = 20e-9
 OSCILLATOR_STOP = 35e-9
 
+# The divider is held from rest, as in the band search, and released well before the window.
+# HOLD low never refreshes the node between the PMOS pair of its release latch, so with HOLD
+# low from rest that node kept whatever charge the operating point left, and at skew_sf one
+# start swung it down to -0.42 V.
+RELEASE = 5e-9
+RELEASE_EDGE = 50e-12
+
 # pump runs: REF and FB in phase, then each ahead by half a nanosecond
 PUMP_OFFSETS = (0.0, 0.5e-9, -0.5e-9, 0.0)
 PUMP_MARK = 1.5e-9
@@ -116,6 +123,9 @@ def stress_deck(name, body, mark_at, stop, probes):
 .include cells.spice
 .include {run_block.STDCELLS}
 .options method=trap
+* 1 TOhm from every node: at ss and -40 C, or with bcs passives, no operating point converges
+* without it, and ngspice's fallback, a transient from rest, did not finish in an hour
+.options rshunt=1e12
 {body}
 {sentinel_lines(stop)}
 .save {saved}
@@ -147,12 +157,15 @@ BANK_NODES = [f"v(xvco.{side}{bit})" for bit in range(4) for side in ("sp", "sn"
 
 
 def divider_line(setting):
-    """div6 on QB, with any control port past its first five (the restart hold) tied low."""
+    """div6 on QB, held by its sixth port (the restart hold) until RELEASE, any later port tied low."""
     found = re.search(r"^\.subckt\s+div6\s+(.+)$", setting.cells, re.IGNORECASE | re.MULTILINE)
     if not found:
         raise BenchError("the cells hold no div6")
-    extra = len(found[1].split()) - 5
-    return "Xdiv6 vdd 0 qb cnt fb" + " 0" * extra + " div6"
+    extra = len(found[1].split()) - 6
+    if extra < 0:
+        raise BenchError("the div6 has no restart hold")
+    hold = f"0 {setting.vdd} {RELEASE:.6e} {setting.vdd} {RELEASE + RELEASE_EDGE:.6e} 0"
+    return f"Vrelease hold 0 pwl({hold})\nXdiv6 vdd 0 qb cnt fb hold" + " 0" * extra + " div6"
 
 
 def oscillator_body(setting, code, control):

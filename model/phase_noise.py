@@ -130,6 +130,49 @@ def kick_phase_shifts(reference, kicked, kicks, frequency, settle, window):
     return np.array(steps)
 
 
+def kick_leads(reference, kicked, kicks, frequency, window):
+    """Phase lead (rad) of the kicked run over the reference run just before each kick.
+
+    The kicks land at fixed times, so each lands this much later in the kicked run's own cycle
+    than in the reference run's. It is the mean over window before the kick, as in
+    kick_phase_shifts.
+    """
+    times, shift = edge_shift(reference, kicked)
+    leads = []
+    for t in np.atleast_1d(kicks):
+        before = (times > t - window) & (times < t)
+        if before.sum() < 2:
+            raise NoiseError(f"no edges before the kick at {t:.4e} s")
+        leads.append(-2 * math.pi * frequency * shift[before].mean())
+    return np.array(leads)
+
+
+def linearity_deviation(phases, steps, repeat_phases, repeated, charges, scale):
+    """How far each kick's sensitivity moves when the kick is repeated at scale times its charge.
+
+    steps and repeated are the phase steps of the same kicks in two runs read against one
+    reference run, the second with every charge times scale, and phases and repeat_phases are
+    where each kick landed in its own run. Each repeat is compared with the first run's
+    sensitivity at its own phase, and each move is a share of that sensitivity's rms. Whatever
+    earlier kicks leave behind in a run scales with its charges as well, so it drops out and only
+    a response that is not linear in the charge stays.
+    """
+    steps, repeated, charges = (np.asarray(x, dtype=float) for x in (steps, repeated, charges))
+    _finite("kick steps", steps, repeated, charges, scale, phases, repeat_phases)
+    if steps.ndim != 1 or repeated.shape != steps.shape or np.shape(repeat_phases) != steps.shape:
+        raise NoiseError("the two runs need the same kicks")
+    if charges.shape != steps.shape:
+        raise NoiseError("one charge for every kick")
+    if np.any(charges == 0) or scale == 0 or scale == 1:
+        raise NoiseError("the kicks and their repeats need different nonzero charges")
+    sensitivity = steps / charges
+    rms = math.sqrt(np.mean(sensitivity ** 2))
+    if rms == 0:
+        raise NoiseError("the kicks moved no phase")
+    curve = periodic(phases, sensitivity)
+    return np.abs(repeated / (scale * charges) - curve(repeat_phases)) / rms
+
+
 def impulse_sensitivity(rises, reference, kicked, kicks, charges, frequency, settle, window):
     """Phase (rad) and sensitivity (rad/C) of each kick, sorted by phase."""
     charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(np.atleast_1d(kicks)))

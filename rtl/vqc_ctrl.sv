@@ -1,8 +1,9 @@
 // Start-up, band search and lock detection of the core-clock PLL.
 // After enable we wait for the bias, hold VCTRL at VMID with the PFD off and find the bank
 // code by counting CNT against REF, MSB first, then compare the two bands that bracket the
-// target and keep the closer one. An end band is counted again at the lock-range end before
-// the loop is released, and the released loop is watched through LDET and the same counter.
+// target and keep the closer one. An end band short of the target at VMID is counted again at
+// the lock-range end before the loop is released, and the released loop is watched through LDET
+// and the same counter.
 `timescale 1ns / 1ps
 
 module vqc_ctrl #(
@@ -30,9 +31,6 @@ module vqc_ctrl #(
 
   // timing in reference cycles
   localparam int SETTLE_CYCLES = 16;
-  // The end band is recounted with the preset moved from VMID to VHI or VLO, and C1 follows
-  // the preset with the hold path's time constant (0.9 us at typ), so that count waits longer.
-  localparam int EDGE_SETTLE_CYCLES = 320;
   localparam int SHORT_WINDOW = 128;
   localparam int LONG_WINDOW = 256;
   localparam int CLEAN_CYCLES = 64;
@@ -40,6 +38,13 @@ module vqc_ctrl #(
   // The count is read this long after the window closes, which covers the
   // gate's synchroniser and the done toggle's way back while CNT runs faster than REF.
   localparam int READ_CYCLES = 6;
+
+  // The end band is counted with the preset moved from VMID to VHI or VLO while C1 follows
+  // through the hold path (0.9 us at typ, 1.1 us at ff with wcs passives). C1 only moves towards
+  // the preset, so a first count that already reaches the target is final. A count that falls
+  // short is taken again from EDGE_SETTLE_CYCLES on, and only that one raises search_fail.
+  localparam int EDGE_SETTLE_CYCLES = 320;
+  localparam int EDGE_FIRST_CYCLES = EDGE_SETTLE_CYCLES - LONG_WINDOW - READ_CYCLES;
 
   // counts of CNT (REF times 3)
   localparam logic [11:0] SHORT_NOMINAL = 12'd384;
@@ -224,7 +229,7 @@ module vqc_ctrl #(
           end
           M_SETTLE: begin
             done_seen <= done_sync[1];
-            if (phase_timer == (state == S_EDGE ? 9'(EDGE_SETTLE_CYCLES - 1) : 9'(SETTLE_CYCLES - 1))) begin
+            if (phase_timer == (state == S_EDGE ? 9'(EDGE_FIRST_CYCLES - 1) : 9'(SETTLE_CYCLES - 1))) begin
               phase_timer <= 9'd0;
               phase <= M_COUNT;
               window <= 1'b1;
@@ -269,15 +274,18 @@ module vqc_ctrl #(
   logic pair_step;
   logic [3:0] first_band;
   logic [11:0] first_count;
+  logic edge_second;
   logic [6:0] clean_count;
   logic window_good;
   logic skip_window;
   logic trial_kept;
+  logic edge_short;
   logic [11:0] nominal;
   logic [3:0] chosen;
 
   assign nominal = window_long ? LONG_NOMINAL : SHORT_NOMINAL;
   assign trial_kept = meas_count >= nominal;
+  assign edge_short = (seq_band == 4'd0) ? meas_count < LONG_NOMINAL : meas_count > LONG_NOMINAL;
 
   // closer of the pair, the band counted first on a tie
   assign chosen = (distance(meas_count, LONG_NOMINAL) < distance(first_count, LONG_NOMINAL))
@@ -301,6 +309,7 @@ module vqc_ctrl #(
       pair_step <= 1'b0;
       first_band <= 4'd0;
       first_count <= 12'd0;
+      edge_second <= 1'b0;
       clean_count <= 7'd0;
       fault_history <= 16'd0;
       window_good <= 1'b0;
@@ -387,6 +396,7 @@ module vqc_ctrl #(
                   search_band <= 4'd15;
                   state <= S_EDGE;
                   vset <= VSET_LO;
+                  edge_second <= 1'b0;
                   meas_request <= 1'b1;
                   meas_request_long <= 1'b1;
                   meas_request_settle <= 1'b1;
@@ -403,9 +413,13 @@ module vqc_ctrl #(
               end else begin
                 seq_band <= chosen;
                 search_band <= chosen;
-                if (chosen == 4'd0 || chosen == 4'd15) begin
+                // Band 15 can only be the pair's first count, which fell below nominal, so it
+                // reaches the target from VMID. Band 0 can only be the second, and is counted
+                // at VHI only when it fell below nominal too.
+                if (chosen == 4'd0 && meas_count < LONG_NOMINAL) begin
                   state <= S_EDGE;
-                  vset <= (chosen == 4'd0) ? VSET_HI : VSET_LO;
+                  vset <= VSET_HI;
+                  edge_second <= 1'b0;
                   meas_request <= 1'b1;
                   meas_request_long <= 1'b1;
                   meas_request_settle <= 1'b1;
@@ -428,12 +442,20 @@ module vqc_ctrl #(
           // end band counted at the lock-range end it tunes towards
           S_EDGE:
             if (meas_done) begin
-              vset <= VSET_MID;
-              seq_timer <= '0;
-              if (seq_band == 4'd0 ? meas_count < LONG_NOMINAL : meas_count > LONG_NOMINAL) begin
-                search_fail <= 1'b1;
-                state <= S_FAIL;
-              end else state <= S_PRESET;
+              if (edge_short && !edge_second) begin
+                // once more, from EDGE_SETTLE_CYCLES after the preset moved
+                edge_second <= 1'b1;
+                meas_request <= 1'b1;
+                meas_request_long <= 1'b1;
+                meas_request_settle <= 1'b0;
+              end else begin
+                vset <= VSET_MID;
+                seq_timer <= '0;
+                if (edge_short) begin
+                  search_fail <= 1'b1;
+                  state <= S_FAIL;
+                end else state <= S_PRESET;
+              end
             end
 
           // back to VMID before release, HOLD and the PFD as above

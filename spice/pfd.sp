@@ -83,6 +83,8 @@ XMNrefcopyset refcopyfoot VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 XMPrefcopyclock refcopystore refck VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, returns in half a period
 XMNrefcopyint refcopyint refcopystore VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upint
 XMPrefcopyint refcopyint refcopystore VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as upint
+XMNrefcopyload VSS refcopystore VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate load as upstorebar on upstore
+XMPrefcopyload VDD refcopystore VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate load as upstorebar on upstore
 XMNrefcopynand refcopynand refcopyint refcopystack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as resetup
 XMNrefcopystack refcopystack refcopyint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as resetdn
 XMPrefcopynand refcopynand refcopyint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as resetup
@@ -105,6 +107,8 @@ XMNfbcopyset fbcopyfoot VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0
 XMPfbcopyclock fbcopystore fbck VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as refcopyclock
 XMNfbcopyint fbcopyint fbcopystore VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopyint
 XMPfbcopyint fbcopyint fbcopystore VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as refcopyint
+XMNfbcopyload VSS fbcopystore VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as refcopyload
+XMPfbcopyload VDD fbcopystore VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as refcopyload
 XMNfbcopynand fbcopynand fbcopyint fbcopystack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopynand
 XMNfbcopystack fbcopystack fbcopyint VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as refcopystack
 XMPfbcopynand fbcopynand fbcopyint VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as refcopynand
@@ -126,20 +130,36 @@ Cwfbstrobe fbstrobe VSS 0.5f $ wire estimate
 * edge only if upstore is still low (UP high). upstore can only rise until the
 * next REF edge, so the evaluation is a clean sample. upfaultb holds the
 * result for the cycle and is low for a fault.
+* No node of the sampler may float at VDD, because the next gate edge lifts
+* it past the kit's limits. upheadhold ties upprobehead to VDD while upstore
+* is high, and upprobehold keeps a fault reading on upprobe at VDD through
+* upsample until the strobe rises.
 XMPupsample upprobehead refstrobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide, evaluation time is part of the threshold
 XMPupprobe upprobe upstore upprobehead VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as upsample
 XMNupdischarge upprobe refstrobe VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, has half a period
-XMPupkeep upfaulthead refstrobe VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, keeps the probe load light
-XMPuppass upfaultb upprobe upfaulthead VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
-XMNupfault upfaultb upprobe VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+XMNupstorebar upstorebar upstore VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, its own inverter since a load on upint moved the pump's zero by 1.3 ps
+XMPupstorebar upstorebar upstore VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XMPupheadhold upprobehead upstorebar VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, upsample's turn-off lifted the floating head to 1.55 V
+XMNupprobebar upprobebar upprobe VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, the evaluation time grows with the probe load
+XMPupprobebar upprobebar upprobe VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, same reason
+XMPupprobehold upprobe upprobebar upprobehead VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, upstore's rising edge lifted a floating fault reading to 1.60 V
+XMPupkeep upfaulthead refstrobe VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, at twice uppass's width its turn-off lifted upfaulthead to 1.52 V
+XMPuppass upfaultb upprobe upfaulthead VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, offsets the hold inverter's load on upprobe
+XMNupfault upfaultb upprobe VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, as uppass
 
 * DN sampler, copy of UP
 XMPdnsample dnprobehead fbstrobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upsample
 XMPdnprobe dnprobe dnstore dnprobehead VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as upprobe
 XMNdndischarge dnprobe fbstrobe VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as updischarge
-XMPdnkeep dnfaulthead fbstrobe VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as upkeep
-XMPdnpass dnfaultb dnprobe dnfaulthead VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as uppass
-XMNdnfault dnfaultb dnprobe VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as upfault
+XMNdnstorebar dnstorebar dnstore VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upstorebar
+XMPdnstorebar dnstorebar dnstore VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upstorebar
+XMPdnheadhold dnprobehead dnstorebar VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upheadhold
+XMNdnprobebar dnprobebar dnprobe VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upprobebar
+XMPdnprobebar dnprobebar dnprobe VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upprobebar
+XMPdnprobehold dnprobe dnprobebar dnprobehead VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upprobehold
+XMPdnkeep dnfaulthead fbstrobe VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upkeep
+XMPdnpass dnfaultb dnprobe dnfaulthead VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as uppass
+XMNdnfault dnfaultb dnprobe VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as upfault
 
 * LDET = EN and (UP fault or DN fault)
 XMNenable enableb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, static control

@@ -20,10 +20,12 @@ NOMINAL = ROOT / "tests" / "cases" / "loop_nominal.json"
 GROUPS = [
     ["reset_outputs_known", "cold_start_97p5", "cold_start_100", "cold_start_102p5",
      "beyond_top_band", "beyond_bottom_band", "fifth_step_above_even_band",
-     "fifth_step_above_odd_band", "dead_pump", "lock_lost_after_lock", "lock_lost_by_count",
-     "lock_lost_ldet_threshold", "band_override", "restart"],
+     "fifth_step_above_odd_band", "fifth_step_below_top_band", "fifth_step_above_bottom_band",
+     "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
+     "band_override", "restart"],
     [f"reach_{end}_{side}{gain}" for end in ("top", "bottom") for gain in ("", "_low_gain", "_high_gain")
-     for side in ("short", "beyond")],
+     for side in ("short", "beyond")]
+    + [f"reach_{end}_{count}_count" for end in ("top", "bottom") for count in ("first", "second")],
 ]
 
 # Cases that depend on the loop, run in one simulator against the parameters given (the
@@ -34,6 +36,7 @@ FITTED = list(COLD_STARTS) + [
     "reach_top_short_given", "reach_top_beyond_given",
     "reach_bottom_short_given", "reach_bottom_beyond_given",
     "fifth_step_above_even_band", "fifth_step_above_odd_band",
+    "fifth_step_below_top_band", "fifth_step_above_bottom_band",
     "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
 ]
 

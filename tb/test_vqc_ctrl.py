@@ -1,6 +1,8 @@
 """Cases of the logic bench, each a cocotb test of vqc_ctrl."""
+import dataclasses
 import functools
 import json
+import math
 import pathlib
 
 import cocotb
@@ -9,8 +11,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from closed_loop import (ADDR_BAND, ADDR_BAND_OVR, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_CTRL,
                          ADDR_STATUS, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, OUTPUTS,
-                         STATE_FAIL, STATE_LOCKED, ClosedLoop, assert_close, load_params,
-                         nearest_bands, scaled_gain, shifted, startup_cycles)
+                         STATE_FAIL, STATE_LOCKED, VSET_NAMES, ClosedLoop, assert_close,
+                         load_params, nearest_bands, scaled_gain, shifted, startup_cycles)
 
 LOCK_LIMIT = 20e-6
 CONFIRM_CYCLES = 500
@@ -19,6 +21,12 @@ SEED = 2400
 # counts of the long window (768 nominal) between a band end and the target, 5 MHz at 2.4 GHz
 REACH_COUNTS = 1.6
 LONG_NOMINAL = 768
+
+# The logic's end-band counts: the first one starts soon after the preset moves, the settled
+# one EDGE_SETTLE_CYCLES after it.
+EDGE_SETTLE_CYCLES = 320
+LONG_WINDOW = 256
+PRESETS = {name: code for code, name in VSET_NAMES.items()}
 
 benches = []
 
@@ -86,11 +94,20 @@ async def lock_from_cold(bench, params, f_ref, start=0, bands=None):
     return lock_time
 
 
+def preset_cycles(bench, end_band):
+    """Cycles with VCTRL held at the preset that end_band tunes towards."""
+    preset = PRESETS["hi" if end_band == 0 else "lo"]
+    return sum(r.vset == preset for r in bench.records)
+
+
 async def search_fails(dut, params, f_ref, end_band):
     bench = new_bench(dut, params, f_ref)
     await enable(bench)
     found = await bench.run_until(lambda r: r.search_fail, limit_cycles(f_ref, 2 * LOCK_LIMIT))
     assert found, "search_fail never rose"
+    held = preset_cycles(bench, end_band)
+    assert held >= EDGE_SETTLE_CYCLES + LONG_WINDOW, \
+        f"search_fail rose {held} cycles after the preset moved, before the settled count"
     await bench.run(300)
     assert not bench.ever("locked"), "locked rose for an unreachable target"
     assert not bench.ever("pfd_en"), "the PFD was enabled after a failed search"
@@ -257,30 +274,74 @@ for _end in ("top", "bottom"):
         reach_given_case(_end, _side)
 
 
+# End band with C1 slow to follow the preset (2 us) and twice the tuning gain, the target at
+# 100 MHz placed at the band's frequency some cycles after the preset moved. At 60 cycles the
+# first count already reaches it, at 280 only the settled count from 320 cycles on does.
+
+def end_count_case(end, cycles):
+    async def run(dut):
+        params = dataclasses.replace(scaled_gain(load_params(), 2.0), hold_time_constant=2e-6)
+        end_band, preset = (0, params.vhi) if end == "top" else (15, params.vlo)
+        moved = math.exp(-cycles / 100e6 / params.hold_time_constant)
+        control = preset + (params.vmid - preset) * moved
+        params = shifted(params, params.n * 100e6 - params.frequency(end_band, control))
+        bench = new_bench(dut, params, 100e6)
+        await enable(bench)
+        await lock_from_cold(bench, params, 100e6, bands=[end_band])
+        held = preset_cycles(bench, end_band)
+        if cycles < EDGE_SETTLE_CYCLES - LONG_WINDOW:
+            assert held < EDGE_SETTLE_CYCLES + LONG_WINDOW // 2, \
+                f"the preset was held {held} cycles, past the first count"
+        else:
+            assert held >= EDGE_SETTLE_CYCLES + LONG_WINDOW, \
+                f"the preset was held {held} cycles, short of the settled count"
+
+    count = "first" if cycles < EDGE_SETTLE_CYCLES - LONG_WINDOW else "second"
+    run.__name__ = run.__qualname__ = f"reach_{end}_{count}_count"
+    globals()[run.__name__] = case(run)
+
+
+for _end in ("top", "bottom"):
+    for _cycles in (60, 280):
+        end_count_case(_end, _cycles)
+
+
 # fifth step
 
-async def fifth_step(dut, band):
-    """Target 0.3 of a step above band, so band is the closer of the bracketing pair."""
+async def fifth_step(dut, band, neighbour):
+    """Target 0.3 of a step from band towards neighbour, so band is the closer of the pair."""
     params = load_params()
-    low = params.frequency(band, params.vmid)
-    high = params.frequency(band - 1, params.vmid)
-    f_ref = (low + 0.3 * (high - low)) / params.n
+    near = params.frequency(band, params.vmid)
+    far = params.frequency(neighbour, params.vmid)
+    f_ref = (near + 0.3 * (far - near)) / params.n
     assert nearest_bands(params, f_ref) == [band], "the case does not single out one band"
     bench = new_bench(dut, params, f_ref)
     await enable(bench)
     await lock_from_cold(bench, params, f_ref, bands=[band])
     pair = set(bench.trials()[-2:])
-    assert pair == {band - 1, band}, f"the last two counts were bands {sorted(pair)}"
+    assert pair == {neighbour, band}, f"the last two counts were bands {sorted(pair)}"
+    # an end band on the target's side at VMID reaches it without the count at a preset
+    assert all(r.vset == PRESETS["mid"] for r in bench.records), "VCTRL was held at VHI or VLO"
 
 
 @case
 async def fifth_step_above_even_band(dut):
-    await fifth_step(dut, 8)
+    await fifth_step(dut, 8, 7)
 
 
 @case
 async def fifth_step_above_odd_band(dut):
-    await fifth_step(dut, 7)
+    await fifth_step(dut, 7, 6)
+
+
+@case
+async def fifth_step_below_top_band(dut):
+    await fifth_step(dut, 0, 1)
+
+
+@case
+async def fifth_step_above_bottom_band(dut):
+    await fifth_step(dut, 15, 14)
 
 
 # lock detection

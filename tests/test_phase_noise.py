@@ -121,6 +121,101 @@ def test_kicked_run_with_a_lost_edge_fails():
                                frequency, settle=2 * period, window=5 * period)
 
 
+def test_a_repeat_at_minus_twice_the_charge_reads_only_the_curvature():
+    # steps a q + b q^2, plus an offset from earlier kicks that scales with the charges of the run,
+    # and the repeats landing 60 mrad later in their cycle
+    charges = np.full(32, 10e-15)
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    later = phases + 0.06
+
+    def linear(phase):
+        return 1e12 * np.cos(phase) - 0.3e12
+    curvature, left = 2e24, 2e-4
+    steps = linear(phases) * charges + curvature * charges ** 2 + left
+    repeated = linear(later) * (-2 * charges) + curvature * (2 * charges) ** 2 - 2 * left
+    moves = pn.linearity_deviation(phases, steps, later, repeated, charges, -2)
+    rms = math.sqrt(np.mean((steps / charges) ** 2))
+    assert moves == pytest.approx(np.full(32, 3 * curvature * 10e-15 / rms), rel=1e-3)
+    # read at the first run's phases, the repeats move by the slope of the ISF
+    assert np.max(pn.linearity_deviation(phases, steps, phases, repeated, charges, -2)) > 0.15
+
+
+def tailed_waveforms(frequency, kicks, charges, stop, sensitivity, curvature, tail,
+                     points_per_cycle=200):
+    """Differential tank voltage whose kicks step the phase and then return part of it slowly."""
+    time = np.arange(0, stop, 1 / (points_per_cycle * frequency))
+    phase = np.zeros_like(time)
+    for t, isf, q in zip(kicks, sensitivity, charges):
+        after = time >= t
+        phase[after] += isf * q + curvature * q ** 2
+        phase[after] -= tail * isf * q * (1 - np.exp(-(time[after] - t) / 20e-9))
+    return time, np.sin(2 * math.pi * frequency * time + phase)
+
+
+def test_repeated_kicks_read_their_curvature_through_the_slow_tails():
+    frequency = 2.4e9
+    period = 1 / frequency
+    offsets = np.arange(16) * 7 % 16 / 16
+    kicks = 20 * period + np.arange(16) * 14 * period + offsets * period
+    # one sensitivity for each kick, as if read at the reference run's phase
+    sensitivity = 1e12 * np.sin(2 * math.pi * offsets) - 0.3e12
+    charges = np.full(16, 10e-15)
+    curvature = 1.5e24
+    stop = kicks[-1] + 20 * period
+    time, reference = tailed_waveforms(frequency, kicks, 0 * charges, stop, sensitivity, 0, 0)
+    _, kicked = tailed_waveforms(frequency, kicks, charges, stop, sensitivity, curvature, 0.3)
+    _, repeated = tailed_waveforms(frequency, kicks, -2 * charges, stop, sensitivity, curvature, 0.3)
+    rises, ref_edges = both_edges(time, reference)
+    _, kick_edges = both_edges(time, kicked)
+    _, repeat_edges = both_edges(time, repeated)
+    settle, window = 8 * period, 5 * period
+    steps = pn.kick_phase_shifts(ref_edges, kick_edges, kicks, frequency, settle, window)
+    again = pn.kick_phase_shifts(ref_edges, repeat_edges, kicks, frequency, settle, window)
+    phases = pn.phase_of(kicks, rises)
+    moves = pn.linearity_deviation(phases, steps, phases, again, charges, -2)
+    rms = math.sqrt(np.mean((steps / charges) ** 2))
+    assert moves == pytest.approx(np.full(16, 3 * curvature * 10e-15 / rms), rel=0.01)
+    # the repeat read with its edges swapped, or taken at +2, reads far from it
+    swapped = pn.kick_phase_shifts(repeat_edges, ref_edges, kicks, frequency, settle, window)
+    assert np.max(pn.linearity_deviation(phases, steps, phases, swapped, charges, -2)) > 1
+    assert np.max(pn.linearity_deviation(phases, steps, phases, again, charges, 2)) > 1
+
+
+def test_kick_leads_add_up_the_steps_before_each_kick():
+    frequency = 2.4e9
+    period = 1 / frequency
+    kicks = [20 * period + 0.25 * period, 40 * period + 0.75 * period, 60 * period + 0.5 * period]
+    steps = [0.02, -0.05, 0.01]
+    time, reference, kicked = kicked_waveforms(frequency, kicks, steps, 80 * period)
+    _, ref_edges = both_edges(time, reference)
+    _, kick_edges = both_edges(time, kicked)
+    leads = pn.kick_leads(ref_edges, kick_edges, kicks, frequency, window=8 * period)
+    assert leads == pytest.approx([0.0, 0.02, -0.03], abs=2e-4)
+    with pytest.raises(pn.NoiseError):
+        pn.kick_leads(ref_edges, kick_edges, [0.5 * period], frequency, window=8 * period)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "no_charge", "same_charge", "flat", "phases"])
+def test_garbled_kick_repeats_fail(change):
+    phases = np.array([0.0, 1.5, 3.0, 4.5])
+    steps, repeated = np.array([1e-3, -2e-3, 3e-3, 1e-3]), np.array([-2e-3, 4e-3, -6e-3, -2e-3])
+    charges, scale = np.full(4, 1e-14), -2
+    if change == "short":
+        repeated = repeated[:3]
+    elif change == "nan":
+        repeated[1] = np.nan
+    elif change == "no_charge":
+        charges[2] = 0
+    elif change == "same_charge":
+        scale = 1
+    elif change == "flat":
+        steps = np.zeros(4)
+    else:
+        phases = np.array([0.0, 1.5, 1.5, 4.5])
+    with pytest.raises(pn.NoiseError):
+        pn.linearity_deviation(phases, steps, phases, repeated, charges, scale)
+
+
 def test_white_noise_adds_as_mean_square_and_flicker_as_mean():
     phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
     curve = pn.periodic(phases, 1e12 * np.sin(phases))

@@ -1,12 +1,15 @@
 import pathlib
+import re
 import sys
+import types
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
 import stress_bench  # noqa: E402
-from common import BenchError  # noqa: E402
+from common import T_REF, BenchError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SENTINEL = "OSDI(debug) n.xsentinel.nsg13_lv_nmos: PSP103VA: Vgb=1.7 has exceeded Vgb_max=1.6"
@@ -78,3 +81,57 @@ def test_garbled_line_fails(line):
 def test_missing_window_fails(log):
     with pytest.raises(BenchError):
         stress_bench.read_exceedances(log)
+
+
+# the deck
+
+DIV6 = ".subckt div6 VDD VSS IN CNT FB HOLD\n.ends div6\n"
+
+
+def divider(cells, vdd=1.26):
+    return stress_bench.divider_line(types.SimpleNamespace(cells=cells, vdd=vdd))
+
+
+def hold_wave(line):
+    found = re.search(r"^Vrelease hold 0 pwl\((.+)\)$", line, re.MULTILINE)
+    values = [float(word) for word in found[1].split()]
+    return values[0::2], values[1::2]
+
+
+def test_divider_is_held_until_the_release():
+    line = divider(DIV6, vdd=1.14)
+    assert "Xdiv6 vdd 0 qb cnt fb hold div6" in line.splitlines()
+    times, levels = hold_wave(line)
+    release = stress_bench.RELEASE
+    assert np.interp(0.0, times, levels) == pytest.approx(1.14)
+    assert np.interp(0.99 * release, times, levels) == pytest.approx(1.14)
+    assert np.interp(release + 2 * stress_bench.RELEASE_EDGE, times, levels) == 0.0
+    assert levels[-1] == 0.0
+
+
+def test_count_runs_before_the_window():
+    # held over a whole CNT period after the chain's first edges (about 1 ns), and FB's
+    # first edge at most four CNT periods after the release
+    cnt_period = T_REF / 3
+    assert stress_bench.RELEASE - 1e-9 > cnt_period
+    assert stress_bench.RELEASE + stress_bench.RELEASE_EDGE + 4 * cnt_period < stress_bench.SETTLE
+
+
+def test_later_control_ports_tied_low():
+    line = divider(".subckt div6 VDD VSS IN CNT FB HOLD SPARE\n")
+    assert "Xdiv6 vdd 0 qb cnt fb hold 0 div6" in line.splitlines()
+
+
+@pytest.mark.parametrize("cells", [".subckt div6 VDD VSS IN CNT FB\n", ".subckt tspc VDD VSS CK Q\n", ""])
+def test_divider_without_a_hold_fails(cells):
+    with pytest.raises(BenchError):
+        divider(cells)
+
+
+def test_deck_checks_after_the_models_with_every_node_shunted():
+    deck = stress_bench.stress_deck("oscillator_0_040", "Vdd vdd 0 1.26", 20e-9, 35e-9, ["v(lp)"])
+    lines = deck.splitlines()
+    assert lines.index(".param SWSOA=1") == lines.index(".include header.spice") + 1
+    assert ".options rshunt=1e12" in lines
+    assert "Xsentinel sentinel_mid sentinel_gate sentinel_mid 0 sg13_lv_nmos w=0.5u l=0.13u" in lines
+    assert lines.index(f"echo {stress_bench.MARK}") < lines.index(f"echo {stress_bench.END}")

@@ -126,7 +126,7 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 ## Control logic
 
-`rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), then holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) is counted again with VCTRL at VHI or VLO after 320 cycles, because C1 follows the new preset with a time constant near 0.9 us, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
+`rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), then holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) whose VMID count falls short of the target is counted again while VCTRL moves to VHI or VLO. C1 follows the new preset with a time constant near 0.9 us and only moves towards it, so a first count 58 cycles after the move that already reaches the target releases the loop. Otherwise the band is counted once more from 320 cycles after the move, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
 
 | Address | Register | Fields |
 |---|---|---|

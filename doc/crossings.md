@@ -50,13 +50,28 @@ On 24 December 2026 every bench ran once at the four crossings with `make -f cro
 
 The pump's net charge behind the PFD reads -0.21 / -0.21 / -0.09 fC at 0.40 / 0.60 / 0.80 V at slow_cold, -0.04 / 0.15 / 0.47 fC at fast_hot_low, -0.05 / -0.28 / -0.07 fC at ss_bcs and 0.04 / 0.02 / 0.21 fC at ff_wcs, so fast_hot_low at 0.80 V is the largest yet (an open item, not a row). The model bench, which stopped at every crossing in the first runs, now runs at all four, and the frac_ rows missing at every crossing are of the fractional mode, which is not built.
 
-Three rows miss or have no figure at a crossing:
+Three rows missed or had no figure at a crossing in these runs:
 
 - lock_time at ff_wcs: the cold start at 102.5 MHz locks in 21.49 us against 20. At ff with wcs passives the top band reaches only 2.486 GHz, 26 MHz above the 2.46 GHz target, so the search ends at the window's edge. The 100 and 97.5 MHz starts lock in 16.03 and 16.44 us.
 - device_stress at slow_cold and ss_bcs: the band-15 oscillator deck at 0.40 V did not finish within the bench's 15 minutes. A second run with four times the time-out (`patience = 4`) stopped after 60 minutes, with the same deck unfinished at slow_cold and the first deck (band 0 at 0.40 V) unfinished at ss_bcs. The two band-0 decks at slow_cold read 0.
 - random_jitter at slow_cold and fast_hot_low: the jitter bench refused its own impulse sensitivity, which moved 10.5% and 9.1% of its rms with kick size and sign against 5%. This is the check that refused two of the attempts on the tail's flicker, with the cause not found.
 
-Each stays on `signoff/pending` under a project key.
+Each went on `signoff/pending` under a project key, and the next section gives their mends.
+
+### The crossings' misses mended
+
+The three misses above were mended afterwards, and the benches that show them ran again at the crossings from the tree of commit 1d11e0d with each change.
+
+| Row (limit) | Bench | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| lock_time (at most 20 us) | model | 16.44 | 16.44 | 17.04 | 18.94 |
+| fit_case_failures (0) | model | 0 | 0 | 0 | 0 |
+| device_stress at 1.26 V (0) | stress | 0 | 0 | **2** | 0 |
+| lock_detect_both_signs (0 misses) | ldet | 0 | 0 | | |
+| ldet_threshold, REF ahead / FB ahead (under 50 ps) | ldet | 49 / 43 | 25 / 25 | | |
+| random_jitter, estimate (at most 1.5 ps) | jitter | 0.970 | **1.660** | | |
+
+The end band is now counted first while C1 is still moving to VHI or VLO, and the loop is released at once where that count already reaches the target, so the cold start at ff_wcs locks in 18.94 us. At slow_cold and fast_hot_low the fitted logic ran against the fits of the runs above rather than in a new model bench. The stress decks take a 1 TOhm shunt on every node, without which no operating point converged at slow_cold and ss_bcs, and hold the divider until 5 ns. They then found the lock detector's sampler at Vgd 1.61 V at slow_cold, which keepers on its floating nodes mend (doc/failures.md, lock detector), and at ss_bcs the two varactors of the open item above. The jitter bench's refusals came from the bench, which read each kick on the tails of the kicks before it. Mended, it gives the first estimate at fast_hot_low, 1.66 ps, which misses random_jitter and stands on `signoff/pending` as crossing_random_jitter. The ldet figures are those of the bench with the sampler's keepers, and the pump's net charge at typ moved by 0.007 fC with them.
 
 ## Rows at the crossings in the first runs (commit 0e1a992)
 

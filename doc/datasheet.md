@@ -43,7 +43,7 @@ After reset the PLL is off. Writing enable to CTRL starts the sequence:
 
 1. EN turns on the bias and the quiet rail. The control block waits 314 reference cycles (3.06 us at 102.5 MHz), enough for the quiet rail to come within 1% of its value at every corner and at slow and -40 C. A timer in the quiet rail bypasses its reference filter for the first 3 us, and needs 20 to 40 us with EN low before it acts again, so a quicker re-enable starts more slowly.
 2. HOLD ties VCTRL and the filter's series capacitor to VMID (VDD/2) through the preset selector, and the PFD stays off. A binary search, MSB first, counts CNT over 128 reference cycles for each trial band (256 for the last bit), where 384 counts are nominal. A fifth count of the other band of the final pair keeps the closer one.
-3. If the search ends on band 0 or 15, that band is counted again with VCTRL held at VHI or VLO, 320 reference cycles after the preset changes. A count still on the wrong side of nominal raises `search_fail` and the PLL stays held.
+3. If the search ends on band 0 or 15 and its count at VMID falls short of the target, the band is counted again while VCTRL moves to VHI or VLO. A count that starts 58 reference cycles after the preset changes and already reaches nominal releases the loop at once, because C1 only moves towards the preset. Otherwise the band is counted once more from 320 cycles after the change, and a count still on the wrong side of nominal raises `search_fail` and the PLL stays held.
 4. HOLD is released and the PFD enabled on the same REF edge. The feedback divider's divide-by-3 waits while HOLD is high and restarts on CNT, so FB's first edge lands within about half a CNT period (1.7 ns) of the next REF edge. `locked` rises after 64 reference cycles with a clean lock-detect sample and a 128-cycle count within one of 384.
 5. Once locked, four lock-detect faults within 16 cycles or a count off by three or more raise `lock_lost` (sticky) and drop `locked` until the loop is clean again.
 
@@ -157,7 +157,7 @@ Estimate of the CI run of 2788162 at typ (jitter bench, run folder `spec/jitter/
 Free-running, the tank's phase noise reads -69.9, -100.0, -129.4 dBc/Hz at 100 kHz, 1 MHz and 10 MHz from 2.4 GHz in the same run (estimate).
 <!-- end of jitter budget -->
 
-ngspice has no periodic noise analysis, so the jitter bench builds the estimate from two kinds of simulation. The tank's impulse sensitivity comes from 32 small charge kicks (10 fC into LP) in one transient at 200 steps a cycle, checked for linearity with a double, a negative and two mirrored kicks, and its DC term is checked against a DC current into LP. The tank is then frozen at 16 phases of its cycle, and `.noise` at each gives every device's noise current into the tank, white at the carrier and flicker at 10 kHz and 1 MHz. The pump, the filter resistor, the quiet rail, the bias, the varactor gate network and the reference and divider buffers get their own `.noise` runs. The loop model at typ shapes each source: the oscillator, the gate network and the quiet rail are high-passed by 1/(1+G), and the pump, the filter resistor, the reference and the feedback divider pass through the closed loop. The divider stages after the loop reach CLKOUT unshaped.
+ngspice has no periodic noise analysis, so the jitter bench builds the estimate from two kinds of simulation. The tank's impulse sensitivity comes from 32 small charge kicks (10 fC into LP) in one transient at 200 steps a cycle, checked for linearity by a second run that repeats every kick at minus twice its charge and by two mirrored kicks, and its DC term is checked against a DC current into LP. The tank is then frozen at 16 phases of its cycle, and `.noise` at each gives every device's noise current into the tank, white at the carrier and flicker at 10 kHz and 1 MHz. The pump, the filter resistor, the quiet rail, the bias, the varactor gate network and the reference and divider buffers get their own `.noise` runs. The loop model at typ shapes each source: the oscillator, the gate network and the quiet rail are high-passed by 1/(1+G), and the pump, the filter resistor, the reference and the feedback divider pass through the closed loop. The divider stages after the loop reach CLKOUT unshaped.
 
 Most of the estimate is flicker noise of the oscillator's tail current. The tail's reference device in the vco carries 72% of the flicker reaching the tank at 10 kHz, and the bias block's PMOS mirror that feeds it another 22%, both multiplied by the 1:40 tail mirror, so the tank's flicker corner lies near 70 MHz. The tank's white noise alone gives 0.12 ps. The estimate leaves out the reference's own phase noise, supply noise from the cores, the correlation between the bias block's paths, the pump's switch charge noise, mismatch and every corner but typ.
 

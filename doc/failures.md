@@ -115,7 +115,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The linearity kicks landed on the wrong phase.** The kick plan spaced the kicks with the tank period fitted at 50 steps a cycle, which runs 0.12% slow against 200, so the phases drifted by 0.4 cycle over the run and the double kick read -0.43 times the kick it copied. The plan corrects the period for trap's (2 pi / steps)^2 / 12, and each extra kick is compared with the impulse sensitivity at its own measured phase.
 - **The estimate reads 1.28 ps at typ against 0.35 ps planned.** The plan counted the tank's white noise (0.12 ps) but not the tail current's flicker: the vco's tail reference device and the bias block's PMOS mirror into IVCO, both multiplied by the 1:40 tail mirror, put the tank's flicker corner near 70 MHz (1.00 ps from the oscillator, 0.59 ps from the bias). The row (1.5 ps) is met and its stretch (1.2 ps) is not.
 
-- **Three attempts to cut the tail's flicker did not give a signed estimate** (copies of the tree before the tank buffer mend, typ). A 16 kOhm, 20 pF low-pass (0.5 MHz) from the tail's reference diode to the tail gate, with a start-up bypass PMOS gated by TAIL, held the DC exactly, but nothing charges the 20 pF at start-up (the vco has no enable), so the oscillator started at about 750 ns instead of 450 ns, the tank was still 14 MHz high at 1.2 us and the vco bench read 0.124 MHz of drift. A 1:10 tail mirror with a four times larger reference (and 200 uA from the bias, 0.18 mW more) met every vco row at typ, slow and fast with the tail current within 0.05%, and so did the same with 10 pF on IVCO, but the jitter bench refused both: a negative kick read 13.0% off the impulse sensitivity against its 5% limit (0.6% on the 1:40 tail). The cause is not found; a diagnostic run without that check read 0.97 ps, which is not a bench figure. The 1:40 tail stays, and its estimate is 1.28 ps.
+- **Three attempts to cut the tail's flicker did not give a signed estimate** (copies of the tree before the tank buffer mend, typ). A 16 kOhm, 20 pF low-pass (0.5 MHz) from the tail's reference diode to the tail gate, with a start-up bypass PMOS gated by TAIL, held the DC exactly, but nothing charges the 20 pF at start-up (the vco has no enable), so the oscillator started at about 750 ns instead of 450 ns, the tank was still 14 MHz high at 1.2 us and the vco bench read 0.124 MHz of drift. A 1:10 tail mirror with a four times larger reference (and 200 uA from the bias, 0.18 mW more) met every vco row at typ, slow and fast with the tail current within 0.05%, and so did the same with 10 pF on IVCO, but the jitter bench refused both: a negative kick read 13.0% off the impulse sensitivity against its 5% limit (0.6% on the 1:40 tail). The cause is not found; a diagnostic run without that check read 0.97 ps, which is not a bench figure. The refusals came from the bench itself, which read each kick on the tails of the kicks before it (see Crossings below). The 1:40 tail stays, and its estimate is 1.28 ps.
 
 ## Logic flow
 
@@ -130,7 +130,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The duty cycle under mismatch falls below 48% at ss and 1.14 V** (42.73% in one of ten samples at slow, 38.96% at slow_cold), because CK2 is high for 68 to 70% of its period there and the master latch does not finish its write in CLKP's short phase. Open.
 - **The ldet bench stopped at its operating point at slow_cold,** because the PFD's dynamic nodes have no DC path and their leakage is too small to pin them at -40 C. The ldet deck and the model bench's lock-detect sweep take `.options rshunt=1e12`.
 - **The model's fit read a net charge of -45 fC at slow_cold, and its replay of the loop never crossed zero.** The transistor loop at slow_cold locked within 1.95 ps, so the fault was the fit's pump deck. It reads the second in-phase cycle after its operating point, where the pump's NMOS bias (NGATE, NCASC) still sat about 0.15 V high and settled with a time constant near 13 ns, so DN ran about 60 uA against no UP for the whole reset pulse (-99, -45, -20, -8, -3.6, -1.7 and -0.9 fC in seven cycles; at typ every cycle reads -0.211 fC). The deck now reads two in-phase cycles and runs again after 16 more where they differ by 0.02 fC or more. The same deck's operating point failed at ss_bcs with `rshunt` set, and passes with gmin at 1e-15.
-- **The jitter bench refused fast_hot_low on its kick-linearity check** (the impulse sensitivity moved 9.1% of its rms with kick size and sign, against 5%), as it refused two of the attempts on the tail's flicker. The cause is still not found, so there is no estimate at that crossing.
+- **The kick-linearity check refused slow_cold and fast_hot_low (10.5% and 9.1% against 5%), but the kicks were linear.** Isolated kicks of -20 to +20 fC at one phase read within 3.4% of the ISF's rms of each other at slow_cold and 0.9% at fast_hot_low. Each kick leaves a slow tail of up to 3% of its step that returns over tens of ns, so every kick was read on top of the tails of the kicks before it, and each kick's phase was taken from the reference run, though the kicks before it had moved the kicked run by up to 51 mrad. The bench now repeats every kick at minus twice its charge in a second run and compares each kick with its own repeat, each at the phase where it landed in its own run. It also reads the frequency before the DC step in the reference run, because the last three kicks moved the kicked run's frequency in that window by 56 and 67 kHz. The bench reads 2.9%, 3.9% and 2.2% at typ, slow_cold and fast_hot_low, with estimates of 1.32, 0.97 and 1.66 ps, so fast_hot_low misses random_jitter.
+- **The stress bench did not finish at slow_cold and ss_bcs at 1.26 V.** Newton, gmin stepping and source stepping all failed on the oscillator decks there (band 15 at slow_cold, band 0 at ss_bcs), and ngspice's fallback, a transient from rest, did not end within an hour. The stress decks now take `.options rshunt=1e12`, with which gmin stepping finds the operating point, and every corner runs in about 80 to 90 s. The shunt also changed the divider's state at the operating point, and at skew_sf the PMOS pair of div6's release latch then read 1.68 V against its bulk, because HOLD tied low never refreshes the node between them and it kept a charge that swung it down to -0.42 V. The stress deck therefore holds the divider from rest and releases it at 5 ns, as the band search does, and skew_sf reads 0 again.
 
 ## Hold path and divider restart
 
@@ -158,10 +159,13 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 
 - **The end band reaching 1.6 counts beyond the target at VHI raised `search_fail` in the model at typ.** The end recount started 16 cycles after the preset moved from VMID to VHI, but C1 follows the preset with the hold path's 0.93 us time constant, so VCTRL averaged about 40 mV short of VHI over the 256-cycle window and the count came out about two counts low. The recount now waits 320 cycles (3.2 us, about 3.5 time constants at typ).
 - **Released on CNT, the first FB edge comes up to a third of a period early.** The divider's restart lets FB rise on the third CNT edge after HOLD falls, and HOLD falls at any phase of CNT, so the first error lies anywhere from -3.1 to +0.2 ns at typ. VCTRL then dips to 0.39 V in the model's cold start at typ, and to 0.30 V over 40 divider phases at each reference in the model alone, below the 0.40 V end of the window, while its peak stays at 0.64 V. Open. In the same model run, HOLD retimed on CNT's falling edge gives -1.5 to +1.8 ns and 0.46 to 0.75 V, and a restart of the whole chain from the release gives +1.4 ns and 0.60 to 0.73 V.
+- **At ff_wcs the cold start at 102.5 MHz locked in 21.49 us against 20.** The top band reaches the target only about 16 MHz short of VHI there, so the search ended on band 0 and counted it again at VHI, waiting 320 cycles for C1 before a 256-cycle window. C1 only moves towards the preset, so a count taken on the way can show that the band reaches the target but never wrongly show that it does not. The end band is now counted first 58 cycles after the preset moves, and the loop is released at once if that count reaches nominal. Only a short count is repeated from 320 cycles on and can raise `search_fail`, and an end band whose VMID count already lies on the target's side is not counted at the preset at all. The cold start now locks in 18.94 us at ff_wcs and 17.04 us at ss_bcs (19.72 before).
 
 ## Ripple bench
 
 - **Against the ideal clock the quiet floor read 3.2 to 4.1 ps at typ.** The whole deck starts in step at the pins with the tank about 0.2 MHz below its held frequency (start_offset_mhz -0.19 to -0.21), and the loop pulls that in with a time constant near 150 ns, so over the quiet window CLKOUT still runs 32 to 41 ppm slow. About a least-squares line the same window reads 0.67 to 0.78 ps, so the floor is read about a line and the drift is printed beside it (quiet_ideal_ps, quiet_drift_ppm). An exponential fitted to the pull-in puts the floor under 1 ps against the ideal clock only after about 0.5 us of settling. A start without the offset would remove the drift without the longer run, and is not built yet.
+
+- **Started from the stored lock state at the REF-to-FB gap that a run from rest had settled on, the ripple run held its quiet window at typ and fast but not at slow** (runs outside CI on the tree of 1d11e0d, one held run each). At typ, started 16 ps apart at the PFD's flops, the quiet window read 0.30 ps against the ideal clock with a drift of 0.4 ppm, and sij_ps 6.57, in 578 s (3.83 ps, -39 ppm, 7.06 ps and 1521 s from rest in CI). At fast, 12 ps apart, it read 0.33 ps, -2.2 ppm and 6.31 ps in 607 s. At slow the whole deck starts 0.44 MHz below its held run (0.20 MHz at typ, 0.10 at fast), so from 8 ps the gap walked to 17 ps and back to 9.5 ps and the window read 8.4 ps, 85 ppm and sij_ps 12.66. With VCTRL also started 2.8 mV higher the start offset fell to +0.04 MHz, but the gap then walked steadily from 8 to -14 ps over 270 ns while C1 fell by 0.5 mV, reading 8.7 ps and sij_ps 10.76. So the held run's lock voltage is not the free deck's at slow, and the difference moves during the first 300 ns. The likely cause is the supply current that the enabled PFD and pump add through the 1 Ohm, times the oscillator's pushing of about -170 MHz/V, which the quiet rail's reference is to cut, but it is not confirmed. The ripple bench stays on its start from rest.
 
 ## Lock detector
 
@@ -169,6 +173,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 - **A copy that stopped at the clear device fell too early.** With the strobe taken straight from the copy of the clear device, it fell 50 to 100 ps before upstore rose, and LDET faulted in step at typ. Lengthening that copy's resistor from 6.5 to 8 um gave 18 to 23 ps at typ but under 10 ps at slow and skew_fs, because the missing gate stages scale with the transistors and the added resistance does not.
 - **The duty bench found no operating point in one mismatch sample at slow and -40 C** (NaN from the bias's folded node, with the TSPC's and the divider's dynamic nodes floating at the start). The duty deck takes `.options rshunt=1e12` as the ldet deck does, and that sample reads 48.92%.
 - **The ripple bench at slow stopped in its presets with this TSPC and the 4.5 um buffer.** Six held runs ended 0.123 MHz below 2.4 GHz against the 0.1 MHz allowed, the tank moving only 28 to 126 MHz/V from one run to the next, so the quiet floor was not read. Whether the buffer or the TSPC has a part in it is not known yet.
+- **The sampler's discharge devices xmnupdischarge and xmndndischarge reached Vgd 1.61 V at slow_cold and 1.26 V** (1.52 V at typ, 1.58 V at ss_bcs). After a fault reading nothing drove upprobe, so upstore's rising edge at the end of the UP pulse lifted it 0.26 V above VDD through the probe device, and the strobe's undershoot at its next rise did the rest. upprobehead floated the same way and was lifted to 1.55 V by upsample's turn-off whenever upstore was high. A minimum keeper from upprobehead, driven by an inverter on upprobe, now holds a fault reading at VDD until the strobe rises, and a minimum PMOS on its own inverter of upstore ties upprobehead to VDD. Each strobe copy carries the same gate load on its store node. The first keeper at 0.3 um raised the threshold at typ to 43 ps, an NMOS that emptied the head while the strobe was high took it past 55 ps, and a head hold driven from upint moved the pump's zero by 1.3 ps, so upfault, uppass and upkeep went to minimum width to offset the keeper's load. The threshold stays at 31 ps at typ and 49 / 43 ps at slow_cold, the pump's net charge at typ moved from -0.175 to -0.168 fC, and the stress bench reads 0 at slow_cold with the discharge devices at Vgd 1.39 V.
 
 ## Quiet rail start-up
 
