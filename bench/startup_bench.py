@@ -105,7 +105,7 @@ Xvco vdd vddql 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
 Xtspc vddql 0 ckv ck2 tspc
 Xclkout vdd vddql 0 ck2 out qb clkout
 Cout out 0 1p
-{divider_line(setting)}
+{divider_line(setting, held=False)}
 Ccount cnt 0 5f
 Cfb fb 0 5f
 """

@@ -156,11 +156,16 @@ def run_stress(setting, name, body, mark_at, stop, probes):
 BANK_NODES = [f"v(xvco.{side}{bit})" for bit in range(4) for side in ("sp", "sn")]
 
 
-def divider_line(setting):
-    """div6 on QB, held by its sixth port (the restart hold) until RELEASE, any later port tied low."""
+def divider_line(setting, held=True):
+    """div6 on QB, held by its sixth port (the restart hold) until RELEASE, any later port tied low.
+
+    Unheld, every port past the first five is tied low, as the start-up bench runs it.
+    """
     found = re.search(r"^\.subckt\s+div6\s+(.+)$", setting.cells, re.IGNORECASE | re.MULTILINE)
     if not found:
         raise BenchError("the cells hold no div6")
+    if not held:
+        return "Xdiv6 vdd 0 qb cnt fb" + " 0" * (len(found[1].split()) - 5) + " div6"
     extra = len(found[1].split()) - 6
     if extra < 0:
         raise BenchError("the div6 has no restart hold")

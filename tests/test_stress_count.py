@@ -135,3 +135,9 @@ def test_deck_checks_after_the_models_with_every_node_shunted():
     assert ".options rshunt=1e12" in lines
     assert "Xsentinel sentinel_mid sentinel_gate sentinel_mid 0 sg13_lv_nmos w=0.5u l=0.13u" in lines
     assert lines.index(f"echo {stress_bench.MARK}") < lines.index(f"echo {stress_bench.END}")
+
+
+def test_an_unheld_divider_ties_every_port_past_the_fifth_low():
+    cells = ".subckt div6 VDD VSS IN CNT FB HOLD\n.ends\n"
+    line = stress_bench.divider_line(types.SimpleNamespace(cells=cells, vdd=1.2), held=False)
+    assert line == "Xdiv6 vdd 0 qb cnt fb 0 div6"

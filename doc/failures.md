@@ -181,6 +181,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 - **A PMOS bypass alone stayed half on.** With its gate on the timer and both ends near 0.5 V, it had only 0.5 V of drive at slow and -40 C, and the filter still lagged the replica by 13 mV at 4 us (4.7 us to 1%). The NMOS and PMOS pair with full-rail gate drive reaches 1% at 2.4 us.
 - **The timer's leak was as strong as its charge.** The always-on NMOS (0.15 by 40 um) that re-arms the timer draws 0.34 to 0.96 uA over the corners, against 1 uA from a 1/20 copy of IREG. At fast a small mismatch could stop the timer below the inverter's threshold and leave the filter shorted for good, so the copy is now 1/10. Note that after EN falls the timer needs 20 to 40 us at rest to re-arm, because IREG returns to VDD only as the source gate recharges. A shorter rest gives a shorter bypass or none, and that start is as slow as before.
 - **The start-up bench's whole deck finds no operating point at slow and -40 C,** with the previous regulator as well. Newton fails in the bias (nfold, sink or ngate, changing with unrelated device sizes) and the pseudo-transient ends in NaN. With `.options rshunt=1e12` in that deck it converges, and the figures at slow and -40 C above come from a bench with that option.
+- **The start-up bench found no operating point at skew_fs once the stress decks held the divider from rest.** The start-up bench takes its divider line from the stress bench, so it too held div6 until 5 ns, and the rest deck's operating point failed at skew_fs in CI (Newton, gmin and source stepping and the transient from rest). The start-up bench now asks for the divider unheld, with the restart hold tied low as before, and reads 2.27 us at skew_fs and 2.05 us at typ.
 
 ## CI time and the loop run's length
 
