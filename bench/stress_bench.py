@@ -164,9 +164,10 @@ def divider_line(setting, held=True):
     found = re.search(r"^\.subckt\s+div6\s+(.+)$", setting.cells, re.IGNORECASE | re.MULTILINE)
     if not found:
         raise BenchError("the cells hold no div6")
+    ports = len(found[1].split())
     if not held:
-        return "Xdiv6 vdd 0 qb cnt fb" + " 0" * (len(found[1].split()) - 5) + " div6"
-    extra = len(found[1].split()) - 6
+        return "Xdiv6 vdd 0 qb cnt fb" + " 0" * (ports - 5) + " div6"
+    extra = ports - 6
     if extra < 0:
         raise BenchError("the div6 has no restart hold")
     hold = f"0 {setting.vdd} {RELEASE:.6e} {setting.vdd} {RELEASE + RELEASE_EDGE:.6e} 0"
