@@ -554,8 +554,10 @@ def hold_flop_delay(setting):
 
 # the logic against the fit
 
-FIGURES = ("lock_time_us", "release_vctrl_max_v", "release_vctrl_min_v", "fit_case_failures",
-           "fit_cases")
+FIGURES = ("lock_time_us", "release_vctrl_max_v", "release_vctrl_min_v", "landing_offset_steps",
+           "override_release_vctrl_v", "fit_case_failures", "fit_cases")
+# printed as they come, one a reference
+LANDINGS = ("landing_vctrl", "landing_steps")
 
 
 def lock_time(setting, params_file):
@@ -573,7 +575,10 @@ def lock_time(setting, params_file):
     found = {name: [float(v) for v in re.findall(rf"^{name} = (\S+)$", result.stdout, re.M)]
              for name in FIGURES}
     cases = re.findall(r"^(\w+): (pass|FAIL.*) \(", result.stdout, re.M)
+    landings = re.findall(rf"^((?:{'|'.join(LANDINGS)})_\w+) = (\S+)$", result.stdout, re.M)
+    found["landings"] = [(name, float(value)) for name, value in landings]
     if result.returncode != 0 or len(found["lock_time_us"]) != len(REFERENCES) \
+            or len(found["landings"]) != len(LANDINGS) * len(REFERENCES) \
             or any(len(found[name]) != 1 for name in FIGURES[1:]):
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
         raise BenchError(f"the logic against the fit failed: {tail}")
@@ -717,5 +722,9 @@ def fit_and_run(setting, pool):
         print(f"lock_time_us = {value:.3f}")
     print(f"release_vctrl_max_v = {found['release_vctrl_max_v'][0]:.4f}")
     print(f"release_vctrl_min_v = {found['release_vctrl_min_v'][0]:.4f}")
+    for name, value in found["landings"]:
+        print(f"{name} = {value:.4f}")
+    print(f"landing_offset_steps = {found['landing_offset_steps'][0]:.3f}")
+    print(f"override_release_vctrl_v = {found['override_release_vctrl_v'][0]:.4f}")
     print(f"fit_case_failures = {found['fit_case_failures'][0]:.0f}")
     print(f"fit_cases = {found['fit_cases'][0]:.0f}")

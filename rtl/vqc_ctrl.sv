@@ -1,7 +1,7 @@
 // Start-up, band search and lock detection of the core-clock PLL.
-// After enable we wait for the bias, hold VCTRL at VMID with the PFD off and find the bank
-// code by counting CNT against REF, MSB first, then compare the two bands that bracket the
-// target and keep the closer one. An end band short of the target at VMID is counted again at
+// From enable we hold VCTRL at VMID with the PFD off, so that C1 charges from 0 V while we wait
+// for the bias, and then find the bank code by counting CNT against REF, MSB first, and compare
+// the two bands that bracket the target and keep the closer one. An end band short of the target at VMID is counted again at
 // the lock-range end before the loop is released, and the released loop is watched through LDET
 // and the same counter.
 `timescale 1ns / 1ps
@@ -343,7 +343,7 @@ module vqc_ctrl #(
         state <= S_WAIT;
         seq_timer <= '0;
         en <= 1'b1;
-        hold <= 1'b0;
+        hold <= 1'b1;
         vset <= VSET_MID;
         pfd_en <= 1'b0;
         locked <= 1'b0;
@@ -351,17 +351,19 @@ module vqc_ctrl #(
         search_fail <= 1'b0;
       end else
         case (state)
+          // HOLD rises with en, because C1 takes about 3 us to charge from 0 V through the
+          // hold path and the start-up wait gives that time on the search and override paths.
           S_OFF: begin
             state <= S_WAIT;
             seq_timer <= '0;
             en <= 1'b1;
+            hold <= 1'b1;
+            vset <= VSET_MID;
           end
 
           // bias and oscillator start-up
           S_WAIT:
             if (seq_timer == STARTUP_LAST) begin
-              hold <= 1'b1;
-              vset <= VSET_MID;
               if (ctrl_override) begin
                 state <= S_PRESET;
                 seq_timer <= '0;

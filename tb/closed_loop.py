@@ -74,13 +74,13 @@ class ClosedLoop:
     so the model sees the logic one reference cycle late.
     """
 
-    def __init__(self, dut, params, f_ref, vctrl=None, pump_scale=1.0, seed=None):
+    def __init__(self, dut, params, f_ref, vctrl=0.0, pump_scale=1.0, seed=None):
         self.dut = dut
         self.params = params
         self.f_ref = f_ref
         self.period = 1 / f_ref
-        start = min(params.controls) if vctrl is None else vctrl
-        self.loop = Loop(params, f_ref, band=0, vctrl=start, seed=seed)
+        # a cold start: VCTRL and C1 at rest
+        self.loop = Loop(params, f_ref, band=0, vctrl=vctrl, c1_voltage=vctrl, seed=seed)
         self.loop.pump_scale = pump_scale
         self.loop.hold = False
         self.loop.pfd_en = False
@@ -251,12 +251,22 @@ class ClosedLoop:
         return max(rise, settled) - enabled
 
     def trials(self, start=0):
-        """Bands counted with VCTRL held, in order."""
+        """Bands counted with VCTRL held, in order, from the end of the start-up wait on."""
+        records = self.records[start:]
+        enabled = next((k for k, r in enumerate(records) if r.en), None)
+        if enabled is None:
+            return []
         bands = []
-        for record in self.records[start:]:
+        for record in records[enabled + startup_cycles(self.dut):]:
             if record.hold and (not bands or bands[-1] != record.band):
                 bands.append(record.band)
         return bands
+
+    def release_vctrl(self, start=0):
+        """VCTRL on the REF edge that first enables the PFD, or None."""
+        records = self.records[start:]
+        first = next((k for k, r in enumerate(records) if r.pfd_en), None)
+        return None if first is None else records[first].vctrl
 
     def summary(self):
         last = self.records[-1]
@@ -276,6 +286,9 @@ class ClosedLoop:
                 "search_fail": bool(last.search_fail), "vctrl": round(last.vctrl, 4),
                 "release_vctrl_max_v": max(after) if after else None,
                 "release_vctrl_min_v": min(after) if after else None,
+                "release_vctrl_v": self.release_vctrl(),
+                "landing_steps": landing_steps(self.params, last.band, last.vctrl)
+                if last.locked else None,
                 "cycles": len(self.records)}
 
     def after_release(self, start=0):
@@ -308,6 +321,29 @@ def nearest_bands(params, f_ref, margin_counts=2):
     best = min(distance.values())
     resolution = target / 768
     return sorted(b for b, d in distance.items() if d <= best + margin_counts * resolution)
+
+
+def landing_steps(params, band, vctrl):
+    """How far a lock at vctrl in band lies from VMID, in band steps.
+
+    A band step in volts is the frequency between band and its neighbour at vctrl over the
+    band's gain there. The neighbour is the one that would lock on the other side of VMID (the
+    faster band, one code lower, for a lock above VMID), or the other one at a bank end.
+    """
+    if band not in params.bands or not math.isfinite(vctrl):
+        raise ValueError(f"no landing figure for band {band} at {vctrl} V")
+    offset = vctrl - params.vmid
+    neighbour = band - 1 if offset > 0 else band + 1
+    if neighbour not in params.bands:
+        neighbour = 2 * band - neighbour
+    if neighbour not in params.bands:
+        raise ValueError(f"band {band} has no neighbour in the table")
+    spacing = abs(params.frequency(neighbour, vctrl) - params.frequency(band, vctrl))
+    gain = params.gain(band, vctrl)
+    if not (spacing > 0 and gain > 0):
+        raise ValueError(f"band {band} at {vctrl:.3f} V has no band step ({spacing:.4g} Hz, "
+                         f"{gain:.4g} Hz/V)")
+    return abs(offset) * gain / spacing
 
 
 def assert_close(value, low, high, what):

@@ -22,7 +22,7 @@ GROUPS = [
      "beyond_top_band", "beyond_bottom_band", "fifth_step_above_even_band",
      "fifth_step_above_odd_band", "fifth_step_below_top_band", "fifth_step_above_bottom_band",
      "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
-     "band_override", "restart"],
+     "band_override", "band_override_cold_start", "restart"],
     [f"reach_{end}_{side}{gain}" for end in ("top", "bottom") for gain in ("", "_low_gain", "_high_gain")
      for side in ("short", "beyond")]
     + [f"reach_{end}_{count}_count" for end in ("top", "bottom") for count in ("first", "second")],
@@ -38,6 +38,7 @@ FITTED = list(COLD_STARTS) + [
     "fifth_step_above_even_band", "fifth_step_above_odd_band",
     "fifth_step_below_top_band", "fifth_step_above_bottom_band",
     "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
+    "band_override_cold_start",
 ]
 
 
@@ -158,7 +159,7 @@ def fitted_cases(params, folder, startup):
         note = "pass" if passed else f"FAIL: {message}"
         print(f"{case}: {note} ({seconds:.1f} s)")
 
-    problems, highest, lowest = [], None, None
+    problems, highest, lowest, farthest = [], None, None, None
     for case, f_ref in COLD_STARTS.items():
         figures_file = figures_dir / f"{case}.json"
         if not figures_file.exists():
@@ -180,9 +181,25 @@ def fitted_cases(params, folder, startup):
             highest = swing if highest is None else max(highest, swing)
             low = figures["release_vctrl_min_v"]
             lowest = low if lowest is None else min(lowest, low)
+        if figures["landing_steps"] is None:
+            problems.append(f"the cold start at {f_ref / 1e6:g} MHz left no landing figure")
+        else:
+            name = f"{f_ref / 1e6:g}".replace(".", "p")
+            print(f"landing_vctrl_{name}_v = {figures['vctrl']:.4f}")
+            print(f"landing_steps_{name} = {figures['landing_steps']:.3f}")
+            steps = figures["landing_steps"]
+            farthest = steps if farthest is None else max(farthest, steps)
     if highest is not None:
         print(f"release_vctrl_max_v = {highest:.4f}")
         print(f"release_vctrl_min_v = {lowest:.4f}")
+    if farthest is not None:
+        print(f"landing_offset_steps = {farthest:.3f}")
+    override = figures_dir / "band_override_cold_start.json"
+    released = json.loads(override.read_text())["release_vctrl_v"] if override.exists() else None
+    if released is None:
+        problems.append("the override from a cold start never released the loop")
+    else:
+        print(f"override_release_vctrl_v = {released:.4f}")
     print(f"fit_case_failures = {failures}")
     print(f"fit_cases = {len(outcome)}")
     if problems:

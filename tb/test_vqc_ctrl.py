@@ -28,6 +28,13 @@ EDGE_SETTLE_CYCLES = 320
 LONG_WINDOW = 256
 PRESETS = {name: code for code, name in VSET_NAMES.items()}
 
+# the specification's window for VCTRL from release on
+RELEASE_LOW, RELEASE_HIGH = 0.40, 0.80
+
+# The nominal table has no hold path of its own, so a cold start against it takes the slowest
+# fitted one (1.18 us at slow) to charge C1.
+NOMINAL_HOLD_TIME_CONSTANT = 1.2e-6
+
 benches = []
 
 
@@ -430,9 +437,35 @@ async def band_override(dut):
     assert settled, "no lock in the override band"
     assert all(r.band == forced for r in bench.records[start:]), "band left the override"
     held = sum(r.hold for r in bench.records)
-    assert held <= 20, f"HOLD was high {held} cycles, as for a search"
+    assert held <= startup_cycles(dut) + 20, f"HOLD was high {held} cycles, as for a search"
     assert await bench.read(ADDR_CTRL) == CTRL_ENABLE | CTRL_OVERRIDE
     assert await bench.read(ADDR_BAND_OVR) == forced
+
+
+@case
+async def band_override_cold_start(dut):
+    """The band nearest the target forced from 0 V, so that only the start-up wait charges C1."""
+    params = load_params()
+    if not params.hold_time_constant:
+        params = dataclasses.replace(params, hold_time_constant=NOMINAL_HOLD_TIME_CONSTANT)
+    f_ref = 100e6
+    forced = nearest_bands(params, f_ref)[0]
+    bench = new_bench(dut, params, f_ref)
+    await bench.start()
+    await bench.write(ADDR_BAND_OVR, forced)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
+    lock_time = await lock_from_cold(bench, params, f_ref, bands=[forced])
+    assert lock_time <= LOCK_LIMIT, f"lock took {lock_time * 1e6:.2f} us"
+
+    records = bench.records
+    enabled = next(k for k, r in enumerate(records) if r.en)
+    released = next(k for k, r in enumerate(records) if r.pfd_en)
+    assert all(r.hold for r in records[enabled:released]), "HOLD fell between en and release"
+    assert all(r.band == forced for r in records[enabled:]), "band left the override"
+    assert_close(bench.release_vctrl(), RELEASE_LOW, RELEASE_HIGH, "VCTRL at release (V)")
+    after = bench.after_release()
+    assert_close(min(after), RELEASE_LOW, RELEASE_HIGH, "lowest VCTRL after release (V)")
+    assert_close(max(after), RELEASE_LOW, RELEASE_HIGH, "highest VCTRL after release (V)")
 
 
 @case

@@ -243,6 +243,27 @@ def test_hold_settles_with_its_time_constant(preset, start):
     assert loop.c1_voltage == pytest.approx(cycle.vctrl, abs=1e-9)
 
 
+def test_cold_start_in_hold_from_zero_volts():
+    """VCTRL and C1 from 0 V, below the fitted window, follow the hold path to VMID, and the
+    tank runs on the table's straight continuation below 0.40 V."""
+    params = LoopParameters.from_json(FITTED_TYP.read_text())
+    params = dataclasses.replace(params, hold_time_constant=20 / F_REF)
+    low = params.controls[0]
+    below = params.frequency(7, low) - params.gain(7, low) * low
+    assert params.frequency(7, 0.0) == pytest.approx(below)
+    assert 0 < below < params.frequency(7, low)
+
+    loop = Loop(params, F_REF, 7, 0.0, c1_voltage=0.0)
+    loop.hold, loop.pfd_en, loop.vset = True, False, "mid"
+    first = loop.advance()
+    assert first.vctrl == pytest.approx(params.vmid * -math.expm1(-1 / 20), rel=1e-6)
+    for _ in range(19):
+        cycle = loop.advance()
+    assert cycle.vctrl == pytest.approx(params.vmid * -math.expm1(-1), rel=1e-6)
+    assert loop.c1_voltage == pytest.approx(cycle.vctrl, abs=1e-9)
+    assert not cycle.ldet and math.isnan(cycle.error)
+
+
 def test_negative_hold_time_constant_fails():
     with pytest.raises(ModelError):
         dataclasses.replace(planned(), hold_time_constant=-1e-9)
