@@ -63,7 +63,8 @@ XCQ16 VDDQ VSS cap_cmim w=70u l=70u
 * At rest the replica carries no current and the filter charges to about 0.89 V, so a
 * transmission gate shorts RF until a timer runs out. The timer charges only from a copy of
 * IREG, so it starts once the source gate has slewed. Only a long NMOS discharges it, so a
-* supply dip cannot retrigger the bypass, and after EN falls it takes 20 to 40 us to re-arm.
+* supply dip cannot retrigger the bypass. After EN falls the bypass acts again 6.9 to 20.8 us
+* later (fast to slow), and for its full length only after 13 to 40 us (rearm block deck).
 XMPT timer IREG VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1/10 of MPB, 2 uA
 XCT timer VSS cap_cmim w=70u l=70u ; 7.4 pF, the gate opens 2.8 to 3.6 us after EN
 XMNT timer VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; re-arm leak, 0.3 to 1 uA, so the timer ends within 25 mV of VDD

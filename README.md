@@ -126,7 +126,7 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 ## Control logic
 
-`rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), then holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) whose VMID count falls short of the target is counted again while VCTRL moves to VHI or VLO. C1 follows the new preset with a time constant near 0.9 us and only moves towards it, so a first count 58 cycles after the move that already reaches the target releases the loop. Otherwise the band is counted once more from 320 cycles after the move, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
+`rtl/vqc_ctrl.sv` runs on REF. With `en` it raises `hold` with `vset` at VMID and the PFD off, waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), and then searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) whose VMID count falls short of the target is counted again while VCTRL moves to VHI or VLO. C1 follows the new preset with a time constant near 0.9 us and only moves towards it, so a first count 58 cycles after the move that already reaches the target releases the loop. Otherwise the band is counted once more from 320 cycles after the move, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
 
 | Address | Register | Fields |
 |---|---|---|
@@ -136,7 +136,9 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 | 3 | BAND | band chosen by the search |
 | 4, 5 | COUNT | last count, low and high byte |
 
-`vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The model bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (404 ns at typ), and the model holds VCTRL with that time constant.
+`vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The model bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (926 ns at typ, 1181 ns at slow, from 0.3 V), and the model holds VCTRL with that time constant.
+
+A cold start begins with VCTRL and C1 (22 pF) at 0 V. Because `hold` rises with `en`, C1 charges through the ladder, the preset selector and its hold switch during the start-up wait, on the search path and the band-override path alike, and the first count sees VCTRL within a few tens of millivolts of VMID. The model's cold start begins at 0 V and follows the fitted hold time constant. In the model bench against the fit of commit bbf7cb0 the cold starts at 97.5, 100 and 102.5 MHz lock at most 0.235 band steps from VMID at typ, 0.276 at slow and 0.384 at fast (`landing_offset_steps`, model), and a band override from a cold start releases the loop with VCTRL at 0.583 V at typ, 0.535 V at slow and 0.623 V at fast.
 
 The logic goes through the kit's stock OpenROAD flow by `flow/run_flow.sh` (`make flow`), with REF at 102.5 MHz and CNT at 330 MHz (the top band's highest tank frequency at fast, 2.62 GHz, over 8). The clocks are asynchronous, and each crossing is bounded by one period of its capturing clock without a hold check: the count window into CNT, the done toggle and the held count back into REF, LDET into its synchroniser, and the reset's release in CNT. Routed, the block has 1089 standard cells (fill excluded) and 16,664 um2 of cell area at 44% utilisation of a 195 by 193 um core, with 144 flip-flops. The flow bench times the routed block at the slow and the fast Liberty corner one at a time with a 5% derate, from the flow's single nominal extraction: worst setup slack 0.382 ns (slow, the CNT counter's carry chain), worst hold slack 0.094 ns (fast, the reset synchroniser's removal check), and no detailed-route violation.
 

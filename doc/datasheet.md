@@ -41,13 +41,13 @@ Inside the IP the control block drives EN, HOLD, VSET[1:0], the PFD enable and t
 
 After reset the PLL is off. Writing enable to CTRL starts the sequence:
 
-1. EN turns on the bias and the quiet rail. The control block waits 314 reference cycles (3.06 us at 102.5 MHz), enough for the quiet rail to come within 1% of its value at every corner and at slow and -40 C. A timer in the quiet rail bypasses its reference filter for the first 3 us, and needs 20 to 40 us with EN low before it acts again, so a quicker re-enable starts more slowly.
-2. HOLD ties VCTRL and the filter's series capacitor to VMID (VDD/2) through the preset selector, and the PFD stays off. A binary search, MSB first, counts CNT over 128 reference cycles for each trial band (256 for the last bit), where 384 counts are nominal. A fifth count of the other band of the final pair keeps the closer one.
+1. EN turns on the bias and the quiet rail. The control block waits 314 reference cycles (3.06 us at 102.5 MHz), enough for the quiet rail to come within 1% of its value at every corner and at slow and -40 C. A timer in the quiet rail bypasses its reference filter for the first 2.2 to 2.8 us. After EN falls it acts again once it has leaked below its inverter's threshold, 6.9 us later at fast, 11.3 us at typ and 20.8 us at slow, and bypasses for its full length only after 13.1, 21.6 and 40.4 us, so a quicker re-enable starts more slowly. These timer figures come from the schematic of the bias and the quiet rail in the block deck `bench/blocks/rearm.sp` (commit b73922e, the divider chain's 6 mA switched off with EN). From EN on, HOLD ties VCTRL and the filter's series capacitor to VMID (VDD/2) through the preset selector with the PFD off, so that C1 (22 pF) charges from 0 V during the wait.
+2. With VCTRL still held at VMID and the PFD off, a binary search, MSB first, counts CNT over 128 reference cycles for each trial band (256 for the last bit), where 384 counts are nominal. A fifth count of the other band of the final pair keeps the closer one.
 3. If the search ends on band 0 or 15 and its count at VMID falls short of the target, the band is counted again while VCTRL moves to VHI or VLO. A count that starts 58 reference cycles after the preset changes and already reaches nominal releases the loop at once, because C1 only moves towards the preset. Otherwise the band is counted once more from 320 cycles after the change, and a count still on the wrong side of nominal raises `search_fail` and the PLL stays held.
 4. HOLD is released and the PFD enabled on the same REF edge. The feedback divider's divide-by-3 waits while HOLD is high and restarts on CNT, so FB's first edge lands within about half a CNT period (1.7 ns) of the next REF edge. `locked` rises after 64 reference cycles with a clean lock-detect sample and a 128-cycle count within one of 384.
 5. Once locked, four lock-detect faults within 16 cycles or a count off by three or more raise `lock_lost` (sticky) and drop `locked` until the loop is clean again.
 
-With band override set, the search is skipped and the band in BAND_OVR is used. Writing restart runs the sequence again from step 1.
+With band override set, the search is skipped and the band in BAND_OVR is used, and the loop is released 16 reference cycles after the same wait with VCTRL held at VMID throughout. Writing restart runs the sequence again from step 1.
 
 ## Registers
 

@@ -179,7 +179,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 
 - **VDDQ took 8 to 13 us to come within 1% of its final value** (see "Bank bias and start-up"). A transmission gate (4 um NMOS, and 4 um PMOS in the filter node's own well) now shorts the filter resistor while a timer runs. The timer is 7.4 pF charged by a 1/10 copy of IREG, so it only starts once the source gate has slewed, and two inverters drive the gate from it. The gate opens 2.8 to 3.6 us after EN. In the start-up bench VDDQ is now within 1% after 2.00 us at typ, 1.59 us at fast, 1.96 us at skew_sf, 2.28 us at skew_fs, 2.55 us at slow and 2.41 us at slow and -40 C, and the start-up is ready when VDDQ is. The block bench reads the same VDDQ, 1.05435 V at typ, and 21.50 dB of rejection at 20 MHz against 21.52 dB before (17.69 against 17.71 dB at slow). The timer's leak adds 0.7 uW.
 - **A PMOS bypass alone stayed half on.** With its gate on the timer and both ends near 0.5 V, it had only 0.5 V of drive at slow and -40 C, and the filter still lagged the replica by 13 mV at 4 us (4.7 us to 1%). The NMOS and PMOS pair with full-rail gate drive reaches 1% at 2.4 us.
-- **The timer's leak was as strong as its charge.** The always-on NMOS (0.15 by 40 um) that re-arms the timer draws 0.34 to 0.96 uA over the corners, against 1 uA from a 1/20 copy of IREG. At fast a small mismatch could stop the timer below the inverter's threshold and leave the filter shorted for good, so the copy is now 1/10. Note that after EN falls the timer needs 20 to 40 us at rest to re-arm, because IREG returns to VDD only as the source gate recharges. A shorter rest gives a shorter bypass or none, and that start is as slow as before.
+- **The timer's leak was as strong as its charge.** The always-on NMOS (0.15 by 40 um) that re-arms the timer draws 0.34 to 0.96 uA over the corners, against 1 uA from a 1/20 copy of IREG. At fast a small mismatch could stop the timer below the inverter's threshold and leave the filter shorted for good, so the copy is now 1/10. Note that after EN falls the timer needs time at rest to re-arm, because IREG returns to VDD only as the source gate recharges (6.9 to 20.8 us from fast to slow before the bypass acts again, see Cold start from 0 V). A shorter rest gives a shorter bypass or none, and that start is as slow as before.
 - **The start-up bench's whole deck finds no operating point at slow and -40 C,** with the previous regulator as well. Newton fails in the bias (nfold, sink or ngate, changing with unrelated device sizes) and the pseudo-transient ends in NaN. With `.options rshunt=1e12` in that deck it converges, and the figures at slow and -40 C above come from a bench with that option.
 - **The start-up bench found no operating point at skew_fs once the stress decks held the divider from rest.** The start-up bench takes its divider line from the stress bench, so it too held div6 until 5 ns, and the rest deck's operating point failed at skew_fs in CI (Newton, gmin and source stepping and the transient from rest). The start-up bench now asks for the divider unheld, with the restart hold tied low as before, and reads 2.27 us at skew_fs and 2.05 us at typ.
 
@@ -194,3 +194,10 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 ## Static phase offset after the divider-chain and detector changes
 
 With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
+
+## Cold start from 0 V
+
+- **With band override the loop was released with VCTRL near 0.1 V.** HOLD rose only at the end of the 314-cycle start-up wait, so a cold start with override held C1 (22 pF, from 0 V) for the 16 cycles of S_PRESET alone. Against the model bench's fits, with the model's cold start begun at 0 V, the case `band_override_cold_start` read VCTRL 0.095 V at release at typ and 0.072 V at slow (old logic, run outside CI on the fits of commit bbf7cb0, model). HOLD and VSET at VMID now rise with EN, so C1 charges during the wait, and the same case reads 0.583 V at typ, 0.535 V at slow and 0.623 V at fast (model bench, commit bbf7cb0, model).
+- **The search path counted its first band with VCTRL still charging.** Held only from the first search step, VCTRL could lie well below VMID through the first count, so a band up to one step above the target read slow. The same fix holds VCTRL from EN. Note that in the model the old logic picked the same bands at 97.5, 100 and 102.5 MHz at typ and slow and landed as far from VMID as the new one (0.235 and 0.276 band steps), because the model charges C1 with one time constant fitted from 0.3 V to VMID (926 ns at typ, 1181 ns at slow). The landing row therefore does not separate the two in the model at these references, and only the override case does. Its lowest VCTRL after release did move, from 0.4372 V to 0.5531 V at slow.
+- **The logic bench's override case required HOLD to be high for at most 20 cycles.** That encoded the old sequence, so it now allows the start-up wait as well, and the new case holds HOLD high from EN to release.
+- **The quiet rail's bypass timer re-arms sooner than its comment and the datasheet said (20 to 40 us).** The block deck `bench/blocks/rearm.sp` (bias and quiet rail from rest, EN high for 12 us, low for 60 us, then high again) reads the timer's inverter flipping back 11.3 us after EN falls at typ, 20.8 us at slow and 6.9 us at fast, and the timer within 10% of VDD after 21.6, 40.4 and 13.1 us (schematic, commit b73922e). The comment and the datasheet now give those figures. The first version of the deck kept the divider chain's 6 mA as a fixed 175 Ohm on VDDQ with EN low, which held the start-up kick on, kept IREG sinking through the source gate's resistor and the timer charged, so the bypass never re-armed. The chain stops with EN low, so the deck switches that load with EN.
