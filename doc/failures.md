@@ -201,4 +201,4 @@ With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank
 - **The search path counted its first band with VCTRL still charging.** Held only from the first search step, VCTRL could lie well below VMID through the first count, so a band up to one step above the target read slow. The same fix holds VCTRL from EN. Note that in the model the old logic picked the same bands at 97.5, 100 and 102.5 MHz at typ and slow and landed as far from VMID as the new one (0.235 and 0.276 band steps), because the model charges C1 with one time constant fitted from 0.3 V to VMID (926 ns at typ, 1181 ns at slow). The landing row therefore does not separate the two in the model at these references, and only the override case does. Its lowest VCTRL after release did move, from 0.4372 V to 0.5531 V at slow.
 - **The logic bench's override case required HOLD to be high for at most 20 cycles.** That encoded the old sequence, so it now allows the start-up wait as well, and the new case holds HOLD high from EN to release.
 - **The quiet rail's bypass timer re-arms sooner than its comment and the datasheet said (20 to 40 us).** The block deck `bench/blocks/rearm.sp` (bias and quiet rail from rest, EN high for 12 us, low for 60 us, then high again) reads the timer's inverter flipping back 11.3 us after EN falls at typ, 20.8 us at slow and 6.9 us at fast, and the timer within 10% of VDD after 21.6, 40.4 and 13.1 us (schematic, commit b73922e). The comment and the datasheet now give those figures. The first version of the deck kept the divider chain's 6 mA as a fixed 175 Ohm on VDDQ with EN low, which held the start-up kick on, kept IREG sinking through the source gate's resistor and the timer charged, so the bypass never re-armed. The chain stops with EN low, so the deck switches that load with EN.
-- **The model's hold path is slower than the transistors' from 0 V.** The block deck `bench/blocks/holdload.sp` (bias, quiet rail, vsel and lpf from rest, HOLD tied to EN, C1 at 0 V) reads C1 at 63% of VMID 382 ns after EN at typ, 491 ns at slow and 300 ns at fast, and within 2.4 mV of VMID at 3.07 us at every corner (schematic, commit of this note). The model bench fits one time constant from 0.3 V with the bias already running (926, 1181 and 730 ns), because the NMOS hold switches conduct more with C1 near 0 V. The model's cold start is therefore the slower of the two. The same deck reads VDDQ within 9 uV of a copy without the hold path and VMID within 1.7 mV of it at 3.07 us, so the start-up bench, which judges VDDQ, the tank and the count, does not carry that load.
+- **The model's hold path is slower than the transistors' from 0 V.** The block deck `bench/blocks/holdload.sp` (bias, quiet rail, vsel and lpf from rest, HOLD tied to EN, C1 at 0 V) reads C1 at 63% of VMID 382 ns after EN at typ, 491 ns at slow and 300 ns at fast, and within 2.4 mV of VMID at 3.07 us at every corner (schematic, commit e17a033). The model bench fits one time constant from 0.3 V with the bias already running (926, 1181 and 730 ns), because the NMOS hold switches conduct more with C1 near 0 V. The model's cold start is therefore the slower of the two. The same deck reads VDDQ within 9 uV of a copy without the hold path and VMID within 1.7 mV of it at 3.07 us, so the start-up bench, which judges VDDQ, the tank and the count, does not carry that load.
