@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 import measure
+import pump_measure
 import vco_bench
 from common import N_DIV, ROOT, T_REF, WHOLE, BenchError, clock_pwl, mid_level
 
@@ -52,6 +53,9 @@ SAMPLING_LEAD = 1e-9
 # the two read cycles differ the run is made again after more cycles.
 WARM_CYCLES = (1, 16)
 SETTLED_CHARGE = 0.02e-15
+# 5 ps steps read a cycle's charge within 0.01 fC of 2 ps ones in half the time
+CURVE_WARM = 2
+CURVE_STEP = 5e-12
 # 4 ps apart over the thresholds the corners and crossings give (about 20 to 45 ps), wider
 # beyond, up to the 65 to 75 ps of a strobe that no longer follows the reset pulse
 LDET_OFFSETS = (0.0, 10e-12, 18e-12, 24e-12, 28e-12, 32e-12, 36e-12, 40e-12, 44e-12, 48e-12,
@@ -71,6 +75,12 @@ WORKERS = 2
 
 def tag(value):
     return f"{round(value * 100):03d}"
+
+
+def offset_tag(offset):
+    """Nominal offset of a curve point in ps, p for REF ahead and m for FB ahead."""
+    picoseconds = min((0.0,) + pump_measure.CURVE_OFFSETS, key=lambda x: abs(abs(offset) - x)) * 1e12
+    return f"{'m' if offset < 0 else 'p'}{round(picoseconds):03d}"
 
 
 # oscillator
@@ -136,8 +146,8 @@ def pump_points(setting):
 
 # detector: reset pulse, sampling delay, net charge and the lock-detect threshold
 
-def pulse_body(setting, offsets, stop):
-    """PFD, pump and buffer with VCTRL held at VMID, REF ahead of FB by offsets[k] in cycle k."""
+def pulse_body(setting, offsets, stop, control=VMID, step=DETECTOR_STEP):
+    """PFD, pump and buffer with VCTRL held at control, REF ahead of FB by offsets[k] in cycle k."""
     vdd = setting.vdd
     references = [FIRST_EDGE + k * T_REF for k in range(len(offsets))]
     feedbacks = [t + offset for t, offset in zip(references, offsets)]
@@ -156,11 +166,11 @@ Cldet ldet 0 3f
 Xcp vdd 0 up upb dn dnb pumpout dump ipump cp
 Xcpbuf vdd 0 pumpout dump iamp cpbuf
 Vprobe pumpout hold 0
-Vhold hold 0 {VMID}
+Vhold hold 0 {control}
 * The PFD's dynamic nodes have no DC path, which leaves the operating point NaN at ss and -40 C.
 * At ss with bcs passives it fails even so, unless gmin is below its default.
 .options rshunt=1e12 gmin=1e-15
-.tran {DETECTOR_STEP} {stop} 0 {DETECTOR_STEP}
+.tran {step} {stop} 0 {step}
 """
 
 
@@ -232,6 +242,19 @@ def pulse_run(setting, up_current, warm, name):
     sensed = {"reset_pulse": reset_pulse, "net_charge": charges[-1],
               "sampling_delay": float(rising[0] - refck[lead]), "skew": skew}
     return sensed, charge_change(charges)
+
+
+def pump_curve(setting, control):
+    """Net charge per cycle against REF-to-FB offset at the pins, VCTRL held at control."""
+    offsets, read = pump_measure.curve_cycles(warm=CURVE_WARM)
+    stop = FIRST_EDGE + len(offsets) * T_REF
+    name = f"pump_curve_{tag(control)}"
+    waves = setting.run(name, pulse_body(setting, offsets, stop, control, CURVE_STEP),
+                        ["v(xpfd.refck)", "v(xpfd.fbck)", "i(vprobe)"], stop)
+    refck, fbck = pin_edges(setting, waves, len(offsets))
+    charges = [pump_measure.net_charge(waves["time"], waves["i(vprobe)"], refck[k] - 1e-9,
+                                       refck[k] - 1e-9 + T_REF) for k in read]
+    return (fbck - refck)[read], np.array(charges)
 
 
 def ldet_body(setting, offsets, stop):
@@ -632,6 +655,7 @@ def fit_parameters(setting, pool, detector=True):
                 for name, step in (("lag_step", LAG_STEP), ("lag_plain", 0.0))]
     up, down = pumps.result()
     pulses = pool.submit(pump_pulses, setting, float(np.interp(VMID, pump_points(setting), up)))
+    curve_jobs = {control: pool.submit(pump_curve, setting, control) for control in PUMP_CONTROLS}
 
     for code in used:
         points += [p for p in window[code].result() if p[1] != VMID or p[0] not in BANK_CODES]
@@ -669,6 +693,11 @@ def fit_parameters(setting, pool, detector=True):
     for control, i_up, i_down in zip(pump_points(setting), up, down):
         print(f"pump_up_ua_{tag(control)} = {i_up * 1e6:.3f}")
         print(f"pump_down_ua_{tag(control)} = {i_down * 1e6:.3f}")
+    curves = fit.charge_curves({v: job.result() for v, job in curve_jobs.items()}, PUMP_CONTROLS)
+    for control, offsets, charges, slope in zip(*curves):
+        print(f"charge_slope_{tag(control)}_ua = {slope * 1e6:.2f}")
+        for offset, charge in zip(offsets, charges):
+            print(f"pump_curve_{tag(control)}_{offset_tag(offset)}_fc = {charge * 1e15:.3f}")
 
     params = LoopParameters(
         controls=list(CONTROLS), bands=bands, pump_up=up, pump_down=down,
@@ -677,7 +706,9 @@ def fit_parameters(setting, pool, detector=True):
         c2=c2_drawn + cvar, n=N_DIV, gain_lag=gain_lag,
         sampling_delay=max(sensed["sampling_delay"], 0.0),
         ldet_strobe=sensed["reset_pulse"] + min(thresholds),
-        vmid=vmid, vlo=vlo, vhi=vhi, hold_time_constant=hold_tau)
+        vmid=vmid, vlo=vlo, vhi=vhi, hold_time_constant=hold_tau,
+        curve_controls=curves[0], curve_offsets=curves[1], curve_charges=curves[2],
+        curve_slopes=curves[3])
     params_file = setting.folder / "loop_parameters.json"
     params_file.write_text(params.to_json() + "\n")
     return params, picked, params_file
@@ -697,7 +728,7 @@ def fit_and_run(setting, pool):
         code = picked[f_ref]
         name = f"{f_ref / 1e6:g}".replace(".", "p")
         vctrl = params.lock_voltage(code, N_DIV * f_ref)
-        current = (params.up_current(vctrl) + params.down_current(vctrl)) / 2
+        current = params.pump_gain(vctrl)
         kvco = params.gain(code, vctrl)
         figures = open_loop(current, params.r, params.c1, params.c2, kvco, N_DIV, f_ref,
                             lag=params.gain_lag,
@@ -705,6 +736,7 @@ def fit_and_run(setting, pool):
         print(f"band_{name} = {code}")
         print(f"lock_vctrl_{name} = {vctrl:.4f}")
         print(f"gain_mhz_v_{name} = {kvco / 1e6:.2f}")
+        print(f"pump_gain_ua_{name} = {current * 1e6:.2f}")
         print(f"crossover_mhz_{name} = {figures['crossover_hz'] / 1e6:.4f}")
         print(f"bandwidth_mhz = {figures['bandwidth_hz'] / 1e6:.4f}")
         print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f}")

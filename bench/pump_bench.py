@@ -1,12 +1,18 @@
 """pump mode: net charge per cycle, zero-charge phase and reference spur of PFD, pump, buffer and filter."""
 
+import sys
+
 import numpy as np
 
 import measure
 import oscillator_measure
 import pump_measure
 import vco_bench
-from common import F_REF, N_DIV, T_REF, BenchError, clock_pwl, mid_level
+from common import F_REF, N_DIV, ROOT, T_REF, BenchError, clock_pwl, mid_level
+
+sys.path.insert(0, str(ROOT))
+from model import fit  # noqa: E402
+from model.loop import ModelError  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "cpbuf", "lpf", "vreg", "coil", "vco", "tspc", "splitter"]
 PARENTS = []
@@ -24,6 +30,11 @@ PROBE = 20e-12
 PROBE_CYCLES = (0.0, 0.0, PROBE, PROBE)
 PROBE_MEASURED = (1, 3)
 ZERO_CYCLES = 2
+CURVE_WARM = 2
+# After the widest pulses VCTRL returns to its hold through the filter's R over tens of ns.
+CURVE_SETTLE = 6
+# A 300 ps pulse steps VCTRL by about 26 mV on C2 before C1 takes the charge over 18 ns.
+CURVE_TOLERANCE = 40e-3
 
 # the holding resistor sets VCTRL at DC only, so the filter sees the pump as in the loop
 HOLD_RESISTANCE = 1e6
@@ -64,7 +75,7 @@ Rhold hold vctrl {HOLD_RESISTANCE:g}
 """
 
 
-def pump_cycles(setting, name, control, offsets):
+def pump_cycles(setting, name, control, offsets, tolerance=HOLD_TOLERANCE):
     """Charge, fundamental and pin offset of each reference cycle of one run."""
     stop = FIRST_EDGE + len(offsets) * T_REF
     vectors = ["i(vprobe)", "v(ref)", "v(fb)", "v(vctrl)", "v(dump)"]
@@ -77,7 +88,7 @@ def pump_cycles(setting, name, control, offsets):
         raise BenchError(f"{name}: {len(reference)} REF and {len(feedback)} FB edges "
                          f"at the pins, expected {len(offsets)}")
     drift = np.max(np.abs(waves["v(vctrl)"] - control))
-    if drift > HOLD_TOLERANCE:
+    if drift > tolerance:
         raise BenchError(f"{name}: VCTRL moved {drift * 1e3:.1f} mV from {control} V")
     cycles = []
     for k, edge in enumerate(reference):
@@ -102,6 +113,21 @@ def pump_point(setting, control):
     skew = np.mean([c["offset"] - o for c, o in zip(probe, PROBE_CYCLES)])
     held = pump_cycles(setting, f"pump_{tag}_zero", control, (zero - skew,) * ZERO_CYCLES)[-1]
     return {"charge": charge, "zero": zero, "slope": slope, "held": held}
+
+
+def charge_curve(setting, control):
+    """Net charge per cycle against REF-to-FB offset at the pins, out to 300 ps of each sign."""
+    offsets, read = pump_measure.curve_cycles(warm=CURVE_WARM, settle=CURVE_SETTLE)
+    cycles = pump_cycles(setting, f"curve_{round(control * 100):03d}", control, offsets,
+                         CURVE_TOLERANCE)
+    return (np.array([cycles[k]["offset"] for k in read]),
+            np.array([cycles[k]["charge"] for k in read]))
+
+
+def curve_tag(offset):
+    """Nominal offset of a curve point in ps, p for REF ahead and m for FB ahead."""
+    picoseconds = min((0.0,) + pump_measure.CURVE_OFFSETS, key=lambda x: abs(abs(offset) - x))
+    return f"{'m' if offset < 0 else 'p'}{round(picoseconds * 1e12):03d}"
 
 
 # filter impedance at the reference frequency
@@ -161,6 +187,18 @@ def run(setting, args):
         print(f"residual_{tag}_fc = {point['held']['charge'] * 1e15:.4f}")
         print(f"fundamental_{tag}_na = {abs(point['held']['fundamental']) * 1e9:.3f}")
         print(f"buffer_offset_{tag}_mv = {point['held']['dump'] * 1e3:.3f}")
+
+    found = {control: charge_curve(setting, control) for control in CONTROLS}
+    try:
+        curves = fit.charge_curves(found, CONTROLS)
+    except ModelError as error:
+        raise BenchError(f"charge curve: {error}") from None
+    for control, offsets, charges, slope in zip(*curves):
+        tag = f"{round(control * 100):03d}"
+        print(f"curve_slope_{tag}_ua = {slope * 1e6:.2f}")
+        print(f"curve_gain_{tag}_ua = {(charges[-1] - charges[0]) / (offsets[-1] - offsets[0]) * 1e6:.2f}")
+        for offset, charge in zip(offsets, charges):
+            print(f"curve_{tag}_{curve_tag(offset)}_fc = {charge * 1e15:.3f}")
 
     code, gain, varactors = tuning(setting)
     print(f"lock_band = {code}")

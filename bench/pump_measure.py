@@ -93,3 +93,30 @@ def worst_charge(charges):
         raise MeasureError("no charge to compare")
     key = max(charges, key=lambda k: abs(charges[k]))
     return key, charges[key]
+
+
+# charge curve from near lock out past the largest error the loop bench starts from (250 ps)
+CURVE_OFFSETS = (10e-12, 25e-12, 60e-12, 150e-12, 300e-12)
+
+
+def curve_cycles(offsets=CURVE_OFFSETS, warm=1, settle=2):
+    """REF-ahead offsets of a charge-curve run, cycle by cycle, and the cycles to read.
+
+    Each offset runs for two cycles and the second is read, because part of a cycle's charge
+    arrives in the next one and the loop, whose error moves slowly, sees it there. The curve
+    starts in phase, goes out through offsets and settles in phase before their negatives.
+    """
+    offsets = [float(x) for x in offsets]
+    if not offsets or min(offsets) <= 0 or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the curve's offsets must be positive and rise")
+    if warm < 0 or settle < 0:
+        raise MeasureError("warm and settling cycles can't be negative")
+    cycles, read = [0.0] * warm, []
+    for group in ([0.0], offsets, None, [-x for x in offsets]):
+        if group is None:
+            cycles += [0.0] * settle
+            continue
+        for offset in group:
+            cycles += [offset, offset]
+            read.append(len(cycles) - 1)
+    return cycles, read

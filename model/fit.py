@@ -164,3 +164,49 @@ def lock_threshold(offsets, faults):
                          "from clean to fault")
     k = switches[0]
     return float((offsets[k] + offsets[k + 1]) / 2)
+
+
+# pump
+
+# offsets that count as near lock for the pump's linear gain
+NEAR_LOCK = 30e-12
+# fewest points in a charge curve
+CURVE_POINTS = 5
+
+
+def charge_curves(curves, controls, near=NEAR_LOCK):
+    """The pump's net charge per cycle against REF-to-FB offset, one curve at each control.
+
+    curves maps a control voltage to (offsets, charges), offsets REF ahead of FB at the PFD's
+    pins. Returns the controls, each curve sorted by offset, and each curve's slope near lock:
+    the least-squares line through the points within near of zero.
+    """
+    offsets_out, charges_out, slopes = [], [], []
+    controls = sorted(float(v) for v in controls)
+    if not controls:
+        raise ModelError("no control voltage for the charge curves")
+    for control in controls:
+        found = [pair for v, pair in curves.items() if abs(float(v) - control) < 1e-9]
+        if len(found) != 1:
+            raise ModelError(f"no charge curve at {control} V")
+        offsets, charges = (np.asarray(x, dtype=float) for x in found[0])
+        if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < CURVE_POINTS:
+            raise ModelError(f"the charge curve at {control} V needs {CURVE_POINTS} points or more")
+        if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+            raise ModelError(f"the charge curve at {control} V has a value that is not a number")
+        order = np.argsort(offsets)
+        offsets, charges = offsets[order], charges[order]
+        if np.any(np.diff(offsets) <= 0):
+            raise ModelError(f"the charge curve at {control} V repeats an offset")
+        if np.any(np.diff(charges) <= 0):
+            raise ModelError(f"the charge at {control} V does not rise with the offset: "
+                             "UP and DN swapped, a dead side or a garbled run")
+        close = np.abs(offsets) <= near
+        if not (np.any(close & (offsets < 0)) and np.any(close & (offsets > 0))):
+            raise ModelError(f"the charge curve at {control} V has no point within "
+                             f"{near * 1e12:.0f} ps on each side of lock")
+        slope = np.polyfit(offsets[close], charges[close], 1)[0]
+        offsets_out.append(offsets.tolist())
+        charges_out.append(charges.tolist())
+        slopes.append(float(slope))
+    return controls, offsets_out, charges_out, slopes

@@ -53,6 +53,10 @@ class LoopParameters:
     hold_delay: float = 0.0
     fb_restart: str = "cnt"
     pump_controls: list = None
+    curve_controls: list = field(default_factory=list)
+    curve_offsets: list = field(default_factory=list)
+    curve_charges: list = field(default_factory=list)
+    curve_slopes: list = field(default_factory=list)
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -79,6 +83,7 @@ class LoopParameters:
             values = getattr(self, name)
             if len(values) != pump_controls.size or not np.all(np.isfinite(values)):
                 raise ModelError(f"{name} needs one finite current at each pump control point")
+        self._check_curve()
         scalars = ("net_charge", "reset_pulse", "divider_delay", "r", "c1", "c2", "gain_lag",
                    "sampling_delay", "ldet_strobe", "vmid", "vlo", "vhi", "hold_time_constant",
                    "hold_delay")
@@ -96,6 +101,29 @@ class LoopParameters:
             raise ModelError(f"FB restarts on one of {RESTARTS}, not {self.fb_restart!r}")
         if self.n <= 0 or self.cnt_ratio <= 0 or self.n % self.cnt_ratio:
             raise ModelError("N must be a whole number of CNT periods")
+
+    def _check_curve(self):
+        self.curve_controls = [float(v) for v in self.curve_controls]
+        self.curve_offsets = [[float(x) for x in row] for row in self.curve_offsets]
+        self.curve_charges = [[float(q) for q in row] for row in self.curve_charges]
+        self.curve_slopes = [float(k) for k in self.curve_slopes]
+        count = len(self.curve_controls)
+        if not count:
+            if self.curve_offsets or self.curve_charges or self.curve_slopes:
+                raise ModelError("a charge curve needs its control voltages")
+            return
+        if np.any(np.diff(self.curve_controls) <= 0):
+            raise ModelError("the charge curves' control points must rise")
+        if not (len(self.curve_offsets) == len(self.curve_charges) == len(self.curve_slopes) == count):
+            raise ModelError("each charge curve needs its offsets, charges and slope near lock")
+        for offsets, charges, slope in zip(self.curve_offsets, self.curve_charges, self.curve_slopes):
+            if len(offsets) < 2 or len(offsets) != len(charges):
+                raise ModelError("a charge curve needs one charge at each of two offsets or more")
+            if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))
+                    and math.isfinite(slope) and slope > 0):
+                raise ModelError("a charge curve has a value that is not a number")
+            if np.any(np.diff(offsets) <= 0) or np.any(np.diff(charges) <= 0):
+                raise ModelError("a charge curve's offsets and charges must rise together")
 
     def to_json(self):
         values = {f.name: getattr(self, f.name) for f in dataclasses.fields(self) if f.init}
@@ -159,6 +187,31 @@ class LoopParameters:
 
     def down_current(self, vctrl):
         return float(np.interp(vctrl, self.pump_controls, self.pump_down))
+
+    def pump_gain(self, vctrl):
+        """Net charge per unit of phase near lock, the pump's gain in the linear loop."""
+        if not self.curve_controls:
+            return (self.up_current(vctrl) + self.down_current(vctrl)) / 2
+        return float(np.interp(vctrl, self.curve_controls, self.curve_slopes))
+
+    def switch_charge(self, error, vctrl):
+        """Charge that ends a cycle of REF-to-FB error: the measured net charge less what the
+        DC currents give over the UP and DN pulses.
+
+        Each curve is held at its measured ends, so beyond them the pump's gain is its DC current.
+        """
+        up, down = self.up_current(vctrl), self.down_current(vctrl)
+        mismatch = (up - down) * self.reset_pulse
+        if not self.curve_controls:
+            return self.net_charge - mismatch
+        # charge below the DC currents' at each measured control
+        shortfalls = []
+        for control, offsets, charges in zip(self.curve_controls, self.curve_offsets,
+                                             self.curve_charges):
+            offsets, charges = np.array(offsets), np.array(charges)
+            currents = np.where(offsets > 0, self.up_current(control), self.down_current(control))
+            shortfalls.append(np.interp(error, offsets, charges - currents * offsets))
+        return float(np.interp(vctrl, self.curve_controls, shortfalls)) - mismatch
 
     def preset(self, vset):
         try:
@@ -273,6 +326,7 @@ class Loop:
 
         # detector and pump
         self.up = self.dn = False
+        self.up_at = self.dn_at = 0.0
         self.pump_on = {"up": False, "dn": False}
         self.reset_pending = False
         self.sampled_fault = False
@@ -304,7 +358,7 @@ class Loop:
         if kind == "ref":
             if self.pfd_en:
                 if not self.up:
-                    self.up = True
+                    self.up, self.up_at = True, time
                     self._steer(time, "up", True)
                     if self.dn:
                         self._arm_reset(time)
@@ -313,7 +367,7 @@ class Loop:
             self.fb_edges.append(time)
             if self.pfd_en:
                 if not self.dn:
-                    self.dn = True
+                    self.dn, self.dn_at = True, time
                     self._steer(time, "dn", True)
                     if self.up:
                         self._arm_reset(time)
@@ -328,12 +382,12 @@ class Loop:
                 self.up = self.dn = False
                 self._steer(time, "up", False)
                 self._steer(time, "dn", False)
-                self._push(time + p.sampling_delay, "switch_charge")
+                self._push(time + p.sampling_delay, "switch_charge", self.dn_at - self.up_at)
         elif kind == "pump":
             side, state = value
             self.pump_on[side] = state
         elif kind == "switch_charge":
-            self._switch_charge()
+            self._switch_charge(value)
         elif kind == "strobe":
             if (self.up if value == "up" else self.dn):
                 self.sampled_fault = True
@@ -366,13 +420,11 @@ class Loop:
             self.reset_pending = True
             self._push(time + self.params.reset_pulse, "reset")
 
-    def _switch_charge(self):
-        # the pump's charge in lock less what its two currents give over the reset pulse
+    def _switch_charge(self, error):
         if self.hold:
             return
         p = self.params
-        mismatch = (p.up_current(self.vctrl) - p.down_current(self.vctrl)) * p.reset_pulse
-        charge = self.pump_scale * (p.net_charge - mismatch)
+        charge = self.pump_scale * p.switch_charge(error, self.vctrl)
         if p.c2 > 0:
             self.vctrl += charge / p.c2
         else:

@@ -246,7 +246,7 @@ def free_running_density(rate_density, frequency):
 def loop_transfers(frequency, params, band, vctrl):
     """Open-loop gain and the tuning gain (Hz/V) of the loop at its lock point."""
     kvco = params.gain(band, vctrl)
-    current = (params.up_current(vctrl) + params.down_current(vctrl)) / 2
+    current = params.pump_gain(vctrl)
     gain = loop_gain(frequency, current, params.r, params.c1, params.c2, kvco, params.n,
                      params.gain_lag, params.sampling_delay + params.divider_delay)
     return gain, kvco, current
