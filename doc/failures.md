@@ -13,6 +13,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Behind the PFD the pump gave +0.9 to +3.2 fC a cycle with REF and FB in phase, not the -0.5 to -0.7 fC of the block deck.** The block deck drove all four switches with identical edges. In the loop, the VCTRL-side down switch hung on DN, the PFD's single-inversion output, whose slow edges cut the down current early, while the up switch had the sharp UPB. The zero-charge phase sat 32 to 48 ps off at typ, about the loop's gap at the ports. Each switch gate now has its own inverter fed from the opposite phase, skewed so that each pair makes before it breaks, which gave -0.3 to -0.95 fC.
 - **The residual was trimmed to -0.21 to +0.24 fC** (pump bench, five corners, 0.40 to 0.80 V) with the down switch driver's pull-down (2.0 um) and the up switch driver's pull-up (1.2 um). Complementary dummies on VCTRL and DUMP and equal switch widths left it unchanged, and dummies on the switch pairs' common nodes made it depend more on VCTRL.
 - **Still open at 0.24 fC (5 ps) against the 0.15 fC aimed for,** after those three attempts. At slow the 1.1% DC mismatch over the 460 ps overlap of UP and DN gives 0.2 fC, and a -0.2 fC hump near 0.6 V comes from the switch pairs' common nodes recovering during the pulse. Both scale with the reset pulse, which spans 310 to 457 ps over the corners.
+- **The PFD and pump deliver 7 to 10% less charge per unit of phase than the DC current, and up to 30% less at 0.40 and 0.80 V in the slow corner.** The model bench's charge-curve deck (VCTRL held by a source at the pump's pin, schematic, commit 522db9f) reads a slope near lock of 46.7 uA at typ, 44.9 at slow and 48.4 at fast at 0.60 V, against DC currents of 50.2, 47.4 and 54.0 uA, and 35.5 and 34.5 uA at 0.40 and 0.80 V at slow. The loss does not vanish for wide pulses. With a 2 ns UP pulse at typ the cycle carries 96.6 fC where the DC current gives 100.2 fC. During that pulse the pump's own output filter lifts the switches' output node by 52 mV (the 50 uA through 1 kOhm), while the buffer lets DUMP fall by 36 mV under the down sink's current. The up pair's common node follows the output by 27 mV and the down pair's falls by 18 mV, so the charge that these nodes' large drain capacitance takes while a pulse is on returns to DUMP at its end and never reaches VCTRL. We expect the loss to shrink if the buffer holds DUMP at the switches' side of the 1 kOhm resistor, which changes the pump's and the buffer's ports and the parents' decks and needs the pump and loop benches again at every corner. That is not done yet, and the model takes the measured curve instead.
+- **The pump bench's deck reads a lower gain than the model bench's.** With VCTRL on the loop filter through 1 MOhm (C2 of 0.75 pF without the varactors) a 300 ps pulse lifts VCTRL itself by 26 mV, and the curve at typ and 0.60 V reads 41.1 to 43.2 uA per unit of phase at every offset (schematic, commit 522db9f), against 45.2 to 47.8 uA in the model bench's deck. The loop, with the varactors' 0.82 pF on VCTRL as well, follows the model bench's curve (see Loop model). The pump bench's curve run waits six in-phase cycles between the two signs, because after the 300 ps pairs VCTRL returns through the filter's R over tens of ns and the first -10 ps point read above the in-phase one.
+- **The pump bench ran past its 10 minute time-out** at typ with the three curve runs added, beside two model benches. Its time-out is now 20 minutes.
 
 ## Quiet rail
 
@@ -104,6 +107,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **In hold the model set VCTRL and C1 to their preset at once.** C1 (22 pF) charges through the ladder's 15 kOhm taps, the preset selector and its own hold switch, with a time constant of 404 ns at typ (the model bench's presets run, C1 from 0.3 V to VMID), so VCTRL still moves during the first search count. The model bench now measures the presets and that time constant, and the model moves C1 towards the preset by it every reference cycle in hold. The cold start picks the same bands and locks in the same 13.2 to 13.9 us at typ.
 - **Pull-in after release drove VCTRL to 1.45 V in the model's cold start,** above VDD, because the pump table held its 0.40 and 0.80 V currents beyond the control window. The model bench now also reads the pump's currents at 0, 0.15 and 1.05 V and at VDD, where the up source falls to zero, and VCTRL peaks at 0.97 V before each REF edge at typ. The lock time did not change.
+- **The model took the pump's gain as its DC current, so the transistor loop was slower than the model at every corner,** and model_agreement read 6.01, 12.16 and 16.45% at typ, slow and fast (loop bench, schematic with extracted clkout, commit 9878161, run folders build/try/loop_CORNER). The model bench now measures the net charge per cycle against REF-to-FB offset at the pins (0, 10, 25, 60, 150 and 300 ps of each sign, each offset for two cycles with the second read, at 0.40, 0.60 and 0.80 V). The edge-by-edge model interpolates that curve at each cycle's error and VCTRL, and takes the DC current beyond 300 ps. The linear figures take the slope through the points within 30 ps of lock. Replaying the same three loop runs with those curves (model, commit 522db9f) gives 0.55, 7.58 and 7.89%. The pump scaled by one factor to the pump bench's 20 ps slope (41.5 uA) had read 11.7% at typ in the same replay of the CI run of 9878161, because that deck's gain is lower than the loop's.
 
 ## Control logic
 
