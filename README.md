@@ -110,8 +110,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current, started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
 | ripple | the whole deck at 100 steps a cycle, preset in lock from its own held runs started from rest, 0.2 us of settling, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. The ripple window's error is taken against the ideal clock whose period is the reference's over 6, with only its mean removed; the quiet window's floor is taken about a least-squares line, and the same window against the ideal clock is printed beside it as `quiet_ideal_ps` |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
-| pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, and the reference spur through the filter and the tuning gain |
-| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
+| pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
+| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, the net charge per cycle against REF-to-FB offset at 0.40, 0.60 and 0.80 V, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
