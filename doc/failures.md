@@ -108,6 +108,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **In hold the model set VCTRL and C1 to their preset at once.** C1 (22 pF) charges through the ladder's 15 kOhm taps, the preset selector and its own hold switch, with a time constant of 404 ns at typ (the model bench's presets run, C1 from 0.3 V to VMID), so VCTRL still moves during the first search count. The model bench now measures the presets and that time constant, and the model moves C1 towards the preset by it every reference cycle in hold. The cold start picks the same bands and locks in the same 13.2 to 13.9 us at typ.
 - **Pull-in after release drove VCTRL to 1.45 V in the model's cold start,** above VDD, because the pump table held its 0.40 and 0.80 V currents beyond the control window. The model bench now also reads the pump's currents at 0, 0.15 and 1.05 V and at VDD, where the up source falls to zero, and VCTRL peaks at 0.97 V before each REF edge at typ. The lock time did not change.
 - **The model took the pump's gain as its DC current, so the transistor loop was slower than the model at every corner,** and model_agreement read 6.01, 12.16 and 16.45% at typ, slow and fast (loop bench, schematic with extracted clkout, commit 9878161, run folders build/try/loop_CORNER). The model bench now measures the net charge per cycle against REF-to-FB offset at the pins (0, 10, 25, 60, 150 and 300 ps of each sign, each offset for two cycles with the second read, at 0.40, 0.60 and 0.80 V). The edge-by-edge model interpolates that curve at each cycle's error and VCTRL, and takes the DC current beyond 300 ps. The linear figures take the slope through the points within 30 ps of lock. Replaying the same three loop runs with those curves (model, commit 522db9f) gives 0.55, 7.58 and 7.89%. The pump scaled by one factor to the pump bench's 20 ps slope (41.5 uA) had read 11.7% at typ in the same replay of the CI run of 9878161, because that deck's gain is lower than the loop's.
+- **The slope near lock lowers the linear figures.** The model bench (schematic, commit 522db9f, run folders build/try/model_CORNER) reads a bandwidth at 100 MHz of 1.86, 2.02, 1.24, 2.04 and 1.25 MHz at typ, slow, fast, skew_sf and skew_fs, and a worst phase margin of 59.67, 61.48, 55.96, 60.91 and 58.81 degrees. Every one meets its row. With C1 drawn as one plate (the planted fault lpf_c1_one_plate) the same fits give 28 to 38 degrees, about a degree less than with the DC current, so that fault still fails phase_margin.
 
 ## Control logic
 
