@@ -22,6 +22,7 @@ MODES = {"vco": "vco_bench", "loop": "loop_bench", "ripple": "ripple_bench",
          "duty": "duty_bench", "ldet": "ldet_bench", "jitter": "jitter_bench"}
 MODES["stress"] = "stress_bench"
 MODES["startup"] = "startup_bench"
+MODES["drift"] = "drift_bench"
 
 
 def main():

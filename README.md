@@ -116,6 +116,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
 | startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
+| drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band then runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency and the worst of the three. A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
 | jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
