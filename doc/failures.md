@@ -194,3 +194,21 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 ## Static phase offset after the divider-chain and detector changes
 
 With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
+
+## Temperature in lock
+
+The drift bench (`signoff sim signoff/voltquietclock.toml drift` at each corner, schematic, commit e62ef9a) takes the band that the search lands on at one end of -40 to 125 C and runs it at the other end. From -40 to 125 C every corner stays inside the window, the highest needed VCTRL being 0.7925 V at fast (100 MHz, landing 0.653 V). From 125 to -40 C three corners miss the 0.40 V floor, all from landings 0.06 to 0.07 V below VMID, which is within half a band step:
+
+| Corner | Reference (MHz) | Band | Landing at 125 C (V) | Needed at -40 C (V) | Below 0.40 V by (mV) |
+|---|---|---|---|---|---|
+| fast | 102.5 | 5 | 0.569 | 0.305 | 95 |
+| fast | 97.5 | 12 | 0.593 | 0.358 | 42 |
+| skew_fs | 97.5 | 9 | 0.503 | 0.346 | 54 |
+| skew_fs | 102.5 | 3 | 0.527 | 0.378 | 22 |
+| skew_fs | 100 | 6 | 0.529 | 0.386 | 14 |
+| skew_sf | 102.5 | 3 | 0.509 | 0.362 | 38 |
+| skew_sf | 100 | 6 | 0.510 | 0.366 | 34 |
+
+The tank moves 16.5 to 24.6 MHz between the ends, about one band step, so a lock half a step below VMID needs about 1.5 steps' worth of VCTRL cold. The cold tuning curve also flattens below about 0.45 V, to 26 to 29 MHz/V between 0.30 and 0.41 V at fast and 36 to 80 MHz/V between 0.26 and 0.37 V at the skewed corners, against 100 to 160 MHz/V in the window's middle, so the last few MHz cost most of the voltage. typ (0.414 V) and slow (0.430 V) pass with little margin.
+
+A wider window is no mend on the low side. At 26 to 29 MHz/V the loop's gain falls to about a fifth of the fitted one, which takes the bandwidth at fast (1.33 MHz at 100 MHz) well under the 1 MHz floor, and the pump's currents are not measured there. The mend is to re-centre the band in lock: when VCTRL leaves a window of about 0.45 to 0.75 V, the logic steps the band by one code towards VMID with the loop closed and `lock_lost` blanked for the transient, which brings VCTRL back by one band step (0.12 to 0.15 V) and keeps it near its landing. Its cases (the step's phase transient on the model, the bank switch moving while the pump runs, and the blanking) are not built.
