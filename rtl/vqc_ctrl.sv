@@ -15,6 +15,8 @@ module vqc_ctrl #(
     input  logic       clk_cnt,
     input  logic       rst_n,
     input  logic       ldet,
+    input  logic       vlow,
+    input  logic       vhigh,
     output logic       en,
     output logic       hold,
     output logic [1:0] vset,
@@ -117,6 +119,9 @@ module vqc_ctrl #(
   logic [3:0] seq_band;
   logic [11:0] last_count;
   state_t state;
+  logic recentre_step;
+  logic [3:0] recentre_band;
+  logic recentre_blank;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -141,7 +146,7 @@ module vqc_ctrl #(
       case (reg_addr)
         ADDR_CTRL:       reg_rdata <= {5'd0, ctrl_override, 1'b0, ctrl_enable};
         ADDR_BAND_OVR:   reg_rdata <= {4'd0, band_override};
-        ADDR_STATUS:     reg_rdata <= {1'b0, state, 1'b0, search_fail, lock_lost, locked};
+        ADDR_STATUS:     reg_rdata <= {1'b0, state, recentre_blank, search_fail, lock_lost, locked};
         ADDR_BAND:       reg_rdata <= {4'd0, search_band};
         ADDR_COUNT_LOW:  reg_rdata <= last_count[7:0];
         ADDR_COUNT_HIGH: reg_rdata <= {4'd0, last_count[11:8]};
@@ -163,6 +168,31 @@ module vqc_ctrl #(
     else ldet_sync <= {ldet_sync[0], ldet};
 
   assign ldet_fault = ldet_sync[1];
+
+  // window comparator synchronisers and band re-centring in lock
+  logic [1:0] vlow_sync;
+  logic [1:0] vhigh_sync;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      vlow_sync <= 2'b00;
+      vhigh_sync <= 2'b00;
+    end else begin
+      vlow_sync <= {vlow_sync[0], vlow};
+      vhigh_sync <= {vhigh_sync[0], vhigh};
+    end
+
+  vqc_recentre recentre (
+      .clk_ref(clk_ref),
+      .rst_n(ref_rst_n),
+      .active(state == S_LOCKED && !ctrl_override),
+      .vlow(vlow_sync[1]),
+      .vhigh(vhigh_sync[1]),
+      .band(seq_band),
+      .step(recentre_step),
+      .step_band(recentre_band),
+      .blank(recentre_blank)
+  );
 
   always_comb begin
     fault_count = 5'd0;
@@ -322,7 +352,7 @@ module vqc_ctrl #(
 
       // lock detector inputs, live only while the PFD runs
       if (pfd_en) begin
-        fault_history <= {fault_history[14:0], ldet_fault};
+        fault_history <= recentre_blank ? 16'd0 : {fault_history[14:0], ldet_fault};
         if (ldet_fault) clean_count <= 7'd0;
         else if (clean_count != 7'(CLEAN_CYCLES)) clean_count <= clean_count + 7'd1;
       end else begin
@@ -493,8 +523,12 @@ module vqc_ctrl #(
               meas_request_long <= 1'b0;
               meas_request_settle <= 1'b0;
             end
-            if (fault_count >= 5'(LOSS_FAULTS)
-                || (meas_done && distance(meas_count, SHORT_NOMINAL) >= LOSS_ERROR)) begin
+            if (recentre_step) begin
+              seq_band <= recentre_band;
+              search_band <= recentre_band;
+            end
+            if (!recentre_blank && (fault_count >= 5'(LOSS_FAULTS)
+                || (meas_done && distance(meas_count, SHORT_NOMINAL) >= LOSS_ERROR))) begin
               state <= S_TRACK;
               locked <= 1'b0;
               lock_lost <= 1'b1;

@@ -13,6 +13,7 @@ from cocotb.triggers import Timer
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from model.loop import Loop, LoopParameters  # noqa: E402
+from model.drift import TankDrift  # noqa: E402
 
 NOMINAL_PARAMS = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases" / "loop_nominal.json"
 
@@ -94,6 +95,7 @@ class ClosedLoop:
         self.now_ps = 0
         self.offset_ps = 0
         self.bus = (0, 0, 0)
+        self.drift = TankDrift(self.loop)
 
     # low level
 
@@ -120,7 +122,7 @@ class ClosedLoop:
     async def start(self):
         dut = self.dut
         for name, value in (("clk_ref", 0), ("clk_cnt", 0), ("ldet", 0), ("rst_n", 0),
-                            ("reg_we", 0), ("reg_addr", 0), ("reg_wdata", 0)):
+                            ("reg_we", 0), ("reg_addr", 0), ("reg_wdata", 0), ("vlow", 0), ("vhigh", 0)):
             getattr(dut, name).value = value
         await Timer(1, unit="ns")
         self.now_ps = int(get_sim_time(unit="ps"))
@@ -142,6 +144,7 @@ class ClosedLoop:
                 raise AssertionError(f"vset {last.vset} selects no preset")
             loop.vset = VSET_NAMES[last.vset]
             loop.pfd_en = bool(last.pfd_en)
+        vlow, vhigh = self.drift.before_edge()
         cycle = loop.advance()
 
         edge = self.offset_ps + to_ps(cycle.ref_time)
@@ -150,6 +153,8 @@ class ClosedLoop:
         self._push(fall, dut.clk_ref, 0)
         ldet = cycle.ldet or len(self.records) in self.forced_ldet
         self._push(fall, dut.ldet, int(ldet))
+        self._push(fall, dut.vlow, int(vlow))
+        self._push(fall, dut.vhigh, int(vhigh))
         previous = None
         for time in cycle.cnt_edges:
             self.cnt_seen += 1

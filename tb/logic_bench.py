@@ -13,7 +13,7 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
-RTL = ROOT / "rtl" / "vqc_ctrl.sv"
+RTL = [ROOT / "rtl" / "vqc_ctrl.sv", ROOT / "rtl" / "vqc_recentre.sv"]
 NOMINAL = ROOT / "tests" / "cases" / "loop_nominal.json"
 
 # two groups of about equal run time, one simulator each
@@ -25,7 +25,9 @@ GROUPS = [
      "band_override", "restart"],
     [f"reach_{end}_{side}{gain}" for end in ("top", "bottom") for gain in ("", "_low_gain", "_high_gain")
      for side in ("short", "beyond")]
-    + [f"reach_{end}_{count}_count" for end in ("top", "bottom") for count in ("first", "second")],
+    + [f"reach_{end}_{count}_count" for end in ("top", "bottom") for count in ("first", "second")]
+    + ["recentre_cooling", "recentre_heating", "recentre_stays_at_bottom_band",
+       "recentre_stays_at_top_band"],
 ]
 
 # Cases that depend on the loop, run in one simulator against the parameters given (the
@@ -38,6 +40,7 @@ FITTED = list(COLD_STARTS) + [
     "fifth_step_above_even_band", "fifth_step_above_odd_band",
     "fifth_step_below_top_band", "fifth_step_above_bottom_band",
     "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
+    "recentre_cooling", "recentre_heating",
 ]
 
 
@@ -61,7 +64,7 @@ def build(folder, startup=None):
     runner = get_runner("icarus")
     parameters = {} if startup is None else {"STARTUP_CYCLES": startup}
     try:
-        runner.build(sources=[RTL], hdl_toplevel="vqc_ctrl", build_dir=folder / "sim_build",
+        runner.build(sources=RTL, hdl_toplevel="vqc_ctrl", build_dir=folder / "sim_build",
                      timescale=("1ns", "1ps"), always=True, parameters=parameters,
                      log_file=folder / "build.log")
     except (RuntimeError, SystemExit) as error:

@@ -13,6 +13,7 @@ from closed_loop import (ADDR_BAND, ADDR_BAND_OVR, ADDR_COUNT_HIGH, ADDR_COUNT_L
                          ADDR_STATUS, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, OUTPUTS,
                          STATE_FAIL, STATE_LOCKED, VSET_NAMES, ClosedLoop, assert_close,
                          load_params, nearest_bands, scaled_gain, shifted, startup_cycles)
+from model.drift import Ramp
 
 LOCK_LIMIT = 20e-6
 CONFIRM_CYCLES = 500
@@ -450,3 +451,118 @@ async def restart(dut):
     assert found, "no search after restart"
     lock_time = await lock_from_cold(bench, params, 100e6, start)
     assert lock_time <= LOCK_LIMIT, f"relock took {lock_time * 1e6:.2f} us"
+
+
+# re-centring in lock
+
+# A ramp over 30 us already lags by 30 ps, at the LDET threshold, so the cases take 100 us.
+RAMP_TIME = 100e-6
+# a count window and its read
+WINDOW_CYCLES = 134
+WINDOW_LOW, WINDOW_HIGH = 0.40, 0.80
+
+
+def band_step(params, band):
+    """Tank frequency between band and its slower neighbour at VMID."""
+    slower = min(band + 1, 15)
+    faster = slower - 1
+    return params.frequency(faster, params.vmid) - params.frequency(slower, params.vmid)
+
+
+def past_window(params, band, vctrl, cooling):
+    """Tank offset that takes band locked at vctrl half a band step past VLO (cooling) or VHI.
+
+    From a lock at VMID this is about one and a half band steps.
+    """
+    edge = params.vlo if cooling else params.vhi
+    beyond = band_step(params, band) / 2
+    return params.frequency(band, vctrl) - params.frequency(band, edge) + (beyond if cooling else -beyond)
+
+
+async def ramp_in_lock(bench, total, duration):
+    """Moves the tank by total (Hz) over duration, then runs the blanking and two windows more."""
+    bench.drift.ramp = Ramp(bench.loop.next_ref, duration, total)
+    settle = bench.drift_settle_cycles + 2 * WINDOW_CYCLES
+    await bench.run(limit_cycles(bench.f_ref, duration) + settle)
+
+
+async def recentre(dut, f_ref, cooling):
+    """Locks, then moves the tank half a band step past the window with the loop closed."""
+    params = load_params()
+    bench = new_bench(dut, params, f_ref)
+    bench.drift_settle_cycles = int(dut.recentre.SETTLE_CYCLES.value)
+    await enable(bench)
+    await lock_from_cold(bench, params, f_ref)
+    start = len(bench.records)
+    landed = bench.records[-1].band
+    await ramp_in_lock(bench, past_window(params, landed, bench.records[-1].vctrl, cooling), RAMP_TIME)
+
+    records = bench.records[start:]
+    assert not any(r.lock_lost for r in records), "lock_lost rose during the drift"
+    assert records[-1].locked, "locked is not high after the drift"
+    moves = [k for k in range(1, len(records)) if records[k].band != records[k - 1].band]
+    expected = landed + (1 if cooling else -1)
+    assert [records[k].band for k in moves] == [expected], \
+        f"band went {[records[k].band for k in moves]} from {landed}, not one step to {expected}"
+
+    # VCTRL outside the step's transient, and the transient's figures
+    step = moves[0]
+    transient = range(step, step + bench.drift_settle_cycles)
+    steady = [r.vctrl for k, r in enumerate(records) if k not in transient]
+    assert_close(min(steady), WINDOW_LOW, WINDOW_HIGH, "lowest VCTRL in lock (V)")
+    assert_close(max(steady), WINDOW_LOW, WINDOW_HIGH, "highest VCTRL in lock (V)")
+    during = [records[k] for k in transient if k < len(records)]
+    worst = max(abs(r.error) for r in during)
+    settled = next((k for k in range(len(during)) if all(abs(r.error) <= 25e-12 for r in during[k:])),
+                   None)
+    print(f"recentre: band {landed} to {expected} at VCTRL {records[step - 1].vctrl:.4f} V, "
+          f"largest phase error {worst * 1e12:.1f} ps, VCTRL {min(r.vctrl for r in during):.4f} to "
+          f"{max(r.vctrl for r in during):.4f} V during the step, within 25 ps after "
+          f"{'never' if settled is None else settled} cycles of {len(during)} blanked, "
+          f"VCTRL at the end {records[-1].vctrl:.4f} V")
+    assert settled is not None, "the phase error did not settle within 25 ps while blanked"
+    assert_close(records[-1].vctrl, params.vlo, params.vhi, "VCTRL at the end (V)")
+    status = await bench.read(ADDR_STATUS)
+    assert status & 1 and not status & 0x0a, f"STATUS reads {status:#04x}"
+    assert await bench.read(ADDR_BAND) == expected, "BAND register differs from the stepped band"
+
+
+@case
+async def recentre_cooling(dut):
+    await recentre(dut, 100e6, cooling=True)
+
+
+@case
+async def recentre_heating(dut):
+    await recentre(dut, 100e6, cooling=False)
+
+
+async def recentre_at_end(dut, end_band):
+    """An end band drifted past the window stays put, locked, and does not wrap."""
+    params = load_params()
+    target = params.n * 100e6
+    params = shifted(params, target - params.frequency(end_band, params.vmid))
+    bench = new_bench(dut, params, 100e6)
+    bench.drift_settle_cycles = int(dut.recentre.SETTLE_CYCLES.value)
+    await enable(bench)
+    await lock_from_cold(bench, params, 100e6, bands=[end_band])
+    start = len(bench.records)
+    cooling = end_band == 15
+    await ramp_in_lock(bench, past_window(params, end_band, bench.records[-1].vctrl, cooling), RAMP_TIME)
+    records = bench.records[start:]
+    side = min if cooling else max
+    outside = side(r.vctrl for r in records)
+    assert not params.vlo <= outside <= params.vhi, f"VCTRL reached only {outside:.4f} V"
+    assert all(r.band == end_band for r in records), \
+        f"band left {end_band}: {sorted({r.band for r in records})}"
+    assert records[-1].locked and not any(r.lock_lost for r in records), "lock was lost at the end band"
+
+
+@case
+async def recentre_stays_at_bottom_band(dut):
+    await recentre_at_end(dut, 15)
+
+
+@case
+async def recentre_stays_at_top_band(dut):
+    await recentre_at_end(dut, 0)
