@@ -103,6 +103,41 @@ def other_controls(landing, colder):
     return [round(landing + sign * k * OTHER_STEP, 4) for k in range(OTHER_STEPS)]
 
 
+def recentred_band(code, needed, vlo, vhi):
+    """Band the logic steps to in lock when the needed VCTRL leaves VLO to VHI.
+
+    A higher code is a slower tank, so below VLO the band steps up and above VHI down, never
+    past code 0 or 15.
+    """
+    if not all(math.isfinite(x) for x in (needed, vlo, vhi)) or not vlo < vhi:
+        raise DriftError("the needed VCTRL or the window is not usable")
+    if code not in range(16):
+        raise DriftError(f"no band code {code}")
+    if needed < vlo:
+        return min(code + 1, 15)
+    if needed > vhi:
+        return max(code - 1, 0)
+    return code
+
+
+def recentred_controls(needed, rising):
+    """Control voltages of the re-centred band's run, from the needed VCTRL towards VMID."""
+    sign = 1 if rising else -1
+    return [round(needed + sign * k * OTHER_STEP, 4) for k in range(OTHER_STEPS)]
+
+
+def held_vctrl(needed, recentred):
+    """VCTRL the loop holds at the other end for each reference: the re-centred band's where
+    the band stepped, the landed band's otherwise."""
+    unknown = set(recentred) - set(needed)
+    if unknown:
+        raise DriftError(f"re-centred references {sorted(unknown)} have no needed VCTRL")
+    held = {f_ref: recentred.get(f_ref, value) for f_ref, value in needed.items()}
+    if not all(math.isfinite(v) for v in held.values()):
+        raise DriftError("a held VCTRL is not a number")
+    return held
+
+
 def drift_extremes(needed):
     """Highest and lowest needed VCTRL over the references."""
     values = list(needed.values())
@@ -117,9 +152,9 @@ def tag(f_ref):
 
 # runs
 
-def bias_vmid(setting):
-    """VMID from the bias ladder at its operating point, in the oscillator deck."""
-    deck = f"""* voltquietclock vmid
+def bias_ladder(setting):
+    """VMID, VLO and VHI from the bias ladder at its operating point, in the oscillator deck."""
+    deck = f"""* voltquietclock ladder
 .include header.spice
 .include cells.spice
 {vco_bench.oscillator_lines(setting, 0, BANK_CONTROL)}
@@ -127,17 +162,32 @@ def bias_vmid(setting):
 .control
 run
 print v(vmid)
+print v(vlo)
+print v(vhi)
 .endc
 .end
 """
-    _, log = setting.simulate("vmid", deck)
-    values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("v(vmid)")]
-    if len(values) != 1:
-        raise DriftError("the operating point printed no VMID")
-    vmid = float(values[0])
-    if not 0.4 < vmid < 0.8:
-        raise DriftError(f"VMID {vmid:.3f} V outside 0.40 to 0.80 V")
-    return vmid
+    _, log = setting.simulate("ladder", deck)
+    return ladder_levels(log)
+
+
+def ladder_levels(log):
+    """VMID, VLO and VHI printed by the ladder's operating point, in rising order."""
+    levels = {}
+    for name in ("vmid", "vlo", "vhi"):
+        values = [line.split("=")[1] for line in log.splitlines()
+                  if line.strip().startswith(f"v({name})")]
+        if len(values) != 1:
+            raise DriftError(f"the operating point printed {len(values)} values of {name.upper()}, not one")
+        try:
+            levels[name] = float(values[0])
+        except ValueError:
+            raise DriftError(f"{name.upper()} reads {values[0].strip()!r}") from None
+    vmid, vlo, vhi = levels["vmid"], levels["vlo"], levels["vhi"]
+    if not 0.2 < vlo < vmid < vhi < 1.0:
+        raise DriftError(f"the ladder reads VLO {vlo:.3f}, VMID {vmid:.3f} and VHI {vhi:.3f} V, "
+                         "not rising inside 0.20 to 1.00 V")
+    return vmid, vlo, vhi
 
 
 def curve(setting, name, code, controls):
@@ -182,8 +232,10 @@ def run(setting, args):
     other = other_end(temp)
     print(f"temp_c = {temp:g}")
     print(f"other_temp_c = {other:g}")
-    vmid = bias_vmid(setting)
+    vmid, vlo, vhi = bias_ladder(setting)
     print(f"vmid_v = {vmid:.4f}")
+    print(f"vlo_v = {vlo:.4f}")
+    print(f"vhi_v = {vhi:.4f}")
 
     found, measured, misfit = landings(setting, vmid)
     print(f"tank_misfit_mhz = {misfit / 1e6:.3f}")
@@ -192,7 +244,7 @@ def run(setting, args):
     there = copy.copy(setting)
     there.header = with_temperature(setting.header, other)
     colder = other < temp
-    needed = {}
+    needed, recentred = {}, {}
     for f_ref, (code, landing) in found.items():
         target = N_DIV * f_ref
         controls = other_controls(landing, colder)
@@ -209,6 +261,25 @@ def run(setting, args):
         print(f"band_{tag(f_ref)} = {code}")
         print(f"landing_v_{tag(f_ref)} = {landing:.4f}")
         print(f"needed_v_{tag(f_ref)} = {needed[f_ref]:.4f}")
+
+        # the neighbouring band that re-centring in lock steps to, at the same end
+        step = recentred_band(code, needed[f_ref], vlo, vhi)
+        if step == code:
+            continue
+        rising = step > code
+        controls = recentred_controls(needed[f_ref], rising)
+        freqs = curve(there, f"recentred_{tag(f_ref)}", step, controls)
+        if not min(freqs) <= target <= max(freqs):
+            controls = HOTTER_CONTROLS if rising else COLDER_CONTROLS
+            freqs = curve(there, f"recentred_wide_{tag(f_ref)}", step, controls)
+        recentred[f_ref] = lock_voltage(controls, freqs, target)
+        print(f"recentred_band_{tag(f_ref)} = {step}")
+        print(f"recentred_v_{tag(f_ref)} = {recentred[f_ref]:.4f}")
+
+    # the rows judge the VCTRL held with re-centring in place
     highest, lowest = drift_extremes(needed)
+    print(f"needed_vctrl_max_v = {highest:.4f}")
+    print(f"needed_vctrl_min_v = {lowest:.4f}")
+    highest, lowest = drift_extremes(held_vctrl(needed, recentred))
     print(f"drift_vctrl_max_v = {highest:.4f}")
     print(f"drift_vctrl_min_v = {lowest:.4f}")

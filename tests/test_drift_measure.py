@@ -112,3 +112,68 @@ def test_extremes_of_nothing_fail():
 
 def test_tag_names_each_reference():
     assert [db.tag(f) for f in db.REFERENCES] == ["97p5", "100", "102p5"]
+
+
+# re-centring in lock
+
+@pytest.mark.parametrize("code, needed, step", [(5, 0.305, 6), (10, 0.7925, 9), (9, 0.53, 9),
+                                                (15, 0.30, 15), (0, 0.85, 0), (0, 0.30, 1),
+                                                (15, 0.85, 14)])
+def test_recentred_band_steps_towards_vmid_and_not_past_the_ends(code, needed, step):
+    assert db.recentred_band(code, needed, vlo=0.4737, vhi=0.7867) == step
+
+
+@pytest.mark.parametrize("code, needed, vlo, vhi", [(16, 0.3, 0.45, 0.75), (-1, 0.3, 0.45, 0.75),
+                                                    (5, math.nan, 0.45, 0.75),
+                                                    (5, 0.3, 0.75, 0.45)])
+def test_recentred_band_of_garbled_input_fails(code, needed, vlo, vhi):
+    with pytest.raises(db.DriftError):
+        db.recentred_band(code, needed, vlo, vhi)
+
+
+def test_recentred_controls_step_towards_vmid():
+    assert db.recentred_controls(0.305, rising=True) == pytest.approx([0.305, 0.385, 0.465, 0.545])
+    assert db.recentred_controls(0.7925, rising=False) == pytest.approx([0.7925, 0.7125, 0.6325, 0.5525])
+
+
+@pytest.mark.parametrize("order", [(97.5e6, 100e6, 102.5e6), (102.5e6, 100e6, 97.5e6),
+                                   (100e6, 102.5e6, 97.5e6)])
+def test_held_vctrl_takes_the_recentred_band_where_it_stepped(order):
+    needed = {97.5e6: 0.3582, 100e6: 0.5302, 102.5e6: 0.3052}
+    recentred = {97.5e6: 0.5887, 102.5e6: 0.5766}
+    held = db.held_vctrl({f: needed[f] for f in order}, {f: recentred[f] for f in order if f in recentred})
+    assert held == {97.5e6: 0.5887, 100e6: 0.5302, 102.5e6: 0.5766}
+    assert db.drift_extremes(held) == (0.5887, 0.5302)
+
+
+def test_held_vctrl_without_recentring_is_the_needed_one():
+    needed = {97.5e6: 0.61, 100e6: 0.52, 102.5e6: 0.70}
+    assert db.held_vctrl(needed, {}) == needed
+
+
+@pytest.mark.parametrize("needed, recentred", [({100e6: 0.5}, {97.5e6: 0.6}),
+                                               ({100e6: 0.5}, {100e6: math.nan}),
+                                               ({100e6: math.inf}, {})])
+def test_held_vctrl_of_garbled_input_fails(needed, recentred):
+    with pytest.raises(db.DriftError):
+        db.held_vctrl(needed, recentred)
+
+
+LADDER_LOG = """Circuit: * voltquietclock ladder
+v(vmid) = 6.302000e-01
+v(vlo) = 4.737000e-01
+v(vhi) = 7.867000e-01
+"""
+
+
+def test_ladder_levels_of_a_known_log():
+    assert db.ladder_levels(LADDER_LOG) == pytest.approx((0.6302, 0.4737, 0.7867))
+
+
+@pytest.mark.parametrize("log", [LADDER_LOG.replace("v(vhi) = 7.867000e-01\n", ""),
+                                 LADDER_LOG + "v(vlo) = 4.7e-01\n",
+                                 LADDER_LOG.replace("4.737000e-01", "nan?"),
+                                 LADDER_LOG.replace("4.737000e-01", "8.737000e-01")])
+def test_ladder_levels_of_a_garbled_log_fail(log):
+    with pytest.raises(db.DriftError):
+        db.ladder_levels(log)
