@@ -116,7 +116,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
 | startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
-| drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band then runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency and the worst of the three. A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
+| drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band then runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency. Where that lies outside the ladder's VLO to VHI, read in the same deck, the neighbouring band towards VMID, which re-centring in lock steps to, runs at the other end too, and the worst of the three VCTRL held in the band the loop ends in is the row's figure. A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
 | jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
@@ -129,12 +129,19 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 `rtl/vqc_ctrl.sv` runs on REF. After `en` it waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), then holds VCTRL at VMID with the PFD off and searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) whose VMID count falls short of the target is counted again while VCTRL moves to VHI or VLO. C1 follows the new preset with a time constant near 0.9 us and only moves towards it, so a first count 58 cycles after the move that already reaches the target releases the loop. Otherwise the band is counted once more from 320 cycles after the move, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
 
+The band would otherwise stay fixed after release while the tank moves about one band step between -40 and 125 C. In lock, with the band override off, the logic re-centres it (`rtl/vqc_recentre.sv`): the window comparator's `vlow` (VCTRL below VLO) or `vhigh` (above VHI), synchronised and seen for 64 REF cycles in a row, steps the band by one code towards the side that brings VCTRL back to VMID (up, a slower tank, for `vlow`), never past 0 or 15. The loop stays closed, and LDET faults and the count check are ignored for the 1024 cycles that follow, during which STATUS bit 3 is set. On the nominal model a step peaks at about 1 ns of phase error and settles within 25 ps in about 160 cycles (logic cases `recentre_cooling` and `recentre_heating`). BAND then reads the stepped band.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `vlow` | in | VCTRL below VLO, from the window comparator clocked by REF |
+| `vhigh` | in | VCTRL above VHI, from the same comparator |
+
 | Address | Register | Fields |
 |---|---|---|
 | 0 | CTRL | bit 0 enable, bit 1 restart (self-clearing), bit 2 band override |
 | 1 | BAND_OVR | band used when override is set |
-| 2 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 search_fail, bits 6:4 state |
-| 3 | BAND | band chosen by the search |
+| 2 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 search_fail, bit 3 re-centring (loss of lock ignored), bits 6:4 state |
+| 3 | BAND | band chosen by the search, or stepped to by re-centring |
 | 4, 5 | COUNT | last count, low and high byte |
 
 `vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The model bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (404 ns at typ), and the model holds VCTRL with that time constant.
