@@ -207,3 +207,25 @@ With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank
 - **The logic bench's override case required HOLD to be high for at most 20 cycles.** That encoded the old sequence, so it now allows the start-up wait as well, and the new case holds HOLD high from EN to release.
 - **The quiet rail's bypass timer re-arms sooner than its comment and the datasheet said (20 to 40 us).** The block deck `bench/blocks/rearm.sp` (bias and quiet rail from rest, EN high for 12 us, low for 60 us, then high again) reads the timer's inverter flipping back 11.3 us after EN falls at typ, 20.8 us at slow and 6.9 us at fast, and the timer within 10% of VDD after 21.6, 40.4 and 13.1 us (schematic, commit b73922e). The comment and the datasheet now give those figures. The first version of the deck kept the divider chain's 6 mA as a fixed 175 Ohm on VDDQ with EN low, which held the start-up kick on, kept IREG sinking through the source gate's resistor and the timer charged, so the bypass never re-armed. The chain stops with EN low, so the deck switches that load with EN.
 - **The model's hold path is slower than the transistors' from 0 V.** The block deck `bench/blocks/holdload.sp` (bias, quiet rail, vsel and lpf from rest, HOLD tied to EN, C1 at 0 V) reads C1 at 63% of VMID 382 ns after EN at typ, 491 ns at slow and 300 ns at fast, and within 2.4 mV of VMID at 3.07 us at every corner (schematic, commit e17a033). The model bench fits one time constant from 0.3 V with the bias already running (926, 1181 and 730 ns), because the NMOS hold switches conduct more with C1 near 0 V. The model's cold start is therefore the slower of the two. The same deck reads VDDQ within 9 uV of a copy without the hold path and VMID within 1.7 mV of it at 3.07 us, so the start-up bench, which judges VDDQ, the tank and the count, does not carry that load.
+
+## Temperature in lock
+
+The drift bench (`signoff sim signoff/voltquietclock.toml drift` at each corner, schematic, commit e62ef9a) takes the band that the search lands on at one end of -40 to 125 C and runs it at the other end. From -40 to 125 C every corner stays inside the window, the highest needed VCTRL being 0.7925 V at fast (100 MHz, landing 0.653 V). From 125 to -40 C three corners miss the 0.40 V floor, all from landings 0.06 to 0.07 V below VMID, which is within half a band step:
+
+| Corner | Reference (MHz) | Band | Landing at 125 C (V) | Needed at -40 C (V) | Below 0.40 V by (mV) |
+|---|---|---|---|---|---|
+| fast | 102.5 | 5 | 0.569 | 0.305 | 95 |
+| fast | 97.5 | 12 | 0.593 | 0.358 | 42 |
+| skew_fs | 97.5 | 9 | 0.503 | 0.346 | 54 |
+| skew_fs | 102.5 | 3 | 0.527 | 0.378 | 22 |
+| skew_fs | 100 | 6 | 0.529 | 0.386 | 14 |
+| skew_sf | 102.5 | 3 | 0.509 | 0.362 | 38 |
+| skew_sf | 100 | 6 | 0.510 | 0.366 | 34 |
+
+The tank moves 16.5 to 24.6 MHz between the ends, about one band step, so a lock half a step below VMID needs about 1.5 steps' worth of VCTRL cold. The cold tuning curve also flattens below about 0.45 V, to 26 to 29 MHz/V between 0.30 and 0.41 V at fast and 36 to 80 MHz/V between 0.26 and 0.37 V at the skewed corners, against 100 to 160 MHz/V in the window's middle, so the last few MHz cost most of the voltage. typ (0.414 V) and slow (0.430 V) pass with little margin.
+
+A wider window is no mend on the low side. At 26 to 29 MHz/V the loop's gain falls to about a fifth of the fitted one, which takes the bandwidth at fast (1.33 MHz at 100 MHz) well under the 1 MHz floor, and the pump's currents are not measured there. The mend is to re-centre the band in lock: when VCTRL leaves a window of about 0.45 to 0.75 V, the logic steps the band by one code towards VMID with the loop closed and `lock_lost` blanked for the transient, which brings VCTRL back by one band step (0.12 to 0.15 V) and keeps it near its landing. The re-centring is now in the logic (`rtl/vqc_recentre.sv`, commit 1115379). While the loop is locked and the band override is off, `vlow` or `vhigh` of the window comparator seen for 64 REF cycles in a row steps the band by one code, up (a slower tank) for `vlow` and down for `vhigh`, never past 0 or 15, and LDET faults and the count check are ignored for the next 1024 cycles. On the nominal model (logic cases `recentre_cooling` and `recentre_heating`, a ramp of the tank to half a band step past the window over 100 us, run folder build/try/recentre_cases4) the step moves band 7 to 8 at VCTRL 0.449 V and band 7 to 6 at 0.752 V. The phase error peaks at 997 and 1033 ps, VCTRL swings 0.449 to 0.604 V and 0.568 to 0.752 V through the step, and the error is back within 25 ps after 157 and 158 cycles, so the 1024 blanked cycles leave about 860 cycles of margin. Against the model as fitted at typ (`tests/cases/model_fit_typ.json`, run folder build/try/logic_fitted_typ) the same cases peak at 1034 and 845 ps and settle within 25 ps after 168 and 151 cycles. The fitted cases at the other corners have not been run. `locked` stays high and `lock_lost` never rises. The core clock runs up to one band step (about 0.8%) off for roughly a microsecond after each step, which the clocked logic must tolerate. A ramp over 30 us lags by 30 ps, at the LDET threshold, and loses lock at an end band, so the cases ramp over 100 us. A real temperature change is many orders of magnitude slower.
+
+With the neighbouring band run at the other end wherever the landed band needs VCTRL outside VLO to VHI, the drift rows judge the VCTRL held in the band the loop ends in (drift bench, schematic, run folder build/try/drift_fast, commit 19c5575). At fast the ladder gives VLO 0.474 V and VHI 0.787 V. From 125 C, bands 12 and 5 (97.5 and 102.5 MHz, needing 0.358 and 0.305 V at -40 C) step to 13 and 6 and hold 0.589 and 0.577 V. From -40 C, band 10 at 100 MHz (needing 0.7925 V at 125 C) steps to 9 and holds 0.676 V. drift_vctrl_min reads 0.530 V and drift_vctrl_max 0.729 V at fast, against 0.305 and 0.7925 V without re-centring. At skew_fs (run folder build/try/drift_skew_fs, same commit, VLO 0.428 V and VHI 0.711 V) every landing from 125 C steps, bands 9, 6 and 3 to 10, 7 and 4, holding 0.510 to 0.525 V where 0.346 to 0.386 V were needed, and band 11 at 97.5 MHz from -40 C steps to 10 and holds 0.636 V where 0.743 V was needed, so the rows read 0.510 and 0.658 V. At skew_sf (run folder build/try/drift_skew_sf, VLO 0.428 V and VHI 0.712 V) bands 6 and 3 from 125 C step to 7 and 4 and hold 0.498 and 0.499 V (0.366 and 0.362 V needed), band 10 at 97.5 MHz needs 0.477 V and stays, and all three landings from -40 C step down and hold 0.612 to 0.641 V (0.728 to 0.763 V needed), so the rows read 0.477 and 0.641 V. typ and slow have not been run with the re-centring bench.
+
+The window comparator (`vlow`, `vhigh`) is a logic input of the model and the RTL only. It is not yet in the whole-loop deck, so no transistor run steps the bank while the pump runs.
