@@ -1,5 +1,8 @@
 """ripple mode: the whole deck in lock with 20 mV peak-to-peak on VDD through 1 Ohm."""
 import dataclasses
+import os
+
+import numpy as np
 
 import measure
 from common import PLL, T_REF, WHOLE
@@ -10,13 +13,15 @@ from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
 CELLS = WHOLE + ["splitter"]
 PARENTS = [PLL]
 
-# 100 steps a cycle at 2.4 GHz, from the held runs to the end. At typ they read sij_ps 5.56 and
-# quiet_ps 0.78 ps against 5.80 and 0.67 ps at 200 steps, in 60% of the time.
-RIPPLE_STEP = 1 / (100 * 2.4e9)
+# The loop's step from the held runs to the end, as in the loop run. VQC_RIPPLE_STEPS=100 runs
+# the same bench at twice the steps, to check what the coarser step costs the ripple figures.
+STEPS = int(os.environ.get("VQC_RIPPLE_STEPS", "50"))
+RIPPLE_STEP = 1 / (STEPS * 2.4e9)
 
-# In this deck the pins settle about 20 ps apart at typ from the in-step start, with a time
-# constant near 140 ns, so 0.1 us left the quiet window on the tail of that walk.
-SETTLE = 0.2e-6
+# The whole deck starts about 0.2 MHz off its held run, and the loop pulls that in on the slow
+# pole of the filter's zero (R1 C1 near 0.5 us), so after 0.2 us the quiet window still drifted
+# by 35 to 54 ppm. The windows therefore come after 1.2 us, as the loop run's settled tail does.
+SETTLE = 1.2e-6
 QUIET = 100e-9
 RIPPLE_PP = 20e-3
 SUPPLY_RESISTANCE = 1.0
@@ -33,9 +38,7 @@ RIPPLE_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(clkout)", "v(xpl
 
 def run(setting, args):
     frequency, length = RIPPLES[args.mode]
-    # From the stored lock state (0.08 MHz below target) the slow corner read sij_ps 12.58 and
-    # quiet_ps 1.08 against 11.01 and 0.91 from rest (0.06 MHz above), because both windows still
-    # carry the loop's pull-in, so this bench starts from rest.
+    # The lock-states table holds no state on 1 Ohm, so the held runs start from rest.
     code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE, stored_start=False)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
@@ -56,15 +59,17 @@ def run(setting, args):
     edges = loop_edges(waves, setting.vdd)
     print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
 
+    # REF-to-FB gap at the pins a cycle, for the settling
+    gaps = measure.edge_gaps(edges["refck"], edges["fbck"])
+    np.savetxt(setting.folder / "gaps.txt", np.column_stack([edges["refck"], gaps]),
+               header="ref_time_s gap_s")
+
     reference = measure.edges_between(edges["refck"], *quiet)
     print(f"quiet_gap_ps = {measure.largest_gap(reference, edges['fbck']) * 1e12:.2f}")
     print(f"ripple_mhz = {frequency / 1e6:g}")
 
-    # The loop is still pulling in the start's small frequency offset over the quiet window, which
-    # the ideal clock reads as a drift of a few ps, so the floor is read about a line and the
-    # drift is printed beside it.
     clkout = edges["clkout"]
-    print(f"quiet_ps = {measure.line_error_pp(clkout, quiet) * 1e12:.3f}")
-    print(f"quiet_ideal_ps = {measure.interval_error_pp(clkout, quiet, CLKOUT_PERIOD) * 1e12:.3f}")
+    print(f"quiet_ps = {measure.interval_error_pp(clkout, quiet, CLKOUT_PERIOD) * 1e12:.3f}")
+    print(f"quiet_line_ps = {measure.line_error_pp(clkout, quiet) * 1e12:.3f}")
     print(f"quiet_drift_ppm = {measure.frequency_offset_ppm(clkout, quiet, CLKOUT_PERIOD):.2f}")
     print(f"sij_ps = {measure.interval_error_pp(clkout, ripple, CLKOUT_PERIOD) * 1e12:.3f}")
