@@ -108,7 +108,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Bench | What it runs |
 |---|---|
 | loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current, started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
-| ripple | the whole deck at 100 steps a cycle, preset in lock from its own held runs started from rest, 0.2 us of settling, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. The ripple window's error is taken against the ideal clock whose period is the reference's over 6, with only its mean removed; the quiet window's floor is taken about a least-squares line, and the same window against the ideal clock is printed beside it as `quiet_ideal_ps` |
+| ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest and closed in a second time from rest at the hold found, 1.2 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, and the reference spur through the filter and the tuning gain |
 | model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
@@ -120,7 +120,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
 
-The stored lock states are what earlier loop runs at typ, slow and fast ended on. A held run from one takes about a minute where the band search's settling run from rest takes seven, and a state that no longer holds (another band, other tank nodes, or no lock within three held runs) sends the bench back to the run from rest, which it prints as `preset_from_stored = 0`. After a change to the oscillator, its rail or the dividers, `make lock-states` runs the loop bench up to its presets at the three corners and writes the table again (about 12 minutes on 3 cores). The ripple bench starts from rest, because its windows still carry the loop's pull-in and read up to 1.6 ps apart from two starts within the preset tolerance.
+The stored lock states are what earlier loop runs at typ, slow and fast ended on. A held run from one takes about a minute where the band search's settling run from rest takes seven, and a state that no longer holds (another band, other tank nodes, or no lock within three held runs) sends the bench back to the run from rest, which it prints as `preset_from_stored = 0`. After a change to the oscillator, its rail or the dividers, `make lock-states` runs the loop bench up to its presets at the three corners and writes the table again (about 12 minutes on 3 cores). The ripple bench starts from rest, because the table holds no state on its 1 Ohm supply.
 
 `make loop-behavioural` runs the loop bench's sequence on behavioural blocks (XSPICE oscillator and dividers) in a few minutes, without the model replay, and any block can be swapped back with `--behavioural`. The block decks in `bench/blocks` are design aids for one block at a time (`python3 bench/run_block.py DECK --corner typ`); their figures are not sign-off figures.
 
