@@ -14,13 +14,13 @@ CELLS = WHOLE + ["splitter"]
 PARENTS = [PLL]
 
 # The loop's step from the held runs to the end, as in the loop run. VQC_RIPPLE_STEPS=100 runs
-# the same bench at twice the steps, to check what the coarser step costs the ripple figures.
+# the same bench at twice the steps: at typ it read sij_ps 6.716 and quiet_ps 0.137 there against
+# 7.157 and 0.182 at 50 steps, in 42 minutes against 26.
 STEPS = int(os.environ.get("VQC_RIPPLE_STEPS", "50"))
 RIPPLE_STEP = 1 / (STEPS * 2.4e9)
 
-# The whole deck starts about 0.2 MHz off its held run, and the loop pulls that in on the slow
-# pole of the filter's zero (R1 C1 near 0.5 us), so after 0.2 us the quiet window still drifted
-# by 35 to 54 ppm. The windows therefore come after 1.2 us, as the loop run's settled tail does.
+# The whole deck starts 0.1 to 0.45 MHz off its held run, and after 0.2 us of settling the
+# loop still pulled that in at 35 to 54 ppm over the quiet window, so the windows come later.
 SETTLE = 1.2e-6
 QUIET = 100e-9
 RIPPLE_PP = 20e-3
