@@ -229,8 +229,7 @@ def under_delivered(before, after, target):
     return (after.frequency - before.frequency) / stepped < GAIN_GUESS / 2
 
 
-def close_in(setting, code, start, step, name, supply_resistance, tries,
-             tolerance=PRESET_TOLERANCE):
+def close_in(setting, code, start, step, name, supply_resistance, tries):
     """Held runs at one step from a start point, closing in on the target frequency by secants."""
     target = N_DIV * F_REF
     points = []
@@ -240,7 +239,7 @@ def close_in(setting, code, start, step, name, supply_resistance, tries,
                     vctrl_ripple=point.vctrl_ripple, supply_resistance=supply_resistance)
         point = held_run(setting, f"{name}_{attempt}", deck)
         points.append(point)
-        if abs(point.frequency - target) < tolerance:
+        if abs(point.frequency - target) < PRESET_TOLERANCE:
             break
         gain = GAIN_GUESS
         if len(points) > 1 and abs(points[-1].control - points[-2].control) > SECANT_STEP:

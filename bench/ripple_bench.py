@@ -6,8 +6,8 @@ import numpy as np
 
 import measure
 from common import PLL, T_REF, WHOLE
-from loop_bench import (HELD_TRIES, SETTLE_RUN, Deck, aligned_first_edge, close_in,
-                        device_count, held_run, lock_presets, loop_body, loop_edges, start_offset)
+from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
+                        loop_body, loop_edges, start_offset)
 
 # the splitter alone loads the TSPC in the oscillator decks
 CELLS = WHOLE + ["splitter"]
@@ -26,9 +26,6 @@ QUIET = 100e-9
 RIPPLE_PP = 20e-3
 SUPPLY_RESISTANCE = 1.0
 
-# held runs closed in a second time from rest at the hold found
-TRIM_TOLERANCE = 0.05e6
-
 # the ideal core clock: the REF source's period over six
 CLKOUT_PERIOD = T_REF / 6
 
@@ -42,21 +39,7 @@ RIPPLE_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(clkout)", "v(xpl
 def run(setting, args):
     frequency, length = RIPPLES[args.mode]
     # The lock-states table holds no state on 1 Ohm, so the held runs start from rest.
-    code, found = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE, stored_start=False)
-
-    # At slow each held step leaves a relaxation of the opposite sign that outlasts the next
-    # 60 ns run (the 32 mV first step drifts the tank by 64 kHz in 40 ns), and the loop then
-    # follows it for over 1 us. So the runs start once more from rest at the hold found, where
-    # only small trims follow.
-    settle = held_run(setting, "trim_settle",
-                      Deck(code, found.hold, SETTLE_RUN, hold=found.hold,
-                           supply_resistance=SUPPLY_RESISTANCE))
-    held, runs = close_in(setting, code, settle, RIPPLE_STEP, "trim", SUPPLY_RESISTANCE,
-                          HELD_TRIES, TRIM_TOLERANCE)
-    print(f"trim_settle_drift_mhz = {settle.drift / 1e6:.3f}")
-    print(f"trim_held_runs = {runs}")
-    print(f"trim_offset_mhz = {(held.frequency - 2.4e9) / 1e6:.3f}")
-    print(f"trim_drift_mhz = {held.drift / 1e6:.3f}")
+    code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE, stored_start=False)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
 
