@@ -90,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Folder | Contents |
 |---|---|
 | spice | one block a file, and the parents `pll.sp` and `clkout.sp` |
-| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `duty_bench.py`, `ldet_bench.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
+| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `duty_bench.py`, `ldet_bench.py`, `vwin_bench.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
 | model | the edge-by-edge loop model, its linear figures, the fits from block runs, the agreement measure and the pulse-width estimator of the output buffer |
 | layout | the gdstk script of the drawn clkout block (`make layout`), and the finger merge of its extraction for the loop's decks (`make extract`) |
 | rtl, tb | the control logic and its cocotb testbench, closed around the model |
@@ -114,6 +114,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
+| vwin | the window comparator `spice/vwin.sp` with REF from a kit buffer and VLO and VHI from the bias block, VCTRL from a source through 24 kOhm with 1.4 pF on the node. VCTRL ramps at about 1 mV a cycle up across VLO and down across VHI for the trip points and their offsets from the pins' VLO and VHI, then is held at 0.30, 0.60 and 0.90 V for the decisions, the net charge a cycle into the VCTRL pin (the intercept of each cycle's charge against its step of VCTRL), the largest charge swing within a cycle and the supply current |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
 | startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
 | jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
