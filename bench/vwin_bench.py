@@ -7,7 +7,8 @@ from common import T_REF, clock_pwl
 CELLS = ["bias", "vwin"]
 PARENTS = []
 
-STEP = 20e-12
+# A 20 ps step stopped at a REF edge at skew_fs (timestep too small), with or without rshunt
+STEP = 10e-12
 FIRST_EDGE = 5e-9
 
 # VCTRL through the filter's zero resistor, with C2 and the varactors on the node

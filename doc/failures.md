@@ -194,3 +194,10 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 ## Static phase offset after the divider-chain and detector changes
 
 With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
+
+## Window comparator
+
+- **The trip points sat up to 180 mV off VHI in the first netlist.** The ladder's taps have about 15 kOhm and almost no capacitance, and the NMOS pair's kick at each decision pulled VHI down by 180 mV for about a nanosecond, while VCTRL, with 1.4 pF on it, moved by under 5 mV. VHIGH tripped between 0.55 and 0.58 V against VHI at 0.75 V, and VLOW did not trip within 18 mV above VLO (vwin bench at typ, schematic, before the first commit of the block). Each tap now gets 1.4 pF inside the block, about what C2 and the varactors put on VCTRL, so both inputs of a pair move alike. The offsets then read under 1.6 mV at every corner.
+- **The bench's 20 ps step stopped at a REF edge at skew_fs** (timestep too small, with or without rshunt) and read net charges up to 0.058 fC at fast that were the step's own error. With a 10 ps step every corner runs, and the net charge at typ reads 0.0014 fC against 0.021 fC at 20 ps. The bench takes about 2 minutes a corner.
+- **The high comparator misses the offset limit under mismatch.** Ten mismatch samples at typ (nine ran, one stopped at the 20 ps step; commit 417911d) read the high offset at 0.2 mV mean and 8.3 mV sigma, so -24.6 to +25.0 mV at three sigma, against 15 mV. The low comparator reads 3.2 mV sigma (-10.3 to +9.1 mV). The NMOS pair is 2 um^2 against the PMOS pair's 3 um^2, and its latch NMOS are minimum devices in series with the pair, so the likely mend is a wider NMOS pair and longer latch devices. It was not tried.
+- **Each decision draws a charge swing of 12 to 18 fC from VCTRL within the cycle.** The net charge is under 0.01 fC, but the swing moves VCTRL by about 10 mV at each REF edge, which is when the pump's pulses come. Its effect on the pump's net charge and on the reference spur has not been run in the loop.
