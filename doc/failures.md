@@ -199,5 +199,5 @@ With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank
 
 - **The trip points sat up to 180 mV off VHI in the first netlist.** The ladder's taps have about 15 kOhm and almost no capacitance, and the NMOS pair's kick at each decision pulled VHI down by 180 mV for about a nanosecond, while VCTRL, with 1.4 pF on it, moved by under 5 mV. VHIGH tripped between 0.55 and 0.58 V against VHI at 0.75 V, and VLOW did not trip within 18 mV above VLO (vwin bench at typ, schematic, before the first commit of the block). Each tap now gets 1.4 pF inside the block, about what C2 and the varactors put on VCTRL, so both inputs of a pair move alike. The offsets then read under 1.6 mV at every corner.
 - **The bench's 20 ps step stopped at a REF edge at skew_fs** (timestep too small, with or without rshunt) and read net charges up to 0.058 fC at fast that were the step's own error. With a 10 ps step every corner runs, and the net charge at typ reads 0.0014 fC against 0.021 fC at 20 ps. The bench takes about 2 minutes a corner.
-- **The high comparator misses the offset limit under mismatch.** Ten mismatch samples at typ (nine ran, one stopped at the 20 ps step; commit 417911d) read the high offset at 0.2 mV mean and 8.3 mV sigma, so -24.6 to +25.0 mV at three sigma, against 15 mV. The low comparator reads 3.2 mV sigma (-10.3 to +9.1 mV). The NMOS pair is 2 um^2 against the PMOS pair's 3 um^2, and its latch NMOS are minimum devices in series with the pair, so the likely mend is a wider NMOS pair and longer latch devices. It was not tried.
+- **The high comparator misses the offset limit under mismatch.** Ten mismatch samples at typ (nine ran, one stopped at the 20 ps step; commit 417911d) read the high offset at 0.2 mV mean and 8.3 mV sigma, so -24.6 to +25.0 mV at three sigma, against 15 mV. The low comparator reads 3.2 mV sigma (-10.3 to +9.1 mV). The NMOS pair is 2 um^2 against the PMOS pair's 3 um^2, and its latch NMOS are minimum devices in series with the pair, so a wider NMOS pair and longer latch devices were tried. With the pair at 8 by 0.5 um and the latch NMOS at 2 by 0.26 um, nine of the same samples at the 10 ps step read the high offset at -2.0 mV mean and 4.8 mV sigma (-16.5 to +12.6 mV), and the low comparator, now with the sample that had stopped, 4.8 mV sigma (-13.6 to +15.0 mV). The charge swing grew from 15 to 27 fC and the supply current from 13 to 15.6 uA at typ, and the other corners were not run, so the block keeps the smaller pair. Nine samples give sigma only to about 25%.
 - **Each decision draws a charge swing of 12 to 18 fC from VCTRL within the cycle.** The net charge is under 0.01 fC, but the swing moves VCTRL by about 10 mV at each REF edge, which is when the pump's pulses come. Its effect on the pump's net charge and on the reference spur has not been run in the loop.
