@@ -231,3 +231,10 @@ A wider window is no mend on the low side. At 26 to 29 MHz/V the loop's gain fal
 With the neighbouring band run at the other end wherever the landed band needs VCTRL outside VLO to VHI, the drift rows judge the VCTRL held in the band the loop ends in (drift bench, schematic, run folder build/try/drift_fast, commit 19c5575). At fast the ladder gives VLO 0.474 V and VHI 0.787 V. From 125 C, bands 12 and 5 (97.5 and 102.5 MHz, needing 0.358 and 0.305 V at -40 C) step to 13 and 6 and hold 0.589 and 0.577 V. From -40 C, band 10 at 100 MHz (needing 0.7925 V at 125 C) steps to 9 and holds 0.676 V. drift_vctrl_min reads 0.530 V and drift_vctrl_max 0.729 V at fast, against 0.305 and 0.7925 V without re-centring. At skew_fs (run folder build/try/drift_skew_fs, same commit, VLO 0.428 V and VHI 0.711 V) every landing from 125 C steps, bands 9, 6 and 3 to 10, 7 and 4, holding 0.510 to 0.525 V where 0.346 to 0.386 V were needed, and band 11 at 97.5 MHz from -40 C steps to 10 and holds 0.636 V where 0.743 V was needed, so the rows read 0.510 and 0.658 V. At skew_sf (run folder build/try/drift_skew_sf, VLO 0.428 V and VHI 0.712 V) bands 6 and 3 from 125 C step to 7 and 4 and hold 0.498 and 0.499 V (0.366 and 0.362 V needed), band 10 at 97.5 MHz needs 0.477 V and stays, and all three landings from -40 C step down and hold 0.612 to 0.641 V (0.728 to 0.763 V needed), so the rows read 0.477 and 0.641 V. typ and slow have not been run with the re-centring bench.
 
 The window comparator (`vlow`, `vhigh`) is a logic input of the model and the RTL only. It is not yet in the whole-loop deck, so no transistor run steps the bank while the pump runs.
+
+## Window comparator
+
+- **The trip points sat up to 180 mV off VHI in the first netlist.** The ladder's taps have about 15 kOhm and almost no capacitance, and the NMOS pair's kick at each decision pulled VHI down by 180 mV for about a nanosecond, while VCTRL, with 1.4 pF on it, moved by under 5 mV. VHIGH tripped between 0.55 and 0.58 V against VHI at 0.75 V, and VLOW did not trip within 18 mV above VLO (vwin bench at typ, schematic, before the first commit of the block). Each tap now gets 1.4 pF inside the block, about what C2 and the varactors put on VCTRL, so both inputs of a pair move alike. The offsets then read under 1.6 mV at every corner.
+- **The bench's 20 ps step stopped at a REF edge at skew_fs** (timestep too small, with or without rshunt) and read net charges up to 0.058 fC at fast that were the step's own error. With a 10 ps step every corner runs, and the net charge at typ reads 0.0014 fC against 0.021 fC at 20 ps. The bench takes about 2 minutes a corner.
+- **The high comparator misses the offset limit under mismatch.** Ten mismatch samples at typ (nine ran, one stopped at the 20 ps step; commit 417911d) read the high offset at 0.2 mV mean and 8.3 mV sigma, so -24.6 to +25.0 mV at three sigma, against 15 mV. The low comparator reads 3.2 mV sigma (-10.3 to +9.1 mV). The NMOS pair is 2 um^2 against the PMOS pair's 3 um^2, and its latch NMOS are minimum devices in series with the pair, so a wider NMOS pair and longer latch devices were tried. With the pair at 8 by 0.5 um and the latch NMOS at 2 by 0.26 um, nine of the same samples at the 10 ps step read the high offset at -2.0 mV mean and 4.8 mV sigma (-16.5 to +12.6 mV), and the low comparator, now with the sample that had stopped, 4.8 mV sigma (-13.6 to +15.0 mV). The charge swing grew from 15 to 27 fC and the supply current from 13 to 15.6 uA at typ, and the other corners were not run, so the block keeps the smaller pair. Nine samples give sigma only to about 25%.
+- **Each decision draws a charge swing of 12 to 18 fC from VCTRL within the cycle.** The net charge is under 0.01 fC, but the swing moves VCTRL by about 10 mV at each REF edge, which is when the pump's pulses come. Its effect on the pump's net charge and on the reference spur has not been run in the loop.
