@@ -339,3 +339,79 @@ crossing needs it.
        CNT period of the next REF edge.
      - Rows ``release_vctrl_max`` and ``release_vctrl_min`` (0.40 to
        0.80 V); the model bench's release run at five phases of CNT.
+
+Review of the loop as built
+---------------------------
+
+The range work was read again against what the figures claim: the cold
+start from 0 V, the override path, temperature with the loop locked, the
+pump's gain as the loop sees it, and the ripple run's settling. Each finding
+is now a run or a row that CI judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R34
+     - ``hold`` rose only with the first search step, so the first count saw
+       VCTRL still charging C1 from 0 V (0.49 V against VMID 0.60 V at typ,
+       0.43 V at slow) and the search could keep a band one step too high.
+       The model's cold start began at 0.40 V and hid it.
+     - lock landed near the window's edge
+     - ``hold`` and ``vset`` at VMID rise with ``en``, so C1 charges during
+       the 314-cycle start-up wait. The model's cold start begins with VCTRL
+       and C1 at 0 V and follows the fitted hold time constant.
+     - Row ``landing_offset`` at every corner (model bench, cold starts at
+       97.5, 100 and 102.5 MHz, at most half a band step from VMID).
+   * - R35
+     - With band override the loop was released 16 cycles after the wait
+       with VCTRL at 0.2 to 0.29 V from a cold start.
+     - broke the release rule on a register path
+     - Covered by the R34 fix.
+     - Rows ``override_release_vctrl_min`` and ``override_release_vctrl_max``
+       and the case ``band_override_cold_start`` against the fit at every
+       corner and in the logic bench.
+   * - R36
+     - The band is fixed once released and the tank moves about one band
+       step from -40 to 125 C. A lock at 125 C half a step below VMID needed
+       0.305 V at -40 C at fast, 0.346 V at skew_fs and 0.362 V at skew_sf.
+       The cold tuning curve flattens below 0.41 V, so a wider window is no
+       mend.
+     - a locked clock could be lost as the die cools
+     - The logic re-centres the band in lock (``rtl/vqc_recentre.sv``): a
+       clocked window comparator (``spice/vwin.sp``) compares VCTRL with VLO
+       and VHI on REF, and after 64 cycles outside the window the band steps
+       one code towards VMID with loss-of-lock detection blanked for 1024
+       cycles. The comparator is not yet in the whole-loop deck.
+     - Rows ``drift_vctrl_min`` and ``drift_vctrl_max`` on the drift bench at
+       every corner and both temperature ends, the vwin bench's rows, and the
+       cases ``recentre_cooling`` and ``recentre_heating`` against the fit at
+       every corner.
+   * - R37
+     - The model took the pump's gain as its DC current, while the PFD and
+       pump deliver 17 to 27% less net charge per unit of phase near lock.
+       The model ran faster than the loop at every corner and the linear
+       figures overstated the bandwidth.
+     - wrong bandwidth, phase margin and model agreement
+     - The model and pump benches measure net charge against REF-to-FB
+       offset out to 300 ps of each sign at 0.40, 0.60 and 0.80 V. The
+       linear figures take the slope near lock and the edge-by-edge model the
+       whole curve. The loss comes from the switches' common nodes and the
+       pump's output filter returning charge to DUMP, and is not yet cut.
+     - Rows ``bandwidth`` and ``phase_margin`` from the slope, and
+       ``model_agreement``, at every corner where they run;
+       ``tests/test_pump_curve.py``.
+   * - R38
+     - The ripple run settled 0.2 us and read its quiet window about a line,
+       so the floor hid a pull-in of 35 to 54 ppm that the ripple window then
+       counted.
+     - wrong supply_jitter and floor
+     - The ripple run settles 1.2 us at the loop's step and reads the quiet
+       window against the ideal clock, as supply_jitter.
+     - Row ``supply_jitter_floor`` against the ideal clock (met at typ and
+       fast, open at slow on ``signoff/pending``).
