@@ -33,6 +33,8 @@ SOURCES = {
     "flow": "routed logic, OpenROAD",
     "stress": "schematic, clkout extracted, kit's safe-operating check",
     "startup": "schematic, clkout extracted",
+    "drift": "schematic",
+    "vwin": "schematic",
 }
 
 

@@ -228,9 +228,9 @@ The tank moves 16.5 to 24.6 MHz between the ends, about one band step, so a lock
 
 A wider window is no mend on the low side. At 26 to 29 MHz/V the loop's gain falls to about a fifth of the fitted one, which takes the bandwidth at fast (1.33 MHz at 100 MHz) well under the 1 MHz floor, and the pump's currents are not measured there. The mend is to re-centre the band in lock: when VCTRL leaves a window of about 0.45 to 0.75 V, the logic steps the band by one code towards VMID with the loop closed and `lock_lost` blanked for the transient, which brings VCTRL back by one band step (0.12 to 0.15 V) and keeps it near its landing. The re-centring is now in the logic (`rtl/vqc_recentre.sv`, commit 1115379). While the loop is locked and the band override is off, `vlow` or `vhigh` of the window comparator seen for 64 REF cycles in a row steps the band by one code, up (a slower tank) for `vlow` and down for `vhigh`, never past 0 or 15, and LDET faults and the count check are ignored for the next 1024 cycles. On the nominal model (logic cases `recentre_cooling` and `recentre_heating`, a ramp of the tank to half a band step past the window over 100 us, run folder build/try/recentre_cases4) the step moves band 7 to 8 at VCTRL 0.449 V and band 7 to 6 at 0.752 V. The phase error peaks at 997 and 1033 ps, VCTRL swings 0.449 to 0.604 V and 0.568 to 0.752 V through the step, and the error is back within 25 ps after 157 and 158 cycles, so the 1024 blanked cycles leave about 860 cycles of margin. Against the model as fitted at typ (`tests/cases/model_fit_typ.json`, run folder build/try/logic_fitted_typ) the same cases peak at 1034 and 845 ps and settle within 25 ps after 168 and 151 cycles. The fitted cases at the other corners have not been run. `locked` stays high and `lock_lost` never rises. The core clock runs up to one band step (about 0.8%) off for roughly a microsecond after each step, which the clocked logic must tolerate. A ramp over 30 us lags by 30 ps, at the LDET threshold, and loses lock at an end band, so the cases ramp over 100 us. A real temperature change is many orders of magnitude slower.
 
-With the neighbouring band run at the other end wherever the landed band needs VCTRL outside VLO to VHI, the drift rows judge the VCTRL held in the band the loop ends in (drift bench, schematic, run folder build/try/drift_fast, commit 19c5575). At fast the ladder gives VLO 0.474 V and VHI 0.787 V. From 125 C, bands 12 and 5 (97.5 and 102.5 MHz, needing 0.358 and 0.305 V at -40 C) step to 13 and 6 and hold 0.589 and 0.577 V. From -40 C, band 10 at 100 MHz (needing 0.7925 V at 125 C) steps to 9 and holds 0.676 V. drift_vctrl_min reads 0.530 V and drift_vctrl_max 0.729 V at fast, against 0.305 and 0.7925 V without re-centring. At skew_fs (run folder build/try/drift_skew_fs, same commit, VLO 0.428 V and VHI 0.711 V) every landing from 125 C steps, bands 9, 6 and 3 to 10, 7 and 4, holding 0.510 to 0.525 V where 0.346 to 0.386 V were needed, and band 11 at 97.5 MHz from -40 C steps to 10 and holds 0.636 V where 0.743 V was needed, so the rows read 0.510 and 0.658 V. At skew_sf (run folder build/try/drift_skew_sf, VLO 0.428 V and VHI 0.712 V) bands 6 and 3 from 125 C step to 7 and 4 and hold 0.498 and 0.499 V (0.366 and 0.362 V needed), band 10 at 97.5 MHz needs 0.477 V and stays, and all three landings from -40 C step down and hold 0.612 to 0.641 V (0.728 to 0.763 V needed), so the rows read 0.477 and 0.641 V. typ and slow have not been run with the re-centring bench.
+With the neighbouring band run at the other end wherever the landed band needs VCTRL outside VLO to VHI, the drift rows judge the VCTRL held in the band the loop ends in (drift bench, schematic, run folder build/try/drift_fast, commit 19c5575). At fast the ladder gives VLO 0.474 V and VHI 0.787 V. From 125 C, bands 12 and 5 (97.5 and 102.5 MHz, needing 0.358 and 0.305 V at -40 C) step to 13 and 6 and hold 0.589 and 0.577 V. From -40 C, band 10 at 100 MHz (needing 0.7925 V at 125 C) steps to 9 and holds 0.676 V. drift_vctrl_min reads 0.530 V and drift_vctrl_max 0.729 V at fast, against 0.305 and 0.7925 V without re-centring. At skew_fs (run folder build/try/drift_skew_fs, same commit, VLO 0.428 V and VHI 0.711 V) every landing from 125 C steps, bands 9, 6 and 3 to 10, 7 and 4, holding 0.510 to 0.525 V where 0.346 to 0.386 V were needed, and band 11 at 97.5 MHz from -40 C steps to 10 and holds 0.636 V where 0.743 V was needed, so the rows read 0.510 and 0.658 V. At skew_sf (run folder build/try/drift_skew_sf, VLO 0.428 V and VHI 0.712 V) bands 6 and 3 from 125 C step to 7 and 4 and hold 0.498 and 0.499 V (0.366 and 0.362 V needed), band 10 at 97.5 MHz needs 0.477 V and stays, and all three landings from -40 C step down and hold 0.612 to 0.641 V (0.728 to 0.763 V needed), so the rows read 0.477 and 0.641 V. At typ and slow (run folders build/try/drift_typ and build/try/drift_slow, commit d738780) the rows read 0.554 and 0.717 V and 0.430 and 0.687 V. At typ the three landings from 125 C need 0.414 to 0.447 V at -40 C, under VLO (0.450 V), and step to hold 0.554 to 0.576 V. At slow the landing at 102.5 MHz from 125 C needs 0.430 V at -40 C, just above VLO (0.428 V), so it stays in its band, which leaves the least margin of any corner.
 
-The window comparator (`vlow`, `vhigh`) is a logic input of the model and the RTL only. It is not yet in the whole-loop deck, so no transistor run steps the bank while the pump runs.
+The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is not yet in the whole-loop deck, so no transistor run steps the bank while the pump runs.
 
 ## Window comparator
 
