@@ -21,7 +21,10 @@ RIPPLE_STEP = 1 / (STEPS * 2.4e9)
 
 # The whole deck starts 0.1 to 0.45 MHz off its held run, and after 0.2 us of settling the
 # loop still pulled that in at 35 to 54 ppm over the quiet window, so the windows come later.
-SETTLE = 1.2e-6
+# VQC_RIPPLE_SETTLE_US sets another settling time: at slow 2.0 us read quiet_ps 1.473 at
+# -14.6 ppm in 41 minutes of main run and 3.0 us read 0.833 at -7.5 ppm in 57, the loop still
+# drifting there, against 1.983 at 1.2 us (doc/failures.md, ripple bench).
+SETTLE = float(os.environ.get("VQC_RIPPLE_SETTLE_US", "1.2")) * 1e-6
 QUIET = 100e-9
 RIPPLE_PP = 20e-3
 SUPPLY_RESISTANCE = 1.0

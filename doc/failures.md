@@ -173,6 +173,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 - **Started from the stored lock state at the REF-to-FB gap that a run from rest had settled on, the ripple run held its quiet window at typ and fast but not at slow** (runs outside CI on the tree of 1d11e0d, one held run each). At typ, started 16 ps apart at the PFD's flops, the quiet window read 0.30 ps against the ideal clock with a drift of 0.4 ppm, and sij_ps 6.57, in 578 s (3.83 ps, -39 ppm, 7.06 ps and 1521 s from rest in CI). At fast, 12 ps apart, it read 0.33 ps, -2.2 ppm and 6.31 ps in 607 s. At slow the whole deck starts 0.44 MHz below its held run (0.20 MHz at typ, 0.10 at fast), so from 8 ps the gap walked to 17 ps and back to 9.5 ps and the window read 8.4 ps, 85 ppm and sij_ps 12.66. With VCTRL also started 2.8 mV higher the start offset fell to +0.04 MHz, but the gap then walked steadily from 8 to -14 ps over 270 ns while C1 fell by 0.5 mV, reading 8.7 ps and sij_ps 10.76. So the held run's lock voltage is not the free deck's at slow, and the difference moves during the first 300 ns. The likely cause is the supply current that the enabled PFD and pump add through the 1 Ohm, times the oscillator's pushing of about -170 MHz/V, which the quiet rail's reference is to cut, but it is not confirmed. The ripple bench stays on its start from rest.
 
 - **After 1.2 us of settling the quiet window met 1 ps against the ideal clock at typ and fast but not at slow** (signoff sim of the ripple bench at the loop's step on the tree of ed9f263, schematic with the extracted clkout, folders `build/try/ripple_CORNER`). It read 0.182 / 1.983 / 0.888 ps at typ / slow / fast with drifts of +0.65 / -19.7 / +8.1 ppm, and sij_ps 7.157 / 9.101 / 6.982 ps, in 25.9 / 27.6 / 28.1 minutes of wall time with two runs side by side. At typ the REF-to-FB gap at the pins reaches its static 13.7 ps by 0.4 us and stays there, and at fast it peaks at 12.1 ps near 0.5 us and is still falling by about 0.7 ps every 100 ns at 1.2 us. At slow the tank rises from 105 kHz low to 233 kHz high by 0.3 us and is still 45 kHz low at 1.2 us, while the gap swings from +6 to -29 ps and is coming back at about 2 ps every 100 ns, so the loop follows something that moves by itself for over 1 us rather than only pulling in the start's offset. The slow corner's held runs show it. The first secant step (0.600 to 0.568 V) is followed by a rise of 64 kHz over the next 40 ns, and each later small step gives back about half of its own effect within 40 ns, the creep of VDDQ that the held-run code already names. So the loop starts on the tail of the presets' own steps. A second run at slow closed its held runs in once more from a run from rest at the hold found, to 0.05 MHz (tree of d1b6599, folder `build/try/ripple_slow_trim`). It needed seven more held runs, the last still drifting by 0.011 MHz in 20 ns, and it read quiet_ps 1.903 ps at -18.8 ppm and sij_ps 9.536 ps (start offset -0.42 MHz) in 37.6 minutes, so the relaxation does not come from the first large step alone. The second close-in is therefore taken out of the bench again. The same bench at 100 steps a cycle (`VQC_RIPPLE_STEPS=100`, folder `build/try/ripple_typ_100`) read sij_ps 6.716 and quiet_ps 0.137 ps at typ against 7.157 and 0.182 ps at 50 steps, 0.44 ps apart, in 42.3 minutes of wall time.
+- **At slow, 2.0 us of settling still left the quiet window at 1.47 ps against the ideal clock** (the third attempt at the row at slow, signoff sim of the ripple bench with `VQC_RIPPLE_SETTLE_US=2.0` on the tree of a8c57c2, schematic with the extracted clkout, folder `build/try/ripple_slow_2p0us`). It read quiet_ps 1.473 ps at -14.56 ppm, quiet_line_ps 0.179 ps and sij_ps 8.745 ps, with the same band 4, preset 0.576 V and start offset -0.45 MHz as at 1.2 us, in 41 minutes of main run after 9 minutes of presets. A run beside it at 3.0 us (folder `build/try/ripple_slow_3p0us`, 57 minutes of main run) read 0.833 ps at -7.46 ppm and sij_ps 7.822 ps. Read from its waves with the quiet window started every 0.1 us, the drift stays between -11 and -26 ppm from 1.0 to 2.3 us while the largest REF-to-FB gap falls at a steady 1.5 to 2 ps every 100 ns from 28.9 ps at 0.9 us to 3.5 ps at 2.4 us, and from 2.4 to 3.0 us the window reads 0.58 to 1.33 ps (1.325 ps at 2.7 us), so the loop is still moving at 3 us and 3.0 us meets the row only at some starts. A phase error that falls at a steady rate for 1.5 us means that VCTRL is still ramping to hold the tank against something that moves it at constant VCTRL with a time constant of several microseconds; the held runs' give-back after each step (the creep of VDDQ, above) is the likeliest, and none of the saved vectors (REF, FB, CLKOUT, CKV) shows which node it is. The bench keeps 1.2 us, the row stays open after its three attempts with its best figure, and the next step is a run that saves VDDQ, the varactor gates and VCTRL at slow to find the slow node and shorten it at its source.
 
 ## Lock detector
 
