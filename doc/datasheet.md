@@ -25,17 +25,28 @@ The phase-frequency detector (pfd) compares REF with the feedback clock FB and s
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.2 V +-5%, shared with the cores |
-| REF | in | reference clock, 97.5 to 102.5 MHz, CMOS levels |
-| CLKOUT | out | core clock, REF times 6, 1 pF clock-tree load |
-| rst_n | in | asynchronous reset of the control block, released synchronously to REF |
-| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port, sampled on REF |
-| reg_rdata[7:0] | out | register read data, on REF |
-| locked, lock_lost, search_fail | out | status, on REF |
+| Name | Direction | Supply domain | Use |
+|---|---|---|---|
+| VDD | supply | VDD | 1.2 V +-5%, shared with the cores; the quiet rail VDDQ is made from it inside |
+| VSS | supply | VSS | ground |
+| REF | in | VDD | reference clock, 97.5 to 102.5 MHz, CMOS levels |
+| CLKOUT | out | VDD | core clock, REF times 6, into a 1 pF clock-tree load; its last inverter runs from VDD, every stage before it from VDDQ |
+| rst_n | in | VDD | asynchronous reset of the control block, released synchronously to REF |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | VDD | register port, sampled on REF |
+| reg_rdata[7:0] | out | VDD | register read data, on REF |
+| locked, lock_lost, search_fail | out | VDD | status, on REF |
 
-Inside the IP the control block drives EN, HOLD, VSET[1:0], the PFD enable and the band code B[3:0] of the analog part, and reads LDET and CNT from it.
+Inside the IP the control block and the analog part meet at these signals:
+
+| Name | Direction (from the control block) | Supply domain | Use |
+|---|---|---|---|
+| EN | out | VDD | turns on the bias, and through its currents the quiet rail and the oscillator |
+| HOLD, VSET[1:0] | out | VDD | tie VCTRL and C1 to VMID, VLO or VHI through the preset selector |
+| PFDEN | out | VDD | enables the phase-frequency detector at release |
+| B[3:0] | out | VDD | oscillator band code |
+| LDET | in | VDD | lock-detect sample of the PFD, once a REF cycle |
+| CNT | in | VDD | the tank over 8 (300 MHz) from div6, which runs from VDD and takes QB from VDDQ at its input; counted against REF |
+| VLOW, VHIGH | in | VDD | window comparator: VCTRL below VLO or above VHI, clocked by REF |
 
 ## Operation
 
