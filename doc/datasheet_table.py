@@ -142,21 +142,27 @@ def worst(row, numbers):
 
 def cells_of(row, found):
     """Per corner text, and samples or statistics in one column of their own."""
-    by_corner, other, supply = {}, [], {}
+    by_corner, other, supply, at_temp = {}, [], {}, {}
     for where, number in found:
         corner = where.split()[0].rstrip(",")
         at_supply = re.fullmatch(r"(\w+) vdd=([\d.]+)", where)
+        temp = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", where)
         if where in CORNERS:
             by_corner.setdefault(where, []).append(number)
         elif at_supply and at_supply[1] in CORNERS:
             by_corner.setdefault(corner, []).append(number)
             supply[corner] = at_supply[2]
+        elif temp and temp[1] in CORNERS:
+            # a run at one temperature of a corner: in that corner's column, named by its temperature
+            at_temp.setdefault(corner, []).append(f"{number:.4g} (run at {temp[2]} C)")
         elif corner in CORNERS:
             other.append((where, number))
         else:
             raise TableError(f"{row['name']}: unknown place {where!r}")
     text = {c: " / ".join(f"{n:.4g}" for n in by_corner[c]) + (f" (at {supply[c]} V)" if c in supply else "")
             for c in by_corner}
+    for c, parts in at_temp.items():
+        text[c] = " / ".join(([text[c]] if c in text else []) + parts)
     if other:
         numbers = [n for _, n in other]
         label = other[0][0]
@@ -201,7 +207,9 @@ def table(spec, clkout_spec, run, pending_path=PENDING):
     pending = read_pending(pending_path)
     lines = [f"Figures of {run}. Three figures at one corner are the three reference "
              "frequencies (97.5, 100 and 102.5 MHz), in that order. The logic's and the flow's "
-             "figures come from one run that no transistor corner bears on, shown under typ.", "",
+             "figures come from one run that no transistor corner bears on, shown under typ. "
+             "'Run at T C' marks a corner's run with its temperature set to T; the drift rows' "
+             "runs land at T and read VCTRL at the other end of the range.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Bench | Source |",
              "|---" * (len(CORNERS) + 5) + "|"]
     for row in rows:

@@ -55,6 +55,19 @@ def test_statistic_keeps_both_ends(spec):
     assert cells == {"typ": "49.33 / 50.64 (3sigma of 20 samples)"}
 
 
+def test_temperatures_stay_in_their_corner():
+    found = [("typ temp=-40", 0.7166), ("typ temp=125", 0.5761), ("slow temp=125", 0.4909),
+             ("slow temp=-40", 0.687)]
+    cells = datasheet_table.cells_of({"name": "drift_vctrl_max", "max": 0.8}, found)
+    assert cells == {"typ": "0.7166 (run at -40 C) / 0.5761 (run at 125 C)",
+                     "slow": "0.4909 (run at 125 C) / 0.687 (run at -40 C)"}
+
+
+def test_temperature_of_an_unknown_corner_fails():
+    with pytest.raises(TableError):
+        datasheet_table.cells_of({"name": "x", "max": 1}, [("nokit temp=27", 1.0)])
+
+
 def test_unknown_corner_fails():
     with pytest.raises(TableError):
         datasheet_table.cells_of({"name": "x", "max": 1}, [("nocorner", 1.0)])
