@@ -21,56 +21,67 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
 
 ## Results
 
-Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit f338f73 (run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs. Every row of the specification that is built was met in that run. Its verdict was SIGNOFF FAIL for one own row, because the start-up bench found no operating point at slow and 125 C, which the next commit mends with a smaller shunt on the rest deck and nothing else. The fractional mode's rows stand on `signoff/pending`. `doc/datasheet.md` still gives every row at every corner from the earlier run of commit c126926. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block).
+Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit 6587f88 with an empty HOME (`.ci/run`, exit 0; run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs, with the pump's measured charge curve in place of its DC current. The verdict was SIGNOFF OPEN: 51 of the spec check's 61 items passed, and the ten open rows are all on `signoff/pending`: the eight rows of the fractional mode, which is not built yet, supply_jitter_floor at slow (below) and VHIGH's offset under mismatch, where one of ten samples gave no trip point. The three planted faults (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block). `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Source | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 1.88 | 2.02 | 1.45 | | | met |
+| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 1.97 | 3.33 | 2.46 | | | met |
 | lock_count: core-clock cycles off 120 | schematic and extracted clkout, loop | 0 | 0 | 0 | 0 | | | met |
-| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 5.75 | 11.48 | 15.98 | | | met |
+| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 0.55 | 7.58 | 7.89 | | | met |
 | power in lock, 1 pF load included (mW) | schematic and extracted clkout, loop | at most 36 | 12.49 | | | | | met |
-| supply_jitter: 20 mV at 20 MHz on VDD (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 7.06 | 11.01 | 6.61 | | | met (stretch 6: missed) |
-| supply_jitter_floor: the same over the quiet 100 ns, about a line (ps) | schematic and extracted clkout, ripple | at most 1 | 0.45 | 0.91 | 0.24 | | | met |
+| supply_jitter: 20 mV at 20 MHz on VDD, against the ideal clock (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 7.157 | 9.101 | 6.982 | | | met (stretch 6: missed) |
+| supply_jitter_floor: the quiet 100 ns before the ripple, against the ideal clock (ps) | schematic and extracted clkout, ripple | at most 1 | 0.182 | 1.983 | 0.888 | | | unmet at slow, open |
 | vco_low: lowest tank frequency (GHz) | schematic (splitter as the TSPC's load), vco | at most 2.34 | 2.233 | 2.168 | 2.294 | 2.243 | 2.231 | met |
-| vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.578 | 2.525 | 2.621 | 2.602 | 2.574 | met |
-| band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.4 | 63.6 | 64.1 | 68.3 | 64.0 | met |
-| bandwidth at 97.5 / 100 / 102.5 MHz (MHz) | model | 1 to 3 | 1.91 / 2.01 / 2.10 | 2.08 / 2.15 / 2.17 | 1.57 / 1.33 / 1.72 | 2.00 / 2.08 / 2.14 | 1.93 / 1.50 / 1.58 | met |
-| phase_margin, worst of the three (deg) | model | at least 50 | 59.4 | 61.1 | 56.8 | 60.9 | 59.7 | met |
-| lock_time: cold start with the logic, worst of the three (us) | model and RTL | at most 20 | 16.4 | 16.4 | 16.4 | 16.4 | 16.4 | met |
-| reference_spur, worst of 0.40 / 0.60 / 0.80 V (dBc) | schematic, pump | at most -40 | -103.4 | -99.4 | -104.1 | -101.4 | -101.7 | met |
-| reference_spur_mismatch: 10 seeds at typ, worst (dBc) | schematic, pump | at most -40 | -99.2 | | | | | met |
+| vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.578 | 2.525 | 2.621 | 2.602 | 2.573 | met |
+| band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.3 | 63.4 | 64.0 | 68.2 | 63.9 | met |
+| bandwidth at 97.5 / 100 / 102.5 MHz, from the pump's slope near lock (MHz) | model | 1 to 3 | 1.77 / 1.86 / 1.94 | 1.96 / 2.02 / 1.96 | 1.43 / 1.24 / 1.56 | 1.98 / 2.04 / 2.11 | 1.63 / 1.25 / 1.31 | met |
+| phase_margin, worst of the three (deg) | model | at least 50 | 59.67 | 61.48 | 55.96 | 60.91 | 58.81 | met |
+| lock_time: cold start from 0 V with the logic, worst of the three (us) | model and RTL | at most 20 | 16.4 | 16.4 | 16.4 | 16.4 | 16.4 | met |
+| reference_spur, worst of 0.40 / 0.60 / 0.80 V (dBc) | schematic, pump | at most -40 | -103.2 | -99.2 | -104.0 | -101.3 | -101.6 | met |
+| reference_spur_mismatch: 10 seeds at typ, worst (dBc) | schematic, pump | at most -40 | -98.7 | | | | | met |
 | duty: core clock at 1 pF (%) | extracted clkout, duty | 48 to 52 | 49.74 | 50.42 | 50.05 | 50.50 | 49.91 | met |
 | duty_mismatch: 20 seeds at typ, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | 48.91 / 50.51 | | | | | met |
 | duty_mismatch_corners: 10 seeds, mean less and plus 3 sigma (%) | extracted clkout, duty | 48 to 52 | | 49.70 / 51.38 | 49.60 / 50.61 | | | met |
 | duty_mismatch_cold (own row): 10 seeds at slow and -40 C (%) | extracted clkout, duty | 48 to 52 | | 48.39 / 50.05 | | | | met |
-| logic_bench, logic_cases: failed and run cases | RTL in Icarus against the model | 0, at least 6 | 0 of 26 | | | | | met |
-| random_jitter (estimate): 10 kHz to 50 MHz (ps rms) | estimate from schematic device noise, shaped by the model, jitter | at most 1.5 | 1.31 | | | | | met (stretch 1.2: missed) |
-| logic_setup_slack, logic_hold_slack (ns), logic_route_violations | routed logic, OpenROAD and OpenSTA at the slow and fast Liberty corners, flow | at least 0, at least 0, 0 | 0.362, 0.104, 0 | | | | | met |
+| logic_bench, logic_cases: failed and run cases | RTL in Icarus against the model | 0, at least 6 | 0 of 37 | | | | | met |
+| random_jitter (estimate): 10 kHz to 50 MHz (ps rms) | estimate from schematic device noise, shaped by the model, jitter | at most 1.5 | 1.405 | | | | | met (stretch 1.2: missed) |
+| logic_setup_slack, logic_hold_slack (ns), logic_route_violations | routed logic, OpenROAD and OpenSTA at the slow and fast Liberty corners, flow | at least 0, at least 0, 0 | 0.630, 0.085, 0 | | | | | met |
 | device_stress (own row): devices past the kit's limits at 1.26 V | schematic, stress | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| ck2_duty_low, ck2_duty_high (own rows): CK2 high time over the bands (%) | schematic, vco | 47 to 53 | 50.15 / 50.47 | 49.72 / 50.78 | 50.03 / 50.26 | 50.31 / 50.65 | 49.19 / 49.66 | met |
+| ck2_duty_low, ck2_duty_high (own rows): CK2 high time over the bands (%) | schematic, vco | 47 to 53 | 50.15 / 50.47 | 49.70 / 50.74 | 50.04 / 50.26 | 50.32 / 50.65 | 49.18 / 49.66 | met |
 | lock_detect_both_signs (own row): LDET readings wrong | schematic, ldet | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| ldet_threshold (own row): lock-detect threshold (ps) | schematic, ldet | at most 50 | 31 | 43 | 25 | 31 | 37 | met |
-| release_vctrl_max, release_vctrl_min (own rows): VCTRL after release (V) | model | 0.40 to 0.80 | 0.600 / 0.734 | 0.510 / 0.619 | 0.571 / 0.694 | 0.560 / 0.690 | 0.483 / 0.573 | met |
-| startup_ready_cold (own row): ready at slow and -40 C (us) | schematic, startup | at most 3.06 | | 2.40 | | | | met |
+| ldet_threshold, ldet_threshold_least (own rows): lock-detect threshold, worse and better sign (ps) | schematic, ldet | at most 50, at least 15 | 31 / 31 | 43 / 43 | 25 / 19 | 31 / 31 | 37 / 31 | met |
+| release_vctrl_min, release_vctrl_max (own rows): VCTRL after release (V) | model | 0.40 to 0.80 | 0.526 / 0.631 | 0.553 / 0.709 | 0.505 / 0.678 | 0.500 / 0.677 | 0.488 / 0.570 | met |
+| landing_offset (own row): cold start from 0 V, locked VCTRL from VMID, worst of the three (band steps) | model | at most 0.5 | 0.235 | 0.276 | 0.384 | 0.399 | 0.334 | met |
+| override_release_vctrl (own rows): VCTRL at release after a band override from 0 V (V) | model | 0.40 to 0.80 | 0.583 | 0.535 | 0.623 | 0.553 | 0.551 | met |
+| drift_vctrl_min, drift_vctrl_max (own rows): VCTRL at the other end of -40 to 125 C after a lock at one end, with re-centring (V) | schematic tank runs and the fit, drift | 0.40 to 0.80 | 0.554 / 0.717 | 0.430 / 0.687 | 0.530 / 0.7285 | 0.477 / 0.641 | 0.510 / 0.658 | met |
+| vwin_low_offset, vwin_high_offset (own rows): window comparator trip points less VLO and VHI (mV) | schematic, vwin | -15 to 15 | 0.62 / -0.71 | 0.44 / -0.47 | 1.57 / -1.45 | 0.01 / 0.16 | 0.89 / -0.66 | met |
+| vwin_low_offset_mismatch (own row): 10 seeds at typ, mean less and plus 3 sigma (mV) | schematic, vwin | -15 to 15 | -13.21 / 13.88 | | | | | met |
+| vwin_high_offset_mismatch (own row): 10 seeds at typ (mV) | schematic, vwin | -15 to 15 | sample 5 gave no trip point | | | | | unmet, open |
+| startup_ready (own rows): ready after EN, and at slow and -40 C (us) | schematic and extracted clkout, startup | at most 3.06 | 2.05 | 2.51, 2.39 at -40 C | 1.63 | 2.04 | 2.27 | met |
 
-The three planted faults of that configuration (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught by the same run, and the layout's (`slave_clock_swapped`) by the run of `signoff/clkout.toml`. The run took 73.5 minutes of wall time on 8 cores and 473 CPU-minutes of user time.
+The quiet window is read against the ideal clock (the reference's period over six, its mean alone removed), after 1.2 us of settling from REF and FB in step. At typ the loop has settled (drift +0.65 ppm) and at fast nearly (+8.1 ppm), but at slow it still moves at -19.7 ppm, so the window carries 1.98 ps. Three attempts at slow, recorded in `doc/failures.md` (ripple bench), did not bring it under 1 ps: with 2.0 us of settling it read 1.47 ps, and with 3.0 us 0.83 ps, but 0.58 to 1.33 ps for window starts from 2.4 to 3.0 us, because the REF-to-FB gap keeps falling at a steady rate for over 1.5 us. Something moves the tank at constant VCTRL at slow with a time constant of several microseconds, and that node is not found yet. The row stays open with 1.2 us in the bench.
 
 Further figures of the same run:
 
 | Figure | typ | slow | fast | skew_sf | skew_fs |
 |---|---|---|---|---|---|
-| gain at 0.6 V, band nearest 2.4 GHz (MHz/V) | 163 | 168 | 146 | 174 | 158 |
-| pushing at DC through the quiet rail (MHz/V) | -181 | -172 | -171 | -200 | -171 |
-| capacitance of the varactors on VCTRL (pF) | 0.832 | 0.606 | 0.757 | 0.673 | 0.844 |
-| gain lag 100 ns after a 20 mV step (%) | 0.19 | 0.10 | -0.05 | -0.09 | 0.08 |
-| pump net charge at 0.40 / 0.60 / 0.80 V, in phase at the pins (fC) | -0.03 / -0.18 / 0.08 | 0.10 / -0.13 / 0.02 | 0.02 / -0.07 / 0.15 | -0.01 / -0.12 / 0.18 | -0.14 / -0.17 / 0.05 |
+| gain at 0.6 V, band nearest 2.4 GHz (MHz/V, vco) | 163 | 168 | 146 | 174 | 158 |
+| pushing at DC through the quiet rail (MHz/V, vco) | -181 | -172 | -171 | -200 | -171 |
+| capacitance of the varactors on VCTRL (pF, vco) | 0.832 | 0.606 | 0.757 | 0.673 | 0.844 |
+| gain lag 100 ns after a 20 mV step (%, vco) | 0.19 | 0.10 | -0.05 | -0.09 | 0.08 |
+| pump net charge at 0.40 / 0.60 / 0.80 V, in phase at the pins (fC, pump) | -0.03 / -0.17 / 0.08 | 0.12 / -0.11 / 0.04 | 0.03 / -0.06 / 0.15 | 0.00 / -0.11 / 0.18 | -0.13 / -0.16 / 0.06 |
+| pump charge curve's slope near lock at 0.60 V, pump bench's deck (uA) | 40.9 | 37.6 | 44.0 | 44.1 | 37.0 |
+| pump gain the model's linear figures use at 100 MHz, model bench's deck (uA) | 46.35 | 44.60 | 49.53 | 49.75 | 39.74 |
 | loop: band, preset lock voltage (V) | 7, 0.605 | 4, 0.579 | 10, 0.622 | | |
-| loop: tank's start offset from its held frequency (MHz) | -0.10 | -0.23 | 0.05 | | |
-| loop: gap at the ports (ps) | 23.8 | 32.4 | 15.0 | | |
-| loop: devices in the whole deck | 330 | 330 | 330 | | |
-| loop bench wall time in CI, with every other bench beside it (min) | 35.7 | 35.3 | 38.8 | | |
+| loop: tank's start offset from its held frequency (MHz) | -0.105 | -0.228 | 0.049 | | |
+| loop: gap at the ports (ps) | 23.9 | 33.7 | 14.1 | | |
+| loop: devices in the whole deck | 346 | 346 | 346 | | |
+| loop bench wall time in CI, with every other bench beside it (min) | 37.7 | 37.9 | 39.3 | | |
+| ripple bench wall time in CI, likewise (min) | 39.9 | 43.3 | 45.6 | | |
 
-The loop settles from its 250 ps error within about 1.5 us and then sits within 2 ps at the pins. The pump's switches reach VCTRL through a 1 kOhm, 0.2 pF low-pass, because the varactors leave about 57 mV of ripple at twice the tank frequency on VCTRL, and its phase at the pump's edges otherwise shifted the net charge by up to 0.6 fC a cycle, a static offset of 18 ps (`doc/failures.md`, static phase offset). The model's replay of the same start follows the loop within 5.8% at typ and 16.0% at fast. The 1.6 us of the whole deck take about 35 minutes a corner in CI, so the specification's single transistor run serves and the split into a behavioural settling run is not used. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ in an earlier state (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
+The loop run starts from a 250 ps error at the pins, and over its last 20 reference cycles REF and FB stand within 3.4 ps of each other at the PFD's flops at every corner. The pump's switches reach VCTRL through a 1 kOhm, 0.2 pF low-pass, because the varactors leave about 57 mV of ripple at twice the tank frequency on VCTRL, and its phase at the pump's edges otherwise shifted the net charge by up to 0.6 fC a cycle, a static offset of 18 ps (`doc/failures.md`, static phase offset). With the pump's measured charge curve in the model, its replay of the same start follows the loop within 0.55% at typ, 7.58% at slow and 7.89% at fast (15.98% at fast with the DC current, in the CI run of f338f73). The pump delivers 7 to 30% less charge per unit of phase than its DC current; `doc/failures.md` (charge pump) traces part of it to the charge that the switch pairs' common nodes take during a pulse and return to DUMP after it. The bandwidth at 100 MHz stays at 1.24 MHz at fast and 1.25 MHz at skew_fs with that loss, above the 1 MHz floor. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ in an earlier state (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
+
+The run took 125.3 minutes of wall time on 8 cores and 840 CPU-minutes of user time (`signoff/pending`, ci_time).
 
 ## Getting started
 

@@ -199,6 +199,8 @@ The CI run of f338f73 took 473 CPU-minutes and 73.5 minutes of wall time. With t
 
 The loop and ripple benches spent 10 to 14 minutes a corner on their presets before the main run: the band search, a 250 ns run of the whole deck from rest and two to five 60 ns held runs. The loop bench now starts the held runs from the lock state that an earlier run at the same corner and step ended on (`bench/lock_states.json`, written by `make lock-states`), where the search picks the same band, and one held run then lands within 0.1 MHz. At typ the loop read 1.87 ps and model_error_pct 5.79% (1.88 ps and 5.75% from rest), The ripple bench from a stored state read 7.19 ps at typ against 7.06 ps, in 654 s of user time against 1417 s of wall time in the CI run of dee21e5. In the CI run of 6be7e7f, though, it read 12.58 ps and a floor of 1.08 ps at slow (limits 12 and 1) against 11.01 and 0.91 ps from rest, with its held run 0.08 MHz below target instead of 0.06 MHz above, because both windows still carry the loop's pull-in. So the ripple bench starts from rest again, and the CI run took 482 CPU-minutes, with two crossing runs of the stress bench beside it. The vco bench's band runs went from 50 and 50 ns to 45 and 40 ns, which keeps every band end within 0.2 MHz at typ and slow. At 40 and 35 ns the overlap moved by 0.3 points and at 30 ns the band ends by up to 1 MHz, so this saves only about a minute a corner. The model's pump deck gained a read cycle for its settling check, about 8 s a fit.
 
+- **The CI run of 6587f88 took 125.3 minutes and 840 CPU-minutes, past the 120 minutes of CI even on this machine** (clean clone, empty HOME, exit 0), against 79.6 minutes and 499 CPU-minutes for 9878161. The benches' wall times add to 803 minutes: pump 168, ripple 129, loop 115, model 73 and its planted fault lpf_c1_one_plate 55, vco 66, drift 58, duty 25 and the drawn block's 11, vwin 30, ldet 22 and its fault 18, jitter 17. The growth comes from three runs added by the loop-as-built work. The pump bench's three charge-curve runs (0.40, 0.60 and 0.80 V, out to 300 ps of each sign) run in each of its ten mismatch samples as well as at the five corners, and take about 7.7 of the 10.6 minutes of a sample's run (typ sample 1), where the samples judge only the in-phase net charge of reference_spur_mismatch. The ripple bench's 1.2 us of settling makes it 40 to 46 minutes a corner beside the other benches. The drift bench's ten runs at the temperature ends take 58 minutes. No cut was made in this run. The first to try is the charge curve at the corners only, about 77 minutes of bench time; the split of the model bench, which would let lpf_c1_one_plate rerun only the fit, needs a change of the lock, which names the rows it judges by the model bench's figures.
+
 ## Static phase offset after the divider-chain and detector changes
 
 With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
