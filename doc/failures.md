@@ -174,7 +174,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 
 - **After 1.2 us of settling the quiet window met 1 ps against the ideal clock at typ and fast but not at slow** (signoff sim of the ripple bench at the loop's step on the tree of ed9f263, schematic with the extracted clkout, folders `build/try/ripple_CORNER`). It read 0.182 / 1.983 / 0.888 ps at typ / slow / fast with drifts of +0.65 / -19.7 / +8.1 ppm, and sij_ps 7.157 / 9.101 / 6.982 ps, in 25.9 / 27.6 / 28.1 minutes of wall time with two runs side by side. At typ the REF-to-FB gap at the pins reaches its static 13.7 ps by 0.4 us and stays there, and at fast it peaks at 12.1 ps near 0.5 us and is still falling by about 0.7 ps every 100 ns at 1.2 us. At slow the tank rises from 105 kHz low to 233 kHz high by 0.3 us and is still 45 kHz low at 1.2 us, while the gap swings from +6 to -29 ps and is coming back at about 2 ps every 100 ns, so the loop follows something that moves by itself for over 1 us rather than only pulling in the start's offset. The slow corner's held runs show it. The first secant step (0.600 to 0.568 V) is followed by a rise of 64 kHz over the next 40 ns, and each later small step gives back about half of its own effect within 40 ns, the creep of VDDQ that the held-run code already names. So the loop starts on the tail of the presets' own steps. A second run at slow closed its held runs in once more from a run from rest at the hold found, to 0.05 MHz (tree of d1b6599, folder `build/try/ripple_slow_trim`). It needed seven more held runs, the last still drifting by 0.011 MHz in 20 ns, and it read quiet_ps 1.903 ps at -18.8 ppm and sij_ps 9.536 ps (start offset -0.42 MHz) in 37.6 minutes, so the relaxation does not come from the first large step alone. The second close-in is therefore taken out of the bench again. The same bench at 100 steps a cycle (`VQC_RIPPLE_STEPS=100`, folder `build/try/ripple_typ_100`) read sij_ps 6.716 and quiet_ps 0.137 ps at typ against 7.157 and 0.182 ps at 50 steps, 0.44 ps apart, in 42.3 minutes of wall time.
 - **At slow, 2.0 us of settling still left the quiet window at 1.47 ps against the ideal clock** (the third attempt at the row at slow, signoff sim of the ripple bench with `VQC_RIPPLE_SETTLE_US=2.0` on the tree of a8c57c2, schematic with the extracted clkout, folder `build/try/ripple_slow_2p0us`). It read quiet_ps 1.473 ps at -14.56 ppm, quiet_line_ps 0.179 ps and sij_ps 8.745 ps, with the same band 4, preset 0.576 V and start offset -0.45 MHz as at 1.2 us, in 41 minutes of main run after 9 minutes of presets. A run beside it at 3.0 us (folder `build/try/ripple_slow_3p0us`, 57 minutes of main run) read 0.833 ps at -7.46 ppm and sij_ps 7.822 ps. Read from its waves with the quiet window started every 0.1 us, the drift stays between -11 and -26 ppm from 1.0 to 2.3 us while the largest REF-to-FB gap falls at a steady 1.5 to 2 ps every 100 ns from 28.9 ps at 0.9 us to 3.5 ps at 2.4 us, and from 2.4 to 3.0 us the window reads 0.58 to 1.33 ps (1.325 ps at 2.7 us), so the loop is still moving at 3 us and 3.0 us meets the row only at some starts. A phase error that falls at a steady rate for 1.5 us means that VCTRL is still ramping to hold the tank against something that moves it at constant VCTRL with a time constant of several microseconds; the held runs' give-back after each step (the creep of VDDQ, above) is the likeliest, and none of the saved vectors (REF, FB, CLKOUT, CKV) shows which node it is. The bench keeps 1.2 us, the row stays open after its three attempts with its best figure, and the next step is a run that saves VDDQ, the varactor gates and VCTRL at slow to find the slow node and shorten it at its source.
-- **The slow node at slow is the quiet rail, started about 10 mV above where it settles.** The same ripple run at slow with VDDQ, the reference filter's node vref, VCTRL, C1's top plate, the varactor gate bias VGP and IVCO saved as well (tree of ebf761d with only the saved vectors added, outside CI, folder `build/try/ripple_slow_nodes`) read the same quiet_ps 1.983 ps and sij_ps 9.101 ps as CI. Averaged over 50 ns every 100 ns, VDDQ falls from 1.0266 V at the start to 1.0173 V at 1.2 us and 1.0170 V at 1.3 us, by 1.45 mV in the first 100 ns and still 0.28 mV in the last, about 13% less each 100 ns (a time constant near 0.7 us). vref falls from 0.5955 to 0.5912 V in the same way, and VGP follows VDDQ within 0.1 mV. The held runs' state has vref at 0.5956 V over the replica's 0.5735 V, because their 250 ns run from rest and 60 ns held runs are far shorter than the rail's settling. With the rail's pushing of -172 MHz/V the 9.6 mV fall lifts the tank by about 1.6 MHz, and the loop holds it by moving VCTRL from 0.5765 to 0.5693 V and C1 from 0.5760 to 0.5723 V over the same 1.2 us, so C1 is still moving when the quiet window opens. In the product the quiet rail has settled well before release (the start-up wait and the search take 16 us), so this drift belongs to the bench's start, not to the loop. The mend is at that start: the held runs should begin with VDDQ and vref settled, for example from a run of the bias and the quiet rail alone long enough to settle them at the corner, and the creep after each held step should then go as well. That needs the ripple and loop benches again at every corner.
+- **The slow node at slow is the quiet rail, started above its settled level.** The same ripple run at slow with VDDQ, the reference filter's node vref, VCTRL, C1's top plate, the varactor gate bias VGP and IVCO saved as well (tree of ebf761d with only the saved vectors added, outside CI, folder `build/try/ripple_slow_nodes`) read the same quiet_ps 1.983 ps and sij_ps 9.101 ps as CI. Averaged over 50 ns every 100 ns, VDDQ falls from 1.0266 V at the start to 1.0173 V at 1.2 us and 1.0170 V at 1.3 us, by 1.45 mV in the first 100 ns and still 0.28 mV in the last, about 13% less each 100 ns over the 1.3 us saved (a time constant near 0.7 us there; the reference filter's own 200 kOhm and 14.7 pF are near 3 us, so a longer tail may follow). vref falls from 0.5955 to 0.5912 V in the same way, and VGP follows VDDQ within 0.1 mV. The held runs' state has vref at 0.5956 V where the replica that feeds it through the filter's 200 kOhm sits at 0.5735 V, because their 250 ns run from rest and 60 ns held runs are far shorter than the rail's settling. With the rail's pushing of -172 MHz/V the 9.3 mV fall to 1.2 us lifts the tank by about 1.6 MHz, and the loop holds it by moving VCTRL from 0.5765 to 0.5693 V and C1 from 0.5760 to 0.5723 V over the same 1.2 us, so C1 is still moving when the quiet window opens. In the product the quiet rail has settled well before release (the start-up wait and the search take 16 us), so this drift belongs to the bench's start, not to the loop. The mend is at that start: the held runs should begin with VDDQ and vref settled, for example from a run of the bias and the quiet rail alone long enough to settle them at the corner, and the creep after each held step should then go as well. That needs the ripple and loop benches again at every corner.
 
 ## Lock detector
 
