@@ -17,7 +17,10 @@ Vfb fbsrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Ven ensrc 0 pwl(0 0 1n 0 1.05n {vdd})
 Xenbuf pfden ensrc vbench 0 sg13g2_buf_2
 
-* Comparator on VCTRL
+* One chain: bias, PFD, pump, buffer and filter, VCTRL held at LEVEL through 1 MOhm, the
+* clocked window comparator reading VPIN, and a second comparator that loads FB as the first
+* loads REF, so the pins stay in step. VPROBE carries the pump's current into VCTRL.
+.subckt kickchain vdd vbench refsrc fbsrc pfden fblo fbhi hold vctrl vpin
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xfbbuf fb fbsrc vbench 0 sg13g2_buf_2
 Xbias vdd 0 vdd ipump ivco iamp ireg vmid vlo vhi bias
@@ -29,43 +32,27 @@ Xcp vdd 0 up upb dn dnb pumpout dump ipump cp
 Vprobe pumpout vctrl 0
 Xcpbuf vdd 0 vctrl dump iamp cpbuf
 Xlpf vdd 0 vctrl vmid 0 lpf
-Vhold hold 0 {level}
 Rhold hold vctrl 1meg
-Vsense vctrl vpin 0
 Xwin vdd 0 ref vpin vlo vhi vlow vhigh vwin
 Clow vlow 0 5f
 Chigh vhigh 0 5f
-
-* A second comparator loads FB as the first loads REF, so the pins stay in step.
 Vfbpin fbpin 0 {level}
-Vfblo fblo 0 {0.375 * vdd}
-Vfbhi fbhi 0 {0.625 * vdd}
 Xfbwin vdd 0 fb fbpin fblo fbhi fblow fbhigh vwin
 Cfblow fblow 0 5f
 Cfbhigh fbhigh 0 5f
+.ends
+
+Vhold hold 0 {level}
+Vfblo fblo 0 {0.375 * vdd}
+Vfbhi fbhi 0 {0.625 * vdd}
+
+* Comparator on VCTRL
+Xwith vdd vbench refsrc fbsrc pfden fblo fbhi hold vctrl vpin kickchain
+Vsense vctrl vpin 0
 
 * Copy with the comparator on its own source
-Xrefbuf2 ref2 refsrc vbench 0 sg13g2_buf_2
-Xfbbuf2 fb2 fbsrc vbench 0 sg13g2_buf_2
-Xbias2 vdd 0 vdd ipump2 ivco2 iamp2 ireg2 vmid2 vlo2 vhi2 bias
-Rivco2 ivco2 vdd 5k
-Rireg2 ireg2 vdd 10k
-Xpfd2 vdd 0 pfden ref2 fb2 up2 upb2 dn2 dnb2 ldet2 pfd
-Cldet2 ldet2 0 3f
-Xcp2 vdd 0 up2 upb2 dn2 dnb2 pumpout2 dump2 ipump2 cp
-Vprobe2 pumpout2 vctrl2 0
-Xcpbuf2 vdd 0 vctrl2 dump2 iamp2 cpbuf
-Xlpf2 vdd 0 vctrl2 vmid2 0 lpf
-Vhold2 hold2 0 {level}
-Rhold2 hold2 vctrl2 1meg
+Xfree vdd vbench refsrc fbsrc pfden fblo fbhi hold vctrl2 vpin2 kickchain
 Vpin2 vpin2 0 {level}
-Xwin2 vdd 0 ref2 vpin2 vlo2 vhi2 vlow2 vhigh2 vwin
-Clow2 vlow2 0 5f
-Chigh2 vhigh2 0 5f
-Vfbpin2 fbpin2 0 {level}
-Xfbwin2 vdd 0 fb2 fbpin2 fblo fbhi fblow2 fbhigh2 vwin
-Cfblow2 fblow2 0 5f
-Cfbhigh2 fbhigh2 0 5f
 
 .options method=trap
 
@@ -91,18 +78,18 @@ foreach tag 040 060 080
   reset
   tran 10p $&stop 0 10p
 
-  meas tran qwith integ i(Vprobe) from=$&from to=$&to
-  meas tran qfree integ i(Vprobe2) from=$&from to=$&to
-  meas tran qwithearly integ i(Vprobe) from=$&from to=$&middle
-  meas tran qfreeearly integ i(Vprobe2) from=$&from to=$&middle
+  meas tran qwith integ i(v.xwith.vprobe) from=$&from to=$&to
+  meas tran qfree integ i(v.xfree.vprobe) from=$&from to=$&to
+  meas tran qwithearly integ i(v.xwith.vprobe) from=$&from to=$&middle
+  meas tran qfreeearly integ i(v.xfree.vprobe) from=$&from to=$&middle
   meas tran qwin integ i(Vsense) from=$&from to=$&to
   meas tran qwinfree integ i(Vpin2) from=$&from to=$&to
   meas tran ppwith pp v(vctrl) from=$&before to=$&after
   meas tran ppfree pp v(vctrl2) from=$&before to=$&after
   meas tran vwith avg v(vctrl) from=$&from to=$&to
-  meas tran skew trig v(ref) val=$&half rise=$cycles targ v(fb) val=$&half rise=$cycles
-  meas tran lowread find v(vlow) at=$&before
-  meas tran highread find v(vhigh) at=$&before
+  meas tran skew trig v(xwith.ref) val=$&half rise=$cycles targ v(xwith.fb) val=$&half rise=$cycles
+  meas tran lowread find v(xwith.vlow) at=$&before
+  meas tran highread find v(xwith.vhigh) at=$&before
 
   let with_fc = qwith / count * 1e15
   let free_fc = qfree / count * 1e15
