@@ -88,6 +88,12 @@ class Setting:
         self.cells = cells
         self.folder.mkdir(parents=True, exist_ok=True)
 
+    @property
+    def mismatch(self):
+        """True in a mismatch sample: the header takes the kit's mismatch sections."""
+        return any(line.startswith(".lib") and line.split()[-1].endswith("_mismatch")
+                   for line in self.header.splitlines())
+
     def net(self, path):
         """A node path as this netlist names it. The extracted clkout is flat, and its inner
         nets are named by their schematic path with underscores (xdivsym.mx is xdivsym_mx)."""
@@ -183,13 +189,20 @@ def mid_level(wave):
 
 # clock sources
 
+def pwl_text(points):
+    """PWL pairs with ten significant digits in the times, so that an edge after 1 us keeps
+    1 fs. Seven digits left it 1 ps, and the REF edges stepped by 0.41 ps as the ripple run
+    passed 1 us, which the loop then followed into the quiet window."""
+    return " ".join(f"{t:.9e} {v:g}" for t, v in points)
+
+
 def clock_pwl(rises, high):
     """PWL text of a 50% clock at the reference's period with 50 ps edges, rising at the given times."""
     points = [(0.0, 0.0)]
     for start in rises:
         points += [(start, 0.0), (start + CLOCK_EDGE, high),
                    (start + T_REF / 2, high), (start + T_REF / 2 + CLOCK_EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return pwl_text(points)
 
 
 def reference_pwl(first_edge, stop, step_at, high, phase_step=0.0):
@@ -207,4 +220,4 @@ def reference_pwl(first_edge, stop, step_at, high, phase_step=0.0):
                      (start + T_REF / 2, high), (start + T_REF / 2 + edge, 0.0)):
             points.append((t, v))
         k += 1
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return pwl_text(points)

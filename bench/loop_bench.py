@@ -56,9 +56,10 @@ PRESETS_FILE = HERE / "loop_presets.txt"
 STATES_FILE = HERE / "lock_states.json"
 WARM_TRIES = 3
 
-# tank state handed from a held run to the next
-TANK_NETS = ("lp", "ln", "ivco", "ckv", "vddq", "dump")
-TANK_BLOCKS = ("vco", "coil", "vreg", "cp", "cpbuf")
+# Tank state handed from a held run to the next. The quiet rail is not handed on: each run takes
+# it from its own operating point, as it takes the bias (see tank_nodes).
+TANK_NETS = ("lp", "ln", "ivco", "ckv", "dump")
+TANK_BLOCKS = ("vco", "coil", "cp", "cpbuf")
 
 
 @dataclasses.dataclass
@@ -111,10 +112,16 @@ def divider_presets(setting):
 
 def tank_nodes(setting):
     """Nodes whose state a held run hands to the next run: the tank and its coil, the oscillator's
-    internal nodes (varactor gates, their bias, band switches, tail), the quiet rail, and the pump
-    and its buffer, which follow VCTRL's ripple.
+    internal nodes (varactor gates, their bias, band switches, tail), and the pump and its buffer,
+    which follow VCTRL's ripple.
 
     The coil's series node is left out, because the inductor is a short in the operating point.
+    The quiet rail and its regulator are left out too. The regulator's source gate rides on VDD
+    and ripples by 11.5 mV at CK2 on 1 Ohm at slow, in step with the tank, so the instant that
+    suits the tank caught it near the bottom of its ripple, and each held run of a chain started
+    it about 10 mV lower, which only its microsecond filter takes back: the ripple run then
+    followed the rail's recovery for over 1 us. Taken from each run's operating point, VDDQ moved
+    by 0.2 mV over the whole ripple run at slow (doc/failures.md, ripple bench).
     """
     if {"vco", "coil"} & setting.behavioural:
         return []

@@ -124,6 +124,21 @@ def charge_curve(setting, control):
             np.array([cycles[k]["charge"] for k in read]))
 
 
+def print_curves(setting):
+    """The charge curve at each control voltage, its slope near lock and its gain end to end."""
+    found = {control: charge_curve(setting, control) for control in CONTROLS}
+    try:
+        curves = fit.charge_curves(found, CONTROLS)
+    except ModelError as error:
+        raise BenchError(f"charge curve: {error}") from None
+    for control, offsets, charges, slope in zip(*curves):
+        tag = f"{round(control * 100):03d}"
+        print(f"curve_slope_{tag}_ua = {slope * 1e6:.2f}")
+        print(f"curve_gain_{tag}_ua = {(charges[-1] - charges[0]) / (offsets[-1] - offsets[0]) * 1e6:.2f}")
+        for offset, charge in zip(offsets, charges):
+            print(f"curve_{tag}_{curve_tag(offset)}_fc = {charge * 1e15:.3f}")
+
+
 def curve_tag(offset):
     """Nominal offset of a curve point in ps, p for REF ahead and m for FB ahead."""
     picoseconds = min((0.0,) + pump_measure.CURVE_OFFSETS, key=lambda x: abs(abs(offset) - x))
@@ -188,17 +203,13 @@ def run(setting, args):
         print(f"fundamental_{tag}_na = {abs(point['held']['fundamental']) * 1e9:.3f}")
         print(f"buffer_offset_{tag}_mv = {point['held']['dump'] * 1e3:.3f}")
 
-    found = {control: charge_curve(setting, control) for control in CONTROLS}
-    try:
-        curves = fit.charge_curves(found, CONTROLS)
-    except ModelError as error:
-        raise BenchError(f"charge curve: {error}") from None
-    for control, offsets, charges, slope in zip(*curves):
-        tag = f"{round(control * 100):03d}"
-        print(f"curve_slope_{tag}_ua = {slope * 1e6:.2f}")
-        print(f"curve_gain_{tag}_ua = {(charges[-1] - charges[0]) / (offsets[-1] - offsets[0]) * 1e6:.2f}")
-        for offset, charge in zip(offsets, charges):
-            print(f"curve_{tag}_{curve_tag(offset)}_fc = {charge * 1e15:.3f}")
+    # The charge curve describes the corner's pump; no row reads it in a mismatch sample, where
+    # it took 7.7 of each sample's 10.6 minutes, so the samples run the spur's decks alone.
+    if setting.mismatch:
+        print("note: mismatch sample, so the charge curve is not run (it is read at the corners)",
+              file=sys.stderr)
+    else:
+        print_curves(setting)
 
     code, gain, varactors = tuning(setting)
     print(f"lock_band = {code}")

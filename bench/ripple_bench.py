@@ -15,16 +15,17 @@ PARENTS = [PLL]
 
 # The loop's step from the held runs to the end, as in the loop run. VQC_RIPPLE_STEPS=100 runs
 # the same bench at twice the steps: at typ it read sij_ps 6.716 and quiet_ps 0.137 there against
-# 7.157 and 0.182 at 50 steps, in 42 minutes against 26.
+# 7.157 and 0.182 at 50 steps, in 42 minutes against 26 (tree of ed9f263, 1.2 us of settling).
 STEPS = int(os.environ.get("VQC_RIPPLE_STEPS", "50"))
 RIPPLE_STEP = 1 / (STEPS * 2.4e9)
 
 # The whole deck starts 0.1 to 0.45 MHz off its held run, and after 0.2 us of settling the
 # loop still pulled that in at 35 to 54 ppm over the quiet window, so the windows come later.
-# VQC_RIPPLE_SETTLE_US sets another settling time: at slow 2.0 us read quiet_ps 1.473 at
-# -14.6 ppm in 41 minutes of main run and 3.0 us read 0.833 at -7.5 ppm in 57, the loop still
-# drifting there, against 1.983 at 1.2 us (doc/failures.md, ripple bench).
-SETTLE = float(os.environ.get("VQC_RIPPLE_SETTLE_US", "1.2")) * 1e-6
+# With the quiet rail taken from each held run's operating point and the REF edges kept to 1 fs,
+# runs with 1.2 us of settling read the quiet window started at 0.6 us at 0.137 / 0.198 /
+# 0.138 ps at typ / slow / fast, and every start from 0.6 to 1.2 us within 0.214 / 0.198 /
+# 0.341 ps (doc/failures.md, ripple bench). VQC_RIPPLE_SETTLE_US sets another settling time.
+SETTLE = float(os.environ.get("VQC_RIPPLE_SETTLE_US", "0.6")) * 1e-6
 QUIET = 100e-9
 RIPPLE_PP = 20e-3
 SUPPLY_RESISTANCE = 1.0

@@ -78,3 +78,27 @@ def test_flat_clkout_with_the_splitter_from_its_schematic(signoff_env):
     setting = Setting(arguments(schematic=["splitter"]), ["clkout", "splitter"], [])
     assert setting.flat_clkout
     assert ".subckt splitter" in setting.cells
+
+
+def header_env(tmp_path, monkeypatch, header):
+    path = tmp_path / "mismatch_header.spice"
+    path.write_text(header)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+
+
+def test_a_corner_header_is_no_mismatch_sample(signoff_env, tmp_path, monkeypatch):
+    header_env(tmp_path, monkeypatch, "* typ\n.lib /kit/cornerMOSlv.lib mos_tt\n"
+                                      ".lib /kit/cornerRES.lib res_typ\n.option seed=1\n")
+    assert not Setting(arguments(), ["clkout"], []).mismatch
+
+
+def test_a_mismatch_section_makes_a_sample(signoff_env, tmp_path, monkeypatch):
+    header_env(tmp_path, monkeypatch, "* typ sample 3\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+                                      ".lib /kit/cornerRES.lib res_typ\n")
+    assert Setting(arguments(), ["clkout"], []).mismatch
+
+
+def test_mismatch_in_a_comment_or_a_path_is_no_sample(signoff_env, tmp_path, monkeypatch):
+    header_env(tmp_path, monkeypatch, "* typ, no _mismatch here\n"
+                                      ".lib /kit_mismatch/cornerMOSlv.lib mos_tt\n")
+    assert not Setting(arguments(), ["clkout"], []).mismatch
