@@ -411,7 +411,11 @@ is now a run or a row that CI judges.
        so the floor hid a pull-in of 35 to 54 ppm that the ripple window then
        counted.
      - wrong supply_jitter and floor
-     - The ripple run settles 1.2 us at the loop's step and reads the quiet
-       window against the ideal clock, as supply_jitter.
-     - Row ``supply_jitter_floor`` against the ideal clock (met at typ and
-       fast, open at slow on ``signoff/pending``).
+     - The ripple run reads the quiet window against the ideal clock, as
+       supply_jitter, after 0.6 us of settling at the loop's step. Its held
+       runs take the quiet rail from each run's own operating point, since
+       handing on its source gate at the tank's instant left the rail
+       recovering for over 1 us at slow, and the REF source keeps its edges
+       to 1 fs past 1 us.
+     - Row ``supply_jitter_floor`` against the ideal clock at typ, slow and
+       fast; ``tests/test_tank_nodes.py`` and ``tests/test_pwl.py``.

@@ -82,7 +82,7 @@ def lock(spec, out):
 
 def cold_start(spec, out):
     folder = spec / "model" / "typ"
-    trace = folder / "cold_100" / "cold_start_given_trace.csv"
+    trace = folder / "logic_fitted" / "figures" / "cold_start_100_trace.csv"
     if not trace.is_file():
         raise SystemExit(f"no cold start trace at {trace}")
     rows = np.genfromtxt(trace, delimiter=",", names=True)

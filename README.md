@@ -21,16 +21,16 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
 
 ## Results
 
-Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit 6587f88 with an empty HOME (`.ci/run`, exit 0; run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs, with the pump's measured charge curve in place of its DC current. The verdict was SIGNOFF OPEN: 51 of the spec check's 61 items passed, and the ten open rows are all on `signoff/pending`: the eight rows of the fractional mode, which is not built yet, supply_jitter_floor at slow (below) and VHIGH's offset under mismatch, where one of ten samples gave no trip point. The three planted faults (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block). `doc/datasheet.md` gives every row at every corner from the same run.
+Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit 249172b with an empty HOME (`.ci/run`, no error in its log; run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs, with the pump's measured charge curve in place of its DC current. The verdict was SIGNOFF OPEN: 52 of the spec check's 61 items passed, and the nine open rows are all on `signoff/pending`: the eight rows of the fractional mode, which is not built yet, and VHIGH's offset under mismatch, where one of ten samples gave no trip point. The three planted faults (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block). `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Source | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 1.97 | 3.33 | 2.46 | | | met |
+| lock_typical, lock_corners: REF to FB at the PFD's flops over the last 20 cycles (ps) | schematic and extracted clkout, loop | at most 25 | 2.00 | 1.28 | 2.44 | | | met |
 | lock_count: core-clock cycles off 120 | schematic and extracted clkout, loop | 0 | 0 | 0 | 0 | | | met |
-| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 0.55 | 7.58 | 7.89 | | | met |
+| model_agreement: model against the loop run (%) | model, and schematic with extracted clkout, loop | at most 20 | 0.85 | 4.72 | 7.91 | | | met |
 | power in lock, 1 pF load included (mW) | schematic and extracted clkout, loop | at most 36 | 12.49 | | | | | met |
-| supply_jitter: 20 mV at 20 MHz on VDD, against the ideal clock (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 7.157 | 9.101 | 6.982 | | | met (stretch 6: missed) |
-| supply_jitter_floor: the quiet 100 ns before the ripple, against the ideal clock (ps) | schematic and extracted clkout, ripple | at most 1 | 0.182 | 1.983 | 0.888 | | | unmet at slow, open |
+| supply_jitter: 20 mV at 20 MHz on VDD, against the ideal clock (ps peak to peak) | schematic and extracted clkout, ripple | at most 12 | 7.110 | 7.744 | 6.652 | | | met (stretch 6: missed) |
+| supply_jitter_floor: the quiet 100 ns before the ripple, against the ideal clock (ps) | schematic and extracted clkout, ripple | at most 1 | 0.137 | 0.198 | 0.138 | | | met |
 | vco_low: lowest tank frequency (GHz) | schematic (splitter as the TSPC's load), vco | at most 2.34 | 2.233 | 2.168 | 2.294 | 2.243 | 2.231 | met |
 | vco_high: highest tank frequency (GHz) | schematic, vco | at least 2.46 | 2.578 | 2.525 | 2.621 | 2.602 | 2.573 | met |
 | band_overlap: least overlap of adjacent bands (%) | schematic, vco | at least 30 | 65.3 | 63.4 | 64.0 | 68.2 | 63.9 | met |
@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on
 | vwin_high_offset_mismatch (own row): 10 seeds at typ (mV) | schematic, vwin | -15 to 15 | sample 5 gave no trip point | | | | | unmet, open |
 | startup_ready (own rows): ready after EN, and at slow and -40 C (us) | schematic and extracted clkout, startup | at most 3.06 | 2.05 | 2.51, 2.39 at -40 C | 1.63 | 2.04 | 2.27 | met |
 
-The quiet window is read against the ideal clock (the reference's period over six, its mean alone removed), after 1.2 us of settling from REF and FB in step. At typ the loop has settled (drift +0.65 ppm) and at fast nearly (+8.1 ppm), but at slow it still moves at -19.7 ppm, so the window carries 1.98 ps. Three attempts at slow, recorded in `doc/failures.md` (ripple bench), did not bring it under 1 ps: with 2.0 us of settling it read 1.47 ps, and with 3.0 us 0.83 ps, but 0.58 to 1.33 ps for window starts from 2.4 to 3.0 us, because the REF-to-FB gap keeps falling at a steady rate for over 1.5 us. Something moves the tank at constant VCTRL at slow with a time constant of several microseconds, and that node is not found yet. The row stays open with 1.2 us in the bench.
+The quiet window is read against the ideal clock (the reference's period over six, its mean alone removed), after 0.6 us of settling from REF and FB in step; the loop drifts by -0.12 / +0.43 / -0.32 ppm over it at typ / slow / fast. In earlier runs the floor read 1.98 ps at slow after 1.2 us, with the loop following a relaxation of several microseconds. It was the bench's start, not the loop: the held runs handed the quiet rail's source gate on at an instant near the bottom of its ripple at CK2, so each run of the chain started it lower, and the REF source's edges lost their tenths of a picosecond past 1 us. The held runs now take the rail from each run's own operating point and the source keeps 1 fs (`doc/failures.md`, ripple bench).
 
 Further figures of the same run:
 
@@ -79,9 +79,9 @@ Further figures of the same run:
 | loop bench wall time in CI, with every other bench beside it (min) | 37.7 | 37.9 | 39.3 | | |
 | ripple bench wall time in CI, likewise (min) | 39.9 | 43.3 | 45.6 | | |
 
-The loop run starts from a 250 ps error at the pins, and over its last 20 reference cycles REF and FB stand within 3.4 ps of each other at the PFD's flops at every corner. The pump's switches reach VCTRL through a 1 kOhm, 0.2 pF low-pass, because the varactors leave about 57 mV of ripple at twice the tank frequency on VCTRL, and its phase at the pump's edges otherwise shifted the net charge by up to 0.6 fC a cycle, a static offset of 18 ps (`doc/failures.md`, static phase offset). With the pump's measured charge curve in the model, its replay of the same start follows the loop within 0.55% at typ, 7.58% at slow and 7.89% at fast (15.98% at fast with the DC current, in the CI run of f338f73). The pump delivers 7 to 30% less charge per unit of phase than its DC current; `doc/failures.md` (charge pump) traces part of it to the charge that the switch pairs' common nodes take during a pulse and return to DUMP after it. The bandwidth at 100 MHz stays at 1.24 MHz at fast and 1.25 MHz at skew_fs with that loss, above the 1 MHz floor. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ in an earlier state (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
+The loop run starts from a 250 ps error at the pins, and over its last 20 reference cycles REF and FB stand within 2.5 ps of each other at the PFD's flops at every corner. The pump's switches reach VCTRL through a 1 kOhm, 0.2 pF low-pass, because the varactors leave about 57 mV of ripple at twice the tank frequency on VCTRL, and its phase at the pump's edges otherwise shifted the net charge by up to 0.6 fC a cycle, a static offset of 18 ps (`doc/failures.md`, static phase offset). With the pump's measured charge curve in the model, its replay of the same start follows the loop within 0.85% at typ, 4.72% at slow and 7.91% at fast (15.98% at fast with the DC current, in the CI run of f338f73). The pump delivers 7 to 30% less charge per unit of phase than its DC current; `doc/failures.md` (charge pump) traces part of it to the charge that the switch pairs' common nodes take during a pulse and return to DUMP after it. The bandwidth at 100 MHz stays at 1.24 MHz at fast and 1.25 MHz at skew_fs with that loss, above the 1 MHz floor. With 20 mV at 2 MHz instead of 20 MHz, near the loop bandwidth, `make ripple-2mhz` read 47.6 ps peak to peak at typ in an earlier state (schematic, outside CI), because the varactor bias follows VDD at DC; no row covers that frequency. Random jitter is an estimate from device noise and simulated sensitivities (the jitter bench), and the noiseless runs above say nothing about it.
 
-The run took 125.3 minutes of wall time on 8 cores and 840 CPU-minutes of user time (`signoff/pending`, ci_time).
+The run took 101.1 minutes of wall time on 8 cores and 651 CPU-minutes of user time (`signoff/pending`, ci_time).
 
 ## Getting started
 

@@ -175,6 +175,7 @@ The TSPC's QB falls one stage after the clock's rising edge and rises two stages
 - **After 1.2 us of settling the quiet window met 1 ps against the ideal clock at typ and fast but not at slow** (signoff sim of the ripple bench at the loop's step on the tree of ed9f263, schematic with the extracted clkout, folders `build/try/ripple_CORNER`). It read 0.182 / 1.983 / 0.888 ps at typ / slow / fast with drifts of +0.65 / -19.7 / +8.1 ppm, and sij_ps 7.157 / 9.101 / 6.982 ps, in 25.9 / 27.6 / 28.1 minutes of wall time with two runs side by side. At typ the REF-to-FB gap at the pins reaches its static 13.7 ps by 0.4 us and stays there, and at fast it peaks at 12.1 ps near 0.5 us and is still falling by about 0.7 ps every 100 ns at 1.2 us. At slow the tank rises from 105 kHz low to 233 kHz high by 0.3 us and is still 45 kHz low at 1.2 us, while the gap swings from +6 to -29 ps and is coming back at about 2 ps every 100 ns, so the loop follows something that moves by itself for over 1 us rather than only pulling in the start's offset. The slow corner's held runs show it. The first secant step (0.600 to 0.568 V) is followed by a rise of 64 kHz over the next 40 ns, and each later small step gives back about half of its own effect within 40 ns, the creep of VDDQ that the held-run code already names. So the loop starts on the tail of the presets' own steps. A second run at slow closed its held runs in once more from a run from rest at the hold found, to 0.05 MHz (tree of d1b6599, folder `build/try/ripple_slow_trim`). It needed seven more held runs, the last still drifting by 0.011 MHz in 20 ns, and it read quiet_ps 1.903 ps at -18.8 ppm and sij_ps 9.536 ps (start offset -0.42 MHz) in 37.6 minutes, so the relaxation does not come from the first large step alone. The second close-in is therefore taken out of the bench again. The same bench at 100 steps a cycle (`VQC_RIPPLE_STEPS=100`, folder `build/try/ripple_typ_100`) read sij_ps 6.716 and quiet_ps 0.137 ps at typ against 7.157 and 0.182 ps at 50 steps, 0.44 ps apart, in 42.3 minutes of wall time.
 - **At slow, 2.0 us of settling still left the quiet window at 1.47 ps against the ideal clock** (the third attempt at the row at slow, signoff sim of the ripple bench with `VQC_RIPPLE_SETTLE_US=2.0` on the tree of a8c57c2, schematic with the extracted clkout, folder `build/try/ripple_slow_2p0us`). It read quiet_ps 1.473 ps at -14.56 ppm, quiet_line_ps 0.179 ps and sij_ps 8.745 ps, with the same band 4, preset 0.576 V and start offset -0.45 MHz as at 1.2 us, in 41 minutes of main run after 9 minutes of presets. A run beside it at 3.0 us (folder `build/try/ripple_slow_3p0us`, 57 minutes of main run) read 0.833 ps at -7.46 ppm and sij_ps 7.822 ps. Read from its waves with the quiet window started every 0.1 us, the drift stays between -11 and -26 ppm from 1.0 to 2.3 us while the largest REF-to-FB gap falls at a steady 1.5 to 2 ps every 100 ns from 28.9 ps at 0.9 us to 3.5 ps at 2.4 us, and from 2.4 to 3.0 us the window reads 0.58 to 1.33 ps (1.325 ps at 2.7 us), so the loop is still moving at 3 us and 3.0 us meets the row only at some starts. A phase error that falls at a steady rate for 1.5 us means that VCTRL is still ramping to hold the tank against something that moves it at constant VCTRL with a time constant of several microseconds; the held runs' give-back after each step (the creep of VDDQ, above) is the likeliest, and none of the saved vectors (REF, FB, CLKOUT, CKV) shows which node it is. The bench keeps 1.2 us, the row stays open after its three attempts with its best figure, and the next step is a run that saves VDDQ, the varactor gates and VCTRL at slow to find the slow node and shorten it at its source.
 - **The slow node at slow is the quiet rail, started above its settled level.** The same ripple run at slow with VDDQ, the reference filter's node vref, VCTRL, C1's top plate, the varactor gate bias VGP and IVCO saved as well (tree of ebf761d with only the saved vectors added, outside CI, folder `build/try/ripple_slow_nodes`) read the same quiet_ps 1.983 ps and sij_ps 9.101 ps as CI. Averaged over 50 ns every 100 ns, VDDQ falls from 1.0266 V at the start to 1.0173 V at 1.2 us and 1.0170 V at 1.3 us, by 1.45 mV in the first 100 ns and still 0.28 mV in the last, about 13% less each 100 ns over the 1.3 us saved (a time constant near 0.7 us there; the reference filter's own 200 kOhm and 14.7 pF are near 3 us, so a longer tail may follow). vref falls from 0.5955 to 0.5912 V in the same way, and VGP follows VDDQ within 0.1 mV. The held runs' state has vref at 0.5956 V where the replica that feeds it through the filter's 200 kOhm sits at 0.5735 V, because their 250 ns run from rest and 60 ns held runs are far shorter than the rail's settling. With the rail's pushing of -172 MHz/V the 9.3 mV fall to 1.2 us lifts the tank by about 1.6 MHz, and the loop holds it by moving VCTRL from 0.5765 to 0.5693 V and C1 from 0.5760 to 0.5723 V over the same 1.2 us, so C1 is still moving when the quiet window opens. In the product the quiet rail has settled well before release (the start-up wait and the search take 16 us), so this drift belongs to the bench's start, not to the loop. The mend is at that start: the held runs should begin with VDDQ and vref settled, for example from a run of the bias and the quiet rail alone long enough to settle them at the corner, and the creep after each held step should then go as well. That needs the ripple and loop benches again at every corner.
+- **The quiet rail was not above its level: the held runs handed its source gate on at the wrong instant, and the REF source lost resolution past 1 us.** The held runs' own waves at slow (tree of a8c57c2, folder `build/try/ripple_slow_3p0us`) show the regulator's source gate rippling by 11.5 mV at CK2 (1.2 GHz) on 1 Ohm, in step with the tank, with VDDQ rippling by only 2.5 mV. The state was taken at the last peak of the coil current, which caught the gate near the bottom of its ripple, so each held run of a chain started it lower (0.7383, 0.7274, 0.7179, 0.7092 V at the starts of the second to fifth runs), and only the gate's microsecond filter takes that back. Through IREG that raised the replica's bias and pulled the replica from 0.596 to 0.575 V, which is the 0.5735 V found above, and the main run then followed the rail's recovery. Two mends were tried on the same corner (signoff sim of the ripple bench at slow, schematic with the extracted clkout, 1.2 us of settling). Handing the quiet rail's nodes on as their means over the last 20 ns read quiet_ps 0.254 ps at -0.92 ppm and sij_ps 7.853 ps, but the source gate still fell 0.9 mV a held run and the REF-to-FB gap was still moving at 1.2 us (folder `build/try/ripple_slow_mean`). Leaving the quiet rail and its regulator out of the handed state, so that each run takes them from its own operating point as it takes the bias, moved VDDQ by 0.2 mV and C1 by 0.05 mV over the whole 1.3 us, and the gap stood at 4.9 ps from 0.4 us on, but the run read 0.973 ps at +8.7 ppm (folder `build/try/ripple_slow_B` of a copy of the tree with VDDQ, vref, VCTRL, C1, VGP, IVCO and the source gate saved). Its gap stepped by 0.41 ps in one cycle at exactly 1.000 us: the REF source's PWL times had seven significant digits, so past 1 us its edges were rounded to 1 ps instead of 0.1 ps, and the loop followed that phase step into the quiet window. The times now have ten digits (`bench/common.py`, `tests/test_pwl.py`), and the held runs leave the rail out (`bench/loop_bench.py`, `tests/test_tank_nodes.py`). With both, the ripple bench read quiet_ps 0.214 / 0.184 / 0.118 ps at typ / slow / fast with drifts of +0.94 / +0.25 / +0.43 ppm and sij_ps 7.266 / 7.798 / 6.616 ps (tree of f864143 with these changes, folders `build/try/ripple_CORNER_B`). Read from the same waves, the quiet window started at 0.6 us reads 0.137 / 0.198 / 0.138 ps and every start from 0.6 to 1.2 us within 0.214 / 0.198 / 0.341 ps, so the bench now settles 0.6 us and its main run is 0.8 us long instead of 1.4 us. The lock-states table was written again for the loop bench, whose stored rows held the rail's nodes (`make lock-states`).
 
 ## Lock detector
 
@@ -201,6 +202,8 @@ The CI run of f338f73 took 473 CPU-minutes and 73.5 minutes of wall time. With t
 The loop and ripple benches spent 10 to 14 minutes a corner on their presets before the main run: the band search, a 250 ns run of the whole deck from rest and two to five 60 ns held runs. The loop bench now starts the held runs from the lock state that an earlier run at the same corner and step ended on (`bench/lock_states.json`, written by `make lock-states`), where the search picks the same band, and one held run then lands within 0.1 MHz. At typ the loop read 1.87 ps and model_error_pct 5.79% (1.88 ps and 5.75% from rest), The ripple bench from a stored state read 7.19 ps at typ against 7.06 ps, in 654 s of user time against 1417 s of wall time in the CI run of dee21e5. In the CI run of 6be7e7f, though, it read 12.58 ps and a floor of 1.08 ps at slow (limits 12 and 1) against 11.01 and 0.91 ps from rest, with its held run 0.08 MHz below target instead of 0.06 MHz above, because both windows still carry the loop's pull-in. So the ripple bench starts from rest again, and the CI run took 482 CPU-minutes, with two crossing runs of the stress bench beside it. The vco bench's band runs went from 50 and 50 ns to 45 and 40 ns, which keeps every band end within 0.2 MHz at typ and slow. At 40 and 35 ns the overlap moved by 0.3 points and at 30 ns the band ends by up to 1 MHz, so this saves only about a minute a corner. The model's pump deck gained a read cycle for its settling check, about 8 s a fit.
 
 - **The CI run of 6587f88 took 125.3 minutes and 840 CPU-minutes, past the 120 minutes of CI even on this machine** (clean clone, empty HOME, exit 0), against 79.6 minutes and 499 CPU-minutes for 9878161. The benches' wall times add to 803 minutes: pump 168, ripple 129, loop 115, model 73 and its planted fault lpf_c1_one_plate 55, vco 66, drift 58, duty 25 and the drawn block's 11, vwin 30, ldet 22 and its fault 18, jitter 17. The growth comes from three runs added by the loop-as-built work. The pump bench's three charge-curve runs (0.40, 0.60 and 0.80 V, out to 300 ps of each sign) run in each of its ten mismatch samples as well as at the five corners, and take about 7.7 of the 10.6 minutes of a sample's run (typ sample 1), where the samples judge only the in-phase net charge of reference_spur_mismatch. The ripple bench's 1.2 us of settling makes it 40 to 46 minutes a corner beside the other benches. The drift bench's ten runs at the temperature ends take 58 minutes. No cut was made in this run. The first to try is the charge curve at the corners only, about 77 minutes of bench time; the split of the model bench, which would let lpf_c1_one_plate rerun only the fit, needs a change of the lock, which names the rows it judges by the model bench's figures.
+- **The first two cuts.** The pump bench now runs its charge curve at the five corners only, where the model bench's and the record's curves are read; in a mismatch sample it runs the in-phase net charge and the spur's decks alone (`Setting.mismatch` reads the kit's mismatch sections in the header). Beside the typ corner's 496 s, a sample took 138 s instead of about 640 s (signoff sim of the pump bench at typ with two samples, folder `build/try/pump_typ_s2`). The ripple bench settles 0.6 us instead of 1.2 us once its start was mended (ripple bench, above), and its held runs close in two or three runs instead of five. The bench time-outs (`minutes`) were raised to at least twice the longest run of 6587f88's CI for the model, pump, jitter and vco benches, and the ripple bench's lowered to 60.
+- **With both cuts the CI run of 249172b took 101.1 minutes and 651 CPU-minutes** (clean clone, empty HOME), against 125.3 and 840 for 6587f88. The benches' wall times add to 615 minutes: loop 90, pump 84 (the ten samples 29 of it), model 70 and lpf_c1_one_plate 54, ripple 62, drift 58, vco 52. It is still above the 499 CPU-minutes of 9878161, whose benches gave loop 100, ripple 81, model with its fault 82 and vco 60: the drift bench (58) is new, and the model bench with its fault grew by 42 minutes with the cold starts and the charge curves. The next cut is the model bench's split, which waits for a change of the lock.
 
 ## Static phase offset after the divider-chain and detector changes
 
