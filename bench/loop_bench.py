@@ -39,7 +39,8 @@ HELD_WINDOW = 20e-9
 PRESET_TOLERANCE = 0.1e6
 HELD_TRIES = 8
 # Closer steps than this leave the secant to the drift of the chained held runs, which at
-# slow still moves the tank by 0.3 MHz after 250 ns, so the planned gain stands in.
+# slow moved the tank by 0.3 MHz after 250 ns while the runs still handed the quiet rail on
+# (see tank_nodes), so the planned gain stands in.
 SECANT_STEP = 10e-3
 
 # start offset read over the tank cycles just before the first REF edge
@@ -256,8 +257,9 @@ def close_in(setting, code, start, step, name, supply_resistance, tries):
                 raise BenchError(f"the tank does not tune upwards in band {code}: {secant:.3e} Hz/V")
             gain = min(max(secant, GAIN_GUESS / 2), 2 * GAIN_GUESS)
         elif len(points) > 1 and under_delivered(points[-2], points[-1], target):
-            # At slow VDDQ creeps up by 1 to 2 mV from one chained run to the next, and the
-            # pushing takes back most of a small step, so the steps are doubled.
+            # At slow VDDQ crept by 1 to 2 mV from one chained run to the next while the runs
+            # handed the quiet rail on (see tank_nodes), and the pushing took back most of a
+            # small step, so the steps are doubled.
             gain = GAIN_GUESS / 2
         hold = point.hold + (target - point.frequency) / gain
         if not 0.3 < hold < 0.9:
