@@ -13,13 +13,14 @@ from model.loop import ModelError  # noqa: E402
 CELLS = ["pfd"]
 PARENTS = []
 
-STEP = 2e-12
+STEP = 10e-12
 FIRST_EDGE = 5e-9
 
 # REF ahead of FB by this much in each read cycle; negative means FB leads
 LDET_CASES = {"lag": -2e-9, "locked": 0.0, "lead": 2e-9}
 LDET_CYCLES = 4
-# Offsets on the 2 ps step grid, beyond the 50 ps limit so that a wide threshold still switches
+# Offsets reach past the 50 ps limit so that a wide threshold still switches. The sources'
+# corners are breakpoints, so the 10 ps step still places every edge exactly
 THRESHOLD_OFFSETS = (10e-12, 16e-12, 22e-12, 28e-12, 34e-12, 40e-12, 46e-12, 52e-12, 58e-12)
 
 

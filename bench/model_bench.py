@@ -41,7 +41,7 @@ PUMP_CONTROLS = (0.40, 0.60, 0.80)
 # there, so the model takes the currents at these points and at VDD too.
 COMPLIANCE_CONTROLS = (0.0, 0.15, 1.05)
 DETECTOR_STEP = 2e-12
-SWEEP_STEP = 2.5e-12
+SWEEP_STEP = 10e-12
 # The clock buffers' supply goes through a small resistor. Tied straight to its source, the
 # PFD-only sweep stopped on clock edges with a time step too small on that source's branch.
 BENCH_RESISTANCE = 0.1
