@@ -1,4 +1,4 @@
-"""Tank drift with temperature and the window comparator, for the edge-by-edge loop."""
+"""Tank drift with temperature, for the edge-by-edge loop."""
 import dataclasses
 import math
 from dataclasses import dataclass
@@ -37,15 +37,16 @@ class Ramp:
         return self.total * min(max((time - self.start) / self.duration, 0.0), 1.0)
 
 
-def window(params, vctrl):
-    """The comparator's outputs for VCTRL sampled on a REF edge: below VLO, above VHI."""
-    if not math.isfinite(vctrl):
-        raise ModelError("VCTRL is not a number")
-    return vctrl < params.vlo, vctrl > params.vhi
+@dataclass
+class RoundTrip(Ramp):
+    """Tank offset out by total over duration from start, and back to 0 over as long again."""
+
+    def offset(self, time):
+        return super().offset(time) - super().offset(time - self.duration)
 
 
 class TankDrift:
-    """Moves a loop's tank along a ramp and reads its window comparator, once a REF cycle.
+    """Moves a loop's tank along a ramp, once a REF cycle.
 
     The loop's parameters are replaced by drifting ones with no offset, so the loop runs as
     before until a ramp is set.
@@ -61,8 +62,6 @@ class TankDrift:
         return self.loop.params.tank_offset
 
     def before_edge(self):
-        """Comparator outputs for VCTRL at the coming REF edge, and the tank's offset from it on."""
-        flags = window(self.loop.params, self.loop.vctrl)
+        """Sets the tank's offset from the coming REF edge on."""
         if self.ramp is not None:
             self.loop.params.tank_offset = self.ramp.offset(self.loop.next_ref)
-        return flags

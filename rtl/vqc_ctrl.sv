@@ -3,7 +3,8 @@
 // for the bias, and then find the bank code by counting CNT against REF, MSB first, and compare
 // the two bands that bracket the target and keep the closer one. An end band short of the target at VMID is counted again at
 // the lock-range end before the loop is released, and the released loop is watched through LDET
-// and the same counter.
+// and the same counter. The band changes only while HOLD is high, so a write of the band
+// override or its enable while the loop runs holds the loop again and releases it as after a search.
 `timescale 1ns / 1ps
 
 module vqc_ctrl #(
@@ -15,8 +16,6 @@ module vqc_ctrl #(
     input  logic       clk_cnt,
     input  logic       rst_n,
     input  logic       ldet,
-    input  logic       vlow,
-    input  logic       vhigh,
     output logic       en,
     output logic       hold,
     output logic [1:0] vset,
@@ -48,6 +47,10 @@ module vqc_ctrl #(
   localparam int EDGE_SETTLE_CYCLES = 320;
   localparam int EDGE_FIRST_CYCLES = EDGE_SETTLE_CYCLES - LONG_WINDOW - READ_CYCLES;
 
+  // A band override applied while the loop runs is held this long before release, so that C1
+  // comes back from the old lock voltage to within 7% of VMID at the slowest hold path (1.18 us).
+  localparam int RELOCK_CYCLES = 320;
+
   // counts of CNT (REF times 3)
   localparam logic [11:0] SHORT_NOMINAL = 12'd384;
   localparam logic [11:0] LONG_NOMINAL = 12'd768;
@@ -56,9 +59,11 @@ module vqc_ctrl #(
   localparam int LOSS_FAULTS = 4;
 
   // the sequencer's timer counts the start-up wait and the preset settling
-  localparam int TIMER_BITS = $clog2(STARTUP_CYCLES > SETTLE_CYCLES ? STARTUP_CYCLES : SETTLE_CYCLES);
+  localparam int LONGEST_WAIT = STARTUP_CYCLES > RELOCK_CYCLES ? STARTUP_CYCLES : RELOCK_CYCLES;
+  localparam int TIMER_BITS = $clog2(LONGEST_WAIT > SETTLE_CYCLES ? LONGEST_WAIT : SETTLE_CYCLES);
   localparam logic [TIMER_BITS-1:0] STARTUP_LAST = TIMER_BITS'(STARTUP_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] RELOCK_LAST = TIMER_BITS'(RELOCK_CYCLES - 1);
 
   localparam logic [1:0] VSET_MID = 2'd0;
   localparam logic [1:0] VSET_LO = 2'd1;
@@ -119,9 +124,6 @@ module vqc_ctrl #(
   logic [3:0] seq_band;
   logic [11:0] last_count;
   state_t state;
-  logic recentre_step;
-  logic [3:0] recentre_band;
-  logic recentre_blank;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -146,16 +148,29 @@ module vqc_ctrl #(
       case (reg_addr)
         ADDR_CTRL:       reg_rdata <= {5'd0, ctrl_override, 1'b0, ctrl_enable};
         ADDR_BAND_OVR:   reg_rdata <= {4'd0, band_override};
-        ADDR_STATUS:     reg_rdata <= {1'b0, state, recentre_blank, search_fail, lock_lost, locked};
+        ADDR_STATUS:     reg_rdata <= {1'b0, state, 1'b0, search_fail, lock_lost, locked};
         ADDR_BAND:       reg_rdata <= {4'd0, search_band};
         ADDR_COUNT_LOW:  reg_rdata <= last_count[7:0];
         ADDR_COUNT_HIGH: reg_rdata <= {4'd0, last_count[11:8]};
         default:         reg_rdata <= 8'd0;
       endcase
 
-  // The override reaches the bank at once. The search is skipped when the
-  // override is set at the end of the start-up wait.
-  assign band = ctrl_override ? band_override : seq_band;
+  // The bank takes its code from the sequencer alone, which sets it only while HOLD is high.
+  assign band = seq_band;
+
+  // band override or its enable written, and the wait before the band it asks for is applied
+  logic override_written;
+  logic override_next;
+  logic override_change;
+  logic [TIMER_BITS-1:0] relock_last;
+
+  assign override_written = reg_we && !(reg_addr == ADDR_CTRL && reg_wdata[1])
+                            && ((reg_addr == ADDR_CTRL && reg_wdata[2] != ctrl_override)
+                                || (reg_addr == ADDR_BAND_OVR && ctrl_override));
+  assign override_next = (reg_addr == ADDR_CTRL) ? reg_wdata[2] : ctrl_override;
+  assign relock_last = override_next ? RELOCK_LAST : SETTLE_LAST;
+  assign override_change = override_written && (state == S_SEARCH || state == S_EDGE
+                           || state == S_PRESET || state == S_TRACK || state == S_LOCKED);
 
   // LDET synchroniser and history
   logic [1:0] ldet_sync;
@@ -168,31 +183,6 @@ module vqc_ctrl #(
     else ldet_sync <= {ldet_sync[0], ldet};
 
   assign ldet_fault = ldet_sync[1];
-
-  // window comparator synchronisers and band re-centring in lock
-  logic [1:0] vlow_sync;
-  logic [1:0] vhigh_sync;
-
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      vlow_sync <= 2'b00;
-      vhigh_sync <= 2'b00;
-    end else begin
-      vlow_sync <= {vlow_sync[0], vlow};
-      vhigh_sync <= {vhigh_sync[0], vhigh};
-    end
-
-  vqc_recentre recentre (
-      .clk_ref(clk_ref),
-      .rst_n(ref_rst_n),
-      .active(state == S_LOCKED && !ctrl_override),
-      .vlow(vlow_sync[1]),
-      .vhigh(vhigh_sync[1]),
-      .band(seq_band),
-      .step(recentre_step),
-      .step_band(recentre_band),
-      .blank(recentre_blank)
-  );
 
   always_comb begin
     fault_count = 5'd0;
@@ -299,6 +289,7 @@ module vqc_ctrl #(
 
   // sequencer
   logic [TIMER_BITS-1:0] seq_timer;
+  logic [TIMER_BITS-1:0] wait_last;
   logic [3:0] kept_code;
   logic [1:0] bit_index;
   logic pair_step;
@@ -334,6 +325,7 @@ module vqc_ctrl #(
       seq_band <= 4'd0;
       search_band <= 4'd0;
       seq_timer <= '0;
+      wait_last <= STARTUP_LAST;
       kept_code <= 4'd0;
       bit_index <= 2'd0;
       pair_step <= 1'b0;
@@ -352,7 +344,7 @@ module vqc_ctrl #(
 
       // lock detector inputs, live only while the PFD runs
       if (pfd_en) begin
-        fault_history <= recentre_blank ? 16'd0 : {fault_history[14:0], ldet_fault};
+        fault_history <= {fault_history[14:0], ldet_fault};
         if (ldet_fault) clean_count <= 7'd0;
         else if (clean_count != 7'(CLEAN_CYCLES)) clean_count <= clean_count + 7'd1;
       end else begin
@@ -372,6 +364,7 @@ module vqc_ctrl #(
       end else if (restart) begin
         state <= S_WAIT;
         seq_timer <= '0;
+        wait_last <= STARTUP_LAST;
         en <= 1'b1;
         hold <= 1'b1;
         vset <= VSET_MID;
@@ -379,6 +372,16 @@ module vqc_ctrl #(
         locked <= 1'b0;
         lock_lost <= 1'b0;
         search_fail <= 1'b0;
+      end else if (override_change) begin
+        // Hold first and apply the band at the end of the wait. An override comes back at
+        // VMID after RELOCK_CYCLES, and without it the search runs again at once.
+        state <= S_WAIT;
+        seq_timer <= '0;
+        wait_last <= relock_last;
+        hold <= 1'b1;
+        vset <= VSET_MID;
+        pfd_en <= 1'b0;
+        locked <= 1'b0;
       end else
         case (state)
           // HOLD rises with en, because C1 takes about 3 us to charge from 0 V through the
@@ -386,17 +389,24 @@ module vqc_ctrl #(
           S_OFF: begin
             state <= S_WAIT;
             seq_timer <= '0;
+            wait_last <= STARTUP_LAST;
             en <= 1'b1;
             hold <= 1'b1;
             vset <= VSET_MID;
           end
 
-          // bias and oscillator start-up
+          // bias and oscillator start-up, or C1 back towards VMID after a band override
+          // A write during the wait starts it again, so that its end reads the new setting,
+          // and the start-up wait keeps its length.
           S_WAIT:
-            if (seq_timer == STARTUP_LAST) begin
+            if (override_written) begin
+              seq_timer <= '0;
+              if (wait_last != STARTUP_LAST) wait_last <= relock_last;
+            end else if (seq_timer == wait_last) begin
               if (ctrl_override) begin
                 state <= S_PRESET;
                 seq_timer <= '0;
+                seq_band <= band_override;
               end else begin
                 state <= S_SEARCH;
                 kept_code <= 4'd0;
@@ -447,7 +457,8 @@ module vqc_ctrl #(
                 search_band <= chosen;
                 // Band 15 can only be the pair's first count, which fell below nominal, so it
                 // reaches the target from VMID. Band 0 can only be the second, and is counted
-                // at VHI only when it fell below nominal too.
+                // at VHI only when it fell below nominal too. The chosen band may be the one
+                // counted first, so release waits in S_PRESET with the band already applied.
                 if (chosen == 4'd0 && meas_count < LONG_NOMINAL) begin
                   state <= S_EDGE;
                   vset <= VSET_HI;
@@ -456,17 +467,8 @@ module vqc_ctrl #(
                   meas_request_long <= 1'b1;
                   meas_request_settle <= 1'b1;
                 end else begin
-                  // HOLD falls on the edge that enables the PFD. The feedback divider restarts
-                  // as HOLD falls, so the PFD first compares the next REF edge with an FB edge
-                  // a fraction of a period from it.
-                  state <= S_TRACK;
-                  hold <= 1'b0;
-                  pfd_en <= 1'b1;
-                  skip_window <= 1'b1;
-                  window_good <= 1'b0;
-                  meas_request <= 1'b1;
-                  meas_request_long <= 1'b0;
-                  meas_request_settle <= 1'b0;
+                  state <= S_PRESET;
+                  seq_timer <= '0;
                 end
               end
             end
@@ -490,7 +492,9 @@ module vqc_ctrl #(
               end
             end
 
-          // back to VMID before release, HOLD and the PFD as above
+          // Back to VMID before release. HOLD falls on the edge that enables the PFD. The
+          // feedback divider restarts as HOLD falls, so the PFD first compares the next REF
+          // edge with an FB edge a fraction of a period from it.
           S_PRESET:
             if (seq_timer == SETTLE_LAST) begin
               state <= S_TRACK;
@@ -525,12 +529,8 @@ module vqc_ctrl #(
               meas_request_long <= 1'b0;
               meas_request_settle <= 1'b0;
             end
-            if (recentre_step) begin
-              seq_band <= recentre_band;
-              search_band <= recentre_band;
-            end
-            if (!recentre_blank && (fault_count >= 5'(LOSS_FAULTS)
-                || (meas_done && distance(meas_count, SHORT_NOMINAL) >= LOSS_ERROR))) begin
+            if (fault_count >= 5'(LOSS_FAULTS)
+                || (meas_done && distance(meas_count, SHORT_NOMINAL) >= LOSS_ERROR)) begin
               state <= S_TRACK;
               locked <= 1'b0;
               lock_lost <= 1'b1;

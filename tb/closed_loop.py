@@ -11,6 +11,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+sys.path.insert(1, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 
 from model.loop import Loop, LoopParameters  # noqa: E402
 from model.drift import TankDrift  # noqa: E402
@@ -64,7 +65,7 @@ def to_ps(seconds):
 
 
 class Record:
-    __slots__ = ("ref_time", "error", "vctrl", "ldet", "en", "hold", "vset", "band", "pfd_en",
+    __slots__ = ("ref_time", "error", "vctrl", "ldet", "cnt_edges", "en", "hold", "vset", "band", "pfd_en",
                  "locked", "lock_lost", "search_fail")
 
 
@@ -122,7 +123,7 @@ class ClosedLoop:
     async def start(self):
         dut = self.dut
         for name, value in (("clk_ref", 0), ("clk_cnt", 0), ("ldet", 0), ("rst_n", 0),
-                            ("reg_we", 0), ("reg_addr", 0), ("reg_wdata", 0), ("vlow", 0), ("vhigh", 0)):
+                            ("reg_we", 0), ("reg_addr", 0), ("reg_wdata", 0)):
             getattr(dut, name).value = value
         await Timer(1, unit="ns")
         self.now_ps = int(get_sim_time(unit="ps"))
@@ -144,7 +145,7 @@ class ClosedLoop:
                 raise AssertionError(f"vset {last.vset} selects no preset")
             loop.vset = VSET_NAMES[last.vset]
             loop.pfd_en = bool(last.pfd_en)
-        vlow, vhigh = self.drift.before_edge()
+        self.drift.before_edge()
         cycle = loop.advance()
 
         edge = self.offset_ps + to_ps(cycle.ref_time)
@@ -153,8 +154,6 @@ class ClosedLoop:
         self._push(fall, dut.clk_ref, 0)
         ldet = cycle.ldet or len(self.records) in self.forced_ldet
         self._push(fall, dut.ldet, int(ldet))
-        self._push(fall, dut.vlow, int(vlow))
-        self._push(fall, dut.vhigh, int(vhigh))
         previous = None
         for time in cycle.cnt_edges:
             self.cnt_seen += 1
@@ -176,12 +175,16 @@ class ClosedLoop:
         record.error = cycle.error
         record.vctrl = cycle.vctrl
         record.ldet = ldet
-        for name in Record.__slots__[4:]:
+        record.cnt_edges = cycle.cnt_edges
+        for name in Record.__slots__[5:]:
             setattr(record, name, self._read(name))
         self._read("reg_rdata")
+        previous = self.records[-1] if self.records else None
         self.records.append(record)
 
         # invariants of every cycle
+        if previous and record.band != previous.band and not (previous.hold and record.hold):
+            raise AssertionError(f"band {previous.band} to {record.band} with HOLD low on either side")
         if record.pfd_en and record.hold:
             raise AssertionError("PFD enabled while HOLD is high")
         if (record.hold or record.pfd_en) and not record.en:

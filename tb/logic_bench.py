@@ -13,7 +13,7 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
-RTL = [ROOT / "rtl" / "vqc_ctrl.sv", ROOT / "rtl" / "vqc_recentre.sv"]
+RTL = [ROOT / "rtl" / "vqc_ctrl.sv"]
 NOMINAL = ROOT / "tests" / "cases" / "loop_nominal.json"
 
 # two groups of about equal run time, one simulator each
@@ -22,12 +22,12 @@ GROUPS = [
      "beyond_top_band", "beyond_bottom_band", "fifth_step_above_even_band",
      "fifth_step_above_odd_band", "fifth_step_below_top_band", "fifth_step_above_bottom_band",
      "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
-     "band_override", "band_override_cold_start", "restart"],
+     "band_override", "band_override_cold_start", "restart", "override_write_by_one",
+     "override_write_zero", "override_enable_on", "override_enable_off"],
     [f"reach_{end}_{side}{gain}" for end in ("top", "bottom") for gain in ("", "_low_gain", "_high_gain")
      for side in ("short", "beyond")]
     + [f"reach_{end}_{count}_count" for end in ("top", "bottom") for count in ("first", "second")]
-    + ["recentre_cooling", "recentre_heating", "recentre_stays_at_bottom_band",
-       "recentre_stays_at_top_band"],
+    + ["override_cooling_ramp", "temperature_ramp"],
 ]
 
 # Cases that depend on the loop, run in one simulator against the parameters given (the
@@ -40,7 +40,8 @@ FITTED = list(COLD_STARTS) + [
     "fifth_step_above_even_band", "fifth_step_above_odd_band",
     "fifth_step_below_top_band", "fifth_step_above_bottom_band",
     "dead_pump", "lock_lost_after_lock", "lock_lost_by_count", "lock_lost_ldet_threshold",
-    "band_override_cold_start", "recentre_cooling", "recentre_heating",
+    "band_override_cold_start", "override_write_by_one", "override_write_zero",
+    "override_enable_on", "override_enable_off", "override_cooling_ramp",
 ]
 
 

@@ -13,7 +13,8 @@ from closed_loop import (ADDR_BAND, ADDR_BAND_OVR, ADDR_COUNT_HIGH, ADDR_COUNT_L
                          ADDR_STATUS, CTRL_ENABLE, CTRL_OVERRIDE, CTRL_RESTART, OUTPUTS,
                          STATE_FAIL, STATE_LOCKED, VSET_NAMES, ClosedLoop, assert_close,
                          load_params, nearest_bands, scaled_gain, shifted, startup_cycles)
-from model.drift import Ramp
+from model.drift import Ramp, RoundTrip
+from temperature_ramp import DRIFT_BOUND, RAMP_TIME, core_clock_error, picked_band
 
 LOCK_LIMIT = 20e-6
 CONFIRM_CYCLES = 500
@@ -28,6 +29,9 @@ LONG_NOMINAL = 768
 EDGE_SETTLE_CYCLES = 320
 LONG_WINDOW = 256
 PRESETS = {name: code for code, name in VSET_NAMES.items()}
+
+# the core clock's error against the ideal clock over the temperature ramp (ps peak to peak)
+RAMP_ERROR_LIMIT_PS = 12
 
 # the specification's window for VCTRL from release on
 RELEASE_LOW, RELEASE_HIGH = 0.40, 0.80
@@ -433,10 +437,10 @@ async def band_override(dut):
     await bench.start()
     await bench.write(ADDR_BAND_OVR, forced)
     await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
-    start = len(bench.records)
     settled = await bench.settle_in_lock(CONFIRM_CYCLES, limit_cycles(100e6, 2 * LOCK_LIMIT))
     assert settled, "no lock in the override band"
-    assert all(r.band == forced for r in bench.records[start:]), "band left the override"
+    released = next(k for k, r in enumerate(bench.records) if r.pfd_en)
+    assert all(r.band == forced for r in bench.records[released:]), "band left the override"
     held = sum(r.hold for r in bench.records)
     assert held <= startup_cycles(dut) + 20, f"HOLD was high {held} cycles, as for a search"
     assert await bench.read(ADDR_CTRL) == CTRL_ENABLE | CTRL_OVERRIDE
@@ -462,7 +466,7 @@ async def band_override_cold_start(dut):
     enabled = next(k for k, r in enumerate(records) if r.en)
     released = next(k for k, r in enumerate(records) if r.pfd_en)
     assert all(r.hold for r in records[enabled:released]), "HOLD fell between en and release"
-    assert all(r.band == forced for r in records[enabled:]), "band left the override"
+    assert all(r.band == forced for r in records[released:]), "band left the override"
     assert_close(bench.release_vctrl(), RELEASE_LOW, RELEASE_HIGH, "VCTRL at release (V)")
     after = bench.after_release()
     assert_close(min(after), RELEASE_LOW, RELEASE_HIGH, "lowest VCTRL after release (V)")
@@ -486,116 +490,150 @@ async def restart(dut):
     assert lock_time <= LOCK_LIMIT, f"relock took {lock_time * 1e6:.2f} us"
 
 
-# re-centring in lock
+# band override while the loop runs
 
-# A ramp over 30 us already lags by 30 ps, at the LDET threshold, so the cases take 100 us.
-RAMP_TIME = 100e-6
-# a count window and its read
-WINDOW_CYCLES = 134
-WINDOW_LOW, WINDOW_HIGH = 0.40, 0.80
-
-
-def band_step(params, band):
-    """Tank frequency between band and its slower neighbour at VMID."""
-    slower = min(band + 1, 15)
-    faster = slower - 1
-    return params.frequency(faster, params.vmid) - params.frequency(slower, params.vmid)
+def second_band(params, f_ref):
+    """The band second nearest the target at VMID, which the override can still lock."""
+    target = params.n * f_ref
+    return sorted(params.bands, key=lambda b: abs(params.frequency(b, params.vmid) - target))[1]
 
 
-def past_window(params, band, vctrl, cooling):
-    """Tank offset that takes band locked at vctrl half a band step past VLO (cooling) or VHI.
+async def override_from_cold(bench, params, f_ref, forced):
+    await bench.start()
+    await bench.write(ADDR_BAND_OVR, forced)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
+    await lock_from_cold(bench, params, f_ref, bands=[forced])
 
-    From a lock at VMID this is about one and a half band steps.
+
+async def relock(bench, params, f_ref, start, bands):
+    """After a write at start: HOLD, the band applied in hold, release, and lock within the limit.
+
+    The band moving only while HOLD is high is checked on every cycle by the bench.
     """
-    edge = params.vlo if cooling else params.vhi
-    beyond = band_step(params, band) / 2
-    return params.frequency(band, vctrl) - params.frequency(band, edge) + (beyond if cooling else -beyond)
+    lock_time = await lock_from_cold(bench, params, f_ref, start, bands)
+    records = bench.records[start:]
+    held = next((k for k, r in enumerate(records) if r.hold), None)
+    assert held is not None and held <= 3, f"HOLD rose {held} cycles after the write"
+    assert not any(r.locked for r in records[held:held + 1]), "locked stayed high with HOLD"
+    released = next(k for k in range(held, len(records)) if not records[k].hold)
+    assert not any(r.locked for r in records[held:released]), "locked high in hold"
+    moves = [k for k in range(1, len(records)) if records[k].band != records[k - 1].band]
+    assert all(held < k < released for k in moves), f"band moved at cycles {moves}, hold {held} to {released}"
+    after = bench.after_release(start + released)
+    assert_close(min(after), RELEASE_LOW, RELEASE_HIGH, "lowest VCTRL after release (V)")
+    assert_close(max(after), RELEASE_LOW, RELEASE_HIGH, "highest VCTRL after release (V)")
+    print(f"relock: band {records[0].band} to {records[-1].band}, held {released - held} cycles, "
+          f"lock {lock_time * 1e6:.2f} us after the write")
+    assert lock_time <= LOCK_LIMIT, f"lock came back {lock_time * 1e6:.2f} us after the write"
 
 
-async def ramp_in_lock(bench, total, duration):
-    """Moves the tank by total (Hz) over duration, then runs the blanking and two windows more."""
-    bench.drift.ramp = Ramp(bench.loop.next_ref, duration, total)
-    settle = bench.drift_settle_cycles + 2 * WINDOW_CYCLES
-    await bench.run(limit_cycles(bench.f_ref, duration) + settle)
-
-
-async def recentre(dut, f_ref, cooling):
-    """Locks, then moves the tank half a band step past the window with the loop closed."""
+@case
+async def override_write_by_one(dut):
+    """BAND_OVR moved from the nearest band to the next one while locked in the override."""
     params = load_params()
+    nearest, other = picked_band(params, 100e6), second_band(params, 100e6)
+    bench = new_bench(dut, params, 100e6)
+    await override_from_cold(bench, params, 100e6, nearest)
+    start = len(bench.records)
+    await bench.write(ADDR_BAND_OVR, other)
+    await relock(bench, params, 100e6, start, [other])
+
+
+@case
+async def override_write_zero(dut):
+    """BAND_OVR written to 0, its reset value, while locked in band 1, the target between the two."""
+    params = load_params()
+    f_ref = (params.frequency(0, params.vmid) + params.frequency(1, params.vmid)) / 2 / params.n
     bench = new_bench(dut, params, f_ref)
-    bench.drift_settle_cycles = int(dut.recentre.SETTLE_CYCLES.value)
+    await override_from_cold(bench, params, f_ref, 1)
+    start = len(bench.records)
+    await bench.write(ADDR_BAND_OVR, 0)
+    await relock(bench, params, f_ref, start, [0])
+    assert await bench.read(ADDR_BAND_OVR) == 0
+
+
+@case
+async def override_enable_on(dut):
+    """BAND_OVR written with the override off changes nothing; setting the enable relocks."""
+    params = load_params()
+    other = second_band(params, 100e6)
+    bench = new_bench(dut, params, 100e6)
+    await enable(bench)
+    await lock_from_cold(bench, params, 100e6)
+    searched = bench.records[-1].band
+    start = len(bench.records)
+    await bench.write(ADDR_BAND_OVR, other)
+    await bench.run(200)
+    records = bench.records[start:]
+    assert all(r.locked and not r.hold and r.band == searched for r in records), \
+        "a write of BAND_OVR with the override off disturbed the loop"
+    start = len(bench.records)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_OVERRIDE)
+    await relock(bench, params, 100e6, start, [other])
+    assert await bench.read(ADDR_BAND) == searched, "BAND no longer reads the search's band"
+
+
+@case
+async def override_enable_off(dut):
+    """The override cleared while locked in it: the search runs again from hold."""
+    params = load_params()
+    bench = new_bench(dut, params, 100e6)
+    await override_from_cold(bench, params, 100e6, second_band(params, 100e6))
+    start = len(bench.records)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    await relock(bench, params, 100e6, start, nearest_bands(params, 100e6))
+    await check_registers(bench)
+
+
+# temperature in lock, the band held
+
+def drift_of(params, bench):
+    """Tank change from -40 to 125 C: the landing's gain over the drift rows' bound."""
+    last = bench.records[-1]
+    return params.gain(last.band, last.vctrl) * DRIFT_BOUND
+
+
+async def ramp_locked(bench, ramp, cycles):
+    start = len(bench.records)
+    bench.drift.ramp = ramp
+    await bench.run(cycles)
+    records = bench.records[start:]
+    assert all(r.locked for r in records), "locked fell during the ramp"
+    assert not any(r.lock_lost for r in records), "lock_lost rose during the ramp"
+    assert len({r.band for r in records}) == 1, "the band moved during the ramp"
+    return records
+
+
+@case
+async def override_cooling_ramp(dut):
+    """The override at 102.5 MHz through a cooling ramp: the tank rises by the drift bound."""
+    params = load_params()
+    f_ref = 102.5e6
+    forced = picked_band(params, f_ref)
+    bench = new_bench(dut, params, f_ref)
+    await override_from_cold(bench, params, f_ref, forced)
+    rise = drift_of(params, bench)
+    records = await ramp_locked(bench, Ramp(bench.loop.next_ref, RAMP_TIME, rise),
+                                limit_cycles(f_ref, RAMP_TIME) + 300)
+    low, high = min(r.vctrl for r in records), max(r.vctrl for r in records)
+    print(f"override_cooling_ramp: band {forced}, tank up {rise / 1e6:.2f} MHz, "
+          f"VCTRL {high:.4f} to {low:.4f} V")
+    assert_close(low, RELEASE_LOW, RELEASE_HIGH, "lowest VCTRL in the ramp (V)")
+
+
+@case
+async def temperature_ramp(dut):
+    """Search lock at 100 MHz, then -40 to 125 C and back with the band held."""
+    params = load_params()
+    f_ref = 100e6
+    bench = new_bench(dut, params, f_ref)
     await enable(bench)
     await lock_from_cold(bench, params, f_ref)
-    start = len(bench.records)
-    landed = bench.records[-1].band
-    await ramp_in_lock(bench, past_window(params, landed, bench.records[-1].vctrl, cooling), RAMP_TIME)
-
-    records = bench.records[start:]
-    assert not any(r.lock_lost for r in records), "lock_lost rose during the drift"
-    assert records[-1].locked, "locked is not high after the drift"
-    moves = [k for k in range(1, len(records)) if records[k].band != records[k - 1].band]
-    expected = landed + (1 if cooling else -1)
-    assert [records[k].band for k in moves] == [expected], \
-        f"band went {[records[k].band for k in moves]} from {landed}, not one step to {expected}"
-
-    # VCTRL outside the step's transient, and the transient's figures
-    step = moves[0]
-    transient = range(step, step + bench.drift_settle_cycles)
-    steady = [r.vctrl for k, r in enumerate(records) if k not in transient]
-    assert_close(min(steady), WINDOW_LOW, WINDOW_HIGH, "lowest VCTRL in lock (V)")
-    assert_close(max(steady), WINDOW_LOW, WINDOW_HIGH, "highest VCTRL in lock (V)")
-    during = [records[k] for k in transient if k < len(records)]
-    worst = max(abs(r.error) for r in during)
-    settled = next((k for k in range(len(during)) if all(abs(r.error) <= 25e-12 for r in during[k:])),
-                   None)
-    print(f"recentre: band {landed} to {expected} at VCTRL {records[step - 1].vctrl:.4f} V, "
-          f"largest phase error {worst * 1e12:.1f} ps, VCTRL {min(r.vctrl for r in during):.4f} to "
-          f"{max(r.vctrl for r in during):.4f} V during the step, within 25 ps after "
-          f"{'never' if settled is None else settled} cycles of {len(during)} blanked, "
-          f"VCTRL at the end {records[-1].vctrl:.4f} V")
-    assert settled is not None, "the phase error did not settle within 25 ps while blanked"
-    assert_close(records[-1].vctrl, params.vlo, params.vhi, "VCTRL at the end (V)")
-    status = await bench.read(ADDR_STATUS)
-    assert status & 1 and not status & 0x0a, f"STATUS reads {status:#04x}"
-    assert await bench.read(ADDR_BAND) == expected, "BAND register differs from the stepped band"
-
-
-@case
-async def recentre_cooling(dut):
-    await recentre(dut, 100e6, cooling=True)
-
-
-@case
-async def recentre_heating(dut):
-    await recentre(dut, 100e6, cooling=False)
-
-
-async def recentre_at_end(dut, end_band):
-    """An end band drifted past the window stays put, locked, and does not wrap."""
-    params = load_params()
-    target = params.n * 100e6
-    params = shifted(params, target - params.frequency(end_band, params.vmid))
-    bench = new_bench(dut, params, 100e6)
-    bench.drift_settle_cycles = int(dut.recentre.SETTLE_CYCLES.value)
-    await enable(bench)
-    await lock_from_cold(bench, params, 100e6, bands=[end_band])
-    start = len(bench.records)
-    cooling = end_band == 15
-    await ramp_in_lock(bench, past_window(params, end_band, bench.records[-1].vctrl, cooling), RAMP_TIME)
-    records = bench.records[start:]
-    side = min if cooling else max
-    outside = side(r.vctrl for r in records)
-    assert not params.vlo <= outside <= params.vhi, f"VCTRL reached only {outside:.4f} V"
-    assert all(r.band == end_band for r in records), \
-        f"band left {end_band}: {sorted({r.band for r in records})}"
-    assert records[-1].locked and not any(r.lock_lost for r in records), "lock was lost at the end band"
-
-
-@case
-async def recentre_stays_at_bottom_band(dut):
-    await recentre_at_end(dut, 15)
-
-
-@case
-async def recentre_stays_at_top_band(dut):
-    await recentre_at_end(dut, 0)
+    start = bench.loop.next_ref
+    records = await ramp_locked(bench, RoundTrip(start, RAMP_TIME, -drift_of(params, bench)),
+                                limit_cycles(f_ref, 2 * RAMP_TIME) + 2)
+    edges = [t for r in records for t in r.cnt_edges]
+    error = core_clock_error(edges, (start, start + 2 * RAMP_TIME), params, f_ref) * 1e12
+    print(f"temperature_ramp: ramp_error_ps = {error:.3f}, VCTRL "
+          f"{min(r.vctrl for r in records):.4f} to {max(r.vctrl for r in records):.4f} V")
+    assert error < RAMP_ERROR_LIMIT_PS, f"core clock error {error:.2f} ps over the ramp"

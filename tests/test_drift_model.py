@@ -6,7 +6,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.drift import DriftingParameters, Ramp, TankDrift, window  # noqa: E402
+from model.drift import DriftingParameters, Ramp, RoundTrip, TankDrift  # noqa: E402
 from model.loop import Loop, LoopParameters, ModelError  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_planned.json"
@@ -39,27 +39,25 @@ def test_garbled_ramp_fails(start, duration, total):
         Ramp(start, duration, total)
 
 
-def test_window_flags_each_side():
-    params = planned()
-    assert window(params, params.vlo - 1e-3) == (True, False)
-    assert window(params, params.vhi + 1e-3) == (False, True)
-    assert window(params, params.vmid) == (False, False)
-    with pytest.raises(ModelError):
-        window(params, math.nan)
+def test_round_trip_goes_out_and_back():
+    trip = RoundTrip(start=10e-6, duration=100e-6, total=-4e6)
+    assert trip.offset(0.0) == 0.0
+    assert trip.offset(60e-6) == pytest.approx(-2e6)
+    assert trip.offset(110e-6) == pytest.approx(-4e6)
+    assert trip.offset(160e-6) == pytest.approx(-2e6)
+    assert trip.offset(1e-3) == pytest.approx(0.0, abs=1e-3)
 
 
-def test_cooling_ramp_in_lock_lowers_vctrl_until_the_window_flags_it():
+def test_cooling_ramp_in_lock_lowers_vctrl_by_the_tank_rise():
     params = planned()
     vctrl = params.lock_voltage(7, 2.4e9)
     loop = Loop(params, 100e6, 7, vctrl)
     drift = TankDrift(loop)
-    step = params.frequency(7, params.vmid) - params.frequency(8, params.vmid)
-    drift.ramp = Ramp(0.0, 20e-6, 1.5 * step)
-    flags = []
+    rise = params.gain(7, vctrl) * 0.05
+    drift.ramp = Ramp(0.0, 20e-6, rise)
     for _ in range(3000):
-        flags.append(drift.before_edge())
+        drift.before_edge()
         loop.advance()
-    assert drift.offset == pytest.approx(1.5 * step)
-    assert loop.vctrl == pytest.approx(params.lock_voltage(7, 2.4e9 - 1.5 * step), abs=5e-3)
-    assert flags[0] == (False, False) and flags[-1] == (True, False)
-    assert not any(high for _, high in flags)
+    assert drift.offset == pytest.approx(rise)
+    assert loop.vctrl == pytest.approx(vctrl - 0.05, abs=5e-3)
+    assert loop.vctrl == pytest.approx(params.lock_voltage(7, 2.4e9 - rise), abs=1e-3)
