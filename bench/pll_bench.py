@@ -19,8 +19,7 @@ from common import BenchError, Setting  # noqa: E402
 
 MODES = {"vco": "vco_bench", "loop": "loop_bench", "ripple": "ripple_bench",
          "ripple-2mhz": "ripple_bench", "pump": "pump_bench", "model": "model_bench",
-         "duty": "duty_bench", "ldet": "ldet_bench", "jitter": "jitter_bench",
-         "vwin": "vwin_bench"}
+         "duty": "duty_bench", "ldet": "ldet_bench", "jitter": "jitter_bench"}
 MODES["stress"] = "stress_bench"
 MODES["startup"] = "startup_bench"
 MODES["drift"] = "drift_bench"

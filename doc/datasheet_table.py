@@ -34,7 +34,6 @@ SOURCES = {
     "stress": "schematic, clkout extracted, kit's safe-operating check",
     "startup": "schematic, clkout extracted",
     "drift": "schematic",
-    "vwin": "schematic",
 }
 
 

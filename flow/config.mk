@@ -5,7 +5,7 @@ PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 export DESIGN_NAME = vqc_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/vqc_ctrl.sv $(PROJECT_DIR)/rtl/vqc_recentre.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/vqc_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/vqc_ctrl.sdc
 

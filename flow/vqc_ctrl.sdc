@@ -33,7 +33,6 @@ set_output_delay {*}$ref_outside -min 0.0 [all_outputs]
 set window_sync [get_pins {gate_sync[0]$*/D}]
 set done_sync [get_pins {done_sync[0]$*/D}]
 set ldet_sync [get_pins {ldet_sync[0]$*/D}]
-set window_level_sync [get_pins {vlow_sync[0]$*/D vhigh_sync[0]$*/D}]
 set cnt_reset [get_pins {cnt_reset_sync[*]$*/RESET_B}]
 set count_bus [get_cells {cnt_count[*]$*}]
 set window_flop [get_cells {window$*}]
@@ -41,7 +40,7 @@ set done_flop [get_cells {cnt_done$*}]
 
 # Synthesis names the registers, so a renamed one must stop the run rather
 # than leave its crossing timed as synchronous.
-foreach {name size} {window_sync 1 done_sync 1 ldet_sync 1 window_level_sync 2 cnt_reset 2 count_bus 12 window_flop 1 done_flop 1} {
+foreach {name size} {window_sync 1 done_sync 1 ldet_sync 1 cnt_reset 2 count_bus 12 window_flop 1 done_flop 1} {
   if {[llength [set $name]] != $size} {
     error "vqc_ctrl.sdc: $name matches [llength [set $name]] objects, not $size"
   }
@@ -64,12 +63,6 @@ set_false_path -hold -from $count_bus -to [get_clocks clk_ref]
 set_input_delay -clock clk_ref 0.0 [get_ports ldet]
 set_max_delay $ref_period -ignore_clock_latency -from [get_ports ldet] -to $ldet_sync
 set_false_path -hold -from [get_ports ldet] -to $ldet_sync
-
-# The window comparator is clocked by REF in the analog part, but its outputs can resolve late
-# when VCTRL sits at a threshold, so they are synchronised and bounded like LDET.
-set_input_delay -clock clk_ref 0.0 [get_ports {vlow vhigh}]
-set_max_delay $ref_period -ignore_clock_latency -from [get_ports {vlow vhigh}] -to $window_level_sync
-set_false_path -hold -from [get_ports {vlow vhigh}] -to $window_level_sync
 
 # The reset asserts at any time and is released in CNT by its own synchroniser.
 # The port's REF budget counts in this path, so one CNT period is added to it.

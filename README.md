@@ -101,7 +101,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Folder | Contents |
 |---|---|
 | spice | one block a file, and the parents `pll.sp` and `clkout.sp` |
-| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `duty_bench.py`, `ldet_bench.py`, `vwin_bench.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
+| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `duty_bench.py`, `ldet_bench.py`), the model's temperature ramp (`temperature_ramp.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
 | model | the edge-by-edge loop model, its linear figures, the fits from block runs, the agreement measure and the pulse-width estimator of the output buffer |
 | layout | the gdstk script of the drawn clkout block (`make layout`), and the finger merge of its extraction for the loop's decks (`make extract`) |
 | rtl, tb | the control logic and its cocotb testbench, closed around the model |
@@ -125,7 +125,6 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, the net charge per cycle against REF-to-FB offset at 0.40, 0.60 and 0.80 V, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
-| vwin | the window comparator `spice/vwin.sp` with REF from a kit buffer and VLO and VHI from the bias block, VCTRL from a source through 24 kOhm with 1.4 pF on the node. VCTRL ramps at about 1 mV a cycle up across VLO and down across VHI for the trip points and their offsets from the pins' VLO and VHI, then is held at 0.30, 0.60 and 0.90 V for the decisions, the net charge a cycle into the VCTRL pin (the intercept of each cycle's charge against its step of VCTRL), the largest charge swing within a cycle and the supply current |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
 | startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
 | drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band then runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency. Where that lies outside the ladder's VLO to VHI, read in the same deck, the neighbouring band towards VMID, which re-centring in lock steps to, runs at the other end too, and the worst of the three VCTRL held in the band the loop ends in is the row's figure. A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
@@ -139,21 +138,27 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 ## Control logic
 
-`rtl/vqc_ctrl.sv` runs on REF. With `en` it raises `hold` with `vset` at VMID and the PFD off, waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), and then searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) whose VMID count falls short of the target is counted again while VCTRL moves to VHI or VLO. C1 follows the new preset with a time constant near 0.9 us and only moves towards it, so a first count 58 cycles after the move that already reaches the target releases the loop. Otherwise the band is counted once more from 320 cycles after the move, and a count still on the wrong side raises `search_fail`. The loop is then released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
+`rtl/vqc_ctrl.sv` runs on REF. With `en` it raises `hold` with `vset` at VMID and the PFD off, waits 314 reference cycles (`STARTUP_CYCLES`, 3.06 us at 102.5 MHz), which the start-up bench holds against the quiet rail's slowest start (2.55 us at slow), and then searches the bank MSB first, counting CNT over 128 reference cycles a step (384 counts nominal) and over 256 cycles on the last step. A fifth step counts the other band of the pair that brackets the target and keeps the closer one. An end band (code 0 or 15) whose VMID count falls short of the target is counted again while VCTRL moves to VHI or VLO. C1 follows the new preset with a time constant near 0.9 us and only moves towards it, so a first count 58 cycles after the move that already reaches the target releases the loop. Otherwise the band is counted once more from 320 cycles after the move, and a count still on the wrong side raises `search_fail`. The band the search keeps is applied in `S_PRESET` with HOLD still high, and 16 cycles later the loop is released: HOLD falls and the PFD is enabled on the same REF edge, and `div6`, whose divide-by-3 waits while HOLD is high, restarts so that FB's first edge lands within about half a CNT period of the next REF edge. `locked` rises after 64 clean LDET cycles and a count within one of 384, and `lock_lost` is armed once `locked` has been seen.
 
-The band would otherwise stay fixed after release while the tank moves about one band step between -40 and 125 C. In lock, with the band override off, the logic re-centres it (`rtl/vqc_recentre.sv`): the window comparator's `vlow` (VCTRL below VLO) or `vhigh` (above VHI), synchronised and seen for 64 REF cycles in a row, steps the band by one code towards the side that brings VCTRL back to VMID (up, a slower tank, for `vlow`), never past 0 or 15. The loop stays closed, and LDET faults and the count check are ignored for the 1024 cycles that follow, during which STATUS bit 3 is set. On the nominal model a step peaks at about 1 ns of phase error and settles within 25 ps in about 160 cycles (logic cases `recentre_cooling` and `recentre_heating`). BAND then reads the stepped band.
+The band changes only while `hold` is high, on every path, and is never stepped with the loop closed: a step of 0.68 to 0.95% of the tank frequency throws the core clock by 0.85 to 1.6 ns against the ideal clock (doc/failures.md, band steps with the loop closed). The bank takes its code from the sequencer's own register, set only in the wait, the search and `S_PRESET`. A write of BAND_OVR with the override on, or a change of the override enable, while the search runs or the loop is released, tracking or locked, raises `hold` with `vset` at VMID, turns the PFD off and drops `locked` on the next REF edge. With the override on, the new band is applied after 320 reference cycles (`RELOCK_CYCLES`), once C1 has come back from the old lock voltage to within 7% of its way to VMID at the slowest hold path, and the loop is released from `S_PRESET` 16 cycles later as after a search. With the override cleared, the search runs again from hold. `div6` restarts as HOLD falls, and `locked` rises again after 64 clean LDET cycles and a count within one of 384. A write during the wait starts it again, the start-up wait at its own length. A BAND_OVR write with the override off only stores the code. On the nominal model, a BAND_OVR write by one relocks 6.1 us after the write, a write of 0 in 5.8 us and clearing the override in 13.2 us (logic cases `override_write_by_one`, `override_write_zero` and `override_enable_off`, run folder build/try/ovr1), against the 20 us lock-time limit.
+
+The tank's drift with temperature is taken out of the tuning by the varactor bias, so the band stays where the search or the override put it from -40 to 125 C, and VCTRL moves by at most the drift rows' 0.03 V from its landing. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps. `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU.
 
 | Port | Direction | Meaning |
 |---|---|---|
-| `vlow` | in | VCTRL below VLO, from the window comparator clocked by REF |
-| `vhigh` | in | VCTRL above VHI, from the same comparator |
+| `clk_ref`, `clk_cnt` | in | REF and CNT |
+| `rst_n` | in | asynchronous reset, released synchronously |
+| `ldet` | in | PFD lock-detect sample, synchronised |
+| `en`, `hold`, `vset[1:0]`, `band[3:0]`, `pfd_en` | out | to the bias, preset selector, filter, bank and PFD |
+| `locked`, `lock_lost`, `search_fail` | out | status |
+| `reg_addr[2:0]`, `reg_wdata[7:0]`, `reg_we`, `reg_rdata[7:0]` | in, out | register port on `clk_ref` |
 
 | Address | Register | Fields |
 |---|---|---|
 | 0 | CTRL | bit 0 enable, bit 1 restart (self-clearing), bit 2 band override |
 | 1 | BAND_OVR | band used when override is set |
-| 2 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 search_fail, bit 3 re-centring (loss of lock ignored), bits 6:4 state |
-| 3 | BAND | band chosen by the search, or stepped to by re-centring |
+| 2 | STATUS | bit 0 locked, bit 1 lock_lost (sticky), bit 2 search_fail, bits 6:4 state |
+| 3 | BAND | band chosen by the search |
 | 4, 5 | COUNT | last count, low and high byte |
 
 `vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The model bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (926 ns at typ, 1181 ns at slow, from 0.3 V), and the model holds VCTRL with that time constant.

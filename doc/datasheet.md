@@ -46,7 +46,6 @@ Inside the IP the control block and the analog part meet at these signals:
 | B[3:0] | out | VDD | oscillator band code |
 | LDET | in | VDD | lock-detect sample of the PFD, once a REF cycle |
 | CNT | in | VDD | the tank over 8 (300 MHz) from div6, which runs from VDD and takes QB from VDDQ at its input; counted against REF |
-| VLOW, VHIGH | in | VDD | window comparator: VCTRL below VLO or above VHI, clocked by REF |
 
 ## Operation
 
@@ -55,10 +54,12 @@ After reset the PLL is off. Writing enable to CTRL starts the sequence:
 1. EN turns on the bias and the quiet rail. The control block waits 314 reference cycles (3.06 us at 102.5 MHz), enough for the quiet rail to come within 1% of its value at every corner and at slow and -40 C. A timer in the quiet rail bypasses its reference filter for the first 2.2 to 2.8 us. After EN falls it acts again once it has leaked below its inverter's threshold, 6.9 us later at fast, 11.3 us at typ and 20.8 us at slow, and bypasses for its full length only after 13.1, 21.6 and 40.4 us, so a quicker re-enable starts more slowly. These timer figures come from the schematic of the bias and the quiet rail in the block deck `bench/blocks/rearm.sp` (commit b73922e, the divider chain's 6 mA switched off with EN). From EN on, HOLD ties VCTRL and the filter's series capacitor to VMID (VDD/2) through the preset selector with the PFD off, so that C1 (22 pF) charges from 0 V during the wait.
 2. With VCTRL still held at VMID and the PFD off, a binary search, MSB first, counts CNT over 128 reference cycles for each trial band (256 for the last bit), where 384 counts are nominal. A fifth count of the other band of the final pair keeps the closer one.
 3. If the search ends on band 0 or 15 and its count at VMID falls short of the target, the band is counted again while VCTRL moves to VHI or VLO. A count that starts 58 reference cycles after the preset changes and already reaches nominal releases the loop at once, because C1 only moves towards the preset. Otherwise the band is counted once more from 320 cycles after the change, and a count still on the wrong side of nominal raises `search_fail` and the PLL stays held.
-4. HOLD is released and the PFD enabled on the same REF edge. The feedback divider's divide-by-3 waits while HOLD is high and restarts on CNT, so FB's first edge lands within about half a CNT period (1.7 ns) of the next REF edge. `locked` rises after 64 reference cycles with a clean lock-detect sample and a 128-cycle count within one of 384.
+4. The band kept is applied with HOLD still high, and 16 reference cycles later HOLD is released and the PFD enabled on the same REF edge. The feedback divider's divide-by-3 waits while HOLD is high and restarts on CNT, so FB's first edge lands within about half a CNT period (1.7 ns) of the next REF edge. `locked` rises after 64 reference cycles with a clean lock-detect sample and a 128-cycle count within one of 384.
 5. Once locked, four lock-detect faults within 16 cycles or a count off by three or more raise `lock_lost` (sticky) and drop `locked` until the loop is clean again.
 
 With band override set, the search is skipped and the band in BAND_OVR is used, and the loop is released 16 reference cycles after the same wait with VCTRL held at VMID throughout. Writing restart runs the sequence again from step 1.
+
+The band changes only while HOLD is high and is never stepped with the loop closed. Writing BAND_OVR with the override set, or setting or clearing the override, while the search runs or the loop is released holds VCTRL and C1 at VMID again with the PFD off and drops `locked`. A new override band is applied after 320 reference cycles and the loop is released as in step 4, and a cleared override runs the search again from step 2. The loop relocks within the 20 us lock-time limit of the write. A BAND_OVR write with the override clear only stores the code.
 
 ## Registers
 
@@ -70,7 +71,7 @@ With band override set, the search is skipped and the band in BAND_OVR is used, 
 | 3 | BAND | read | bits 3:0, band chosen by the search |
 | 4, 5 | COUNT | read | last CNT count, low and high byte |
 
-The state field reads 0 off, 1 start-up wait, 2 search, 3 end-band count, 4 return to VMID, 5 tracking, 6 locked and 7 search failed.
+The state field reads 0 off, 1 start-up wait or the wait before a new override band, 2 search, 3 end-band count, 4 return to VMID, 5 tracking, 6 locked and 7 search failed.
 
 ## Operating range
 

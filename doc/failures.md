@@ -245,3 +245,9 @@ The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is no
 - **The bench's 20 ps step stopped at a REF edge at skew_fs** (timestep too small, with or without rshunt) and read net charges up to 0.058 fC at fast that were the step's own error. With a 10 ps step every corner runs, and the net charge at typ reads 0.0014 fC against 0.021 fC at 20 ps. The bench takes about 2 minutes a corner.
 - **The high comparator misses the offset limit under mismatch.** Ten mismatch samples at typ (nine ran, one stopped at the 20 ps step; commit 417911d) read the high offset at 0.2 mV mean and 8.3 mV sigma, so -24.6 to +25.0 mV at three sigma, against 15 mV. The low comparator reads 3.2 mV sigma (-10.3 to +9.1 mV). The NMOS pair is 2 um^2 against the PMOS pair's 3 um^2, and its latch NMOS are minimum devices in series with the pair, so a wider NMOS pair and longer latch devices were tried. With the pair at 8 by 0.5 um and the latch NMOS at 2 by 0.26 um, nine of the same samples at the 10 ps step read the high offset at -2.0 mV mean and 4.8 mV sigma (-16.5 to +12.6 mV), and the low comparator, now with the sample that had stopped, 4.8 mV sigma (-13.6 to +15.0 mV). The charge swing grew from 15 to 27 fC and the supply current from 13 to 15.6 uA at typ, and the other corners were not run, so the block keeps the smaller pair. Nine samples give sigma only to about 25%.
 - **Each decision draws a charge swing of 12 to 18 fC from VCTRL within the cycle.** The net charge is under 0.01 fC, but the swing moves VCTRL by about 10 mV at each REF edge, which is when the pump's pulses come. Its effect on the pump's net charge and on the reference spur has not been run in the loop.
+
+## Band steps with the loop closed
+
+- **A band step in lock throws the core clock by 0.85 to 1.6 ns against the ideal clock** (design review, R40). The step is 0.68 to 0.95% of the tank frequency, and with the loop closed the periods run 11.5 to 15 ps short for 0.6 to 1.4 us while `locked` stays high, 70 to 130 times the supply-jitter limit in the same measure. Re-centring did this each time the die heated or cooled past the window, and a write of BAND_OVR or of the override enable did it at once (R45). The band is now never stepped with the loop closed, and the drift is taken out of the tuning by the varactor bias instead, so that VCTRL stays within the drift rows' 0.03 V of its landing. The re-centring block (`rtl/vqc_recentre.sv`) and its logic cases, the `vlow` and `vhigh` ports, STATUS bit 3, the window comparator (`spice/vwin.sp`) with its bench, block deck, rows and open items (vwin_high_offset_mismatch, vwin_kick, vctrl_window_comparator) are taken out. The window comparator's notes above stay as its record.
+- **A band override written while the loop ran reached the bank at once** (R45), and with BAND_OVR at its reset value 0 the enable moved the tank by 145 MHz at typ, beyond any VCTRL. The bank now takes its code from the sequencer's own register, which is set only while HOLD is high. A write of BAND_OVR with the override on, or a change of the override enable, while the search runs or the loop is released raises HOLD at VMID with the PFD off and drops `locked`. An override band is applied after 320 reference cycles and released from S_PRESET as after a search, and a cleared override runs the search again from hold. On the nominal model the loop relocks 6.1 us after a BAND_OVR write by one, 5.8 us after a write of 0 and 13.2 us after the override is cleared (logic bench, run folder build/try/ovr1).
+- **The fifth step applied the band it kept on the edge that released the loop.** When the band counted first was the closer one, the bank moved back to it on the REF edge on which HOLD fell. The search now hands over to S_PRESET, which releases 16 cycles after the band is set (0.16 us more lock time), and the logic bench checks on every cycle that the band moves only with HOLD high on both sides of the edge.
