@@ -122,7 +122,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
-| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, the net charge per cycle against REF-to-FB offset at 0.40, 0.60 and 0.80 V, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
+| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, the net charge per cycle against REF-to-FB offset at 0.40, 0.60 and 0.80 V, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock, the band override written while locked and held through a cooling ramp at 102.5 MHz) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
