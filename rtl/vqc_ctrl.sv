@@ -58,7 +58,7 @@ module vqc_ctrl #(
   localparam logic [11:0] LOSS_ERROR = 12'd3;
   localparam int LOSS_FAULTS = 4;
 
-  // the sequencer's timer counts the start-up wait and the preset settling
+  // the sequencer's timer counts the start-up and relock waits and the preset settling
   localparam int LONGEST_WAIT = STARTUP_CYCLES > RELOCK_CYCLES ? STARTUP_CYCLES : RELOCK_CYCLES;
   localparam int TIMER_BITS = $clog2(LONGEST_WAIT > SETTLE_CYCLES ? LONGEST_WAIT : SETTLE_CYCLES);
   localparam logic [TIMER_BITS-1:0] STARTUP_LAST = TIMER_BITS'(STARTUP_CYCLES - 1);
@@ -395,9 +395,8 @@ module vqc_ctrl #(
             vset <= VSET_MID;
           end
 
-          // bias and oscillator start-up, or C1 back towards VMID after a band override
-          // A write during the wait starts it again, so that its end reads the new setting,
-          // and the start-up wait keeps its length.
+          // Bias and oscillator start-up, or C1 back towards VMID for a band override. A write
+          // during the wait starts it again so that its end reads the new setting.
           S_WAIT:
             if (override_written) begin
               seq_timer <= '0;

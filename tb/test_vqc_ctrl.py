@@ -514,7 +514,6 @@ async def relock(bench, params, f_ref, start, bands):
     records = bench.records[start:]
     held = next((k for k, r in enumerate(records) if r.hold), None)
     assert held is not None and held <= 3, f"HOLD rose {held} cycles after the write"
-    assert not any(r.locked for r in records[held:held + 1]), "locked stayed high with HOLD"
     released = next(k for k in range(held, len(records)) if not records[k].hold)
     assert not any(r.locked for r in records[held:released]), "locked high in hold"
     moves = [k for k in range(1, len(records)) if records[k].band != records[k - 1].band]
