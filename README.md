@@ -142,7 +142,7 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 The band changes only while `hold` is high, on every path, and is never stepped with the loop closed: a step of 0.68 to 0.95% of the tank frequency throws the core clock by 0.85 to 1.6 ns against the ideal clock (doc/failures.md, band steps with the loop closed). The bank takes its code from the sequencer's own register, set only in the wait, the search and `S_PRESET`. A write of BAND_OVR with the override on, or a change of the override enable, while the search runs or the loop is released, tracking or locked, raises `hold` with `vset` at VMID, turns the PFD off and drops `locked` on the REF edge that takes the write. With the override on, the new band is applied after 320 reference cycles (`RELOCK_CYCLES`), once C1 has come back from the old lock voltage to within 7% of its way to VMID at the slowest hold path, and the loop is released from `S_PRESET` 16 cycles later as after a search. With the override cleared, the search runs again from hold. `div6` restarts as HOLD falls, and `locked` rises again after 64 clean LDET cycles and a count within one of 384. A write during the wait starts it again, the start-up wait at its own length. A BAND_OVR write with the override off only stores the code. In the model with the nominal table, a BAND_OVR write by one relocks 6.1 us after the write, a write of 0 in 5.8 us and clearing the override in 13.2 us (logic cases `override_write_by_one`, `override_write_zero` and `override_enable_off`, run folder build/try/ovr1, commit 806f3aa), against the 20 us lock-time limit.
 
-The tank's drift with temperature is taken out of the tuning by the varactor bias, so the band stays where the search or the override put it from -40 to 125 C, and VCTRL moves by at most the drift rows' 0.03 V from its landing. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps (model, run folder build/try/logic_bench1, commit a744582). `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU (model, build/try/ramp_fit_typ.log, commit 806f3aa).
+The tank's drift with temperature is taken out of the tuning by the varactor bias, so the band stays where the search or the override put it from -40 to 125 C, and VCTRL moves by at most the drift rows' 0.03 V from its landing. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps (model, run folder build/try/logic_bench1, commit 806f3aa). `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU (model, build/try/ramp_fit_typ.log, commit 806f3aa).
 
 | Port | Direction | Meaning |
 |---|---|---|
