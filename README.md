@@ -165,7 +165,7 @@ The tank's drift with temperature is taken out of the tuning by the varactor bia
 
 A cold start begins with VCTRL and C1 (22 pF) at 0 V. Because `hold` rises with `en`, C1 charges through the ladder, the preset selector and its hold switch during the start-up wait, on the search path and the band-override path alike, and the first count sees VCTRL within a few tens of millivolts of VMID. The model's cold start begins at 0 V and follows the fitted hold time constant. In the model bench against the fit of commit bbf7cb0 the cold starts at 97.5, 100 and 102.5 MHz lock at most 0.235 band steps from VMID at typ, 0.276 at slow and 0.384 at fast (`landing_offset_steps`, model), and a band override from a cold start releases the loop with VCTRL at 0.583 V at typ, 0.535 V at slow and 0.623 V at fast.
 
-The logic goes through the kit's stock OpenROAD flow by `flow/run_flow.sh` (`make flow`), with REF at 102.5 MHz and CNT at 330 MHz (the top band's highest tank frequency at fast, 2.62 GHz, over 8). The clocks are asynchronous, and each crossing is bounded by one period of its capturing clock without a hold check: the count window into CNT, the done toggle and the held count back into REF, LDET into its synchroniser, and the reset's release in CNT. Routed with the re-centring block, the logic has 1304 standard cells (fill excluded) and 20,107 um2 of cell area at 43% utilisation of a 216 by 215 um core, with 176 flip-flops. The flow bench times the routed block at the slow and the fast Liberty corner one at a time with a 5% derate, from the flow's single nominal extraction: worst setup slack 0.630 ns (slow, the CNT counter's carry chain), worst hold slack 0.085 ns (fast, the register write data into the band-override register), and no detailed-route violation (flow bench through `signoff sim`, commit e181285).
+The logic goes through the kit's stock OpenROAD flow by `flow/run_flow.sh` (`make flow`), with REF at 102.5 MHz and CNT at 330 MHz (the top band's highest tank frequency at fast, 2.62 GHz, over 8). The clocks are asynchronous, and each crossing is bounded by one period of its capturing clock without a hold check: the count window into CNT, the done toggle and the held count back into REF, LDET into its synchroniser, and the reset's release in CNT. The routed logic has 1205 standard cells (fill excluded) and 17,950 um2 of cell area at 44% utilisation of a 40,870 um2 core, with 150 flip-flops. The flow bench times the routed block at the slow and the fast Liberty corner one at a time with a 5% derate, from the flow's single nominal extraction: worst setup slack 0.430 ns (slow, the CNT counter's carry chain), worst hold slack 0.092 ns (fast, the registered read data to its port), and no detailed-route violation (`python3 flow/flow_bench.py --out build/flow`, commit 52c2c5d).
 
 ## Drawn block
 
