@@ -87,7 +87,7 @@ XMS5 V1F SUB IN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMS6 V1F SU IN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; under 1 kOhm, 4 nV/rtHz
 XMS7 FP SU V1F VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS8 FP SUB V1F VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XRP1 VVAR FP VSS rppd w=0.5u l=23u b=0 ; one unit of RA
+XRP1 BO FP VSS rppd w=0.5u l=23u b=0 ; one unit of RA
 XRP3 FP PB VSS rppd w=0.5u l=127.5u b=0 ; one unit of RB
 XMSW PB SU VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; four times MDM for the quarter-length divider
 Cwin IN VSS 2f ; wire estimate
@@ -95,17 +95,17 @@ Cwin IN VSS 2f ; wire estimate
 * VVAR buffer
 * Output stage dominant: the 57 pF on VVAR against the buffer's 5 mS sets a 12 MHz loop,
 * and RL keeps the gain to G1 near 10 so G1 stays far above it.
-XMB1 G1 IN TB VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 16 uA, 1 uA per square, so the tail keeps 0.1 V at the highest input
-XMB2 G2 FB TB VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMB1 G1 IN TB VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 16 uA, 1 uA per square, so the tail keeps 0.1 V at the highest input; long against flicker
+XMB2 G2 FB TB VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 XMB3 G1 G2 VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u ; weak inversion at MBO's density, so G1 rests at G2
 XMB4 G2 G2 VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XRL G1 G2 VSS rppd w=1u l=100u b=0 ; 26 kOhm
 XMB5 TB NB VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 32 uA tail, set by the noise
-XMBO VVAR G1 VDD VDD sg13_lv_pmos w=120u l=1u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; 19 uA at 0.16 uA per square, saturated with 0.1 V at 1.14 V
-XMBS VVAR NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 uA sink
-XMBT VVAR SUB SK VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBO BO G1 VDD VDD sg13_lv_pmos w=120u l=1u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; 19 uA at 0.16 uA per square, saturated with 0.1 V at 1.14 V
+XMBS BO NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 uA sink
+XMBT BO SUB SK VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBU SK NB VSS VSS sg13_lv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 12 uA sink, off while the divider copy draws
-XRA1 VVAR FA1 VSS rppd w=0.5u l=23u b=0
+XRA1 BO FA1 VSS rppd w=0.5u l=23u b=0
 XRA2 FA1 FA2 VSS rppd w=0.5u l=23u b=0
 XRA3 FA2 FA3 VSS rppd w=0.5u l=23u b=0
 XRA4 FA3 FB VSS rppd w=0.5u l=23u b=0
@@ -115,17 +115,28 @@ XRB3 FB2 FB3 VSS rppd w=0.5u l=127.5u b=0
 XRB4 FB3 FBS VSS rppd w=0.5u l=127.5u b=0
 XMDM FBS VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches MSW's share of its divider
 * CA and CB carry the divider's ratio above 60 kHz, so the divider's own noise stays off VVAR.
-XCA1 VVAR FB cap_cmim w=70u l=70u
-XCA2 VVAR FB cap_cmim w=70u l=70u
-XCA3 VVAR FB cap_cmim w=70u l=70u
-XCA4 VVAR FB cap_cmim w=70u l=70u
-XCB FB VSS cap_cmim w=60u l=60u ; 5.4 pF, 29.4 / 5.4 against RB / RA
-* decoupling, 29 pF here and 29 pF through CA, over 20 times the varactors' 2 pF of gate
+XCA1 BO FB cap_cmim w=70u l=70u
+XCA2 BO FB cap_cmim w=70u l=70u
+XCA3 BO FB cap_cmim w=70u l=70u
+XCA4 BO FB cap_cmim w=70u l=70u
+XCA5 BO FB cap_cmim w=70u l=70u
+XCA6 BO FB cap_cmim w=70u l=70u
+XCA7 BO FB cap_cmim w=70u l=70u
+XCA8 BO FB cap_cmim w=70u l=70u
+XCB1 FB VSS cap_cmim w=60u l=60u ; 10.8 pF with XCB2, 58.8 / 10.8 against RB / RA
+XCB2 FB VSS cap_cmim w=60u l=60u
+* output filter and decoupling
+* RO and 44 pF roll the buffer's own noise off above 2.4 MHz. The feedback is taken ahead of
+* RO, so the loop keeps the 29 pF through CA as its dominant pole.
+XRO BO VVAR VSS rppd w=1u l=5.8u b=0 ; 1.5 kOhm
 XCV1 VVAR VSS cap_cmim w=70u l=70u
 XCV2 VVAR VSS cap_cmim w=70u l=70u
 XCV3 VVAR VSS cap_cmim w=70u l=70u
 XCV4 VVAR VSS cap_cmim w=70u l=70u
+XCV5 VVAR VSS cap_cmim w=70u l=70u
+XCV6 VVAR VSS cap_cmim w=70u l=70u
 Cwg1 G1 VSS 3f ; wire estimate
+Cwbo BO VSS 5f ; wire estimate
 Cwvv VVAR VSS 5f ; wire estimate
 
 * VREFQ buffer
