@@ -50,7 +50,7 @@ XMA5 TC NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMNB NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA reference for every tail and sink
 
 * quiet-rail level
-XRQ QREF VSS VSS rppd w=0.5u l=498u b=0 ; 254 kOhm at 2 uA, 0.505 V, doubled by the VREFQ buffer
+XRQ QREF VSS VSS rppd w=0.5u l=488u b=0 ; 248 kOhm at 2 uA, 0.495 V, doubled by the VREFQ buffer
 
 * varactor bias stack
 * V1 is the diode's Vgs plus a flat share (4 uA in XRS). The VVAR buffer multiplies it by
@@ -144,7 +144,11 @@ XMQ1 H1 QREF TQ VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMQ2 H2 FQ TQ VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMQ3 H1 H2 VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMQ4 H2 H2 VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMQ5 TQ NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 uA tail, slews VREFQ at 1 V/us through CCQ
+XMQ5 TQ NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 uA tail
+* An extra 8 uA of tail until the timer runs out triples VREFQ's slew, so the quiet rail's
+* own start-up, which follows VREFQ, begins 0.5 us earlier.
+XMQ6 TQ SU TQS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQ7 TQS NB VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMQO VREFQ H1 VDD VDD sg13_lv_pmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 15 uA with the vreg replica's 10 uA
 XRZQ H1 HZ VSS rppd w=1u l=8u b=0 ; 2 kOhm, zero near the output pole
 XCCQ HZ VREFQ cap_cmim w=50u l=50u ; 3.75 pF Miller

@@ -75,3 +75,43 @@ def test_damaged_raw_file_fails(tmp_path, damage):
     path.write_text(text)
     with pytest.raises(BenchError):
         startup_bench.read_ascii_raw(path)
+
+
+# reference outputs
+
+def test_reference_ready_reads_its_share_of_the_end_value():
+    time = np.linspace(0, 6e-6, 6001)
+    vvar = 0.92 * (1 - np.exp(-time / 0.2e-6))
+    # 0.92 exp(-t / tau) = 0.0092 at t = tau ln(100), the end value being 0.92 within 1e-13
+    assert startup_bench.reference_ready(time, vvar, 0.01) == pytest.approx(0.2e-6 * np.log(100), rel=1e-3)
+
+
+def test_reference_ready_takes_the_slower_of_two_outputs_apart():
+    time = np.linspace(0, 6e-6, 6001)
+    fast = 1.0 * (1 - np.exp(-time / 0.2e-6))
+    slow = 1.0 * (1 - np.exp(-time / 0.4e-6))
+    assert startup_bench.reference_ready(time, slow, 0.01) == pytest.approx(
+        2 * startup_bench.reference_ready(time, fast, 0.01), rel=1e-3)
+
+
+def test_reference_ready_counts_an_overshoot():
+    time = np.linspace(0, 6e-6, 6001)
+    # rises to 1.2 by 1 us, then falls back to 1.0 with a 1 us time constant
+    value = np.where(time < 1e-6, time / 1e-6 * 1.2, 1.0 + 0.2 * np.exp(-(time - 1e-6) / 1e-6))
+    # value - end = 0.01 end, with the end itself 0.2 exp(-5) above 1.0
+    expected = 1e-6 - 1e-6 * np.log(0.01 * value[-1] / 0.2 + np.exp(-5))
+    assert startup_bench.reference_ready(time, value, 0.01) == pytest.approx(expected, rel=1e-3)
+
+
+def test_reference_ready_fails_on_a_dead_output():
+    time = np.linspace(0, 6e-6, 601)
+    with pytest.raises(BenchError):
+        startup_bench.reference_ready(time, np.zeros_like(time), 0.01)
+
+
+def test_reference_ready_fails_on_a_garbled_wave():
+    time = np.linspace(0, 6e-6, 601)
+    wave = np.full_like(time, 0.92)
+    wave[300] = np.nan
+    with pytest.raises(BenchError):
+        startup_bench.reference_ready(time, wave, 0.01)
