@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+import coldstart_bench
 import measure
 import model_bench  # puts the project root on the path for the model package
 import oscillator_measure
@@ -650,7 +651,7 @@ def report(setting, grid, curves, free_total):
 
 
 def estimate(setting, pool):
-    params = model_bench.fit_corner(setting, detector=False)
+    params = coldstart_bench.fit_corner(setting, detector=False)
     code = min(params.bands, key=lambda c: abs(params.frequency(c, params.vmid) - F_TANK))
     vctrl = params.lock_voltage(code, F_TANK)
     print(f"lock_band = {code}")

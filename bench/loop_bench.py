@@ -13,7 +13,7 @@ import measure
 import netlist
 from common import (BLOCKS, F_REF, HERE, LOOP_STEP, N_DIV, PLL, T_REF, WHOLE, BenchError,
                     mid_level, reference_pwl)
-import model_bench  # puts the project root on the path for the model package
+import coldstart_bench  # puts the project root on the path for the model package
 from model import agreement, loop
 from vco_bench import nearest_band
 
@@ -442,7 +442,7 @@ def run(setting, args):
         run_loop(setting, None)
         return
     fitting = concurrent.futures.ThreadPoolExecutor(1)
-    fitted = fitting.submit(model_bench.fit_corner, setting, detector=False)
+    fitted = fitting.submit(coldstart_bench.fit_corner, setting, detector=False)
     try:
         run_loop(setting, fitted)
     finally:

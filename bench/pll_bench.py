@@ -24,6 +24,7 @@ MODES = {"vco": "vco_bench", "loop": "loop_bench", "ripple": "ripple_bench",
 MODES["stress"] = "stress_bench"
 MODES["startup"] = "startup_bench"
 MODES["drift"] = "drift_bench"
+MODES["coldstart"] = "coldstart_bench"
 
 
 def main():

@@ -12,15 +12,15 @@ runs = $(foreach bench,$(1),$(foreach crossing,$(CROSSINGS),$(OUT)/$(bench)_$(cr
 
 .PHONY: all short model long loop
 
-# The model bench runs two simulators of its own, so its runs go one at a time after the
-# short ones, which run three at once. The long benches take up to half an hour a run and come last.
+# The model and coldstart benches run two simulators of their own, so their runs go one at a
+# time after the short ones, which run three at once. The long benches take up to half an hour a run and come last.
 all:
 	-$(MAKE) -k -j$(JOBS) -f crossings/crossings.mk short
 	-$(MAKE) -k -j1 -f crossings/crossings.mk model
 	$(MAKE) -k -j$(JOBS) -f crossings/crossings.mk long
 
 short: $(call runs,$(SHORT))
-model: $(call runs,model)
+model: $(call runs,model coldstart)
 long: $(call runs,$(LONG) loop) $(OUT)/mismatch_pump_done
 loop: $(OUT)/loop_$(LOOP_AT)/done
 

@@ -28,6 +28,7 @@ SOURCES = {
     "ldet": "schematic",
     "duty": "clkout extracted, fingers merged",
     "model": "model, fitted to schematic block runs",
+    "coldstart": "model, fitted to schematic block runs, with the RTL under cocotb",
     "logic": "RTL in Icarus against the model",
     "jitter": "estimate: device noise of the schematic, shaped by the model",
     "flow": "routed logic, OpenROAD",
@@ -206,7 +207,9 @@ def table(spec, clkout_spec, run, pending_path=PENDING):
     values = read_values(spec)
     pending = read_pending(pending_path)
     lines = [f"Figures of {run}. Three figures at one corner are the three reference "
-             "frequencies (97.5, 100 and 102.5 MHz), in that order. The logic's and the flow's "
+             "frequencies (97.5, 100 and 102.5 MHz), in that order. Nine are the same three, "
+             "each at its landing less 50 mV, at the landing and at the landing plus 50 mV. "
+             "The logic's and the flow's "
              "figures come from one run that no transistor corner bears on, shown under typ. "
              "'Run at T C' marks a corner's run with its temperature set to T; the drift rows' "
              "runs land at T and read VCTRL at the other end of the range.", "",

@@ -269,14 +269,14 @@ crossing needs it.
      - the IP could not be assembled as documented
      - One inverter on VDD inside ``lpf`` makes the PMOS switches' gate
        from HOLD; ``pll`` has one HOLD port, as the logic has one ``hold``.
-     - The model bench's preset run drives HOLD from a kit buffer and holds
+     - The coldstart bench's preset run drives HOLD from a kit buffer and holds
        VCTRL at VLO, VMID and VHI through vsel (row ``hold_error``).
    * - R21
      - The logic's cases ran on planned loop parameters, so the built bank,
        pump and detector never met the band-end, search-failure and
        loss-of-lock cases.
      - overstated what the logic bench shows
-     - The model bench runs the cases that depend on the loop in one cocotb
+     - The coldstart bench runs the cases that depend on the loop in one cocotb
        session against the fit at its corner. They found the end-band
        recount starting before C1 had followed VHI (0.93 us time constant),
        so the recount now waits 320 reference cycles.
@@ -327,7 +327,7 @@ crossing needs it.
        clock, so it ends a fixed margin after the reset pulse.
      - Rows ``lock_detect_both_signs`` (every corner and slow and -40 C),
        ``ldet_threshold`` (at most 50 ps) and ``ldet_threshold_least``;
-       the crossings record for ss_bcs; the model bench's sweep from 0 to
+       the crossings record for ss_bcs; the coldstart bench's sweep from 0 to
        80 ps.
    * - R26
      - The search released the loop with the dividers at any phase, so
@@ -338,7 +338,7 @@ crossing needs it.
        follows HOLD's fall, so FB's first edge lands within about half a
        CNT period of the next REF edge.
      - Rows ``release_vctrl_max`` and ``release_vctrl_min`` (0.40 to
-       0.80 V); the model bench's release run at five phases of CNT.
+       0.80 V); the coldstart bench's release run at five phases of CNT.
 
 Review of the loop as built
 ---------------------------
@@ -366,7 +366,7 @@ is now a run or a row that CI judges.
      - ``hold`` and ``vset`` at VMID rise with ``en``, so C1 charges during
        the 314-cycle start-up wait. The model's cold start begins with VCTRL
        and C1 at 0 V and follows the fitted hold time constant.
-     - Row ``landing_offset`` at every corner (model bench, cold starts at
+     - Row ``landing_offset`` at every corner (coldstart bench, cold starts at
        97.5, 100 and 102.5 MHz, at most half a band step from VMID).
    * - R35
      - With band override the loop was released 16 cycles after the wait

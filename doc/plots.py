@@ -81,7 +81,7 @@ def lock(spec, out):
 
 
 def cold_start(spec, out):
-    folder = spec / "model" / "typ"
+    folder = spec / "coldstart" / "typ"
     trace = folder / "logic_fitted" / "figures" / "cold_start_100_trace.csv"
     if not trace.is_file():
         raise SystemExit(f"no cold start trace at {trace}")
@@ -106,7 +106,7 @@ def cold_start(spec, out):
     for axis in axes:
         axis.axvline(enabled, color="0.8", linewidth=0.6)
         axis.tick_params(labelsize=7)
-    fig.suptitle("Cold start at 100 MHz, typ: the logic in Icarus against the model (model bench)",
+    fig.suptitle("Cold start at 100 MHz, typ: the logic in Icarus against the model (coldstart bench)",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -217,3 +217,23 @@ def test_rows_at_a_raised_supply_go_to_their_corners():
     cells = datasheet_table.cells_of({"name": "device_stress", "max": 0},
                                      [("typ vdd=1.26", 0.0), ("slow vdd=1.26", 2.0)])
     assert cells == {"typ": "0 (at 1.26 V)", "slow": "2 (at 1.26 V)"}
+
+
+COLD_START_ROWS = ("lock_time", "hold_error", "fit_case_failures", "release_vctrl_max",
+                   "release_vctrl_min", "landing_offset", "override_release_vctrl_max",
+                   "override_release_vctrl_min")
+
+
+@pytest.mark.parametrize("name", COLD_START_ROWS)
+def test_cold_start_rows_come_from_the_coldstart_bench(name):
+    row = next(r for r in datasheet_table.rows_of(ROOT / "signoff" / "voltquietclock.toml")
+               if r["name"] == name)
+    line = datasheet_table.row_line(row, {name: [("typ", 0.25)]}, {})
+    assert line.endswith(f"| coldstart | {datasheet_table.SOURCES['coldstart']} |")
+
+
+def test_linear_rows_stay_on_the_model_bench():
+    rows = {r["name"]: r for r in datasheet_table.rows_of(ROOT / "signoff" / "voltquietclock.toml")}
+    for name in ("bandwidth", "phase_margin"):
+        line = datasheet_table.row_line(rows[name], {name: [("typ", 1.8)] * 9}, {})
+        assert line.endswith(f"| model | {datasheet_table.SOURCES['model']} |")

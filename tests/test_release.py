@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
-import model_bench  # noqa: E402
+import coldstart_bench  # noqa: E402
 from common import BenchError  # noqa: E402
 
-T = model_bench.CNT_PERIOD
+T = coldstart_bench.CNT_PERIOD
 DELAY = 110e-12
 
 
@@ -28,16 +28,16 @@ def counter(fall, lead, edge, stop=60e-9):
 def test_hold_error_is_the_worst_preset():
     presets = {"mid": 0.60, "lo": 0.45, "hi": 0.75}
     held = {"mid": 0.601, "lo": 0.447, "hi": 0.7505}
-    assert model_bench.hold_error(presets, held) == pytest.approx(3e-3)
+    assert coldstart_bench.hold_error(presets, held) == pytest.approx(3e-3)
     held = {"mid": 0.597, "lo": 0.451, "hi": 0.7505}
-    assert model_bench.hold_error(presets, held) == pytest.approx(3e-3)
+    assert coldstart_bench.hold_error(presets, held) == pytest.approx(3e-3)
 
 
 def test_hold_error_needs_every_preset():
     with pytest.raises(BenchError):
-        model_bench.hold_error({"mid": 0.6, "lo": 0.45}, {"mid": 0.6, "lo": 0.45})
+        coldstart_bench.hold_error({"mid": 0.6, "lo": 0.45}, {"mid": 0.6, "lo": 0.45})
     with pytest.raises(BenchError):
-        model_bench.hold_error({"mid": 0.6, "lo": 0.45, "hi": 0.75},
+        coldstart_bench.hold_error({"mid": 0.6, "lo": 0.45, "hi": 0.75},
                                {"mid": 0.6, "lo": float("nan"), "hi": 0.75})
 
 
@@ -45,7 +45,7 @@ def test_hold_error_needs_every_preset():
 
 def test_release_on_the_third_cnt_edge():
     cnt, cnt_falls, fb = counter(20e-9, 1.0e-9, 3)
-    leads, first, residual = model_bench.release_edges([20e-9], cnt, cnt_falls, fb)
+    leads, first, residual = coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb)
     assert leads[0] == pytest.approx(1.0e-9)
     assert first[0] == pytest.approx(1.0e-9 + 2.5 * T + DELAY)
     assert residual[0] == pytest.approx(DELAY)
@@ -53,7 +53,7 @@ def test_release_on_the_third_cnt_edge():
 
 def test_release_inside_the_setup_takes_the_next_edge():
     cnt, cnt_falls, fb = counter(20e-9, 0.1e-9, 4)
-    _, first, _ = model_bench.release_edges([20e-9], cnt, cnt_falls, fb)
+    _, first, _ = coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb)
     assert first[0] == pytest.approx(0.1e-9 + 3.5 * T + DELAY)
 
 
@@ -61,7 +61,7 @@ def test_release_inside_the_setup_takes_the_next_edge():
 def test_release_on_a_wrong_edge_fails(edge):
     cnt, cnt_falls, fb = counter(20e-9, 1.0e-9, edge)
     with pytest.raises(BenchError, match="CNT edge"):
-        model_bench.release_edges([20e-9], cnt, cnt_falls, fb)
+        coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb)
 
 
 def test_release_needs_division_by_three_after_it():
@@ -69,17 +69,17 @@ def test_release_needs_division_by_three_after_it():
     first = 20e-9 + 1.0e-9 + 2.5 * T + DELAY
     fb = np.array([first - 3 * T, first, first + 2 * T, first + 4 * T])
     with pytest.raises(BenchError, match="FB period"):
-        model_bench.release_edges([20e-9], cnt, cnt_falls, fb)
+        coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb)
 
 
 def test_release_without_edges_fails():
     cnt, cnt_falls, fb = counter(20e-9, 1.0e-9, 3)
     with pytest.raises(BenchError):
-        model_bench.release_edges([], cnt, cnt_falls, fb)
+        coldstart_bench.release_edges([], cnt, cnt_falls, fb)
     with pytest.raises(BenchError):
-        model_bench.release_edges([20e-9], cnt, cnt_falls, fb[fb < 20e-9])
+        coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb[fb < 20e-9])
     with pytest.raises(BenchError, match="falling edge"):
-        model_bench.release_edges([20e-9], cnt, [], fb)
+        coldstart_bench.release_edges([20e-9], cnt, [], fb)
 
 
 def test_release_counted_from_hold_instead_of_the_falling_edge_fails():
@@ -90,14 +90,14 @@ def test_release_counted_from_hold_instead_of_the_falling_edge_fails():
     early = 20e-9 + lead - T / 2 + 2 * T + DELAY
     fb = np.concatenate([fb[fb < 20e-9], np.arange(early, 60e-9, 3 * T)])
     with pytest.raises(BenchError, match="CNT edge 2"):
-        model_bench.release_edges([20e-9], cnt, cnt_falls, fb)
+        coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb)
 
 
 @pytest.mark.parametrize("lead", [0.6e-9, 1.5e-9, 3.2e-9])
 def test_release_lands_within_half_a_cnt_period(lead):
     # FB's first edge less the nominal three CNT periods, over the phases of HOLD against CNT
     cnt, cnt_falls, fb = counter(20e-9, lead, 3)
-    _, first, _ = model_bench.release_edges([20e-9], cnt, cnt_falls, fb)
-    late = first[0] - model_bench.RELEASE_EDGES * T
+    _, first, _ = coldstart_bench.release_edges([20e-9], cnt, cnt_falls, fb)
+    late = first[0] - coldstart_bench.RELEASE_EDGES * T
     assert late == pytest.approx(lead - T / 2 + DELAY)
     assert -T / 2 < late - DELAY < T / 2

@@ -101,7 +101,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Folder | Contents |
 |---|---|
 | spice | one block a file, and the parents `pll.sp` and `clkout.sp` |
-| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `duty_bench.py`, `ldet_bench.py`, `vwin_bench.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
+| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `coldstart_bench.py`, `duty_bench.py`, `ldet_bench.py`, `vwin_bench.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
 | model | the edge-by-edge loop model, its linear figures, the fits from block runs, the agreement measure and the pulse-width estimator of the output buffer |
 | layout | the gdstk script of the drawn clkout block (`make layout`), and the finger merge of its extraction for the loop's decks (`make extract`) |
 | rtl, tb | the control logic and its cocotb testbench, closed around the model |
@@ -122,7 +122,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
-| model | short block runs that fit the model at the corner (bands, gain lag, pump currents, reset pulse and net charge, the net charge per cycle against REF-to-FB offset at 0.40, 0.60 and 0.80 V, divider delay, LDET threshold, drawn filter, the hold flop's delay), the three presets held through vsel from a logic-level HOLD, the feedback divider's release at five phases of CNT, the linear figures at 97.5, 100 and 102.5 MHz, and one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
+| model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side, nine of each, every one also under its own name (for example `bandwidth_mhz_100_plus50`). The planted fault `lpf_c1_one_plate` reruns it at every corner |
+| coldstart | the block runs of the whole model (the bands at 0.40 to 0.80 V in 0.1 V steps, pump currents over and past the window, the charge curve out to 300 ps of each sign, the LDET threshold, the three presets held through vsel from a logic-level HOLD, the hold flop's delay and the feedback divider's release at five phases of CNT), then one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | vwin | the window comparator `spice/vwin.sp` with REF from a kit buffer and VLO and VHI from the bias block, VCTRL from a source through 24 kOhm with 1.4 pF on the node. VCTRL ramps at about 1 mV a cycle up across VLO and down across VHI for the trip points and their offsets from the pins' VLO and VHI, then is held at 0.30, 0.60 and 0.90 V for the decisions, the net charge a cycle into the VCTRL pin (the intercept of each cycle's charge against its step of VCTRL), the largest charge swing within a cycle and the supply current |
@@ -156,7 +157,7 @@ The band would otherwise stay fixed after release while the tank moves about one
 | 3 | BAND | band chosen by the search, or stepped to by re-centring |
 | 4, 5 | COUNT | last count, low and high byte |
 
-`vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The model bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (926 ns at typ, 1181 ns at slow, from 0.3 V), and the model holds VCTRL with that time constant.
+`vset` selects VMID (00), VLO (01) or VHI (10) through the preset selector `spice/vsel.sp`, two series transmission gates a preset between the bias ladder and the filter's hold switches. The coldstart bench reads the three presets through it at each corner, and the time constant with which C1 charges to VMID in hold (926 ns at typ, 1181 ns at slow, from 0.3 V), and the model holds VCTRL with that time constant.
 
 A cold start begins with VCTRL and C1 (22 pF) at 0 V. Because `hold` rises with `en`, C1 charges through the ladder, the preset selector and its hold switch during the start-up wait, on the search path and the band-override path alike, and the first count sees VCTRL within a few tens of millivolts of VMID. The model's cold start begins at 0 V and follows the fitted hold time constant. In the model bench against the fit of commit bbf7cb0 the cold starts at 97.5, 100 and 102.5 MHz lock at most 0.235 band steps from VMID at typ, 0.276 at slow and 0.384 at fast (`landing_offset_steps`, model), and a band override from a cold start releases the loop with VCTRL at 0.583 V at typ, 0.535 V at slow and 0.623 V at fast.
 
@@ -166,7 +167,7 @@ The logic goes through the kit's stock OpenROAD flow by `flow/run_flow.sh` (`mak
 
 The clkout block (phase splitter, symmetric divide-by-2 and output buffer) is the one drawn layout. `layout/clkout.py` draws its 32 transistors and their wiring directly in gdstk, with the schematic's widths, lengths and finger counts. The two latches are mirror images, CLKN and CLKP run on adjacent tracks of equal length (7.94 and 7.91 fF extracted), Q runs beside QB and away from the clocks, and the supply rails are Metal1 to Metal3 stacked 6 um wide for the last stage's 30 mA peak. The last stage's PMOS sit in their own n-well on VDD and every other PMOS on VDDQ. The block is 1806 um2.
 
-`signoff/clkout.toml` judges the block alone: DRC, LVS, extraction (capacitance only) and the duty row on Magic's extracted netlist at five corners. Its planted fault `slave_clock_swapped` draws the slave latch on the master's clock phases and is caught by LVS. In `signoff/voltquietclock.toml` the same extraction replaces the three schematic blocks in the duty, loop, ripple and model benches, while the vco and pump benches load the TSPC with the splitter's schematic alone. Magic gives each finger as its own device (138 for 32), which would add about 40% to the whole deck's time a point, so `layout/fingers.py` merges the fingers back into multi-finger devices for those benches (`make extract`); the merged netlist keeps all of Magic's wiring capacitance and matches the schematic in LVS.
+`signoff/clkout.toml` judges the block alone: DRC, LVS, extraction (capacitance only) and the duty row on Magic's extracted netlist at five corners. Its planted fault `slave_clock_swapped` draws the slave latch on the master's clock phases and is caught by LVS. In `signoff/voltquietclock.toml` the same extraction replaces the three schematic blocks in the duty, loop, ripple, model and coldstart benches, while the vco and pump benches load the TSPC with the splitter's schematic alone. Magic gives each finger as its own device (138 for 32), which would add about 40% to the whole deck's time a point, so `layout/fingers.py` merges the fingers back into multi-finger devices for those benches (`make extract`); the merged netlist keeps all of Magic's wiring capacitance and matches the schematic in LVS.
 
 Duty bench figures at each corner. The schematic figures come from `signoff sim signoff/voltquietclock.toml duty --schematic` on the same commit, and the extracted ones from the CI sign-off run of `signoff/clkout.toml` (Magic's netlist, run folders `build/signoff/clkout/spec/duty/CORNER`). The estimate is the pulse-width estimator of the output buffer (`model/pulse_width.py`), from each stage's measured delays and 20-80% edges with the inverter pulse-width equations of "A CMOS divide-by-2 frequency divider with high stability of the output duty cycle", Section II.A.
 

@@ -11,7 +11,7 @@ The specification holds the PLL to 1.2 V ± 5% and -40 to 125 °C, and CI visits
 
 ## How they were run
 
-`crossings/crossings.toml` includes `signoff/voltquietclock.toml` and adds the four crossings as corners. It sits outside `signoff/`, so CI never runs it. `make -f crossings/crossings.mk` runs the vco, pump, duty, ldet and model benches at every crossing with `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1`, one run folder each in `build/crossings/BENCH_CROSSING`, three at a time, and the model bench alone afterwards because it runs two simulators of its own. A missed row makes `signoff sim` exit non-zero. The run is kept all the same, and its exit status and wall time go to `build/crossings/BENCH_CROSSING.log`. `make -f crossings/crossings.mk loop LOOP_AT=CROSSING` runs the loop bench at one crossing.
+`crossings/crossings.toml` includes `signoff/voltquietclock.toml` and adds the four crossings as corners. It sits outside `signoff/`, so CI never runs it. `make -f crossings/crossings.mk` runs the vco, pump, duty, ldet, model and coldstart benches at every crossing with `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1`, one run folder each in `build/crossings/BENCH_CROSSING`, three at a time, and the model and coldstart benches one at a time afterwards because each runs two simulators of its own. A missed row makes `signoff sim` exit non-zero. The run is kept all the same, and its exit status and wall time go to `build/crossings/BENCH_CROSSING.log`. `make -f crossings/crossings.mk loop LOOP_AT=CROSSING` runs the loop bench at one crossing.
 
 The benches are the ones CI runs, with the same netlists: schematic blocks with junction areas and wire estimates, and the extracted clkout block (fingers merged) in the duty bench. Mismatch samples were left out (`--samples 0`). The runs were made on 23 December 2026 from commit 0e1a992. The vco, pump, duty and ldet benches saw no uncommitted change. The model and loop benches already carried the VSET selector (`spice/vsel.sp`) from the working tree, so their decks hold 271 devices instead of 255.
 
