@@ -25,8 +25,9 @@ def main():
         label = run if part == "spec" else f"{run} ({part})"
         print(f"{bench:8} {label:16} {found[-1] + ' s' if found else 'no wall time (the run failed)'}")
 
-    # Most benches run one ngspice at a time. The model and jitter benches run two, and the loop
-    # bench runs its model fit's two beside its main deck, so the sums are a floor on CPU-minutes.
+    # Most benches run one ngspice at a time. The model, coldstart and jitter benches run two, and
+    # the loop bench runs its model fit's two beside its main deck, so the sums are a floor on
+    # CPU-minutes.
     for part in sorted(set(sums) | set(failed)):
         missing = f", {failed[part]} runs without a wall time" if failed[part] else ""
         print(f"sum of bench wall times, {part}: {sums[part] / 60:.1f} min{missing}")

@@ -141,6 +141,13 @@ def worst(row, numbers):
     return max(numbers, key=lambda n: abs(n - middle))
 
 
+def corner_text(numbers):
+    """Up to three figures of a corner in the order printed, more as their range."""
+    if len(numbers) > 3:
+        return f"{min(numbers):.4g} to {max(numbers):.4g}"
+    return " / ".join(f"{n:.4g}" for n in numbers)
+
+
 def cells_of(row, found):
     """Per corner text, and samples or statistics in one column of their own."""
     by_corner, other, supply, at_temp = {}, [], {}, {}
@@ -160,7 +167,7 @@ def cells_of(row, found):
             other.append((where, number))
         else:
             raise TableError(f"{row['name']}: unknown place {where!r}")
-    text = {c: " / ".join(f"{n:.4g}" for n in by_corner[c]) + (f" (at {supply[c]} V)" if c in supply else "")
+    text = {c: corner_text(by_corner[c]) + (f" (at {supply[c]} V)" if c in supply else "")
             for c in by_corner}
     for c, parts in at_temp.items():
         text[c] = " / ".join(([text[c]] if c in text else []) + parts)
@@ -207,9 +214,9 @@ def table(spec, clkout_spec, run, pending_path=PENDING):
     values = read_values(spec)
     pending = read_pending(pending_path)
     lines = [f"Figures of {run}. Three figures at one corner are the three reference "
-             "frequencies (97.5, 100 and 102.5 MHz), in that order. Nine are the same three, "
-             "each at its landing less 50 mV, at the landing and at the landing plus 50 mV. "
-             "The logic's and the flow's "
+             "frequencies (97.5, 100 and 102.5 MHz), in that order. Bandwidth and phase margin, "
+             "taken at each reference's landing and 50 mV either side of it, are given as "
+             "their range at each corner. The logic's and the flow's "
              "figures come from one run that no transistor corner bears on, shown under typ. "
              "'Run at T C' marks a corner's run with its temperature set to T; the drift rows' "
              "runs land at T and read VCTRL at the other end of the range.", "",

@@ -41,6 +41,14 @@ def test_corners_and_three_references(spec):
     assert cells == {"typ": "1.874 / 1.979 / 2.067"}
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_more_than_three_figures_give_their_range(order):
+    numbers = [1.607, 1.746, 1.793, 1.751, 1.847, 1.936, 1.858][::order]
+    cells = datasheet_table.cells_of({"name": "bandwidth", "min": 1, "max": 3},
+                                     [("fast", n) for n in numbers])
+    assert cells == {"fast": "1.607 to 1.936"}
+
+
 def test_samples_give_their_worst(spec):
     values = datasheet_table.read_values(spec)
     cells = datasheet_table.cells_of({"name": "reference_spur_mismatch", "max": -40},

@@ -4,7 +4,7 @@
 |---|---|---|
 | `loop_nominal.json` | the loop model's parameters as planned, used by the logic bench when it is given none (`loop_nominal.md` explains them) | written by hand |
 | `model_planned.json` | the architecture's planned loop (150 MHz/V, 50 uA, 24 kOhm, 22 pF, 1.4 pF, 24 MHz band steps), for the model's tests | written by hand |
-| `model_fit_typ.json` | the parameters that the model bench fitted at the typical corner, for the model's replay tests | generated: `loop_parameters.json` from the run folder of `signoff sim signoff/voltquietclock.toml model --corner typ`, copied unchanged |
+| `model_fit_typ.json` | the parameters that the model bench fitted at the typical corner, for the model's replay tests | generated: `loop_parameters.json` from the run folder of `signoff sim signoff/voltquietclock.toml model --corner typ` before the split, copied unchanged. The coldstart bench writes the same file now (`signoff sim signoff/voltquietclock.toml coldstart --corner typ`) |
 | `flow_timing_slow.log`, `flow_timing_fast.log` | the flow bench's OpenSTA report of the routed logic at one corner, trimmed | generated: `flow/timing.tcl` output from `make flow`, trimmed |
 | `flow_timing_negative.log` | the same report with a negative slack | generated: `flow/timing.tcl` output with CNT tightened to 2.0 ns, trimmed |
 | `flow_timing_unconstrained.log` | check_setup output that names an unconstrained pin | generated: `flow/timing.tcl` output from an earlier SDC, trimmed |
