@@ -239,6 +239,10 @@ With the neighbouring band run at the other end wherever the landed band needs V
 
 The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is not yet in the whole-loop deck, so no transistor run steps the bank while the pump runs.
 
+## Bandwidth where the loop rests
+
+- **At fast the bandwidth falls under 1 MHz 50 mV below the landing.** The model bench reads the linear figures at each reference's landing and 50 mV either side of it (model fitted to schematic block runs, commit 57718bc, run folders build/try/model_typ and build/try/model_fast). At fast, band 9 lands at 0.533 V for 100 MHz, and at 0.483 V its gain is 74.3 MHz/V against 112.6 MHz/V at the landing, which gives 0.892 MHz and 50.7 degrees. The other eight points at fast read 1.19 to 1.72 MHz and 55.5 to 58.8 degrees, and typ reads 1.61 to 1.94 MHz and 59.7 to 59.8 degrees at all nine. This is the varactors' curvature on the gate bias taken from VDDQ (design review R39). The fix is the varactor bias from VVAR, which flattens the gain over the window, and the bench has not yet been run with it.
+
 ## Window comparator
 
 - **The trip points sat up to 180 mV off VHI in the first netlist.** The ladder's taps have about 15 kOhm and almost no capacitance, and the NMOS pair's kick at each decision pulled VHI down by 180 mV for about a nanosecond, while VCTRL, with 1.4 pF on it, moved by under 5 mV. VHIGH tripped between 0.55 and 0.58 V against VHI at 0.75 V, and VLOW did not trip within 18 mV above VLO (vwin bench at typ, schematic, before the first commit of the block). Each tap now gets 1.4 pF inside the block, about what C2 and the varactors put on VCTRL, so both inputs of a pair move alike. The offsets then read under 1.6 mV at every corner.
