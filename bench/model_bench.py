@@ -321,6 +321,17 @@ Iprobe 0 vctrl dc 0 ac 1"""
 
 # the fit
 
+def table_points(bank, runs):
+    """Points of the bank fit: every point of each band's own run, and the bank's points of the
+    bands not run.
+
+    A band run over the window keeps its own point at VMID as well. A bank run from rest read
+    it about 2 MHz apart (band 4 at typ on the oscillator biased from VVAR), which the gain
+    50 mV either side showed as a kink of 30%.
+    """
+    return [p for p in bank if p[0] not in runs] + [p for code in sorted(runs) for p in runs[code]]
+
+
 def fit_loop(setting, pool, controls, pump_controls, curve_offsets):
     """Oscillator, pump, divider and filter parameters from block runs, and the band that the
     search picks at each reference.
@@ -352,8 +363,7 @@ def fit_loop(setting, pool, controls, pump_controls, curve_offsets):
     curve_jobs = {control: pool.submit(pump_curve, setting, control, curve_offsets)
                   for control in PUMP_CONTROLS}
 
-    for code in used:
-        points += [p for p in window[code].result() if p[1] != VMID or p[0] not in BANK_CODES]
+    points = table_points(points, {code: window[code].result() for code in used})
     bands, misfit = fit.bank_fit(points, controls)
     print(f"tank_misfit_mhz = {misfit / 1e6:.3f}")
     if misfit > MISFIT_LIMIT:

@@ -108,3 +108,18 @@ def test_every_reference_prints_nine_values_under_each_row(capsys):
     assert "bandwidth_mhz_100_plus50" in lines and "bandwidth_mhz_100_minus50" in lines
     assert out.count("\nbandwidth_mhz = ") + out.startswith("bandwidth_mhz = ") == 9
     assert out.count("\nphase_margin_deg = ") == 9
+
+
+def test_a_band_run_over_the_window_keeps_its_own_point_at_vmid():
+    bank = [(0, 0.6, 2.59e9), (4, 0.6, 2.4706e9), (8, 0.6, 2.33e9)]
+    runs = {4: [(4, 0.55, 2.4637e9), (4, 0.6, 2.4720e9), (4, 0.65, 2.4810e9)]}
+    points = model_bench.table_points(bank, runs)
+    assert (4, 0.6, 2.4706e9) not in points
+    assert sorted(p for p in points if p[0] == 4) == runs[4]
+    assert (0, 0.6, 2.59e9) in points and (8, 0.6, 2.33e9) in points
+    assert len(points) == 5
+
+
+def test_the_bank_alone_is_kept_where_no_band_was_run():
+    bank = [(0, 0.6, 2.59e9), (4, 0.6, 2.4706e9)]
+    assert model_bench.table_points(bank, {}) == bank
