@@ -11,7 +11,7 @@ import numpy as np
 import measure
 import model_bench
 import pump_measure
-from common import ROOT, T_REF, BenchError, clock_pwl
+from common import ROOT, T_REF, BenchError, clock_pwl, rail_lines
 from model_bench import (BENCH_RESISTANCE, CONTROLS, DETECTOR_STEP, EDGE, FIRST_EDGE, SWEEP_STEP,
                          WORKERS, pin_edges, pump_points)
 
@@ -174,7 +174,7 @@ Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
 Rvco ivco vdd 10k
-Xvreg vdd 0 ireg vddq vreg
+{rail_lines()}
 Vclock clocksrc 0 pwl({' '.join(points)})
 Xdrive qb clocksrc vddq 0 sg13g2_buf_2
 Vholdsrc holdsrc 0 pwl({' '.join(hold)})
