@@ -11,6 +11,7 @@ import numpy as np
 import measure
 import model_bench
 import pump_measure
+import temperature_ramp
 from common import ROOT, T_REF, BenchError, clock_pwl, rail_lines
 from model_bench import (BENCH_RESISTANCE, CONTROLS, DETECTOR_STEP, EDGE, FIRST_EDGE, SWEEP_STEP,
                          WORKERS, pin_edges, pump_points)
@@ -324,9 +325,24 @@ def lock_time(setting, params_file):
 
 # bench
 
+def ramp_case(setting, params_file):
+    """The temperature ramp in lock at each reference, band held, against the same fit."""
+    try:
+        result = temperature_ramp.ramp_error(params_file)
+    except temperature_ramp.RampError as error:
+        raise BenchError(f"temperature ramp: {error}") from error
+    for run in result["runs"]:
+        name = f"{run['f_ref'] / 1e6:g}".replace(".", "p")
+        print(f"ramp_error_{name}_ps = {run['error_ps']:.3f}")
+        print(f"ramp_vctrl_low_{name}_v = {run['vctrl_low_v']:.4f}")
+        print(f"ramp_vctrl_high_{name}_v = {run['vctrl_high_v']:.4f}")
+    print(f"ramp_error_ps = {result['ramp_error_ps']:.3f}")
+    print(f"ramp_cpu_s = {result['cpu_s']:.0f}")
+
+
 # Model cases run after the cold starts against the same fit. Each is called with the setting
 # and the parameters' file and prints its own figures.
-CASES_AFTER_COLD_START = []
+CASES_AFTER_COLD_START = [ramp_case]
 
 
 def run(setting, args):
