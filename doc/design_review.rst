@@ -419,3 +419,120 @@ is now a run or a row that CI judges.
        to 1 fs past 1 us.
      - Row ``supply_jitter_floor`` against the ideal clock at typ, slow and
        fast; ``tests/test_tank_nodes.py`` and ``tests/test_pwl.py``.
+
+Review of the measured loop
+---------------------------
+
+The loop as measured after the cold start from 0 V, the drift rows with
+band-step re-centring, the window comparator and the settled ripple run was
+read once more, with the fitted parameters put through the model's own linear
+loop. The first answer, a slow centring path, was reviewed again and kept
+only as a fallback, and the reference that replaced it was reviewed a third
+time. The fixes below took the supply and the temperature out of the tuning
+at their source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R39
+     - At fast the gain at VLO was 60 to 70 MHz/V against 150 to 170 at VMID,
+       so a loop resting there had 0.77 to 0.86 MHz and 47.5 to 49.9 degrees,
+       while the rows judged only the landing.
+     - bandwidth and phase_margin where the loop can rest
+     - The varactor gates sit on VVAR from ``spice/vref.sp``, which flattens
+       the gain, and VCTRL rests near its landing.
+     - The model bench prints both figures at the landing and 50 mV either
+       side for each reference, and the rows ``bandwidth`` and
+       ``phase_margin`` take all nine at every corner;
+       ``tests/test_linear_figures.py``.
+   * - R40
+     - A band step with the loop closed threw the core clock by 0.85 to
+       1.6 ns against the ideal clock, with ``locked`` high.
+     - core clock far past the supply-jitter limit
+     - The band is never stepped with the loop closed. Re-centring and the
+       window comparator are removed.
+     - Row ``ramp_error`` (coldstart bench, every corner): the tank moved by
+       the landing's gain times 0.03 V from -40 to 125 C and back, 100 us
+       each way, in lock; logic case ``temperature_ramp``;
+       ``tests/test_temperature_ramp.py``.
+   * - R41
+     - Re-centring never acted on the band-override path, and a cooling die
+       lost lock there at fast.
+     - documented register path loses lock
+     - As R39 and R40: the tuning follows neither supply nor temperature.
+     - Fitted case ``override_cooling_ramp`` at 102.5 MHz at every corner
+       (row ``fit_case_failures``). The held 60 mV droop was not run as a
+       case.
+   * - R42
+     - A second varactor set on a slow integrator could not cover the
+       landing offset, the drift and the supply's effect on today's bias.
+     - the first answer would break the temperature row
+     - Not built. It stays the fallback if the drift rows do not hold.
+     - Row ``drift_shift`` at every corner.
+   * - R43
+     - Without the comparator nothing sees VCTRL at the end of its range.
+     - lock and linear rows at the range's end
+     - VCTRL stays within 0.03 V of its landing over temperature.
+     - Row ``drift_shift`` at every corner and both temperature ends.
+   * - R44
+     - A bias raised in the cold raises the varactors' gate swing where
+       ss_bcs at 1.26 V already read 1.61 V.
+     - device stress
+     - VVAR is about 0.93 V at tt and 27 C, and the stress bench is run at
+       the cold high-supply corner.
+     - Row ``device_stress_cold`` (slow, 1.26 V, -40 C).
+   * - R45
+     - A write of BAND_OVR or of the override enable reached the bank at
+       once, with the loop closed.
+     - band stepped with the loop closed
+     - A write while the loop runs goes through HOLD, presets VCTRL and C1,
+       applies the band, restarts the divider and releases as after a
+       search. The bank takes its code only from the sequencer.
+     - Logic cases ``override_write_by_one``, ``override_write_zero``,
+       ``override_enable_on`` and ``override_enable_off``, also against the
+       fit at every corner; the testbench checks on every cycle that the band
+       moves only with ``hold`` high.
+   * - R46
+     - A slow loop proven edge by edge would cost about 19 CPU-minutes a
+       corner.
+     - CI time
+     - No slow loop. The ramp runs in the model alone with the logic's
+       loss-of-lock rules applied to its LDET and count.
+     - The coldstart bench prints ``ramp_cpu_s`` (about 60 s a corner at
+       typ); ``.ci/run`` prints the CPU-minutes.
+   * - R47
+     - A VVAR made as the old bias plus a threshold rose above VDD at
+       skew_sf and past the stress limit at ss, 1.26 V and -40 C.
+     - drift in the cold and device stress
+     - VVAR is about 0.93 V at tt and 27 C. The bands, moved up, are brought
+       back by the fixed tank capacitance.
+     - The vref block deck (``bench/blocks/vref.sp``) at skew_sf and at
+       slow, 1.14 V and -40 C; rows ``device_stress_cold``, ``band_overlap``
+       and ``gain_spread``.
+   * - R48
+     - A VVAR with a threshold's slope over-corrects the varactors and
+       leaves the rest of the tank's drift.
+     - drift goal
+     - VVAR's slope is set from the tank's measured drift with the band held,
+       by one resistor ratio in ``spice/vref.sp``.
+     - Row ``drift_shift`` with vref on transistors at every corner.
+   * - R49
+     - A narrow weak-inversion diode adds about 0.6 ps of random jitter at
+       the full tuning gain.
+     - random_jitter and the start-up wait
+     - A wide diode at the same density, buffered into VVAR's decoupling.
+     - The jitter bench lists vref's devices and prints their share; the
+       start-up bench runs vref on transistors, row ``startup_ready_cold``.
+   * - R50
+     - 5 mV of VVAR over the supply range is 6 to 8 MHz/V of pushing.
+     - pushing and the 2 MHz ripple case
+     - VVAR within 1.5 mV over the supply range and the tail under
+       15 MHz/V.
+     - Row ``pushing`` on the vco bench at every corner; the vref block
+       deck's supply sweep.
