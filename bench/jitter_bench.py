@@ -62,11 +62,7 @@ OFFSETS = (1e4, 3.16e4, 1e5, 3.16e5, 1e6, 3.16e6, 1e7, 3.16e7, 5e7)
 WHITE_POINT = 1e9
 
 # groups of the printed shares
-SOURCES = ["tank", "pump", "resistor", "vddq", "bias", "vref", "gate", "reference", "dividers"]
-
-# the reference's devices at the varactor gates, listed at this offset
-VREF_LIST_POINT = 1e6
-VREF_LISTED = 6
+SOURCES = ["tank", "pump", "resistor", "vddq", "bias", "gate", "reference", "dividers"]
 
 
 def noise_tag(value):
@@ -455,19 +451,6 @@ def grouped(points, tags, groups):
     return white, flicker
 
 
-def block_listing(found, block, count):
-    """A block's devices in one .noise point by total density (V^2/Hz), largest first, with
-    each one's share of the block's sum."""
-    rows = [(device, total) for device, (total, _) in found.items() if pn.block_of(device) == block]
-    if not rows:
-        raise BenchError(f"no device of {block} in the noise point")
-    whole = sum(total for _, total in rows)
-    if whole <= 0:
-        raise BenchError(f"the devices of {block} add up to no noise")
-    rows.sort(key=lambda row: row[1], reverse=True)
-    return whole, [(device, total, total / whole) for device, total in rows[:count]]
-
-
 def tank_rates(points, phases, curve, groups):
     """White and flicker phase-rate densities by group from the frozen tank points."""
     devices = set()
@@ -512,9 +495,9 @@ def flicker_on(grid, values):
 
 
 TANK_GROUPS = {"xvco": "tank", "xcoil": "tank", "xtspc": "tank", "xsplitter": "tank",
-               "xbias": "bias", "xvreg": "vddq", "xvref": "vref"}
+               "xbias": "bias", "xvreg": "vddq"}
 GATE_GROUPS = {"xvco": "gate", "xcoil": "gate", "xtspc": "gate", "xsplitter": "gate",
-               "xbias": "bias", "xvreg": "vddq", "xvref": "vref"}
+               "xbias": "bias", "xvreg": "vddq"}
 PUMP_GROUPS = {"xcpon": "pump", "xcpbufon": "pump", "xcpoff": "pump", "xcpbufoff": "pump",
                "xbiason": "bias", "xbiasoff": "bias"}
 FILTER_GROUPS = {"xlpf": "resistor"}
@@ -582,10 +565,6 @@ def oscillator_curves(grid, gain, tank_points, curve, phases, gate_hz_v):
     # gate network: voltage at the varactor gates times half the gain of both gates together
     tags = [f"gate_{noise_tag(f)}" for f in OFFSETS]
     gate_white, gate_flicker = grouped(tank_points, tags, GATE_GROUPS)
-    whole, rows = block_listing(tank_points[f"gate_{noise_tag(VREF_LIST_POINT)}"], "xvref", VREF_LISTED)
-    print(f"gate_vref_1mhz_nv = {math.sqrt(whole / 4) * 1e9:.2f}")
-    print("# vref's noise at the varactor gates at 1 MHz by device: " + ", ".join(
-        f"{'.'.join(d.split('.')[1:3])} {100 * share:.0f}%" for d, _, share in rows))
     for group in gate_white:
         volts = interpolated(OFFSETS, gate_white[group] + gate_flicker[group], grid)
         free[group] = free.get(group, 0) + volts * (gate_hz_v / 2 / grid) ** 2
@@ -663,7 +642,6 @@ def report(setting, grid, curves, free_total):
         print(f"rj_{name}_ps = {rj[name] * 1e12:.4f}")
     for name in SOURCES:
         print(f"share_{name}_pct = {100 * rj[name] ** 2 / rj_total ** 2:.2f}")
-    print(f"rj_vref_to_resistor = {rj['vref'] / rj['resistor']:.4f}")
 
     columns = ["frequency_hz", "tank_free_dbc"] + [f"{name}_dbc" for name in SOURCES] + ["total_dbc"]
     rows = np.column_stack([grid, pn.phase_to_dbc(free_total)] + [core[n] for n in SOURCES]

@@ -7,7 +7,7 @@ import run_block
 from common import LOOP_STEP, BenchError, mid_level
 from stress_bench import divider_line
 
-CELLS = ["bias", "vref", "vreg", "coil", "vco", "tspc", "clkout", "div6"]
+CELLS = ["bias", "vreg", "coil", "vco", "tspc", "clkout", "div6"]
 PARENTS = []
 
 EN_AT = 10e-9
@@ -30,7 +30,6 @@ WINDOW = 25e-9
 READ = 8e-9
 
 VDDQ_TOLERANCE = 0.01
-VVAR_TOLERANCE = 0.01
 AMPLITUDE_TOLERANCE = 0.02
 COUNT_TOLERANCE = 1 / 384
 CNT_RATIO = 8
@@ -72,16 +71,6 @@ def last_outside(time, value, final, tolerance):
     return float(time[k] + share * (time[k + 1] - time[k]))
 
 
-def reference_ready(time, wave, tolerance):
-    """When a reference output last leaves tolerance (a share) of its value at the run's end."""
-    if wave.size < 2 or not np.isfinite(wave).all():
-        raise BenchError("the reference output has no usable samples")
-    final = float(wave[-1])
-    if final <= 0:
-        raise BenchError(f"the reference output ends at {final:.4f} V")
-    return last_outside(time, wave, final, tolerance * final)
-
-
 def envelope(time, wave, period=1e-9):
     """Half the peak-to-peak of wave in each period-long slice, at the slices' ends."""
     ends = np.arange(time[0] + period, time[-1] + period / 2, period)
@@ -108,12 +97,11 @@ Vctrl vctrl 0 {vdd / 2}
 Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
-Xvref vdd 0 en vrefq vvar vref
-Xvreg vdd 0 ireg vrefq vddq vreg
+Xvreg vdd 0 ireg vddq vreg
 * ammeter of the quiet rail's load
 Vload vddq vddql 0
 Xcoil lp ln 0 coil
-Xvco vdd vddql vvar 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
+Xvco vdd vddql 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
 Xtspc vddql 0 ckv ck2 tspc
 Xclkout vdd vddql 0 ck2 out qb clkout
 Cout out 0 1p
@@ -134,8 +122,7 @@ Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
 Rvco ivco vdd 10k
-Xvref vdd 0 en vrefq vvar vref
-Xvreg vdd 0 ireg vrefq vddq vreg
+Xvreg vdd 0 ireg vddq vreg
 Rstandin_rest vddq 0 {rest:.4g}
 """
     if running is not None:
@@ -185,12 +172,8 @@ def from_rest(setting):
     # folded branch without a shunt on every node, and at slow and 125 C it found no operating
     # point with the widened divider at 1e12 Ohm. 1e10 Ohm leaks 0.1 nA a node, against the
     # 2 uA that charges the quiet rail's start-up timer.
-    # The quiet rail now follows VREFQ and no longer jumps with EN, so nothing upsets the tank's
-    # symmetry in the first 130 ns. A 0.4 pC kick 10 ns after EN stands in for its noise.
-    kick = EN_AT + 10e-9
     body = whole_lines(setting, enable_source(setting.vdd)) + ".options rshunt=1e10\n" + \
-        f"Ikick ln lp pwl(0 0 {kick:.6e} 0 {kick + 10e-12:.6e} 4m {kick + 110e-12:.6e} 4m " \
-        f"{kick + 120e-12:.6e} 0)\n" + f".tran {REST_STEP} {REST_RUN} 0 {REST_STEP}\n"
+        f".tran {REST_STEP} {REST_RUN} 0 {REST_STEP}\n"
     vectors = ["v(lp)", "v(ln)", "v(vddq)", "i(vload)"]
     waves = setting.run("rest", body, vectors, REST_RUN)
     time = waves["time"]
@@ -222,14 +205,14 @@ def rails(setting, name, loads):
 
 
 def preset(waves, instant):
-    """.ic of every node of the bias, reference and quiet rail at an instant of the rails run."""
+    """.ic of every node of the bias and quiet rail at an instant of the rails run."""
     kept = []
     for name, wave in waves.items():
         if not name.startswith("v(") or "#" in name:
             continue
         node = name[2:-1]
-        if node.startswith(("xbias.", "xvref.", "xvreg.")) or node in (
-                "vddq", "vrefq", "vvar", "ireg", "ivco", "ipump", "iamp", "vmid", "vlo", "vhi"):
+        if node.startswith(("xbias.", "xvreg.")) or node in ("vddq", "ireg", "ivco", "ipump", "iamp",
+                                                            "vmid", "vlo", "vhi"):
             kept.append(f"v({node})={np.interp(instant, waves['time'], wave):.6f}")
     lines = [" ".join(kept[k:k + 6]) for k in range(0, len(kept), 6)]
     return "\n".join(".ic " + line for line in lines)
@@ -285,11 +268,6 @@ def run(setting, args):
     print(f"vddq_final_v = {final_vddq:.4f}")
     print(f"vddq_95_us = {(last_outside(time, vddq, final_vddq, 0.05 * final_vddq) - EN_AT) * 1e6:.3f}")
     print(f"vddq_ready_us = {(vddq_ready - EN_AT) * 1e6:.3f}")
-    vvar_ready = reference_ready(time, waves["v(vvar)"], VVAR_TOLERANCE)
-    vrefq_ready = reference_ready(time, waves["v(vrefq)"], VDDQ_TOLERANCE)
-    print(f"vvar_final_v = {waves['v(vvar)'][-1]:.4f}")
-    print(f"vvar_ready_us = {(vvar_ready - EN_AT) * 1e6:.3f}")
-    print(f"vrefq_ready_us = {(vrefq_ready - EN_AT) * 1e6:.3f}")
 
     final = window(setting, waves, RAILS_STOP - WINDOW, "final")
     if final["frequency"] is None or abs(final["ratio"] - CNT_RATIO) > DIVISION_TOLERANCE:
@@ -345,5 +323,5 @@ def run(setting, args):
     print(f"windows = {len(judged) + 2}")
     print(f"tank_ready_us = {(tank_ready - EN_AT) * 1e6:.3f}")
     print(f"count_ready_us = {(count_ready - EN_AT) * 1e6:.3f}")
-    ready = max(vddq_ready, vvar_ready, tank_ready, count_ready)
+    ready = max(vddq_ready, tank_ready, count_ready)
     print(f"ready_us = {(ready - EN_AT) * 1e6:.3f}")

@@ -1,5 +1,5 @@
 * vreg: quiet rail VDDQ for the divider chain
-.subckt vreg VDD VSS IREG VREFQ VDDQ
+.subckt vreg VDD VSS IREG VDDQ
 
 * reference mirror, 10 um fingers throughout so the 385:1 ratio holds
 XMPB IREG IREG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -13,18 +13,20 @@ XMPS VDDQ gsrc VDD VDD sg13_lv_pmos w=15400u l=0.5u ng=1540 as=2929p ad=2926p ps
 XMPC VDD gsrc VDD VDD sg13_lv_pmos w=3000u l=5u ng=300 as=573p ad=570p ps=3135u pd=3114u
 
 * start-up kick
-* Pulls the source gate down while VDDQ sits well below VREFQ. The 20 uA reference
+* Pulls the source gate down while VDDQ sits well below the tap. The 20 uA reference
 * alone needs several microseconds to slew the gate capacitance. It also lifts VDDQ to
 * about 0.6 V before IREG appears, and is off in regulation (Vgs near zero).
-XMNK gsrc VREFQ VDDQ VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNK gsrc tap VDDQ VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * NMOS bias, 10 uA
 XMPN nbias IREG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMNB nbias nbias VSS VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* replica level shift
-* The replica runs at the sense device's current density, so VDDQ lands on VREFQ.
-XMPR repl repl VREFQ VREFQ sg13_lv_pmos w=10u l=0.26u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* supply tap and replica level shift
+* The replica runs at the sense device's current density, so VDDQ lands on the tap.
+XRT VDD tap VSS rppd w=1u l=16u b=0
+XRB tap VSS VSS rppd w=1u l=140u b=0
+XMPR repl repl tap tap sg13_lv_pmos w=10u l=0.26u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMNR repl nbias VSS VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * reference filter, 200 kOhm and 14.7 pF (54 kHz)

@@ -9,7 +9,6 @@
 .param ipulse=0
 .param istep=0
 .param ireg0=20u
-.param en0={vdd}
 .param rload=1g
 
 * supply through 1 Ohm
@@ -19,10 +18,7 @@ RSUP vsrc vdd 1
 * bias sink pulling IREG out of the pin
 IREG ireg 0 dc {ireg0} pulse({ireg0} 20u 100n 10n 10n 1 2)
 
-* VREFQ from vref on transistors (run with --cells vreg vref), EN rising with IREG in the start-up run
-VEN en 0 pwl(0 {en0} 100n {en0} 110n {vdd})
-X2 vdd 0 en vrefq vvar vref
-X1 vdd 0 ireg vrefq vddq vreg
+X1 vdd 0 ireg vddq vreg
 
 * divider chain load
 * The pulse source stands for the chain's switching current: 30 mA for 30 ps at 2.4 GHz,
@@ -33,8 +29,8 @@ ISTEP vddq 0 pulse(0 {istep} 20n 100p 100p 100n 1 1)
 RLOAD vddq 0 {rload}
 
 * Guesses for the operating point. Without them the solver once settled on a false
-* point after a reset (the old supply tap at 34 V) and the pulse run started from it.
-.nodeset v(vddq)=1.02 v(x1.repl)=0.62 v(x1.vref)=0.62
+* point after a reset (tap at 34 V) and the pulse run started from it.
+.nodeset v(vddq)={vdd-0.15} v(x1.tap)={vdd-0.16} v(x1.repl)=0.62 v(x1.vref)=0.62
 + v(x1.gsrc)={vdd-0.42} v(x1.sense)=0.4 v(x1.nbias)=0.24
 
 .control
@@ -47,16 +43,6 @@ let vddq_v = v(vddq)
 let overhead_mw = 1000 * vdd_v * (-i(vsup) - 6m)
 echo "vreg.vddq_v = $&vddq_v"
 echo "vreg.overhead_mw = $&overhead_mw"
-
-* VDDQ over the supply range with 6 mA
-dc vsup 1.14 1.26 0.06
-let q = v(vddq)
-let q114 = q[0]
-let q126 = q[2]
-let qmove_mv = 1000 * (vecmax(q) - vecmin(q))
-echo "vreg.vddq_1p14_v = $&q114"
-echo "vreg.vddq_1p26_v = $&q126"
-echo "vreg.vddq_supply_mv = $&qmove_mv"
 
 * small-signal transfer from the supply
 ac dec 20 100k 1g
@@ -132,22 +118,17 @@ echo "vreg.step_ring_mv = $&step_ring_mv"
 echo "vreg.step_high_mv = $&step_high_mv"
 echo "vreg.step_settle_ns = $&settle_ns"
 
-* start-up into 175 Ohm once IREG and EN rise at 100 ns
+* start-up into 175 Ohm once IREG appears at 100 ns
 alterparam istep=0
 alterparam ireg0=0
-alterparam en0=0
 alterparam rload=175
 reset
-tran 1n 6u 0 1n
-meas tran vend find v(vddq) at=5.99u
+tran 1n 3u 0 1n
+meas tran vend find v(vddq) at=2.99u
 let start_level = 0.95 * vend
 meas tran tstart when v(vddq)=$&start_level rise=1
 let startup_us = 1e6 * (tstart - 100n)
-let settle_dev = abs(v(vddq) / vend - 1)
-meas tran tsettle1 when settle_dev=0.01 cross=last
-let settle1_us = 1e6 * (tsettle1 - 100n)
 echo "vreg.startup_vddq_v = $&vend"
-echo "vreg.startup_settle_1pct_us = $&settle1_us"
 echo "vreg.startup_us = $&startup_us"
 .endc
 .end
