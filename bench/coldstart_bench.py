@@ -12,7 +12,7 @@ import measure
 import model_bench
 import pump_measure
 import temperature_ramp
-from common import ROOT, T_REF, BenchError, clock_pwl, rail_lines
+from common import ROOT, T_REF, BenchError, clock_pwl
 from model_bench import (BENCH_RESISTANCE, CONTROLS, DETECTOR_STEP, EDGE, FIRST_EDGE, SWEEP_STEP,
                          WORKERS, pin_edges, pump_points)
 
@@ -175,7 +175,7 @@ Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
 Rvco ivco vdd 10k
-{rail_lines()}
+Xvreg vdd 0 ireg vddq vreg
 Vclock clocksrc 0 pwl({' '.join(points)})
 Xdrive qb clocksrc vddq 0 sg13g2_buf_2
 Vholdsrc holdsrc 0 pwl({' '.join(hold)})

@@ -181,11 +181,6 @@ print {values}
         return {n: complex(found[f"real(v({n}))"], found[f"imag(v({n}))"]) for n in nodes}
 
 
-def rail_lines(enable="en"):
-    """The reference, enabled with the bias, and the quiet rail on the bias's IREG."""
-    return f"Xvref vdd 0 {enable} vrefq vvar vref\nXvreg vdd 0 ireg vrefq vddq vreg"
-
-
 def mid_level(wave):
     tail = wave[len(wave) // 2:]
     return 0.5 * (tail.max() + tail.min())

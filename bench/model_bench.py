@@ -7,7 +7,7 @@ import numpy as np
 import measure
 import pump_measure
 import vco_bench
-from common import N_DIV, ROOT, T_REF, WHOLE, BenchError, clock_pwl, mid_level, rail_lines
+from common import N_DIV, ROOT, T_REF, WHOLE, BenchError, clock_pwl, mid_level
 
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
@@ -269,7 +269,7 @@ Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
 Rvco ivco vdd 10k
-{rail_lines()}
+Xvreg vdd 0 ireg vddq vreg
 Vclock clocksrc 0 pwl({' '.join(points)})
 Xdrive ckv clocksrc vddq 0 sg13g2_buf_2
 Xtspc vddq 0 ckv ck2 tspc

@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
-from common import BenchError, Setting, rail_lines  # noqa: E402
+from common import BenchError, Setting  # noqa: E402
 
 FLAT_CLKOUT = """
 .subckt clkout VDD VDDQ VSS CK2 OUT QB
@@ -102,9 +102,3 @@ def test_mismatch_in_a_comment_or_a_path_is_no_sample(signoff_env, tmp_path, mon
     header_env(tmp_path, monkeypatch, "* typ, no _mismatch here\n"
                                       ".lib /kit_mismatch/cornerMOSlv.lib mos_tt\n")
     assert not Setting(arguments(), ["clkout"], []).mismatch
-
-
-def test_rail_lines_follow_the_ports_of_vref_and_vreg():
-    assert rail_lines().splitlines() == ["Xvref vdd 0 en vrefq vvar vref",
-                                         "Xvreg vdd 0 ireg vrefq vddq vreg"]
-    assert rail_lines("vdd").splitlines()[0] == "Xvref vdd 0 vdd vrefq vvar vref"
