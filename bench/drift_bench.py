@@ -103,39 +103,22 @@ def other_controls(landing, colder):
     return [round(landing + sign * k * OTHER_STEP, 4) for k in range(OTHER_STEPS)]
 
 
-def recentred_band(code, needed, vlo, vhi):
-    """Band the logic steps to in lock when the needed VCTRL leaves VLO to VHI.
-
-    A higher code is a slower tank, so below VLO the band steps up and above VHI down, never
-    past code 0 or 15.
-    """
-    if not all(math.isfinite(x) for x in (needed, vlo, vhi)) or not vlo < vhi:
-        raise DriftError("the needed VCTRL or the window is not usable")
-    if code not in range(16):
-        raise DriftError(f"no band code {code}")
-    if needed < vlo:
-        return min(code + 1, 15)
-    if needed > vhi:
-        return max(code - 1, 0)
-    return code
+def vctrl_shifts(needed, landings):
+    """VCTRL needed at the other end less the landing, for each reference."""
+    if not needed or set(needed) != set(landings):
+        raise DriftError("one needed VCTRL and one landing a reference")
+    shifts = {f_ref: needed[f_ref] - landings[f_ref] for f_ref in needed}
+    if not all(math.isfinite(v) for v in shifts.values()):
+        raise DriftError("a needed VCTRL or a landing is not a number")
+    return shifts
 
 
-def recentred_controls(needed, rising):
-    """Control voltages of the re-centred band's run, from the needed VCTRL towards VMID."""
-    sign = 1 if rising else -1
-    return [round(needed + sign * k * OTHER_STEP, 4) for k in range(OTHER_STEPS)]
-
-
-def held_vctrl(needed, recentred):
-    """VCTRL the loop holds at the other end for each reference: the re-centred band's where
-    the band stepped, the landed band's otherwise."""
-    unknown = set(recentred) - set(needed)
-    if unknown:
-        raise DriftError(f"re-centred references {sorted(unknown)} have no needed VCTRL")
-    held = {f_ref: recentred.get(f_ref, value) for f_ref, value in needed.items()}
-    if not all(math.isfinite(v) for v in held.values()):
-        raise DriftError("a held VCTRL is not a number")
-    return held
+def largest_shift(shifts):
+    """Reference and shift of the largest magnitude."""
+    if not shifts:
+        raise DriftError("no VCTRL shift to judge")
+    f_ref = max(shifts, key=lambda f: (abs(shifts[f]), f))
+    return f_ref, shifts[f_ref]
 
 
 def drift_extremes(needed):
@@ -244,7 +227,7 @@ def run(setting, args):
     there = copy.copy(setting)
     there.header = with_temperature(setting.header, other)
     colder = other < temp
-    needed, recentred = {}, {}
+    needed = {}
     for f_ref, (code, landing) in found.items():
         target = N_DIV * f_ref
         controls = other_controls(landing, colder)
@@ -262,24 +245,13 @@ def run(setting, args):
         print(f"landing_v_{tag(f_ref)} = {landing:.4f}")
         print(f"needed_v_{tag(f_ref)} = {needed[f_ref]:.4f}")
 
-        # the neighbouring band that re-centring in lock steps to, at the same end
-        step = recentred_band(code, needed[f_ref], vlo, vhi)
-        if step == code:
-            continue
-        rising = step > code
-        controls = recentred_controls(needed[f_ref], rising)
-        freqs = curve(there, f"recentred_{tag(f_ref)}", step, controls)
-        if not min(freqs) <= target <= max(freqs):
-            controls = HOTTER_CONTROLS if rising else COLDER_CONTROLS
-            freqs = curve(there, f"recentred_wide_{tag(f_ref)}", step, controls)
-        recentred[f_ref] = lock_voltage(controls, freqs, target)
-        print(f"recentred_band_{tag(f_ref)} = {step}")
-        print(f"recentred_v_{tag(f_ref)} = {recentred[f_ref]:.4f}")
-
-    # the rows judge the VCTRL held with re-centring in place
+    # the band stays held, so the row judges how far VCTRL moves from its landing
+    shifts = vctrl_shifts(needed, {f_ref: landing for f_ref, (_, landing) in found.items()})
+    for f_ref, shift in shifts.items():
+        print(f"vctrl_shift_v_{tag(f_ref)} = {shift:.4f}")
     highest, lowest = drift_extremes(needed)
     print(f"needed_vctrl_max_v = {highest:.4f}")
     print(f"needed_vctrl_min_v = {lowest:.4f}")
-    highest, lowest = drift_extremes(held_vctrl(needed, recentred))
-    print(f"drift_vctrl_max_v = {highest:.4f}")
-    print(f"drift_vctrl_min_v = {lowest:.4f}")
+    _, shift = largest_shift(shifts)
+    print(f"drift_shift_signed_v = {shift:.4f}")
+    print(f"drift_shift_v = {abs(shift):.4f}")

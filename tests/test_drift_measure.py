@@ -114,49 +114,36 @@ def test_tag_names_each_reference():
     assert [db.tag(f) for f in db.REFERENCES] == ["97p5", "100", "102p5"]
 
 
-# re-centring in lock
+# shift from the landing
 
-@pytest.mark.parametrize("code, needed, step", [(5, 0.305, 6), (10, 0.7925, 9), (9, 0.53, 9),
-                                                (15, 0.30, 15), (0, 0.85, 0), (0, 0.30, 1),
-                                                (15, 0.85, 14)])
-def test_recentred_band_steps_towards_vmid_and_not_past_the_ends(code, needed, step):
-    assert db.recentred_band(code, needed, vlo=0.4737, vhi=0.7867) == step
+LANDINGS = {97.5e6: 0.58, 100e6: 0.61, 102.5e6: 0.55}
 
 
-@pytest.mark.parametrize("code, needed, vlo, vhi", [(16, 0.3, 0.45, 0.75), (-1, 0.3, 0.45, 0.75),
-                                                    (5, math.nan, 0.45, 0.75),
-                                                    (5, 0.3, 0.75, 0.45)])
-def test_recentred_band_of_garbled_input_fails(code, needed, vlo, vhi):
-    with pytest.raises(db.DriftError):
-        db.recentred_band(code, needed, vlo, vhi)
-
-
-def test_recentred_controls_step_towards_vmid():
-    assert db.recentred_controls(0.305, rising=True) == pytest.approx([0.305, 0.385, 0.465, 0.545])
-    assert db.recentred_controls(0.7925, rising=False) == pytest.approx([0.7925, 0.7125, 0.6325, 0.5525])
+def test_vctrl_shifts_keep_their_sign():
+    needed = {97.5e6: 0.60, 100e6: 0.585, 102.5e6: 0.55}
+    assert db.vctrl_shifts(needed, LANDINGS) == pytest.approx({97.5e6: 0.02, 100e6: -0.025,
+                                                               102.5e6: 0.0})
 
 
 @pytest.mark.parametrize("order", [(97.5e6, 100e6, 102.5e6), (102.5e6, 100e6, 97.5e6),
                                    (100e6, 102.5e6, 97.5e6)])
-def test_held_vctrl_takes_the_recentred_band_where_it_stepped(order):
-    needed = {97.5e6: 0.3582, 100e6: 0.5302, 102.5e6: 0.3052}
-    recentred = {97.5e6: 0.5887, 102.5e6: 0.5766}
-    held = db.held_vctrl({f: needed[f] for f in order}, {f: recentred[f] for f in order if f in recentred})
-    assert held == {97.5e6: 0.5887, 100e6: 0.5302, 102.5e6: 0.5766}
-    assert db.drift_extremes(held) == (0.5887, 0.5302)
+def test_largest_shift_by_magnitude_in_any_order(order):
+    shifts = {97.5e6: 0.02, 100e6: -0.031, 102.5e6: 0.029}
+    assert db.largest_shift({f: shifts[f] for f in order}) == (100e6, -0.031)
 
 
-def test_held_vctrl_without_recentring_is_the_needed_one():
-    needed = {97.5e6: 0.61, 100e6: 0.52, 102.5e6: 0.70}
-    assert db.held_vctrl(needed, {}) == needed
-
-
-@pytest.mark.parametrize("needed, recentred", [({100e6: 0.5}, {97.5e6: 0.6}),
-                                               ({100e6: 0.5}, {100e6: math.nan}),
-                                               ({100e6: math.inf}, {})])
-def test_held_vctrl_of_garbled_input_fails(needed, recentred):
+def test_largest_shift_of_nothing_fails():
     with pytest.raises(db.DriftError):
-        db.held_vctrl(needed, recentred)
+        db.largest_shift({})
+
+
+@pytest.mark.parametrize("needed", [{97.5e6: 0.6, 100e6: 0.6},
+                                    {97.5e6: 0.6, 100e6: math.nan, 102.5e6: 0.6},
+                                    {97.5e6: 0.6, 100e6: 0.6, 102.5e6: 0.6, 105e6: 0.6},
+                                    {}])
+def test_vctrl_shifts_of_garbled_input_fail(needed):
+    with pytest.raises(db.DriftError):
+        db.vctrl_shifts(needed, LANDINGS if needed else {})
 
 
 LADDER_LOG = """Circuit: * voltquietclock ladder

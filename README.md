@@ -59,6 +59,8 @@ Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on
 | vwin_high_offset_mismatch (own row): 10 seeds at typ (mV) | schematic, vwin | -15 to 15 | sample 5 gave no trip point | | | | | unmet, open |
 | startup_ready (own rows): ready after EN, and at slow and -40 C (us) | schematic and extracted clkout, startup | at most 3.06 | 2.05 | 2.51, 2.39 at -40 C | 1.63 | 2.04 | 2.27 | met |
 
+Since that run the window comparator and band-step re-centring have been taken out (their rows above record 249172b only), the drift rows judge the VCTRL shift with the band held (`drift_shift`), the model bench judges bandwidth and phase margin at the landing and 50 mV either side, and lock time and the cold-start rows come from the coldstart bench. The CI run of this tree is recorded in `signoff/pending` (ci_time).
+
 The quiet window is read against the ideal clock (the reference's period over six, its mean alone removed), after 0.6 us of settling from REF and FB in step; the loop drifts by -0.12 / +0.43 / -0.32 ppm over it at typ / slow / fast. In earlier runs the floor read 1.98 ps at slow after 1.2 us, with the loop following a relaxation of several microseconds. It was the bench's start, not the loop: the held runs handed the quiet rail's source gate on at an instant near the bottom of its ripple at CK2, so each run of the chain started it lower, and the REF source's edges lost their tenths of a picosecond past 1 us. The held runs now take the rail from each run's own operating point and the source keeps 1 fs (`doc/failures.md`, ripple bench).
 
 Further figures of the same run:
@@ -128,7 +130,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
 | startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
-| drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band then runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency. Where that lies outside the ladder's VLO to VHI, read in the same deck, the neighbouring band towards VMID, which re-centring in lock steps to, runs at the other end too, and the worst of the three VCTRL held in the band the loop ends in is the row's figure. A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
+| drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band is held and runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency less the landing (`drift_shift_v`, the largest magnitude of the three). A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
 | jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
@@ -143,7 +145,7 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 The band changes only while `hold` is high, on every path, and is never stepped with the loop closed: a step of 0.68 to 0.95% of the tank frequency throws the core clock by 0.85 to 1.6 ns against the ideal clock (doc/failures.md, band steps with the loop closed). The bank takes its code from the sequencer's own register, set only in the wait, the search and `S_PRESET`. A write of BAND_OVR with the override on, or a change of the override enable, while the search runs or the loop is released, tracking or locked, raises `hold` with `vset` at VMID, turns the PFD off and drops `locked` on the REF edge that takes the write. With the override on, the new band is applied after 320 reference cycles (`RELOCK_CYCLES`), once C1 has come back from the old lock voltage to within 7% of its way to VMID at the slowest hold path, and the loop is released from `S_PRESET` 16 cycles later as after a search. With the override cleared, the search runs again from hold. `div6` restarts as HOLD falls, and `locked` rises again after 64 clean LDET cycles and a count within one of 384. A write during the wait starts it again, the start-up wait at its own length. A BAND_OVR write with the override off only stores the code. In the model with the nominal table, a BAND_OVR write by one relocks 6.1 us after the write, a write of 0 in 5.8 us and clearing the override in 13.2 us (logic cases `override_write_by_one`, `override_write_zero` and `override_enable_off`, run folder build/try/ovr1, commit 806f3aa), against the 20 us lock-time limit.
 
-The tank's drift with temperature is taken out of the tuning by the varactor bias, so the band stays where the search or the override put it from -40 to 125 C, and VCTRL moves by at most the drift rows' 0.03 V from its landing. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps (model, run folder build/try/logic_bench1, commit 806f3aa). `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU (model, build/try/ramp_fit_typ.log, commit 806f3aa).
+The band stays where the search or the override put it from -40 to 125 C. With the varactor gates still biased from VDDQ the tank moves by about 0.15 V of VCTRL over that range, which the drift row `drift_shift` (0.03 V) judges and `signoff/pending` carries until the varactor bias comes from the reference `spice/vref.sp` (built and measured in its block deck `bench/blocks/vref.sp`, not yet wired into the oscillator; doc/failures.md, reference wired into the oscillator). The ramp below moves the tank by the row's bound, which is what the loop will see once that bias is in. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps (model, run folder build/try/logic_bench1, commit 806f3aa). `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU (model, build/try/ramp_fit_typ.log, commit 806f3aa).
 
 | Port | Direction | Meaning |
 |---|---|---|

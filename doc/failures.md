@@ -255,3 +255,27 @@ The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is no
 - **A band step in lock throws the core clock by 0.85 to 1.6 ns against the ideal clock** (design review, R40). The step is 0.68 to 0.95% of the tank frequency, and with the loop closed the periods run 11.5 to 15 ps short for 0.6 to 1.4 us while `locked` stays high, 70 to 130 times the supply-jitter limit in the same measure. Re-centring did this each time the die heated or cooled past the window, and a write of BAND_OVR or of the override enable did it at once (R45). The band is now never stepped with the loop closed, and the drift is taken out of the tuning by the varactor bias instead, so that VCTRL stays within the drift rows' 0.03 V of its landing. The re-centring block (`rtl/vqc_recentre.sv`) and its logic cases, the `vlow` and `vhigh` ports, STATUS bit 3, the window comparator (`spice/vwin.sp`) with its bench, block deck, rows and open items (vwin_high_offset_mismatch, vwin_kick, vctrl_window_comparator) are taken out. The window comparator's notes above stay as its record.
 - **A band override written while the loop ran reached the bank at once** (R45), and with BAND_OVR at its reset value 0 the enable moved the tank by 145 MHz at typ, beyond any VCTRL. The bank now takes its code from the sequencer's own register, which is set only while HOLD is high. A write of BAND_OVR with the override on, or a change of the override enable, while the search runs or the loop is released raises HOLD at VMID with the PFD off and drops `locked`. An override band is applied after 320 reference cycles and released from S_PRESET as after a search, and a cleared override runs the search again from hold. On the nominal model the loop relocks 6.1 us after a BAND_OVR write by one, 5.8 us after a write of 0 and 13.2 us after the override is cleared (logic bench, run folder build/try/ovr1).
 - **The fifth step applied the band it kept on the edge that released the loop.** When the band counted first was the closer one, the bank moved back to it on the REF edge on which HOLD fell. The search now hands over to S_PRESET, which releases 16 cycles after the band is set (0.16 us more lock time), and the logic bench checks on every cycle that the band moves only with HOLD high on both sides of the edge.
+
+## Reference (vref)
+
+The reference is a current-mode bandgap of npn13G2 devices (1:8) with an amplifier that holds both branches at the same voltage. VREFQ is the core's current in a resistor, doubled by a buffer. VVAR is a wide weak-inversion diode plus a flat share of the core's current, multiplied by 1.18 in the VVAR buffer. The figures below are from the vref block deck (schematic) at the commits named.
+
+- **VVAR followed the supply by up to 3.6 mV in the first cut** (commit 69bf5d8, slow and -40 C). Two things moved it. The core's mirror copies sat at different drain voltages, and near saturation their ratio changed with VDD, so the diode stack's current rose by 0.36% while RQ's fell by 0.19%. The cascodes with a gate that follows VDD now hold every mirror drain about 0.15 V under VDD. And the VVAR buffer, with diode loads and a gain near 1, could not hide its output device's drain conductance at 0.11 V of headroom. The buffer now drives a deep weak-inversion output device (0.16 uA per square) through a gain of about 10, with its loads at the same density so that it rests without offset. VVAR now moves 0.04 to 1.1 mV over 1.14 to 1.26 V at every corner and temperature.
+- **The core found its zero state and a low state in DC.** With the amplifier's inputs balanced the state with both bipolars off (A = B = I R1) satisfies the loop, and the DC solver found it at fast and -40 C at 1.2 V with A at 0.53 V. MA2 is now 10% wider than MA1, a PTAT offset of about 6 mV that always pushes that state towards more current. A minimum-length enable pull-up (MD1) leaked enough at 125 C on fast PMOS into PG to move VREFQ by 2 mV over the supply range; the pull-ups are now 1 um long.
+- **A wider core mirror (W/L 8 at 0.5 uA per square) latched with PG at 0.24 V** and B near VDD, both amplifier inputs out of their range. The mirror stays at W/L 4.
+- **The core's noise reached VVAR at 0.5 to 1 uV/rtHz at 100 kHz**, mostly the amplifier and mirrors multiplied by R_S over R2. A 2 MOhm and 22 pF filter now sits ahead of the buffer. Charged from the diode stack (150 kOhm) it would take 15 us, so until a timer runs out the buffer follows the stack directly and a copy of its feedback divider at a quarter of the resistance charges the filter capacitor. The copy's 12 uA replaces one of the buffer's sinks, because its extra load moved the buffer's offset by 20 mV and left the filter 25 mV off at the handover. After the handover VVAR is within 0.1 to 1.9 mV of its final value, which it reaches with the filter's 44 us time constant.
+- **VVAR's noise is over its target.** At typ it reads 18 nV/rtHz at 1 MHz and 9.5 nV/rtHz at 3 MHz, and 24 to 31 nV/rtHz at 300 kHz at 27 and 125 C, against about 17 nV/rtHz (block deck, commit 6895368). The buffer's loads and input pair give about two thirds of it. Loads in strong inversion would cut that but need more input headroom than 1.14 V leaves at slow and -40 C, and more tail current exceeds the 100 uA. Below 100 kHz the filtered core gives 0.3 uV/rtHz at 10 kHz, where the loop suppresses it.
+- **VREFQ rose at 0.4 V/us**, slewing its Miller capacitor from a 2 uA tail, and the quiet rail, which follows it through the vreg's kick, settled within 1% only 3.1 us (typ) and 3.7 us (slow) after EN in the vreg block deck. The VREFQ buffer's tail is now 12 uA until the timer runs out, which brings the quiet rail to 1% at 2.1 us at typ and about 3 us at slow in that deck. A kick device 20 times wider in vreg was tried and held VDDQ at 0.93 V, because in regulation its source is the gate node and it fights the loop, so it keeps its size.
+- **VDDQ at 1.025 V left the quiet rail's source without headroom at slow** (1.14 V and 125 C), and the rail's rejection at 20 MHz fell to 10.7 dB. VREFQ was lowered by 20 mV, which puts VDDQ near 1.01 V at every corner.
+
+## Reference wired into the oscillator
+
+With the varactor gates on VVAR, VDDQ on VREFQ and the tail's reference taken from a divider of VDDQ, a trial tree ran the vco, drift and stress benches (schematic, `signoff sim` at one corner each, outside CI). It met the bands, the overlap (61 to 71%), CK2's duty and a gain spread of 1.29 to 1.80 times, the drift rows with the band held (at most 0.021 V at typ and 0.010 V at fast, both ways) and the stress bench at slow, 1.26 V and -40 C (0 devices). It is not yet in the loop, for these reasons:
+
+- **Pushing read -27.8 MHz/V at slow and -43.1 MHz/V at skew_fs** (read after 200 ns, when the tank had settled from its start). At slow VDDQ moves 56 mV/V with VDD, and a tail reference on a divider of VDDQ turns that into about 0.28 mA/V of tail current. The reference wants a node that follows the supply less than VDDQ does, or the quiet rail a better rejection at DC.
+- **vref's operating point was not found at slow, 1.14 V and -40 C** in some oscillator decks (bank code 15, and band 4 at 102.5 MHz in the drift bench), even with gmin at 1e-10. Gmin stepping, source stepping and the transient fallback all failed.
+- **The start-up bench's tank did not start from rest**, because its tail now waits for VDDQ, which its 130 ns rest run does not bring up.
+- **The jitter bench refused its oscillator check** (the ISF's DC term missed the DC step by 48.8 kHz at typ), so vref's noise share was not printed.
+- **The vco bench took 22 to 23 minutes a corner instead of about 9**, because each band dwells at nine points (225 ns a band against 85 ns).
+
+Until these are mended the loop keeps its present bias, and the drift and pushing rows stay open.
