@@ -331,13 +331,7 @@ def ramp_case(setting, params_file):
         result = temperature_ramp.ramp_error(params_file)
     except temperature_ramp.RampError as error:
         raise BenchError(f"temperature ramp: {error}") from error
-    for run in result["runs"]:
-        name = f"{run['f_ref'] / 1e6:g}".replace(".", "p")
-        print(f"ramp_error_{name}_ps = {run['error_ps']:.3f}")
-        print(f"ramp_vctrl_low_{name}_v = {run['vctrl_low_v']:.4f}")
-        print(f"ramp_vctrl_high_{name}_v = {run['vctrl_high_v']:.4f}")
-    print(f"ramp_error_ps = {result['ramp_error_ps']:.3f}")
-    print(f"ramp_cpu_s = {result['cpu_s']:.0f}")
+    temperature_ramp.print_figures(result)
 
 
 # Model cases run after the cold starts against the same fit. Each is called with the setting

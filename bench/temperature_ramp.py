@@ -140,16 +140,8 @@ def ramp_error(params, references=REFERENCES, bands=None):
             "cpu_s": time.process_time() - started}
 
 
-def main():
-    import argparse
-
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="loop parameters (JSON)")
-    args = parser.parse_args()
-    try:
-        result = ramp_error(args.params)
-    except (RampError, ValueError, OSError) as error:
-        sys.exit(f"ramp: {error}")
+def print_figures(result):
+    """Figure lines of ramp_error's result, each reference's and the worst."""
     for run in result["runs"]:
         name = f"{run['f_ref'] / 1e6:g}".replace(".", "p")
         print(f"ramp_error_{name}_ps = {run['error_ps']:.3f}")
@@ -161,6 +153,18 @@ def main():
     print(f"ramp_error_ps = {result['ramp_error_ps']:.3f}")
     print(f"ramp_cpu_s = {result['cpu_s']:.1f}")
 
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="loop parameters (JSON)")
+    args = parser.parse_args()
+    try:
+        result = ramp_error(args.params)
+    except (RampError, ValueError, OSError) as error:
+        sys.exit(f"ramp: {error}")
+    print_figures(result)
 
 if __name__ == "__main__":
     main()
