@@ -205,19 +205,20 @@ def clock_pwl(rises, high):
     return pwl_text(points)
 
 
-def reference_pwl(first_edge, stop, step_at, high, phase_step=0.0):
-    """REF source: 100 MHz, 50 ps edges, delayed by phase_step from the first edge after step_at."""
+def reference_pwl(first_edge, stop, step_at, high, phase_step=0.0, period=T_REF):
+    """REF source: 100 MHz unless period says otherwise, 50 ps edges, delayed by phase_step
+    from the first edge after step_at."""
     points = [(0.0, 0.0)]
     edge = 50e-12
     k = 0
     while True:
-        start = first_edge + k * T_REF
+        start = first_edge + k * period
         if start >= step_at:
             start += phase_step
         if start > stop:
             break
         for t, v in ((start, 0.0), (start + edge, high),
-                     (start + T_REF / 2, high), (start + T_REF / 2 + edge, 0.0)):
+                     (start + period / 2, high), (start + period / 2 + edge, 0.0)):
             points.append((t, v))
         k += 1
     return pwl_text(points)

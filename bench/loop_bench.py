@@ -8,10 +8,11 @@ import sys
 
 import numpy as np
 
+import held_band
 import lock_states
 import measure
 import netlist
-from common import (BLOCKS, F_REF, HERE, LOOP_STEP, N_DIV, PLL, T_REF, WHOLE, BenchError,
+from common import (BLOCKS, F_REF, HERE, LOOP_STEP, N_DIV, PLL, WHOLE, BenchError,
                     mid_level, reference_pwl)
 import coldstart_bench  # puts the project root on the path for the model package
 from model import agreement, loop
@@ -32,7 +33,11 @@ SUPPLY_RESISTANCE = 0.1
 
 # held runs
 HELD_CONTROL = 0.6
+# the held band's loop run: the reference whose band needs the lowest VCTRL at fast, cold
+HELD_REFERENCE = 102.5e6
 GAIN_GUESS = 150e6
+# A band found at the other temperature end can need VCTRL under 0.3 V at fast.
+HOLD_RANGE = (0.1, 1.1)
 SETTLE_RUN = 250e-9
 HELD_RUN = 60e-9
 HELD_WINDOW = 20e-9
@@ -76,6 +81,17 @@ class Deck:
     vctrl_ripple: float = 0.0
     supply: str | None = None
     supply_resistance: float = SUPPLY_RESISTANCE
+    f_ref: float = F_REF
+
+
+@dataclasses.dataclass
+class HeldBand:
+    """A band found by the search at another temperature, held at the corner's own: the
+    reference, and the VCTRL and gain where the oscillator deck reaches it."""
+    code: int
+    f_ref: float
+    control: float
+    gain: float
 
 
 @dataclasses.dataclass
@@ -180,7 +196,8 @@ def loop_body(setting, deck):
     return f"""Vsupply vsupply 0 {supply}
 Rsupply vsupply vdd {deck.supply_resistance}
 Vbench vbench 0 {setting.vdd}
-Vref refsrc 0 pwl({reference_pwl(deck.first_edge, deck.stop, deck.stop, setting.vdd)})
+Vref refsrc 0 pwl({reference_pwl(deck.first_edge, deck.stop, deck.stop, setting.vdd,
+                                  period=1 / deck.f_ref)})
 Xrefbuf ref refsrc vbench 0 sg13g2_buf_2
 Xhi hi vbench 0 sg13g2_tiehi
 Xlo lo vbench 0 sg13g2_tielo
@@ -228,41 +245,43 @@ def held_run(setting, name, deck):
     return Held(deck.hold, control, frequency, drift, tank, vctrl_ripple)
 
 
-def under_delivered(before, after, target):
+def under_delivered(before, after, target, planned=GAIN_GUESS):
     """True where a step toward the target moved the tank less than half as far as the
     planned gain says, and the error kept its sign."""
     stepped = after.control - before.control
     if stepped == 0 or (before.frequency - target) * (after.frequency - target) <= 0:
         return False
-    return (after.frequency - before.frequency) / stepped < GAIN_GUESS / 2
+    return (after.frequency - before.frequency) / stepped < planned / 2
 
 
-def close_in(setting, code, start, step, name, supply_resistance, tries):
+def close_in(setting, code, start, step, name, supply_resistance, tries, f_ref=F_REF,
+             planned=GAIN_GUESS):
     """Held runs at one step from a start point, closing in on the target frequency by secants."""
-    target = N_DIV * F_REF
+    target = N_DIV * f_ref
     points = []
     point, hold = start, start.hold
     for attempt in range(tries):
         deck = Deck(code, hold, HELD_RUN, step=step, hold=hold, tank=point.tank,
-                    vctrl_ripple=point.vctrl_ripple, supply_resistance=supply_resistance)
+                    vctrl_ripple=point.vctrl_ripple, supply_resistance=supply_resistance,
+                    f_ref=f_ref)
         point = held_run(setting, f"{name}_{attempt}", deck)
         points.append(point)
         if abs(point.frequency - target) < PRESET_TOLERANCE:
             break
-        gain = GAIN_GUESS
+        gain = planned
         if len(points) > 1 and abs(points[-1].control - points[-2].control) > SECANT_STEP:
             secant = ((points[-1].frequency - points[-2].frequency)
                       / (points[-1].control - points[-2].control))
             if not secant > 0:
                 raise BenchError(f"the tank does not tune upwards in band {code}: {secant:.3e} Hz/V")
-            gain = min(max(secant, GAIN_GUESS / 2), 2 * GAIN_GUESS)
-        elif len(points) > 1 and under_delivered(points[-2], points[-1], target):
+            gain = min(max(secant, planned / 2), 2 * planned)
+        elif len(points) > 1 and under_delivered(points[-2], points[-1], target, planned):
             # At slow VDDQ crept by 1 to 2 mV from one chained run to the next while the runs
             # handed the quiet rail on (see tank_nodes), and the pushing took back most of a
             # small step, so the steps are doubled.
-            gain = GAIN_GUESS / 2
+            gain = planned / 2
         hold = point.hold + (target - point.frequency) / gain
-        if not 0.3 < hold < 0.9:
+        if not HOLD_RANGE[0] < hold < HOLD_RANGE[1]:
             raise BenchError(f"band {code} needs VCTRL {hold:.3f} V for {target:.4e} Hz")
     else:
         raise BenchError(f"held runs stayed {(point.frequency - target) / 1e6:.3f} MHz off target")
@@ -310,15 +329,22 @@ def state_row(code, point):
             "tank": point.tank or {}}
 
 
-def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, stored_start=True):
+def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, stored_start=True,
+                 held=None):
     """Band, lock voltage and tank state from held runs of the whole deck at one step.
 
     The band comes from the oscillator deck's search. The held runs start from the stored lock
     state of the same corner and step where it is of that band, and otherwise from a run from rest
     at the loop's step, which settles the varactor gates and their bias first. Either way they
-    close in on the target frequency at the bench's own step.
+    close in on the target frequency at the bench's own step. held, a HeldBand, gives instead a
+    band found elsewhere, the reference and where its held runs start.
     """
-    code, _ = nearest_band(setting, N_DIV * F_REF, prefix=f"{prefix}_band")
+    f_ref = held.f_ref if held else F_REF
+    if held:
+        code, start, planned = held.code, held.control, held.gain
+    else:
+        code, _ = nearest_band(setting, N_DIV * F_REF, prefix=f"{prefix}_band")
+        start, planned = HELD_CONTROL, GAIN_GUESS
     key = state_key(setting, step, supply_resistance)
     stored = stored_state(key, tank_nodes(setting)) if stored_start else None
     point = None
@@ -334,12 +360,13 @@ def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, sto
     print(f"{prefix}_from_stored = {int(point is not None)}")
     if point is None:
         settle = held_run(setting, f"{prefix}_settle",
-                          Deck(code, HELD_CONTROL, SETTLE_RUN, hold=HELD_CONTROL,
-                               supply_resistance=supply_resistance))
+                          Deck(code, start, SETTLE_RUN, hold=start,
+                               supply_resistance=supply_resistance, f_ref=f_ref))
         print(f"{prefix}_settle_drift_mhz = {settle.drift / 1e6:.3f}")
-        point, runs = close_in(setting, code, settle, step, prefix, supply_resistance, HELD_TRIES)
+        point, runs = close_in(setting, code, settle, step, prefix, supply_resistance, HELD_TRIES,
+                               f_ref, planned)
 
-    target = N_DIV * F_REF
+    target = N_DIV * f_ref
     print(f"{prefix}_held_runs = {runs}")
     print(f"{prefix}_offset_mhz = {(point.frequency - target) / 1e6:.3f}")
     print(f"{prefix}_drift_mhz = {point.drift / 1e6:.3f}")
@@ -434,6 +461,9 @@ def model_error(cycles, parameters, band):
 
 
 def run(setting, args):
+    if args.mode == "loop-held":
+        run_loop(setting, None, held_band_at_other_end(setting))
+        return
     # the model's fit runs beside the whole deck, for the replay at the end
     if setting.behavioural:
         print("behavioural blocks: the model's fit needs transistor blocks, so model_error_pct "
@@ -449,17 +479,36 @@ def run(setting, args):
         fitting.shutdown(cancel_futures=True)
 
 
-def run_loop(setting, fitted):
+def held_band_at_other_end(setting, f_ref=HELD_REFERENCE):
+    """The band that the search finds for f_ref at the temperature end farther from the corner's,
+    and where the oscillator deck at the corner's own temperature reaches it."""
+    here = held_band.header_temperature(setting.header)
+    search = max(held_band.ENDS, key=lambda end: (abs(end - here), end))
+    code, _ = nearest_band(held_band.at_temperature(setting, search), N_DIV * f_ref,
+                           prefix=f"held_{held_band.end_tag(search)}_band")
+    target = N_DIV * f_ref
+    controls = held_band.grid(HELD_CONTROL, colder=here < search)
+    freqs, _, _ = held_band.held_curve(setting, "held_curve", code, controls)
+    control, gain = held_band.resting_point(controls, freqs, target)
+    print(f"search_temp_c = {search:g}")
+    print(f"reference_mhz = {f_ref / 1e6:g}")
+    print(f"oscillator_vctrl_v = {control:.4f}")
+    print(f"oscillator_gain_mhz_v = {gain / 1e6:.2f}")
+    return HeldBand(code, f_ref, control, gain)
+
+
+def run_loop(setting, fitted, band=None):
     # band from the oscillator deck, lock voltage and tank state from the whole deck held
     # at the loop's own step, so the quiet rail carries the whole divider chain as in lock
-    code, held = lock_presets(setting, LOOP_STEP, "preset")
+    f_ref = band.f_ref if band else F_REF
+    code, held = lock_presets(setting, LOOP_STEP, "preset", stored_start=band is None, held=band)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
     if presets_only():
         return
 
     deck = Deck(code, held.control, LOOP_RUN, tank=held.tank,
-                vctrl_ripple=held.vctrl_ripple)
+                vctrl_ripple=held.vctrl_ripple, f_ref=f_ref)
     deck.first_edge = aligned_first_edge(setting, deck, PHASE_ERROR, "loop_align")
     body = loop_body(setting, deck)
     print(f"devices = {device_count(setting, body)}")
@@ -480,7 +529,8 @@ def run_loop(setting, fitted):
 
     window, start, end = measure.lock_window(edges["refck"], deck.stop, LOCK_CYCLES)
     print(f"lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
-    ports = measure.edges_between(edges["ref"], start - T_REF / 2, end - T_REF / 2)
+    print(f"lock_drift_ps = {measure.gap_drift(window, edges['fbck']) * 1e12:.2f}")
+    ports = measure.edges_between(edges["ref"], start - 0.5 / f_ref, end - 0.5 / f_ref)
     print(f"port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
     print(f"count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
     current = -measure.window_mean(waves["time"], waves["i(vsupply)"], (start, end))

@@ -127,6 +127,21 @@ def largest_gap(reference, feedback):
     return float(np.max(np.abs(edge_gaps(reference, feedback))))
 
 
+def gap_drift(reference, feedback):
+    """How far the reference-to-feedback gap moves over the reference edges given, from the
+    least-squares line through the gaps: its slope times the span from the first edge to the
+    last, as a magnitude. A loop still pulling in can pass through zero inside the lock window,
+    where the largest gap alone reads small."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 3:
+        raise MeasureError("the drift of the gap needs three reference edges or more")
+    gaps = edge_gaps(reference, feedback)
+    if not np.all(np.isfinite(gaps)):
+        raise MeasureError("a gap is not a number")
+    slope = np.polyfit(reference - reference[0], gaps, 1)[0]
+    return float(abs(slope * (reference[-1] - reference[0])))
+
+
 def count_error(edges, start, stop, expected):
     """Magnitude of the edge count in [start, stop) against the expected count."""
     return abs(int(edges_between(edges, start, stop).size) - expected)

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+import held_band
 import measure
 import pump_measure
 import vco_bench
@@ -56,6 +57,10 @@ WARM_CYCLES = (1, 16)
 SETTLED_CHARGE = 0.02e-15
 # 5 ps steps read a cycle's charge within 0.01 fC of 2 ps ones in half the time
 CURVE_WARM = 2
+# Away from the corner's temperature, at typ and -40 C near 0.42 V, the first in-phase cycle
+# after two warm ones read -1.35 fC against -0.12 fC settled, so the held curves warm for eight,
+# six of the pump bias's 13 ns time constant.
+HELD_CURVE_WARM = 8
 CURVE_STEP = 5e-12
 # the linear loop takes the curve's slope through the points within 30 ps of lock
 NEAR_LOCK_OFFSETS = (10e-12, 25e-12)
@@ -69,6 +74,9 @@ FILTER_FREQUENCY = 3e6
 
 # at most two simulators at once
 WORKERS = 2
+# The model bench's own runs, four at once: the held places double its runs, and the planted
+# filter fault reruns it two corners at a time after the spec check.
+MODEL_WORKERS = 4
 
 
 def tag(value):
@@ -241,11 +249,11 @@ def pulse_run(setting, up_current, warm, name):
     return sensed, charge_change(charges)
 
 
-def pump_curve(setting, control, offsets=pump_measure.CURVE_OFFSETS):
+def pump_curve(setting, control, offsets=pump_measure.CURVE_OFFSETS, name=None, warm=CURVE_WARM):
     """Net charge per cycle against REF-to-FB offset at the pins, VCTRL held at control."""
-    offsets, read = pump_measure.curve_cycles(offsets, warm=CURVE_WARM)
+    offsets, read = pump_measure.curve_cycles(offsets, warm=warm)
     stop = FIRST_EDGE + len(offsets) * T_REF
-    name = f"pump_curve_{tag(control)}"
+    name = name or f"pump_curve_{tag(control)}"
     waves = setting.run(name, pulse_body(setting, offsets, stop, control, CURVE_STEP),
                         ["v(xpfd.refck)", "v(xpfd.fbck)", "i(vprobe)"], stop)
     refck, fbck = pin_edges(setting, waves, len(offsets))
@@ -304,14 +312,14 @@ def divider_delay(setting):
 
 # filter
 
-def filter_values(setting):
+def filter_values(setting, name="filter"):
     """R, C1 and C2 of the drawn filter from one small-signal point, hold switches off."""
     body = f"""Vdd vdd 0 {setting.vdd}
 Vset vset 0 {VMID}
 Xlpf vdd 0 vctrl vset 0 lpf
 Rbias vset vctrl 1G
 Iprobe 0 vctrl dc 0 ac 1"""
-    found = setting.run_ac("filter", body, ["vctrl", "xlpf.c1top"], FILTER_FREQUENCY)
+    found = setting.run_ac(name, body, ["vctrl", "xlpf.c1top"], FILTER_FREQUENCY)
     vctrl, c1top = found["vctrl"], found["xlpf.c1top"]
     admittance = 1 / vctrl - 1e-9
     return fit.filter_values(FILTER_FREQUENCY, admittance, c1top / vctrl)
@@ -462,7 +470,8 @@ def extremes(found):
 
 
 def print_linear_figures(params, picked):
-    """Every reference's band and landing, and bandwidth and phase margin at each resting point."""
+    """Every reference's band and landing, and bandwidth and phase margin at each resting point,
+    returned by place."""
     found = {}
     for f_ref in REFERENCES:
         code, name = picked[f_ref], reference_name(f_ref)
@@ -480,25 +489,156 @@ def print_linear_figures(params, picked):
             # the rows judge every value printed under these two names
             print(f"bandwidth_mhz = {values['bandwidth_hz'] / 1e6:.4f}")
             print(f"phase_margin_deg = {values['phase_margin_deg']:.2f}")
-    worst = extremes(found)
-    print(f"bandwidth_least_mhz = {worst['bandwidth_least'][1] / 1e6:.4f}")
-    print(f"bandwidth_most_mhz = {worst['bandwidth_most'][1] / 1e6:.4f}")
-    print(f"phase_margin_least_deg = {worst['phase_margin_least'][1]:.2f}")
-    return worst
+    return found
+
+
+# a band found at one end of -40 to 125 C and held at the other
+
+def searches(setting, pool, params, picked, here):
+    """{end: {f_ref: (band, landing)}} of the search at each temperature end. At the corner's own
+    temperature the fit gives them; elsewhere the bank at VMID picks the bands as the fit does, and
+    each picked band runs over LANDING_CONTROLS for its landing."""
+    ends = sorted({end for direction in held_band.DIRECTIONS for end in direction})
+    banks = {}
+    for end in ends:
+        if end != here:
+            there, label = held_band.at_temperature(setting, end), held_band.end_tag(end)
+            banks[end] = {code: pool.submit(vco_bench.vco_frequency, there,
+                                            f"held_{label}_bank_{code}", code, VMID)
+                          for code in BANK_CODES}
+    found = {}
+    for end in ends:
+        if end == here:
+            found[end] = {f: (picked[f], params.lock_voltage(picked[f], N_DIV * f))
+                          for f in REFERENCES}
+            continue
+        there, label = held_band.at_temperature(setting, end), held_band.end_tag(end)
+        coarse, _ = fit.bank_fit([(code, VMID, job.result()) for code, job in banks[end].items()],
+                                 [VMID])
+        codes = {f: min(coarse, key=lambda c: abs(coarse[c][0] - N_DIV * f)) for f in REFERENCES}
+        curves = {code: pool.submit(vco_bench.stepped_frequencies, there,
+                                    f"held_{label}_band_{code}", code,
+                                    list(held_band.LANDING_CONTROLS))
+                  for code in sorted(set(codes.values()))}
+        found[end] = {f: (code, held_band.curve_voltage(held_band.LANDING_CONTROLS,
+                                                         curves[code].result(), N_DIV * f)[0])
+                      for f, code in codes.items()}
+    return found
+
+
+def held_figures(setting, pool, params, picked):
+    """Linear figures, by place, where each reference's landed band rests at the other end, and
+    the places whose band cannot reach its target anywhere in its run there.
+
+    The tuning gain, the pump's slope near lock, VCTRL's capacitance and the filter are read at
+    the resting point and temperature. The gate lag and the delays stay the corner's own, a few
+    degrees at most.
+    """
+    here = held_band.header_temperature(setting.header)
+    ends = sorted({end for direction in held_band.DIRECTIONS for end in direction})
+    filters = {end: pool.submit(filter_values, held_band.at_temperature(setting, end),
+                                f"held_{held_band.end_tag(end)}_filter") for end in ends}
+    landed = searches(setting, pool, params, picked, here)
+
+    curves = {}
+    for search, rest in held_band.DIRECTIONS:
+        there = held_band.at_temperature(setting, rest)
+        for f_ref in REFERENCES:
+            code, landing = landed[search][f_ref]
+            place = (f"{held_band.tag(f_ref)}_held_{held_band.end_tag(search)}_"
+                     f"{held_band.end_tag(rest)}")
+            controls = held_band.grid(landing, colder=rest < search)
+            curves[place] = (f_ref, code, landing, rest, controls,
+                             pool.submit(held_band.held_curve, there, place, code, controls))
+
+    points, pumps, unreached = {}, {}, {}
+    for place, (f_ref, code, landing, rest, controls, job) in curves.items():
+        freqs, midpoints, capacitances = job.result()
+        target = N_DIV * f_ref
+        if not held_band.reaches(controls, freqs, target):
+            # the loop cannot settle anywhere the run reaches, so VCTRL moves by more than it spans
+            far = controls[-1]
+            unreached[place] = dict(band=code, landing=landing, beyond=far, reference=f_ref,
+                                    shift=freqs[1] - target)
+            continue
+        needed, gain = held_band.resting_point(controls, freqs, target)
+        cvar = held_band.capacitance_at(midpoints, capacitances, needed, controls)
+        points[place] = dict(band=code, landing=landing, vctrl=needed, gain=gain, cvar=cvar,
+                             reference=f_ref, shift=freqs[1] - target)
+        pumps[place] = pool.submit(pump_curve, held_band.at_temperature(setting, rest), needed,
+                                   NEAR_LOCK_OFFSETS, f"{place}_pump", HELD_CURVE_WARM)
+
+    found = {}
+    for place, point in points.items():
+        _, _, _, rest, _, _ = curves[place]
+        curve = fit.charge_curves({point["vctrl"]: pumps[place].result()}, [point["vctrl"]])
+        slope = curve[3][0]
+        r, c1, c2_drawn = filters[rest].result()
+        figures = open_loop(slope, r, c1, c2_drawn + point["cvar"], point["gain"], N_DIV,
+                            point["reference"], lag=params.gain_lag,
+                            delay=params.sampling_delay + params.divider_delay)
+        found[place] = dict(figures, pump_gain=slope, **point)
+    return found, unreached
+
+
+def print_held_figures(found, unreached):
+    """Each held place's band, landing, resting VCTRL and linear figures, the places that cannot
+    settle, and the drift rows."""
+    for place, values in found.items():
+        print(f"band_{place} = {values['band']}")
+        print(f"landing_v_{place} = {values['landing']:.4f}")
+        print(f"needed_v_{place} = {values['vctrl']:.4f}")
+        print(f"shift_mhz_{place} = {values['shift'] / 1e6:.2f}")
+        print(f"gain_mhz_v_{place} = {values['gain'] / 1e6:.2f}")
+        print(f"pump_gain_ua_{place} = {values['pump_gain'] * 1e6:.2f}")
+        print(f"cvctrl_pf_{place} = {values['cvar'] * 1e12:.4f}")
+        print(f"crossover_mhz_{place} = {values['crossover_hz'] / 1e6:.4f}")
+        print(f"bandwidth_mhz_{place} = {values['bandwidth_hz'] / 1e6:.4f}")
+        print(f"phase_margin_deg_{place} = {values['phase_margin_deg']:.2f}")
+        # the rows judge every value printed under these two names
+        print(f"bandwidth_mhz = {values['bandwidth_hz'] / 1e6:.4f}")
+        print(f"phase_margin_deg = {values['phase_margin_deg']:.2f}")
+    for place, values in unreached.items():
+        print(f"band_{place} = {values['band']}")
+        print(f"landing_v_{place} = {values['landing']:.4f}")
+        print(f"shift_mhz_{place} = {values['shift'] / 1e6:.2f}")
+        print(f"needed_beyond_v_{place} = {values['beyond']:.4f}")
+    print(f"held_unreached = {len(unreached)}")
+
+    # The band stays held, so the drift row judges how far VCTRL moves from its landing. Where
+    # the band cannot reach its target the move is at least the run's span.
+    needed = {place: values["vctrl"] for place, values in found.items()}
+    needed |= {place: values["beyond"] for place, values in unreached.items()}
+    landings = {p: v["landing"] for p, v in (found | unreached).items()}
+    shifts = held_band.vctrl_shifts(needed, landings)
+    for place, shift in shifts.items():
+        print(f"vctrl_shift_v_{place} = {shift:.4f}")
+    highest, lowest = held_band.drift_extremes(needed)
+    print(f"needed_vctrl_max_v = {highest:.4f}")
+    print(f"needed_vctrl_min_v = {lowest:.4f}")
+    _, shift = held_band.largest_shift(shifts)
+    print(f"drift_shift_signed_v = {shift:.4f}")
+    print(f"drift_shift_v = {abs(shift):.4f}")
 
 
 # bench
 
 def run(setting, args):
     # a failed run drops the queued ones instead of simulating them for nothing
-    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    pool = concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS)
     try:
         params, picked = fit_loop(setting, pool, TUNING_CONTROLS, (VMID,), NEAR_LOCK_OFFSETS)
         (setting.folder / "linear_parameters.json").write_text(params.to_json() + "\n")
-        worst = print_linear_figures(params, picked)
+        found = print_linear_figures(params, picked)
+        held, unreached = held_figures(setting, pool, params, picked)
+        print_held_figures(held, unreached)
+        worst = extremes(found | held)
     except ModelError as error:
         raise BenchError(str(error)) from error
     finally:
         pool.shutdown(cancel_futures=True)
+    print(f"bandwidth_least_mhz = {worst['bandwidth_least'][1] / 1e6:.4f}")
+    print(f"bandwidth_most_mhz = {worst['bandwidth_most'][1] / 1e6:.4f}")
+    print(f"phase_margin_least_deg = {worst['phase_margin_least'][1]:.2f}")
     for key, (place, _) in worst.items():
         print(f"note: {key.replace('_', ' ')} at {place}", file=sys.stderr)

@@ -79,23 +79,21 @@ def ck2_edges(waves):
     return measure.crossings(waves["time"], ck2, mid_level(ck2))
 
 
-def stepped_frequencies(setting, name, code, controls, vdd=None, first=VCO_RUN, dwell=STEP_DWELL):
-    """Tank frequencies (Hz) at each control in turn, from one run with VCTRL stepped by a source.
+def stepped_run(setting, name, code, controls, vectors=(), vdd=None, first=VCO_RUN, dwell=STEP_DWELL):
+    """Waveforms of one run with VCTRL stepped by a source, and the end of each control's dwell.
 
-    The first control runs from rest for first and each later one for dwell
-    after its step. Each is read over the last READ of its dwell, as twice the
-    TSPC output's frequency.
+    The first control runs from rest for first and each later one for dwell after its step.
+    A TSPC that skips a cycle would read as a lower band, so its ratio is checked in the last
+    READ of each dwell.
     """
     if not controls:
         raise BenchError("no control voltages to step through")
     ends = [first + k * dwell for k in range(len(controls))]
     vctrl = control_pwl(list(zip(controls, ends)))
-    waves = setting.run(name, vco_body(setting, code, vctrl, ends[-1], vdd), ["v(ck2)", "v(ckv)"],
-                        ends[-1])
+    waves = setting.run(name, vco_body(setting, code, vctrl, ends[-1], vdd),
+                        ["v(ck2)", "v(ckv)", *vectors], ends[-1])
     edges = ck2_edges(waves)
     tank = measure.crossings(waves["time"], waves["v(ckv)"], mid_level(waves["v(ckv)"]))
-
-    # A TSPC that skips a cycle would read as a lower band, so its ratio is checked.
     ck2 = waves["v(ck2)"]
     falls = measure.crossings(waves["time"], ck2, mid_level(ck2), "fall")
     CK2_HIGH[name] = []
@@ -104,6 +102,14 @@ def stepped_frequencies(setting, name, code, controls, vdd=None, first=VCO_RUN, 
         if abs(ratio - 2) > DIVISION_TOLERANCE:
             raise BenchError(f"{name}: the TSPC divides by {ratio:.3f} before {end * 1e9:.0f} ns")
         CK2_HIGH[name].append(oscillator_measure.high_fraction_pct(edges, falls, end - READ, end))
+    return waves, ends
+
+
+def stepped_frequencies(setting, name, code, controls, vdd=None, first=VCO_RUN, dwell=STEP_DWELL):
+    """Tank frequencies (Hz) at each control in turn, from one stepped run, each read over the
+    last READ of its dwell as twice the TSPC output's frequency."""
+    waves, ends = stepped_run(setting, name, code, controls, vdd=vdd, first=first, dwell=dwell)
+    edges = ck2_edges(waves)
     return [2 * oscillator_measure.window_frequency(edges, end - READ, end) for end in ends]
 
 

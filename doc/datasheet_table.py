@@ -34,7 +34,7 @@ SOURCES = {
     "flow": "routed logic, OpenROAD",
     "stress": "schematic, clkout extracted, kit's safe-operating check",
     "startup": "schematic, clkout extracted",
-    "drift": "schematic",
+    "held_loop": "schematic, clkout extracted",
 }
 
 
@@ -214,11 +214,11 @@ def table(spec, clkout_spec, run, pending_path=PENDING):
     pending = read_pending(pending_path)
     lines = [f"Figures of {run}. Three figures at one corner are the three reference "
              "frequencies (97.5, 100 and 102.5 MHz), in that order. Bandwidth and phase margin, "
-             "taken at each reference's landing and 50 mV either side of it, are given as "
-             "their range at each corner. The logic's and the flow's "
+             "taken at each reference's landing, 50 mV either side of it and where its band "
+             "rests once held from one end of -40 to 125 C to the other, both ways, are given "
+             "as their range at each corner. The logic's and the flow's "
              "figures come from one run that no transistor corner bears on, shown under typ. "
-             "'Run at T C' marks a corner's run with its temperature set to T; the drift rows' "
-             "runs land at T and read VCTRL at the other end of the range.", "",
+             "'Run at T C' marks a corner's run with its temperature set to T.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Bench | Source |",
              "|---" * (len(CORNERS) + 5) + "|"]
     for row in rows:

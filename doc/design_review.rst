@@ -536,3 +536,11 @@ at their source.
        15 MHz/V.
      - Row ``pushing`` on the vco bench at every corner; the vref block
        deck's supply sweep.
+   * - R51
+     - At fast a band found at 125 C for 102.5 MHz and held at -40 C needs
+       VCTRL near 0.3 V, where the gain is about 20 MHz/V: 27 degrees, and
+       the loop loses lock.
+     - core clock lost as the die cools
+     - The varactor bias from VVAR (open).
+     - The model bench's held places under rows ``bandwidth`` and
+       ``phase_margin``; row ``lock_held_cold``.

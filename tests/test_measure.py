@@ -89,6 +89,28 @@ def test_largest_gap_in_both_orders():
     assert measure.largest_gap(reference, reference + offsets[::-1]) == pytest.approx(40e-12)
 
 
+@pytest.mark.parametrize("slope", [-1.8e-12, 0.9e-12])
+def test_gap_drift_of_a_ramp_through_zero_in_either_sign(slope):
+    reference = np.arange(20) * 10e-9
+    gaps = 17e-12 * np.sign(slope) - slope * np.arange(20)
+    assert measure.gap_drift(reference, reference + gaps) == pytest.approx(abs(slope) * 19, rel=1e-6)
+    # the largest gap of the same ramp reads under a 25 ps limit
+    assert measure.largest_gap(reference, reference + gaps) < 25e-12
+
+
+def test_gap_drift_of_a_settled_error_with_alternating_noise():
+    reference = np.arange(20) * 10e-9
+    gaps = 5e-12 + 1e-12 * (-1) ** np.arange(20)
+    assert measure.gap_drift(reference, reference + gaps) < 0.5e-12
+
+
+def test_gap_drift_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.gap_drift(np.array([0.0, 10e-9]), np.array([0.0, 10e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.gap_drift(np.arange(5) * 10e-9, np.array([]))
+
+
 def test_gap_needs_edges():
     with pytest.raises(MeasureError):
         measure.edge_gaps([], [1.0])

@@ -38,3 +38,12 @@ def test_clock_edges_keep_femtoseconds():
     assert times[0] == 0.0 and levels[0] == 0.0
     assert np.max(np.abs(times[1::4] - rises)) < 1e-15
     assert np.all(levels[2::4] == 1.0)
+
+
+def test_reference_at_another_period_keeps_its_duty():
+    period = 1 / 102.5e6
+    times, levels = pairs(reference_pwl(2e-9, 200e-9, 200e-9, 1.2, period=period))
+    rises, falls = times[1::4], times[3::4]
+    assert np.allclose(np.diff(rises), period, atol=1e-16)
+    assert np.allclose(falls - rises, period / 2, atol=1e-16)
+    assert rises.size == 21

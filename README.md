@@ -121,16 +121,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Bench | What it runs |
 |---|---|
 | loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current (the quiet rail and the bias from each run's own operating point), started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
+| held_loop | the loop bench's run at fast with the band that the oscillator deck's search finds for 102.5 MHz at the other end of -40 to 125 C (125 C) held at the corner's own temperature: the band's curve at the corner gives where its held runs start and their planned gain, then the held runs close in at 102.5 MHz, and 1.6 us of the whole deck from those presets and a 250 ps phase error give `lock_error_ps` and `count_error` as the loop bench does. It runs no model fit |
 | ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
-| model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side, nine of each, every one also under its own name (for example `bandwidth_mhz_100_plus50`). The planted fault `lpf_c1_one_plate` reruns it at every corner |
+| model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side. Then it holds each reference's band from one end of -40 to 125 C to the other, both ways, with only the header's temperature changed: the bank at 0.6 V picks the band at the search's end (the corner's own fit where that end is the corner's temperature) and the band runs at nine points from 0.40 to 0.80 V there for its landing, then at the other end it runs from 50 mV past the landing in nine 50 mV steps towards the side it moves to. Where that curve reaches the target the bench takes the gain from its spline, VCTRL's capacitance from the step's charge, the pump's slope near lock from a charge curve at that VCTRL and the filter at that temperature, with the corner's own gate lag and delays, and prints bandwidth and phase margin there (for example `phase_margin_deg_102p5_held_125_m40`, found at 125 C and held at -40 C). Every one of the fifteen is printed also under `bandwidth_mhz` and `phase_margin_deg`, so the rows judge them all, and `drift_shift_v` is the largest move of VCTRL from its landing over the six held places. The planted fault `lpf_c1_one_plate` reruns it at every corner |
 | coldstart | the block runs of the whole model (the bands at 0.40 to 0.80 V in 0.1 V steps, pump currents over and past the window, the charge curve out to 300 ps of each sign, the LDET threshold, the three presets held through vsel from a logic-level HOLD, the hold flop's delay and the feedback divider's release at five phases of CNT), then one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock, the band override written while locked and held through a cooling ramp at 102.5 MHz) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
 | startup | from EN with every block at rest: bias and quiet rail on transistors to 40 us, then the whole oscillator and dividers in 25 ns windows started from the rails' state, with the instants found by bisection. It prints when VDDQ is within 1% of its final value, when the tank's amplitude has settled and when CNT counts within one count of 384 |
-| drift | the band search at one end of -40 to 125 C and the same bands at the other, on the vco bench's oscillator decks with the corner's process, supply and passives. At the row's temperature it runs the bank codes at 0.6 V, fits the bank table as the model bench does, runs the picked bands at 0.50, 0.60 and 0.70 V and takes, at 97.5, 100 and 102.5 MHz, the band whose lock voltage is nearest VMID (read from the bias ladder) and that voltage. Each landed band is held and runs at the other end, with only the header's temperature changed, from its landing VCTRL in four steps of 0.08 V towards the side it moves to (over 0.10 to 0.80 V or 0.40 to 1.10 V if that misses), and the bench prints the VCTRL needed there for the same tank frequency less the landing (`drift_shift_v`, the largest magnitude of the three). A band that moves less than 2 MHz fails the run, because the other end's temperature did not reach the deck |
 | jitter | the random-jitter estimate at typ: the tank's impulse sensitivity from charge kicks at 200 steps a cycle, `.noise` of the tank frozen at 16 phases of its cycle and of the pump, filter, quiet rail, bias, varactor gate network and divider buffers, each shaped by the model's loop transfer and integrated from 10 kHz to 50 MHz at the core clock |
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |

@@ -13,4 +13,4 @@
 | `jitter_noise_nan.log`, `jitter_noise_missing.log`, `jitter_noise_no_total.log` | the same with a NaN total, without the second point's marker and without the first point's total | written by hand from `jitter_noise_good.log` |
 | `datasheet_values.csv` | a few rows of signoff's values table: corners, three reference frequencies, samples and a three-sigma statistic | written by hand from a sign-off run's `spec/values.csv` |
 | `datasheet_jitter.log` | the jitter bench's figure lines at typ | generated: `command.log` of a jitter bench run at typ, its figure lines kept |
-| `drift_header_125.spice` | the corner header that signoff gives the drift bench at typ and 125 C | generated: `header.spice` of a run folder of `signoff sim signoff/voltquietclock.toml drift --corner typ`, copied unchanged |
+| `drift_header_125.spice` | a corner header as signoff writes it, typ at 125 C, for the held-band measurement's temperature change | generated: `header.spice` of a run folder of `signoff sim` at typ with `--at temp=125`, copied unchanged |
