@@ -486,9 +486,10 @@ def print_linear_figures(params, picked):
             print(f"crossover_mhz_{place} = {values['crossover_hz'] / 1e6:.4f}")
             print(f"bandwidth_mhz_{place} = {values['bandwidth_hz'] / 1e6:.4f}")
             print(f"phase_margin_deg_{place} = {values['phase_margin_deg']:.2f}")
-            # the rows judge every value printed under these two names
+            # the rows judge every value printed under these names
             print(f"bandwidth_mhz = {values['bandwidth_hz'] / 1e6:.4f}")
             print(f"phase_margin_deg = {values['phase_margin_deg']:.2f}")
+            print(f"phase_margin_landing_deg = {values['phase_margin_deg']:.2f}")
     return found
 
 

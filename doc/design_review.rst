@@ -538,9 +538,9 @@ at their source.
        deck's supply sweep.
    * - R51
      - At fast a band found at 125 C for 102.5 MHz and held at -40 C needs
-       VCTRL near 0.3 V, where the gain is about 20 MHz/V: 27 degrees, and
-       the loop loses lock.
+       0.31 V, where the gain is 20 MHz/V: 28.8 degrees, and the loop does
+       not settle.
      - core clock lost as the die cools
      - The varactor bias from VVAR (open).
-     - The model bench's held places under rows ``bandwidth`` and
-       ``phase_margin``; row ``lock_held_cold``.
+     - The model bench's held places under ``bandwidth`` and
+       ``phase_margin``; rows ``held_reach`` and ``lock_held_cold_settled``.

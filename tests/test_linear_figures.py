@@ -108,6 +108,7 @@ def test_every_reference_prints_nine_values_under_each_row(capsys):
     assert "bandwidth_mhz_100_plus50" in lines and "bandwidth_mhz_100_minus50" in lines
     assert out.count("\nbandwidth_mhz = ") + out.startswith("bandwidth_mhz = ") == 9
     assert out.count("\nphase_margin_deg = ") == 9
+    assert out.count("\nphase_margin_landing_deg = ") == 9
 
 
 def test_a_band_run_over_the_window_keeps_its_own_point_at_vmid():

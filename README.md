@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on
 | vwin_high_offset_mismatch (own row): 10 seeds at typ (mV) | schematic, vwin | -15 to 15 | sample 5 gave no trip point | | | | | unmet, open |
 | startup_ready (own rows): ready after EN, and at slow and -40 C (us) | schematic and extracted clkout, startup | at most 3.06 | 2.05 | 2.51, 2.39 at -40 C | 1.63 | 2.04 | 2.27 | met |
 
-Since that run the window comparator and band-step re-centring have been taken out (their rows above record 249172b only), the drift rows judge the VCTRL shift with the band held (`drift_shift`), the model bench judges bandwidth and phase margin at the landing and 50 mV either side, and lock time and the cold-start rows come from the coldstart bench. The CI run of this tree is recorded in `signoff/pending` (ci_time).
+Since that run the window comparator and band-step re-centring have been taken out (their rows above record 249172b only), the drift row judges the VCTRL shift with the band held (`drift_shift`, now from the model bench), the model bench judges bandwidth and phase margin at the landing, 50 mV either side and where each landed band rests once held to the other end of -40 to 125 C, a loop run at fast holds the band found at 125 C at -40 C, and lock time and the cold-start rows come from the coldstart bench. The CI run of this tree is recorded in `signoff/pending` (ci_time).
 
 The quiet window is read against the ideal clock (the reference's period over six, its mean alone removed), after 0.6 us of settling from REF and FB in step; the loop drifts by -0.12 / +0.43 / -0.32 ppm over it at typ / slow / fast. In earlier runs the floor read 1.98 ps at slow after 1.2 us, with the loop following a relaxation of several microseconds. It was the bench's start, not the loop: the held runs handed the quiet rail's source gate on at an instant near the bottom of its ripple at CK2, so each run of the chain started it lower, and the REF source's edges lost their tenths of a picosecond past 1 us. The held runs now take the rail from each run's own operating point and the source keeps 1 fs (`doc/failures.md`, ripple bench).
 
@@ -125,7 +125,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
-| model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side. Then it holds each reference's band from one end of -40 to 125 C to the other, both ways, with only the header's temperature changed: the bank at 0.6 V picks the band at the search's end (the corner's own fit where that end is the corner's temperature) and the band runs at nine points from 0.40 to 0.80 V there for its landing, then at the other end it runs from 50 mV past the landing in nine 50 mV steps towards the side it moves to. Where that curve reaches the target the bench takes the gain from its spline, VCTRL's capacitance from the step's charge, the pump's slope near lock from a charge curve at that VCTRL and the filter at that temperature, with the corner's own gate lag and delays, and prints bandwidth and phase margin there (for example `phase_margin_deg_102p5_held_125_m40`, found at 125 C and held at -40 C). Every one of the fifteen is printed also under `bandwidth_mhz` and `phase_margin_deg`, so the rows judge them all, and `drift_shift_v` is the largest move of VCTRL from its landing over the six held places. The planted fault `lpf_c1_one_plate` reruns it at every corner |
+| model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side. Then it holds each reference's band from one end of -40 to 125 C to the other, both ways, with only the header's temperature changed: the bank at 0.6 V picks the band at the search's end (the corner's own fit where that end is the corner's temperature) and the band runs at nine points from 0.40 to 0.80 V there for its landing, then at the other end it runs from 50 mV past the landing in nine 50 mV steps towards the side it moves to. Where that curve reaches the target the bench takes the gain from its spline, VCTRL's capacitance from the step's charge, the pump's slope near lock from a charge curve at that VCTRL and the filter at that temperature, with the corner's own gate lag and delays, and prints bandwidth and phase margin there (for example `phase_margin_deg_102p5_held_125_m40`, found at 125 C and held at -40 C). Every one of the fifteen is printed also under `bandwidth_mhz` and `phase_margin_deg`, so the rows judge them all, and `drift_shift_v` is the largest move of VCTRL from its landing over the six held places. The nine landing margins are printed again under `phase_margin_landing_deg`, whose row at typ the planted fault `lpf_c1_one_plate` is aimed at, because the held places miss `phase_margin` at fast without the fault. The fault reruns the bench at typ alone |
 | coldstart | the block runs of the whole model (the bands at 0.40 to 0.80 V in 0.1 V steps, pump currents over and past the window, the charge curve out to 300 ps of each sign, the LDET threshold, the three presets held through vsel from a logic-level HOLD, the hold flop's delay and the feedback divider's release at five phases of CNT), then one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock, the band override written while locked and held through a cooling ramp at 102.5 MHz) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
@@ -145,7 +145,7 @@ The stored lock states are what earlier loop runs at typ, slow and fast ended on
 
 The band changes only while `hold` is high, on every path, and is never stepped with the loop closed: a step of 0.68 to 0.95% of the tank frequency throws the core clock by 0.85 to 1.6 ns against the ideal clock (doc/failures.md, band steps with the loop closed). The bank takes its code from the sequencer's own register, set only in the wait, the search and `S_PRESET`. A write of BAND_OVR with the override on, or a change of the override enable, while the search runs or the loop is released, tracking or locked, raises `hold` with `vset` at VMID, turns the PFD off and drops `locked` on the REF edge that takes the write. With the override on, the new band is applied after 320 reference cycles (`RELOCK_CYCLES`), once C1 has come back from the old lock voltage to within 7% of its way to VMID at the slowest hold path, and the loop is released from `S_PRESET` 16 cycles later as after a search. With the override cleared, the search runs again from hold. `div6` restarts as HOLD falls, and `locked` rises again after 64 clean LDET cycles and a count within one of 384. A write during the wait starts it again, the start-up wait at its own length. A BAND_OVR write with the override off only stores the code. In the model with the nominal table, a BAND_OVR write by one relocks 6.1 us after the write, a write of 0 in 5.8 us and clearing the override in 13.2 us (logic cases `override_write_by_one`, `override_write_zero` and `override_enable_off`, run folder build/try/ovr1, commit 806f3aa), against the 20 us lock-time limit.
 
-The band stays where the search or the override put it from -40 to 125 C. With the varactor gates still biased from VDDQ the tank moves by about 0.15 V of VCTRL over that range, which the drift row `drift_shift` (0.03 V) judges and `signoff/pending` carries until the varactor bias comes from the reference `spice/vref.sp` (built and measured in its block deck `bench/blocks/vref.sp`, not yet wired into the oscillator; doc/failures.md, reference wired into the oscillator). The ramp below moves the tank by the row's bound, which is what the loop will see once that bias is in. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps (model, run folder build/try/logic_bench1, commit 806f3aa). `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU (model, build/try/ramp_fit_typ.log, commit 806f3aa).
+The band stays where the search or the override put it from -40 to 125 C. With the varactor gates still biased from VDDQ the held band needs 0.14 to 0.35 V more or less VCTRL at the other end of that range, which the model bench's held places, the drift row `drift_shift` (0.03 V) and the held-band loop run judge and `signoff/pending` carries until the varactor bias comes from the reference `spice/vref.sp` (built and measured in its block deck `bench/blocks/vref.sp`, not yet wired into the oscillator; doc/failures.md, reference wired into the oscillator). At fast a band found at 125 C and held at -40 C keeps under 32 degrees of phase margin, or cannot reach its target at all, so the loop can lose lock as the die cools (doc/failures.md, a band held from one temperature end to the other). The ramp below moves the tank by the row's bound, which is what the loop will see once that bias is in. The logic case `temperature_ramp` locks at 100 MHz on the nominal model and then moves the tank down by the landing's gain times 0.03 V over 100 us, as the die heats from -40 to 125 C, and back over 100 us. `locked` stays high, `lock_lost` never rises, and the core clock's error against the ideal clock (its period the reference's over 6, mean removed) reads 2.81 ps peak to peak against 12 ps (model, run folder build/try/logic_bench1, commit 806f3aa). `override_cooling_ramp` holds the override band at 102.5 MHz while the tank rises by the same bound as the die cools, and the fitted cases run it at every corner. `bench/temperature_ramp.py` runs the same ramp in the model alone at 97.5, 100 and 102.5 MHz, with the logic's loss-of-lock rules applied to the model's LDET and count, for the coldstart bench: 2.73 to 2.87 ps on the fit in `tests/cases/model_fit_typ.json`, in 60 s of CPU (model, build/try/ramp_fit_typ.log, commit 806f3aa).
 
 | Port | Direction | Meaning |
 |---|---|---|

@@ -61,6 +61,8 @@ With band override set, the search is skipped and the band in BAND_OVR is used, 
 
 The band changes only while HOLD is high and is never stepped with the loop closed. Writing BAND_OVR with the override set, or setting or clearing the override, while the search runs or the loop is released holds VCTRL and C1 at VMID again with the PFD off and drops `locked`. A new override band is applied after 320 reference cycles and the loop is released as in step 4, and a cleared override runs the search again from step 2. The loop relocks within the 20 us lock-time limit of the write. A BAND_OVR write with the override clear only stores the code.
 
+The band then stays where the search or the override put it while the die's temperature moves. The varactor gates are still biased from VDDQ, so between -40 and 125 C the tank moves by about one band step, which the held band takes up as 0.14 to 0.35 V of VCTRL. At fast a band found at 125 C needs about 0.3 V at -40 C, where the tuning gain is under 20 MHz/V and the phase margin under 32 degrees, and the band that the search picks hot for 100 MHz cannot reach its target cold at all, so the loop can lose lock as the die cools (model bench at fast, schematic block runs, commit 6d6bda9). A restart at the new temperature searches again.
+
 ## Registers
 
 | Address | Register | Access | Fields |
@@ -195,4 +197,4 @@ Most of the estimate is flicker noise of the oscillator's tail current. The tail
 
 ## Limitations
 
-Items that are open in this release are listed with their reasons in `signoff/pending`. The TSPC divides by exactly 2 and the lock detector reads right at every corner and at the crossings of process, supply and temperature that `doc/crossings.md` records, and the duty cycle under mismatch holds 48 to 52% at slow and -40 C. At slow transistors with fast passives and 1.26 V the varactors see 1.61 to 1.62 V from gate to bulk in band 0 at VCTRL 0.80 V, just past the kit's 1.6 V limit, while every CI corner reads none. The pump leaves up to 0.24 fC a cycle of net charge with REF and FB in step. The supply pushes the oscillator by about -180 MHz/V at DC, because the quiet rail follows VDD, so supply noise near the loop bandwidth reaches the core clock (47.6 ps peak to peak for 20 mV at 2 MHz at typ, outside the specification's rows). The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
+Items that are open in this release are listed with their reasons in `signoff/pending`. The TSPC divides by exactly 2 and the lock detector reads right at every corner and at the crossings of process, supply and temperature that `doc/crossings.md` records, and the duty cycle under mismatch holds 48 to 52% at slow and -40 C. At slow transistors with fast passives and 1.26 V the varactors see 1.61 to 1.62 V from gate to bulk in band 0 at VCTRL 0.80 V, just past the kit's 1.6 V limit, while every CI corner reads none. The pump leaves up to 0.24 fC a cycle of net charge with REF and FB in step. The supply pushes the oscillator by about -180 MHz/V at DC, because the quiet rail follows VDD, so supply noise near the loop bandwidth reaches the core clock (47.6 ps peak to peak for 20 mV at 2 MHz at typ, outside the specification's rows). A band held from one end of the temperature range to the other can lose lock at fast: held from 125 to -40 C the loop keeps only 28.8 to 31.5 degrees at 97.5 and 102.5 MHz, and at 100 MHz the band picked hot cannot reach its target cold. The varactor bias from the reference `spice/vref.sp`, which is built but not wired in, is the mend. The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
