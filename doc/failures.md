@@ -244,6 +244,7 @@ The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is no
 - **At fast a band found hot and held as the die cools loses its phase margin and its lock.** The model bench at fast (schematic block runs, commit 6d6bda9, run folder build/try/model_fast4) holds each reference's band from 125 C to -40 C. Band 5, found at 125 C for 102.5 MHz with its landing at 0.574 V, needs 0.306 V at -40 C, where the tank's gain is 19.8 MHz/V against 149 MHz/V at its landing, so the loop has 0.366 MHz and 28.8 degrees. Band 12 for 97.5 MHz needs 0.360 V and gives 0.410 MHz and 31.5 degrees. Band 8, which the search picks at 125 C for 100 MHz because its frequency at VMID is 8 MHz above the target against 12 MHz below for band 9, lands at 0.479 V, on the flat part of the curve, and at -40 C reaches 2.4 GHz nowhere down to 0.129 V. The other way, from -40 to 125 C, the three bands need 0.14 to 0.15 V more and keep 57.3 to 58.9 degrees. The cause is the varactor bias from VDDQ, which does not follow the varactors' threshold, so the tank moves by about one band step over the range and the cold end lands on the flat end of the varactors' curve. The drift rows judged only the shift, and the linear rows only the landing and 50 mV either side of it.
 - **The loop run with the held band read lock while it was still pulling in.** The held-band loop run at fast (band 5 from 125 C at 102.5 MHz, whole deck at -40 C, run folder build/try/held_fast1, commit 6d6bda9 without the drift line) preset VCTRL at 0.1705 V from the whole deck's held runs, 0.135 V below the oscillator deck's 0.306 V because the gain there is so low. From the 250 ps phase error the error fell almost linearly, 1.8 ps a cycle, through zero at about 1.53 us, and the last 20 cycles read 20.8 to -13.3 ps, so lock_error_ps read 22.6 ps against 25 while the loop had not settled. The loop bench now prints lock_drift_ps, the error's move over the last 20 cycles from the line through them (34.0 ps here), and the held-band run has a row on it.
 - **First attempt at the cause: the varactor gates on VVAR alone.** A trial tree (not landed) put vref beside the bias and took XRV1 and XRV2 from VDDQ to VVAR, leaving VDDQ's reference and the tail as they are. With the old drift bench (schematic, one corner and temperature each, outside CI) drift_shift fell from 0.142 and 0.263 V to 0.0313 V (run at -40 C) and 0.0374 V (run at 125 C) at fast, and read 0.0193 and 0.0245 V at typ, so the held VCTRL stays within 40 mV of its landing and on the steep part of the curve. It still misses the 0.03 V row at fast, because at every reference the hot tank wants 26 to 37 mV more VCTRL than VVAR's fall of 146 mV gives. Pushing read -69.9 MHz/V at typ and -64.7 MHz/V at slow against -20 to +20, since the tail's bias and VDDQ still follow VDD, and the start-up drift rose from 0.009 to 0.307 MHz at typ (row 0.5 MHz). The bands (2.247 to 2.601 GHz at typ, 2.182 to 2.543 GHz at slow), the overlap (66.9 and 62.4%), CK2's duty and the stress bench at slow, 1.26 V and at -40 C (0 devices) held. The model, start-up and jitter benches and the cold slow crossing, where an earlier trial lost vref's operating point, were not run, so the tree was not merged.
+- **Second attempt: VVAR's fall raised by its buffer's gain.** On the same trial tree the VVAR buffer's feedback ratio 1 + RA/RB went from 1.18 to 1.29 (XRA1 to XRA4 and the start-up copy XRP1 from 23 to 37 um, XRS from 279 to 243 um to hold the level at 27 C, the divider's capacitors scaled with it). The PTAT share's resistor ratio was left alone, because it also sets VREFQ's temperature coefficient. The vref block deck (schematic) read VVAR's fall from -40 to 125 C at 170.5 mV at typ against 155.6, 161.6 mV at fast and 172.7 mV at slow, the headroom at 1.14 V and -40 C at 0.103 V at slow against the 0.1 V needed, and at most 97.9 uA. The old drift bench then read drift_shift 0.0283 V (run at -40 C) and 0.0244 V (run at 125 C) at fast, and 0.0056 and 0.0106 V at typ, all within 0.03 V. It cost 13.4 mV of VVAR's level at fast, 1.6 to 2.4 nV/rtHz more noise at 1 MHz (20.0 nV/rtHz at typ and 27 C, already over the 17 aimed for), and VVAR reaches 1% about 0.4 us later after EN. The vco, stress, start-up, jitter, model and loop benches were not run on it, nor slow and the skewed corners on the drift bench, so it was not merged either.
 
 ## Bandwidth where the loop rests
 
