@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 BLOCKS = bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
 
-.PHONY: test unit signoff signoff-pll signoff-clkout tables loop loop-behavioural vco duty ldet pump ripple model logic stress startup ripple-2mhz lock clean layout extract lock-states held_loop
+.PHONY: test unit signoff signoff-pll signoff-clkout tables loop loop-behavioural vco duty ldet pump ripple model logic stress startup ripple-2mhz lock clean layout extract lock-states
 
 # the two sign-off runs side by side, each log printed whole when it ends
 test: unit
@@ -33,7 +33,7 @@ tables: $(VENV)/ready
 	python3 tables/make_tables.py
 
 # one bench at the typical corner, through signoff, which needs the drawn block extracted
-loop vco duty ldet pump ripple model logic stress startup held_loop: $(VENV)/ready extract
+loop vco duty ldet pump ripple model logic stress startup: $(VENV)/ready extract
 	signoff sim $(CONFIG) $@ --corner typ
 
 # the same loop sequence on behavioural blocks

@@ -330,7 +330,7 @@ def state_row(code, point):
 
 
 def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, stored_start=True,
-                 held=None):
+                 held=None, say=print):
     """Band, lock voltage and tank state from held runs of the whole deck at one step.
 
     The band comes from the oscillator deck's search. The held runs start from the stored lock
@@ -357,19 +357,19 @@ def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, sto
     elif stored is not None:
         print(f"note: the stored lock state is of band {stored[0]}, the search picks {code}",
               file=sys.stderr)
-    print(f"{prefix}_from_stored = {int(point is not None)}")
+    say(f"{prefix}_from_stored = {int(point is not None)}")
     if point is None:
         settle = held_run(setting, f"{prefix}_settle",
                           Deck(code, start, SETTLE_RUN, hold=start,
                                supply_resistance=supply_resistance, f_ref=f_ref))
-        print(f"{prefix}_settle_drift_mhz = {settle.drift / 1e6:.3f}")
+        say(f"{prefix}_settle_drift_mhz = {settle.drift / 1e6:.3f}")
         point, runs = close_in(setting, code, settle, step, prefix, supply_resistance, HELD_TRIES,
                                f_ref, planned)
 
     target = N_DIV * f_ref
-    print(f"{prefix}_held_runs = {runs}")
-    print(f"{prefix}_offset_mhz = {(point.frequency - target) / 1e6:.3f}")
-    print(f"{prefix}_drift_mhz = {point.drift / 1e6:.3f}")
+    say(f"{prefix}_held_runs = {runs}")
+    say(f"{prefix}_offset_mhz = {(point.frequency - target) / 1e6:.3f}")
+    say(f"{prefix}_drift_mhz = {point.drift / 1e6:.3f}")
     state = {"key": key} | state_row(code, point)
     (setting.folder / f"{prefix}_state.json").write_text(json.dumps(state, indent=1) + "\n")
     return code, point
@@ -461,9 +461,6 @@ def model_error(cycles, parameters, band):
 
 
 def run(setting, args):
-    if args.mode == "loop-held":
-        run_loop(setting, None, held_band_at_other_end(setting))
-        return
     # the model's fit runs beside the whole deck, for the replay at the end
     if setting.behavioural:
         print("behavioural blocks: the model's fit needs transistor blocks, so model_error_pct "
@@ -471,15 +468,35 @@ def run(setting, args):
     if setting.behavioural or presets_only():
         run_loop(setting, None)
         return
-    fitting = concurrent.futures.ThreadPoolExecutor(1)
-    fitted = fitting.submit(coldstart_bench.fit_corner, setting, detector=False)
+    cold = holds_cold_band(setting)
+    beside = concurrent.futures.ThreadPoolExecutor(2 if cold else 1)
+    fitted = beside.submit(coldstart_bench.fit_corner, setting, detector=False)
+    held = beside.submit(run_held, setting) if cold else None
     try:
         run_loop(setting, fitted)
+        if held is not None:
+            for line in held.result():
+                print(line)
     finally:
-        fitting.shutdown(cancel_futures=True)
+        beside.shutdown(cancel_futures=True)
 
 
-def held_band_at_other_end(setting, f_ref=HELD_REFERENCE):
+def holds_cold_band(setting):
+    """True at the cold end of the range, where a band held from the hot end needs the lowest
+    VCTRL, so the held-band run goes beside the loop run."""
+    return held_band.header_temperature(setting.header) == min(held_band.ENDS)
+
+
+def run_held(setting):
+    """The held-band loop run, its figures named held_ and returned as lines, because it runs in
+    a thread beside the loop run's own printing."""
+    lines = []
+    band = held_band_at_other_end(setting, say=lines.append)
+    run_loop(setting, None, band, name="held_", say=lines.append)
+    return lines
+
+
+def held_band_at_other_end(setting, f_ref=HELD_REFERENCE, say=print):
     """The band that the search finds for f_ref at the temperature end farther from the corner's,
     and where the oscillator deck at the corner's own temperature reaches it."""
     here = held_band.header_temperature(setting.header)
@@ -490,50 +507,51 @@ def held_band_at_other_end(setting, f_ref=HELD_REFERENCE):
     controls = held_band.grid(HELD_CONTROL, colder=here < search)
     freqs, _, _ = held_band.held_curve(setting, "held_curve", code, controls)
     control, gain = held_band.resting_point(controls, freqs, target)
-    print(f"search_temp_c = {search:g}")
-    print(f"reference_mhz = {f_ref / 1e6:g}")
-    print(f"oscillator_vctrl_v = {control:.4f}")
-    print(f"oscillator_gain_mhz_v = {gain / 1e6:.2f}")
+    say(f"held_search_temp_c = {search:g}")
+    say(f"held_reference_mhz = {f_ref / 1e6:g}")
+    say(f"held_oscillator_vctrl_v = {control:.4f}")
+    say(f"held_oscillator_gain_mhz_v = {gain / 1e6:.2f}")
     return HeldBand(code, f_ref, control, gain)
 
 
-def run_loop(setting, fitted, band=None):
+def run_loop(setting, fitted, band=None, name="", say=print):
     # band from the oscillator deck, lock voltage and tank state from the whole deck held
     # at the loop's own step, so the quiet rail carries the whole divider chain as in lock
     f_ref = band.f_ref if band else F_REF
-    code, held = lock_presets(setting, LOOP_STEP, "preset", stored_start=band is None, held=band)
-    print(f"band = {code}")
-    print(f"preset_vctrl_v = {held.control:.4f}")
+    code, held = lock_presets(setting, LOOP_STEP, f"{name}preset", stored_start=band is None,
+                              held=band, say=say)
+    say(f"{name}band = {code}")
+    say(f"{name}preset_vctrl_v = {held.control:.4f}")
     if presets_only():
         return
 
     deck = Deck(code, held.control, LOOP_RUN, tank=held.tank,
                 vctrl_ripple=held.vctrl_ripple, f_ref=f_ref)
-    deck.first_edge = aligned_first_edge(setting, deck, PHASE_ERROR, "loop_align")
+    deck.first_edge = aligned_first_edge(setting, deck, PHASE_ERROR, f"{name}loop_align")
     body = loop_body(setting, deck)
-    print(f"devices = {device_count(setting, body)}")
-    waves = setting.run("loop", body, LOOP_VECTORS, deck.stop)
+    say(f"{name}devices = {device_count(setting, body)}")
+    waves = setting.run(f"{name}loop", body, LOOP_VECTORS, deck.stop)
     edges = loop_edges(waves, setting.vdd)
-    print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
+    say(f"{name}start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
 
     first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
-    print(f"first_gap_ps = {first_gap * 1e12:.2f}")
+    say(f"{name}first_gap_ps = {first_gap * 1e12:.2f}")
     if abs(first_gap - PHASE_ERROR) > PHASE_ERROR_TOLERANCE:
         raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
 
     cycles = cycle_arrays(waves, edges)
-    np.savetxt(setting.folder / "cycles.txt",
+    np.savetxt(setting.folder / f"{name}cycles.txt",
                np.column_stack([cycles["ref_time"], cycles["error"], cycles["vctrl"]]),
                header=f"band {code} vctrl_v {held.control:.5f} c1_v {held.control:.5f} "
                       f"phase_error_s {PHASE_ERROR:.3e}\nref_time_s error_s vctrl_v")
 
     window, start, end = measure.lock_window(edges["refck"], deck.stop, LOCK_CYCLES)
-    print(f"lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
-    print(f"lock_drift_ps = {measure.gap_drift(window, edges['fbck']) * 1e12:.2f}")
+    say(f"{name}lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
+    say(f"{name}lock_drift_ps = {measure.gap_drift(window, edges['fbck']) * 1e12:.2f}")
     ports = measure.edges_between(edges["ref"], start - 0.5 / f_ref, end - 0.5 / f_ref)
-    print(f"port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
-    print(f"count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
+    say(f"{name}port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
+    say(f"{name}count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
     current = -measure.window_mean(waves["time"], waves["i(vsupply)"], (start, end))
-    print(f"power_mw = {setting.vdd * current * 1e3:.3f}")
+    say(f"{name}power_mw = {setting.vdd * current * 1e3:.3f}")
     if fitted is not None:
-        print(f"model_error_pct = {model_error(cycles, fitted.result(), code):.2f}")
+        say(f"{name}model_error_pct = {model_error(cycles, fitted.result(), code):.2f}")

@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import netlist  # noqa: E402
 from common import BenchError, Setting  # noqa: E402
 
-MODES = {"vco": "vco_bench", "loop": "loop_bench", "loop-held": "loop_bench", "ripple": "ripple_bench",
+MODES = {"vco": "vco_bench", "loop": "loop_bench", "ripple": "ripple_bench",
          "ripple-2mhz": "ripple_bench", "pump": "pump_bench", "model": "model_bench",
          "duty": "duty_bench", "ldet": "ldet_bench", "jitter": "jitter_bench"}
 MODES["stress"] = "stress_bench"

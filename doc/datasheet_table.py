@@ -34,7 +34,6 @@ SOURCES = {
     "flow": "routed logic, OpenROAD",
     "stress": "schematic, clkout extracted, kit's safe-operating check",
     "startup": "schematic, clkout extracted",
-    "held_loop": "schematic, clkout extracted",
 }
 
 

@@ -120,8 +120,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 | Bench | What it runs |
 |---|---|
-| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current (the quiet rail and the bias from each run's own operating point), started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct` |
-| held_loop | the loop bench's run at fast with the band that the oscillator deck's search finds for 102.5 MHz at the other end of -40 to 125 C (125 C) held at the corner's own temperature: the band's curve at the corner gives where its held runs start and their planned gain, then the held runs close in at 102.5 MHz, and 1.6 us of the whole deck from those presets and a 250 ps phase error give `lock_error_ps` and `count_error` as the loop bench does. It runs no model fit |
+| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current (the quiet rail and the bias from each run's own operating point), started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct`. At -40 C (fast) the same sequence runs beside it, in a thread of its own, with the band that the oscillator deck's search finds for 102.5 MHz at 125 C held at -40 C: the band's curve at -40 C gives where its held runs start and their planned gain, the held runs close in at 102.5 MHz, and 1.6 us from those presets and a 250 ps phase error give `held_lock_error_ps`, `held_lock_drift_ps` (the error's move over the last 20 cycles, from the line through them) and `held_count_error`, with no model replay |
 | ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
