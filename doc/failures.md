@@ -205,6 +205,8 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 - **The first two cuts.** The pump bench now runs its charge curve at the five corners only, where the model bench's and the record's curves are read; in a mismatch sample it runs the in-phase net charge and the spur's decks alone (`Setting.mismatch` reads the kit's mismatch sections in the header). Beside the typ corner's 496 s, a sample took 138 s instead of about 640 s (signoff sim of the pump bench at typ with two samples, folder `build/try/pump_typ_s2`). The ripple bench settles 0.6 us instead of 1.2 us once its start was mended (ripple bench, above), and its held runs close in two or three runs instead of five. The bench time-outs (`minutes`) were raised to at least twice the longest run of 6587f88's CI for the model, pump, jitter and vco benches, and the ripple bench's lowered to 60.
 - **With both cuts the CI run of 249172b took 101.1 minutes and 651 CPU-minutes** (clean clone, empty HOME), against 125.3 and 840 for 6587f88. The benches' wall times add to 615 minutes: loop 90, pump 84 (the ten samples 29 of it), model 70 and lpf_c1_one_plate 54, ripple 62, drift 58, vco 52. It is still above the 499 CPU-minutes of 9878161, whose benches gave loop 100, ripple 81, model with its fault 82 and vco 60: the drift bench (58) is new, and the model bench with its fault grew by 42 minutes with the cold starts and the charge curves. The next cut is the model bench's split, which waits for a change of the lock.
 
+- **The held places took CI to 114.4 minutes and 815 CPU-minutes** (CI run of 6efec63, clean clone, empty HOME), against 77.4 and 531 for b6011c6. The model bench runs about twice as much with the six held places a corner (23.5 to 31.3 minutes a corner beside the other benches). The held-band loop run first had a bench of its own, whose rows, being the project's, queued it behind every locked row's runs, so it would have ended CI. It now runs in a thread beside the loop bench's own run at -40 C, and the loop run at fast took 71.2 minutes. The drift bench's ten runs went into the model bench, and the planted filter fault reruns the model bench at typ alone (12.6 minutes). The open cuts are in `signoff/pending` (ci_time).
+
 ## Static phase offset after the divider-chain and detector changes
 
 With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
