@@ -63,10 +63,6 @@ def end_tag(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
-def tag(f_ref):
-    return f"{f_ref / 1e6:g}".replace(".", "p")
-
-
 # tuning curves
 
 def lock_voltage(controls, freqs, target):

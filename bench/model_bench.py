@@ -75,7 +75,7 @@ FILTER_FREQUENCY = 3e6
 # at most two simulators at once
 WORKERS = 2
 # The model bench's own runs, four at once: the held places double its runs, and the planted
-# filter fault reruns it two corners at a time after the spec check.
+# filter fault reruns it alone at typ after the spec check.
 MODEL_WORKERS = 4
 
 
@@ -499,16 +499,15 @@ def searches(setting, pool, params, picked, here):
     """{end: {f_ref: (band, landing)}} of the search at each temperature end. At the corner's own
     temperature the fit gives them; elsewhere the bank at VMID picks the bands as the fit does, and
     each picked band runs over LANDING_CONTROLS for its landing."""
-    ends = sorted({end for direction in held_band.DIRECTIONS for end in direction})
     banks = {}
-    for end in ends:
+    for end in held_band.ENDS:
         if end != here:
             there, label = held_band.at_temperature(setting, end), held_band.end_tag(end)
             banks[end] = {code: pool.submit(vco_bench.vco_frequency, there,
                                             f"held_{label}_bank_{code}", code, VMID)
                           for code in BANK_CODES}
     found = {}
-    for end in ends:
+    for end in held_band.ENDS:
         if end == here:
             found[end] = {f: (picked[f], params.lock_voltage(picked[f], N_DIV * f))
                           for f in REFERENCES}
@@ -536,9 +535,8 @@ def held_figures(setting, pool, params, picked):
     degrees at most.
     """
     here = held_band.header_temperature(setting.header)
-    ends = sorted({end for direction in held_band.DIRECTIONS for end in direction})
     filters = {end: pool.submit(filter_values, held_band.at_temperature(setting, end),
-                                f"held_{held_band.end_tag(end)}_filter") for end in ends}
+                                f"held_{held_band.end_tag(end)}_filter") for end in held_band.ENDS}
     landed = searches(setting, pool, params, picked, here)
 
     curves = {}
@@ -546,7 +544,7 @@ def held_figures(setting, pool, params, picked):
         there = held_band.at_temperature(setting, rest)
         for f_ref in REFERENCES:
             code, landing = landed[search][f_ref]
-            place = (f"{held_band.tag(f_ref)}_held_{held_band.end_tag(search)}_"
+            place = (f"{reference_name(f_ref)}_held_{held_band.end_tag(search)}_"
                      f"{held_band.end_tag(rest)}")
             controls = held_band.grid(landing, colder=rest < search)
             curves[place] = (f_ref, code, landing, rest, controls,

@@ -69,8 +69,7 @@ def test_extremes_of_nothing_fail():
         hb.drift_extremes({})
 
 
-def test_tags_name_each_reference_and_end():
-    assert [hb.tag(f) for f in (97.5e6, 100e6, 102.5e6)] == ["97p5", "100", "102p5"]
+def test_tags_name_each_end():
     assert [hb.end_tag(t) for t in (-40.0, 125.0, 27.0)] == ["m40", "125", "27"]
 
 

@@ -93,12 +93,12 @@ def test_each_band_is_held_at_the_other_end_both_ways(runs, here):
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         found, unreached = model_bench.held_figures(Corner(here), pool, params, picked)
     assert unreached == {}
-    names = {f"{held_band.tag(f)}_held_{a}_{b}" for f in model_bench.REFERENCES
+    names = {f"{model_bench.reference_name(f)}_held_{a}_{b}" for f in model_bench.REFERENCES
              for a, b in (("m40", "125"), ("125", "m40"))}
     assert set(found) == names
     for f_ref in model_bench.REFERENCES:
         for search, rest in held_band.DIRECTIONS:
-            place = f"{held_band.tag(f_ref)}_held_{held_band.end_tag(search)}_{held_band.end_tag(rest)}"
+            place = f"{model_bench.reference_name(f_ref)}_held_{held_band.end_tag(search)}_{held_band.end_tag(rest)}"
             code, landing, needed = expected(f_ref, search, rest)
             values = found[place]
             assert values["band"] == code
@@ -142,10 +142,10 @@ def test_a_band_that_cannot_reach_its_target_is_counted_not_judged(runs, monkeyp
     params, picked = corner_fit(-40.0)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         found, unreached = model_bench.held_figures(Corner(-40.0), pool, params, picked)
-    assert set(unreached) | set(found) == {f"{held_band.tag(f)}_held_{a}_{b}"
+    assert set(unreached) | set(found) == {f"{model_bench.reference_name(f)}_held_{a}_{b}"
                                            for f in model_bench.REFERENCES
                                            for a, b in (("m40", "125"), ("125", "m40"))}
-    assert {f"{held_band.tag(f)}_held_125_m40" for f in model_bench.REFERENCES} <= set(unreached)
+    assert {f"{model_bench.reference_name(f)}_held_125_m40" for f in model_bench.REFERENCES} <= set(unreached)
     model_bench.print_held_figures(found, unreached)
     out = capsys.readouterr().out
     values = dict(line.split(" = ") for line in out.splitlines()
@@ -153,3 +153,7 @@ def test_a_band_that_cannot_reach_its_target_is_counted_not_judged(runs, monkeyp
     assert values["held_unreached"] == str(len(unreached))
     assert out.count("\nbandwidth_mhz = ") + out.startswith("bandwidth_mhz = ") == len(found)
     assert float(values["drift_shift_v"]) >= (held_band.GRID_POINTS - 2) * held_band.GRID_STEP - 1e-6
+
+
+def test_places_name_each_reference():
+    assert [model_bench.reference_name(f) for f in model_bench.REFERENCES] == ["97p5", "100", "102p5"]
