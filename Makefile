@@ -3,6 +3,9 @@ CONFIG = signoff/voltquietclock.toml
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
+# Transient runs by what they simulate (bench/deck_cache.py): the benches that fit the loop at a
+# corner, and the planted faults' reruns, read a run already made instead of making it again.
+export VQC_DECK_CACHE ?= $(CURDIR)/build/deck_cache
 
 BLOCKS = bias vreg pfd cp cpbuf lpf coil vco tspc splitter divsym outbuf div6
 

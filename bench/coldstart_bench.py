@@ -10,11 +10,10 @@ import numpy as np
 
 import measure
 import model_bench
-import pump_measure
 import temperature_ramp
 from common import ROOT, T_REF, BenchError, clock_pwl
-from model_bench import (BENCH_RESISTANCE, CONTROLS, DETECTOR_STEP, EDGE, FIRST_EDGE, SWEEP_STEP,
-                         WORKERS, pin_edges, pump_points)
+from model_bench import (BENCH_RESISTANCE, DETECTOR_STEP, EDGE, FIRST_EDGE, SWEEP_STEP,
+                         WORKERS, pin_edges)
 
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
@@ -370,8 +369,7 @@ def fit_parameters(setting, pool, detector=True):
     past the window, the presets and hold path, and the lock detector's threshold."""
     sweep = pool.submit(ldet_threshold, setting) if detector else None
     held = pool.submit(preset_values, setting)
-    params, picked = model_bench.fit_loop(setting, pool, CONTROLS, pump_points(setting),
-                                          pump_measure.CURVE_OFFSETS)
+    params, picked = model_bench.fit_runs(setting, pool)
 
     vmid, vlo, vhi, hold_tau, hold_offset = held.result()
     print(f"preset_vmid_v = {vmid:.4f}")

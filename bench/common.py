@@ -3,6 +3,7 @@ import os
 import pathlib
 import subprocess
 
+import deck_cache
 import measure
 import netlist
 import run_block
@@ -30,6 +31,13 @@ LOOP_STEP = 1 / (50 * 2.4e9)
 
 class BenchError(RuntimeError):
     """A simulation or measurement that failed."""
+
+
+
+def stdcells_text():
+    if not hasattr(stdcells_text, "text"):
+        stdcells_text.text = run_block.STDCELLS.read_text()
+    return stdcells_text.text
 
 
 # setting
@@ -108,15 +116,20 @@ class Setting:
         parts += [p.read_text() for p in self.parents]
         return "\n".join(parts)
 
-    def simulate(self, name, deck):
-        """Write deck into its own folder beside the corner's header and cells, run ngspice there
-        and return the folder and the log. Fails on an ngspice error."""
-        folder = self.folder / name
+    def write_inputs(self, folder, deck):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(run_block.spiceinit())
         (folder / "header.spice").write_text(self.header)
         (folder / "cells.spice").write_text(self.cells)
         (folder / "deck.sp").write_text(deck)
+
+    def simulate(self, name, deck):
+        """Write deck into its own folder beside the corner's header and cells, run ngspice there
+        and return the folder and the log. Fails on an ngspice error."""
+        folder = self.folder / name
+        self.write_inputs(folder, deck)
+        # a log linked from the deck cache is replaced, never written in place
+        (folder / "deck.log").unlink(missing_ok=True)
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
@@ -149,11 +162,32 @@ wrdata waves.txt {probes}
 .end
 """
         (self.folder / name / "waves.txt").unlink(missing_ok=True)
-        folder, _ = self.simulate(name, deck)
+        folder = self.cached_run(name, deck)
         waves = measure.read_wrdata(folder / "waves.txt", list(vectors))
         if waves["time"][-1] < stop * 0.999:
             raise BenchError(f"{name} stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
         return waves
+
+    def cached_run(self, name, deck):
+        """simulate(), or the waveforms of the same run from the tree's deck cache.
+
+        The key takes the deck without its title and includes, and for the included files the
+        header, the kit's standard cells and the subcircuits of the cells and parents that the
+        deck reaches."""
+        library = "\n".join([self.cells, *(p.read_text() for p in self.parents)])
+        own = "\n".join(line for line in deck.splitlines()[1:]
+                         if not line.lower().startswith(".include"))
+        digest = deck_cache.key(run_block.spiceinit(), self.header, library, own,
+                                fixed=[stdcells_text()])
+        with deck_cache.entry(deck_cache.folder(ROOT), digest) as place:
+            folder = self.folder / name
+            if deck_cache.complete(place):
+                self.write_inputs(folder, deck)
+                deck_cache.restore(place, folder)
+                return folder
+            folder, _ = self.simulate(name, deck)
+            deck_cache.store(place, folder)
+            return folder
 
     def run_ac(self, name, body, nodes, frequency):
         """Complex voltage of each node at one frequency from an AC run of the cells alone."""

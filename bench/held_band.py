@@ -14,8 +14,10 @@ from common import BenchError
 ENDS = (-40.0, 125.0)
 # the search at the first end, the band held at the second, both ways
 DIRECTIONS = ((-40.0, 125.0), (125.0, -40.0))
-# the landing at the search's end, over the landing table's own window and spacing
-LANDING_CONTROLS = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80)
+# The landing at the search's end, over the landing table's window at 0.1 V steps: on the
+# nine-point runs at 50 mV of the CI run of 6efec63, every corner's eighteen landings read from
+# the five points of 0.1 V within 0.72 mV of all nine, in 250 ns of run against 450.
+LANDING_CONTROLS = (0.40, 0.50, 0.60, 0.70, 0.80)
 
 # The held band runs from 50 mV past its landing in 50 mV steps towards the side it moves to, the
 # spacing of the landing's own table, so both gains come from the same kind of spline. Nine

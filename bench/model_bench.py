@@ -21,8 +21,7 @@ PARENTS = []
 REFERENCES = (97.5e6, 100e6, 102.5e6)
 VMID = 0.6
 
-# oscillator table: the bank from a few codes at VMID, the whole window on the bands in use
-CONTROLS = (0.40, 0.50, 0.60, 0.70, 0.80)
+# oscillator table: the bank from a few codes at VMID, the whole window on the bands in use.
 # The linear figures read the gain 50 mV either side of the landing, where the varactors'
 # curvature needs a point every 50 mV. A landing within 0.14 V of VMID keeps inside the table.
 TUNING_CONTROLS = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80)
@@ -412,6 +411,15 @@ def fit_loop(setting, pool, controls, pump_controls, curve_offsets):
     return params, picked
 
 
+def fit_runs(setting, pool):
+    """fit_loop with the runs that every bench fitting the loop at a corner shares: the whole
+    window at 50 mV steps, the pump's currents past the window and its whole charge curve. The
+    model, cold-start, loop and jitter benches thus ask for the same decks, which the deck
+    cache runs once a corner."""
+    return fit_loop(setting, pool, TUNING_CONTROLS, pump_points(setting),
+                    pump_measure.CURVE_OFFSETS)
+
+
 # linear figures where the loop can rest
 
 def reference_name(f_ref):
@@ -626,7 +634,7 @@ def run(setting, args):
     # a failed run drops the queued ones instead of simulating them for nothing
     pool = concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS)
     try:
-        params, picked = fit_loop(setting, pool, TUNING_CONTROLS, (VMID,), NEAR_LOCK_OFFSETS)
+        params, picked = fit_runs(setting, pool)
         (setting.folder / "linear_parameters.json").write_text(params.to_json() + "\n")
         found = print_linear_figures(params, picked)
         held, unreached = held_figures(setting, pool, params, picked)

@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Folder | Contents |
 |---|---|
 | spice | one block a file, and the parents `pll.sp` and `clkout.sp` |
-| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `coldstart_bench.py`, `duty_bench.py`, `ldet_bench.py`), the model's temperature ramp (`temperature_ramp.py`), the measurement code, block decks in `blocks` and behavioural blocks in `behavioural` |
+| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `coldstart_bench.py`, `duty_bench.py`, `ldet_bench.py`), the model's temperature ramp (`temperature_ramp.py`), the measurement code, the runs kept by what they simulate (`deck_cache.py`), block decks in `blocks` and behavioural blocks in `behavioural` |
 | model | the edge-by-edge loop model, its linear figures, the fits from block runs, the agreement measure and the pulse-width estimator of the output buffer |
 | layout | the gdstk script of the drawn clkout block (`make layout`), and the finger merge of its extraction for the loop's decks (`make extract`) |
 | rtl, tb | the control logic and its cocotb testbench, closed around the model |
@@ -125,7 +125,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
 | model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side. Then it holds each reference's band from one end of -40 to 125 C to the other, both ways, with only the header's temperature changed: the bank at 0.6 V picks the band at the search's end (the corner's own fit where that end is the corner's temperature) and the band runs at nine points from 0.40 to 0.80 V there for its landing, then at the other end it runs from 50 mV past the landing in nine 50 mV steps towards the side it moves to. Where that curve reaches the target the bench takes the gain from its spline, VCTRL's capacitance from the step's charge, the pump's slope near lock from a charge curve at that VCTRL and the filter at that temperature, with the corner's own gate lag and delays, and prints bandwidth and phase margin there (for example `phase_margin_deg_102p5_held_125_m40`, found at 125 C and held at -40 C). Every one of the fifteen is printed also under `bandwidth_mhz` and `phase_margin_deg`, so the rows judge them all, and `drift_shift_v` is the largest move of VCTRL from its landing over the six held places. The nine landing margins are printed again under `phase_margin_landing_deg`, whose row at typ the planted fault `lpf_c1_one_plate` is aimed at, because the held places miss `phase_margin` at fast without the fault. The fault reruns the bench at typ alone |
-| coldstart | the block runs of the whole model (the bands at 0.40 to 0.80 V in 0.1 V steps, pump currents over and past the window, the charge curve out to 300 ps of each sign, the LDET threshold, the three presets held through vsel from a logic-level HOLD, the hold flop's delay and the feedback divider's release at five phases of CNT), then one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock, the band override written while locked and held through a cooling ramp at 102.5 MHz) |
+| coldstart | the block runs of the whole model (the bands at 0.40 to 0.80 V in 50 mV steps, pump currents over and past the window, the charge curve out to 300 ps of each sign, the LDET threshold, the three presets held through vsel from a logic-level HOLD, the hold flop's delay and the feedback divider's release at five phases of CNT), then one cocotb session of the logic against that fit: the three cold starts and the cases that depend on the loop (band ends, search failure, dead pump, loss of lock, the band override written while locked and held through a cooling ramp at 102.5 MHz) |
 | duty | TSPC driven at 2.4 GHz through a kit buffer, then the extracted clkout block (splitter, symmetric divider and output buffer) into 1 pF, with the feedback divider on QB. Beside the simulated duty it prints the pulse-width estimate through the output buffer from each stage's measured delays and edges |
 | ldet | the PFD's lock-detect samplers with REF 2 ns ahead, FB 2 ns ahead and both in step, then a sweep of 10 to 58 ps of each sign for the threshold |
 | stress | the oscillator with the TSPC, the clkout block and div6 at band codes 0 and 15 and VCTRL 0.40 and 0.80 V, and the PFD, pump, buffer and filter with phase steps, all with the kit's safe-operating check on (`SWSOA = 1`), counting the devices past a limit after the oscillator has settled. A device driven past its limit on purpose beside the deck proves the check is on |
@@ -135,6 +135,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
 
 The stored lock states are what earlier loop runs at typ, slow and fast ended on. A held run from one takes about a minute where the band search's settling run from rest takes seven, and a state that no longer holds (another band, other tank nodes, or no lock within three held runs) sends the bench back to the run from rest, which it prints as `preset_from_stored = 0`. After a change to the oscillator, its rail or the dividers, `make lock-states` runs the loop bench up to its presets at the three corners and writes the table again (about 12 minutes on 3 cores). The ripple bench starts from rest, because the table holds no state on its 1 Ohm supply.
+
+The model, coldstart, loop and jitter benches fit the loop at a corner from the same block runs (`model_bench.fit_runs`). `bench/deck_cache.py` keeps each transient run of a tree under `build/deck_cache` (or `VQC_DECK_CACHE`, which the Makefile sets for every sign-off run and so for the planted faults' reruns), keyed by the deck less its title and includes, the corner's header, the simulator's start-up file, the kit's standard cells and the text of every subcircuit the deck reaches. A bench that asks for a run already made, or being made, by another bench reads its waveforms instead of simulating it again, and a run folder read that way holds `deck_cache.txt`. A failed run is never kept, and a change to any block a deck reaches gives it another key.
 
 `make loop-behavioural` runs the loop bench's sequence on behavioural blocks (XSPICE oscillator and dividers) in a few minutes, without the model replay, and any block can be swapped back with `--behavioural`. The block decks in `bench/blocks` are design aids for one block at a time (`python3 bench/run_block.py DECK --corner typ`); their figures are not sign-off figures.
 
