@@ -206,7 +206,7 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 - **With both cuts the CI run of 249172b took 101.1 minutes and 651 CPU-minutes** (clean clone, empty HOME), against 125.3 and 840 for 6587f88. The benches' wall times add to 615 minutes: loop 90, pump 84 (the ten samples 29 of it), model 70 and lpf_c1_one_plate 54, ripple 62, drift 58, vco 52. It is still above the 499 CPU-minutes of 9878161, whose benches gave loop 100, ripple 81, model with its fault 82 and vco 60: the drift bench (58) is new, and the model bench with its fault grew by 42 minutes with the cold starts and the charge curves. The next cut is the model bench's split, which waits for a change of the lock.
 
 - **The held places took CI to 114.4 minutes and 815 CPU-minutes** (CI run of 6efec63, clean clone, empty HOME), against 77.4 and 531 for b6011c6. The model bench runs about twice as much with the six held places a corner (23.5 to 31.3 minutes a corner beside the other benches). The held-band loop run first had a bench of its own, whose rows, being the project's, queued it behind every locked row's runs, so it would have ended CI. It now runs in a thread beside the loop bench's own run at -40 C, and the loop run at fast took 71.2 minutes. The drift bench's ten runs went into the model bench, and the planted filter fault reruns the model bench at typ alone (12.6 minutes). The open cuts are in `signoff/pending` (ci_time).
-- **On CI's own machine the tree of a482249 did not finish within its 7200 s.** The clkout sign-off passed and the PLL's was stopped during its spec check. This machine had read 114.4 minutes for 6efec63, so CI's machine ran at least 5% slower, as the 4874 s against 77.4 minutes of b6011c6 and the 7133 s against 101.1 minutes of 249172b had shown. Three cuts followed, none of which changes what a bench measures. (1) The model, coldstart, loop and jitter benches fitted the loop at a corner from decks that differed only in their step count and charge-curve offsets, so each simulated its own copy. They now ask for the same decks (`model_bench.fit_runs`: the window at 50 mV steps, the pump's currents past the window, the whole charge curve), and `bench/deck_cache.py` runs each one once a tree, keyed by what it simulates. The coldstart bench at typ then took 4.3 minutes and 5.3 CPU-minutes alone, its fit read from the model bench's runs, against about 13 before, and printed the same lock time (16.605 us, build/try/cut_cold_typ). (2) The landing at the held places' search end runs at five points of 0.1 V instead of nine of 50 mV: on the nine-point runs of the CI run of 6efec63 the eighteen landings of the five corners read from the five points within 0.72 mV of all nine. (3) The planted filter fault reruns the model bench at typ, and with the cache only the decks that reach the filter run again. The model bench alone read bandwidth 1.1038 to 1.9346 MHz and phase margin from 56.22 deg at typ, 0.3666 MHz and 28.87 deg at fast and 1.5686 to 2.1516 MHz at slow (build/try/cut_model_CORNER, its fit now with the whole charge curve). A fourth cut, the held places at the corner's own temperature taking the pump's slope from the fit's curves instead of a run, was taken back: at slow and 0.73 V the fit's curves, 0.2 V apart, read 38.12 uA where the run there reads 41.32 uA, and the bandwidth 1.5686 MHz where it is 1.7038.
+- **On CI's own machine the tree of a482249 did not finish within its 7200 s.** The clkout sign-off passed and the PLL's was stopped during its spec check. This machine had read 114.4 minutes for 6efec63, so CI's machine ran at least 5% slower, as the 4874 s against 77.4 minutes of b6011c6 and the 7133 s against 101.1 minutes of 249172b had shown. Three cuts followed. (1) The model, coldstart, loop and jitter benches fitted the loop at a corner from decks that differed only in their step count and charge-curve offsets, so each simulated its own copy. They now ask for the same decks, so the coldstart, loop and jitter benches fit the window at nine points instead of five and the model bench takes its slopes near lock from the whole charge curve (`model_bench.fit_runs`: the window at 50 mV steps, the pump's currents past the window, the whole charge curve), and `bench/deck_cache.py` runs each one once a tree, keyed by what it simulates. The coldstart bench at typ then took 4.3 minutes and 5.3 CPU-minutes alone, its fit read from the model bench's runs, against about 13 before, and printed the same lock time (16.605 us, build/try/cut_cold_typ). (2) The landing at the held places' search end runs at five points of 0.1 V instead of nine of 50 mV: on the nine-point runs of the CI run of 6efec63 the eighteen landings of the five corners read from the five points within 0.72 mV of all nine. (3) The planted filter fault reruns the model bench at typ, and with the cache only the decks that reach the filter run again. The model bench alone read bandwidth 1.1038 to 1.9346 MHz and phase margin from 56.22 deg at typ, 0.3666 MHz and 28.87 deg at fast and 1.5686 to 2.1516 MHz at slow (build/try/cut_model_CORNER, its fit now with the whole charge curve). A fourth cut, the held places at the corner's own temperature taking the pump's slope from the fit's curves instead of a run, was taken back: at slow and 0.73 V the fit's curves, 0.2 V apart, read 38.12 uA where the run there reads 41.32 uA, and the bandwidth 1.5686 MHz where it is 1.7038.
 
 ## Static phase offset after the divider-chain and detector changes
 
