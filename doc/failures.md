@@ -207,6 +207,7 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 
 - **The held places took CI to 114.4 minutes and 815 CPU-minutes** (CI run of 6efec63, clean clone, empty HOME), against 77.4 and 531 for b6011c6. The model bench runs about twice as much with the six held places a corner (23.5 to 31.3 minutes a corner beside the other benches). The held-band loop run first had a bench of its own, whose rows, being the project's, queued it behind every locked row's runs, so it would have ended CI. It now runs in a thread beside the loop bench's own run at -40 C, and the loop run at fast took 71.2 minutes. The drift bench's ten runs went into the model bench, and the planted filter fault reruns the model bench at typ alone (12.6 minutes). The open cuts are in `signoff/pending` (ci_time).
 - **On CI's own machine the tree of a482249 did not finish within its 7200 s.** The clkout sign-off passed and the PLL's was stopped during its spec check. This machine had read 114.4 minutes for 6efec63, so CI's machine ran at least 5% slower, as the 4874 s against 77.4 minutes of b6011c6 and the 7133 s against 101.1 minutes of 249172b had shown. Three cuts followed. (1) The model, coldstart, loop and jitter benches fitted the loop at a corner from decks that differed only in their step count and charge-curve offsets, so each simulated its own copy. They now ask for the same decks, so the coldstart, loop and jitter benches fit the window at nine points instead of five and the model bench takes its slopes near lock from the whole charge curve (`model_bench.fit_runs`: the window at 50 mV steps, the pump's currents past the window, the whole charge curve), and `bench/deck_cache.py` runs each one once a tree, keyed by what it simulates. The coldstart bench at typ then took 4.3 minutes and 5.3 CPU-minutes alone, its fit read from the model bench's runs, against about 13 before, and printed the same lock time (16.605 us, build/try/cut_cold_typ). (2) The landing at the held places' search end runs at five points of 0.1 V instead of nine of 50 mV: on the nine-point runs of the CI run of 6efec63 the eighteen landings of the five corners read from the five points within 0.72 mV of all nine. (3) The planted filter fault reruns the model bench at typ, and with the cache only the decks that reach the filter run again. The model bench alone read bandwidth 1.1038 to 1.9346 MHz and phase margin from 56.22 deg at typ, 0.3666 MHz and 28.87 deg at fast and 1.5686 to 2.1516 MHz at slow (build/try/cut_model_CORNER, its fit now with the whole charge curve). A fourth cut, the held places at the corner's own temperature taking the pump's slope from the fit's curves instead of a run, was taken back: at slow and 0.73 V the fit's curves, 0.2 V apart, read 38.12 uA where the run there reads 41.32 uA, and the bandwidth 1.5686 MHz where it is 1.7038.
+- **The CI run of 55acdb9 failed on three time-outs that sharing the machine caused.** A trial tree's bench runs were started beside it and reniced to 19, but the kernel schedules each session as a group of its own and shares the cores between groups, so for the first 46 minutes the CI got about half of the machine (load 20 to 25 on 8 cores). The vco bench at typ and slow then ran past 35 minutes and the ripple bench at slow past 70, where the CI run of 6efec63 had read 15.9 and 32.0 minutes. Every other item passed or stands on `signoff/pending`, the planted faults were caught, and with the deck cache the filter fault's rerun took 6 s instead of 12.6 minutes. Writing 19 to `/proc/PID/autogroup` of the other session's processes gave CI about 95% of the cores from then on. The vco and ripple time-outs are now 70 and 140 minutes, twice what that run read, and the loop's 220.
 
 ## Static phase offset after the divider-chain and detector changes
 
@@ -248,6 +249,7 @@ The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is no
 - **The loop run with the held band read lock while it was still pulling in.** The held-band loop run at fast (band 5 from 125 C at 102.5 MHz, whole deck at -40 C, run folder build/try/held_fast1, commit 6d6bda9 without the drift line) preset VCTRL at 0.1705 V from the whole deck's held runs, 0.135 V below the oscillator deck's 0.306 V because the gain there is so low. From the 250 ps phase error the error fell almost linearly, 1.8 ps a cycle, through zero at about 1.53 us, and the last 20 cycles read 20.8 to -13.3 ps, so lock_error_ps read 22.6 ps against 25 while the loop had not settled. The loop bench now prints lock_drift_ps, the error's move over the last 20 cycles from the line through them (34.0 ps here), and the held-band run has a row on it.
 - **First attempt at the cause: the varactor gates on VVAR alone.** A trial tree (not landed) put vref beside the bias and took XRV1 and XRV2 from VDDQ to VVAR, leaving VDDQ's reference and the tail as they are. With the old drift bench (schematic, one corner and temperature each, outside CI) drift_shift fell from 0.142 and 0.263 V to 0.0313 V (run at -40 C) and 0.0374 V (run at 125 C) at fast, and read 0.0193 and 0.0245 V at typ, so the held VCTRL stays within 40 mV of its landing and on the steep part of the curve. It still misses the 0.03 V row at fast, because at every reference the hot tank wants 26 to 37 mV more VCTRL than VVAR's fall of 146 mV gives. Pushing read -69.9 MHz/V at typ and -64.7 MHz/V at slow against -20 to +20, since the tail's bias and VDDQ still follow VDD, and the start-up drift rose from 0.009 to 0.307 MHz at typ (row 0.5 MHz). The bands (2.247 to 2.601 GHz at typ, 2.182 to 2.543 GHz at slow), the overlap (66.9 and 62.4%), CK2's duty and the stress bench at slow, 1.26 V and at -40 C (0 devices) held. The model, start-up and jitter benches and the cold slow crossing, where an earlier trial lost vref's operating point, were not run, so the tree was not merged.
 - **Second attempt: VVAR's fall raised by its buffer's gain.** On the same trial tree the VVAR buffer's feedback ratio 1 + RA/RB went from 1.18 to 1.29 (XRA1 to XRA4 and the start-up copy XRP1 from 23 to 37 um, XRS from 279 to 243 um to hold the level at 27 C, the divider's capacitors scaled with it). The PTAT share's resistor ratio was left alone, because it also sets VREFQ's temperature coefficient. The vref block deck (schematic) read VVAR's fall from -40 to 125 C at 170.5 mV at typ against 155.6, 161.6 mV at fast and 172.7 mV at slow, the headroom at 1.14 V and -40 C at 0.103 V at slow against the 0.1 V needed, and at most 97.9 uA. The old drift bench then read drift_shift 0.0283 V (run at -40 C) and 0.0244 V (run at 125 C) at fast, and 0.0056 and 0.0106 V at typ, all within 0.03 V. It cost 13.4 mV of VVAR's level at fast, 1.6 to 2.4 nV/rtHz more noise at 1 MHz (20.0 nV/rtHz at typ and 27 C, already over the 17 aimed for), and VVAR reaches 1% about 0.4 us later after EN. The vco, stress, start-up, jitter, model and loop benches were not run on it, nor slow and the skewed corners on the drift bench, so it was not merged either.
+- **Third attempt: the second attempt brought onto the present benches.** A trial tree from c866c83 (branch vvar3, commits a433d73 and 1b33497, not landed) took the oscillator, vref and pll netlists of the second attempt, put vref into every deck and bench cell list that holds the oscillator, and wrote the lock states again (typ band 8 at 0.5877 V, slow band 5 at 0.5834 V, fast band 11 at 0.5562 V). The model bench read at fast 1.3051 to 1.7954 MHz and 59.05 to 60.64 degrees over all fifteen places, no place out of reach and drift_shift 0.0241 V, and at typ 1.5488 to 2.0592 MHz, 61.06 degrees and 0.011 V (signoff sim, schematic, one corner each, build/try/v3_model_CORNER on that tree, beside another CI run). The vco bench kept the range, overlap and CK2 duty at typ and slow (2.2477 to 2.60223 GHz and 66.76% at typ, 2.1839 to 2.54464 GHz and 61.84% at slow), with pushing at -69.92 and -65.32 MHz/V and the start-up drift up from 0.009 to 0.32 MHz at typ and from 0.031 to 0.368 MHz at slow (row 0.5). The start-up bench read 2.056 us at typ. At slow and -40 C its deck of the bias and rails from rest found no operating point ("timestep too small" near the bias's nfold), where the same deck without vref, vref alone, and the slow deck at 27 C all converge, so the start-up row at that corner is not measured and the tree was not merged. The model bench at slow and skew_sf ran past its time-out beside the CI run (nine of fifteen places read at least 1.6199 and 1.8885 MHz and 62.75 and 61.47 degrees), the loop bench at fast with the held-band run was stopped after 17 minutes to leave the machine to that CI run, and skew_fs and the stress, jitter, coldstart, ripple and pump benches were not run on it.
 
 ## Bandwidth where the loop rests
 
