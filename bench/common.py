@@ -33,13 +33,6 @@ class BenchError(RuntimeError):
     """A simulation or measurement that failed."""
 
 
-
-def stdcells_text():
-    if not hasattr(stdcells_text, "text"):
-        stdcells_text.text = run_block.STDCELLS.read_text()
-    return stdcells_text.text
-
-
 # setting
 
 def schematic(names):
@@ -172,13 +165,11 @@ wrdata waves.txt {probes}
         """simulate(), or the waveforms of the same run from the tree's deck cache.
 
         The key takes the deck without its title and includes, and for the included files the
-        header, the kit's standard cells and the subcircuits of the cells and parents that the
+        header and the subcircuits of the library (cells, standard cells and parents) that the
         deck reaches."""
-        library = "\n".join([self.cells, *(p.read_text() for p in self.parents)])
         own = "\n".join(line for line in deck.splitlines()[1:]
                          if not line.lower().startswith(".include"))
-        digest = deck_cache.key(run_block.spiceinit(), self.header, library, own,
-                                fixed=[stdcells_text()])
+        digest = deck_cache.key(run_block.spiceinit(), self.header, self.library(), own)
         with deck_cache.entry(deck_cache.folder(ROOT), digest) as place:
             folder = self.folder / name
             if deck_cache.complete(place):

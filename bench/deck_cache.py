@@ -28,8 +28,9 @@ def folder(root):
 
 
 def reached(blocks, top_lines):
-    """Names of the subcircuits in blocks that top_lines reach through X lines, sorted. Targets
-    that blocks lack (the kit's standard cells) are left to the fixed texts of the key."""
+    """Names of the subcircuits in blocks that top_lines reach through X lines, sorted. A target
+    that blocks lack is not followed; the library the key is given holds every cell a deck can
+    reach."""
     seen, todo = set(), [line for line in top_lines if line[0] in "xX"]
     while todo:
         target = netlist.instance_target(todo.pop())
@@ -54,10 +55,9 @@ def outside_subckts(text):
     return lines
 
 
-def key(spiceinit, header, library, body, fixed=()):
+def key(spiceinit, header, library, body):
     """Digest of one run: start-up file, header, the deck's own lines (body) and the text of
-    every subcircuit of library that body reaches, with library's lines outside subcircuits and
-    the fixed texts (files every deck includes)."""
+    every subcircuit of library that body reaches, with library's lines outside subcircuits."""
     try:
         blocks = netlist.subckts(library)
         lines = netlist.logical_lines(body)
@@ -65,7 +65,7 @@ def key(spiceinit, header, library, body, fixed=()):
     except netlist.NetlistError as error:
         raise CacheError(f"the deck's subcircuits: {error}") from None
     digest = hashlib.sha256()
-    parts = [spiceinit, header, "\n".join(lines), "\n".join(outside_subckts(library)), *fixed]
+    parts = [spiceinit, header, "\n".join(lines), "\n".join(outside_subckts(library))]
     parts += [f".subckt {name}\n" + "\n".join(blocks[name]) for name in names]
     for part in parts:
         data = part.encode()

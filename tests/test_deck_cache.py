@@ -23,7 +23,7 @@ BODY = "Vin in 0 1\nXo in 0 outer\n.tran 1p 1n\n"
 
 
 def digest(library=LIBRARY, body=BODY, header=".temp 27\n", init="set num_threads=1\n"):
-    return deck_cache.key(init, header, library, body, fixed=["stdcells"])
+    return deck_cache.key(init, header, library, body)
 
 
 def test_reached_follows_the_hierarchy_and_skips_cells_it_lacks():
