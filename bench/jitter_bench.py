@@ -276,7 +276,7 @@ def tank_noise(setting, code, vctrl, lp, ln, means):
     for j, (vp, vn) in enumerate(zip(lp, ln)):
         alters = [f"alter vholdp dc = {vp:.6f}", f"alter vholdn dc = {vn:.6f}"]
         for output in ("plus", "minus", "both"):
-            for frequency in FLICKER_POINTS + (CARRIER_POINT,):
+            for frequency in OFFSETS + (CARRIER_POINT,):
                 points.append((f"x{j:02d}_{output}_{noise_tag(frequency)}", alters, output,
                                "vholdp", frequency))
                 alters = []
@@ -452,46 +452,55 @@ def grouped(points, tags, groups):
 
 
 def tank_rates(points, phases, curve, groups):
-    """White and flicker phase-rate densities by group from the frozen tank points."""
+    """Phase-rate densities by group from the frozen tank points.
+
+    Each source's whole noise at each offset reaches the carrier through the ISF's DC term, and
+    its white noise near the carrier through the other harmonics. A source filtered before the
+    tank, such as the bias through the tail mirror, is far noisier at the offset than near the
+    carrier. The white noise's whole mean square near the carrier and the flicker at
+    FLICKER_POINTS are kept for the tank's own printed figures.
+    """
     devices = set()
     for tag, found in points.items():
         if tag.startswith("x"):
             devices |= set(found)
-    white = {g: 0.0 for g in set(groups.values())}
-    flicker = {g: np.zeros(len(FLICKER_POINTS)) for g in set(groups.values())}
+    names = set(groups.values())
+    baseband = {g: np.zeros(len(OFFSETS)) for g in names}
+    harmonics = {g: 0.0 for g in names}
+    white = {g: 0.0 for g in names}
+    flicker = {g: np.zeros(len(FLICKER_POINTS)) for g in names}
     by_device = {}
 
     def densities(output, frequency, device):
         result = []
         for j in range(len(phases)):
-            total, slow = points[f"x{j:02d}_{output}_{noise_tag(frequency)}"].get(device, (0.0, 0.0))
-            result.append((total, slow))
+            tag = f"x{j:02d}_{output}_{noise_tag(frequency)}"
+            if tag not in points:
+                raise BenchError(f"no tank noise point {tag}")
+            result.append(points[tag].get(device, (0.0, 0.0)))
         return np.array(result)
 
+    outputs = ("plus", "minus", "both")
     for device in devices:
         group = groups.get(pn.block_of(device))
         if group is None:
             continue
-        carrier = [densities(o, CARRIER_POINT, device) for o in ("plus", "minus", "both")]
-        white[group] += pn.tank_rate_density(curve, phases,
-                                             *[np.maximum(d[:, 0] - d[:, 1], 0) for d in carrier],
-                                             coherent=False)
+        carrier = [densities(o, CARRIER_POINT, device) for o in outputs]
+        carrier_white = [np.maximum(d[:, 0] - d[:, 1], 0) for d in carrier]
+        offsets = {f: [densities(o, f, device) for o in outputs] for f in OFFSETS}
+        dc, rest = pn.tank_rate_split(curve, phases,
+                                      [[d[:, 0] for d in offsets[f]] for f in OFFSETS],
+                                      carrier_white)
+        baseband[group] += dc
+        harmonics[group] += rest
+        white[group] += pn.tank_rate_density(curve, phases, *carrier_white, coherent=False)
         for k, frequency in enumerate(FLICKER_POINTS):
-            slow = [densities(o, frequency, device)[:, 1] for o in ("plus", "minus", "both")]
-            rate = pn.tank_rate_density(curve, phases, *slow, coherent=True)
+            rate = pn.tank_rate_density(curve, phases, *[d[:, 1] for d in offsets[frequency]],
+                                        coherent=True)
             flicker[group][k] += rate
             if k == 0:
                 by_device[device] = rate
-    return white, flicker, by_device
-
-
-def flicker_on(grid, values):
-    """A flicker density known at FLICKER_POINTS, as a power law over the grid."""
-    low, high = values
-    if low <= 0 or high <= 0:
-        return np.zeros_like(grid)
-    slope = math.log(high / low) / math.log(FLICKER_POINTS[1] / FLICKER_POINTS[0])
-    return low * (grid / FLICKER_POINTS[0]) ** slope
+    return baseband, harmonics, white, flicker, by_device
 
 
 TANK_GROUPS = {"xvco": "tank", "xcoil": "tank", "xtspc": "tank", "xsplitter": "tank",
@@ -553,14 +562,16 @@ def kick_figures(setting, runs):
 def oscillator_curves(grid, gain, tank_points, curve, phases, gate_hz_v):
     """Tank phase densities by group: free-running, and high-passed by the loop."""
     omega2 = (2 * math.pi * grid) ** 2
-    white, flicker, by_device = tank_rates(tank_points, phases, curve, TANK_GROUPS)
+    baseband, harmonics, white, flicker, by_device = tank_rates(tank_points, phases, curve,
+                                                                TANK_GROUPS)
     slow_total = sum(by_device.values())
     if slow_total <= 0:
         raise BenchError("no flicker noise into the tank")
     leaders = sorted(by_device, key=by_device.get, reverse=True)[:4]
     print("# flicker into the tank at 10 kHz by device: " + ", ".join(
         f"{'.'.join(d.split('.')[1:3])} {100 * by_device[d] / slow_total:.0f}%" for d in leaders))
-    free = {group: (white[group] + flicker_on(grid, flicker[group])) / omega2 for group in white}
+    free = {group: (harmonics[group] + interpolated(OFFSETS, baseband[group], grid)) / omega2
+            for group in baseband}
 
     # gate network: voltage at the varactor gates times half the gain of both gates together
     tags = [f"gate_{noise_tag(f)}" for f in OFFSETS]

@@ -235,6 +235,21 @@ def tank_rate_density(sensitivity, phases, plus, minus, both, coherent):
     return float(np.mean(rate) ** 2) if coherent else float(np.mean(rate ** 2))
 
 
+def tank_rate_split(sensitivity, phases, baseband, carrier):
+    """DC-term density at each offset and the other harmonics' density of one tank noise source.
+
+    baseband holds the source's whole (plus, minus, both) PSDs at each offset, white and flicker
+    alike, which only the ISF's DC term carries to the carrier. carrier holds its white PSDs near
+    the carrier, which the other harmonics carry: their share is the mean square over the cycle
+    less the square of the mean, the DC term's own.
+    """
+    dc = np.array([tank_rate_density(sensitivity, phases, *densities, coherent=True)
+                   for densities in baseband])
+    whole = tank_rate_density(sensitivity, phases, *carrier, coherent=False)
+    mean = tank_rate_density(sensitivity, phases, *carrier, coherent=True)
+    return dc, max(whole - mean, 0.0)
+
+
 def free_running_density(rate_density, frequency):
     """Single-sided phase density (rad^2/Hz) of a free-running oscillator from its phase-rate density."""
     f = np.asarray(frequency, dtype=float)

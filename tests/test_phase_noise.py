@@ -233,6 +233,32 @@ def test_white_noise_adds_as_mean_square_and_flicker_as_mean():
     assert slow == pytest.approx(mean ** 2, rel=1e-9)
 
 
+def test_baseband_noise_reaches_the_carrier_through_the_dc_term_alone():
+    # ISF 3e11 + 1e12 cos, a source into the plus node, white at the offsets and 100 times
+    # weaker near the carrier, as a source filtered before the tank is
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    curve = pn.periodic(phases, 3e11 + 1e12 * np.cos(phases))
+    nothing = np.zeros(32)
+    offsets = [(np.full(32, 4e-22), nothing, np.full(32, 4e-22)),
+               (np.full(32, 1e-22), nothing, np.full(32, 1e-22))]
+    near = np.full(32, 4e-24)
+    dc, rest = pn.tank_rate_split(curve, phases, offsets, (near, nothing, near))
+    assert dc == pytest.approx([9e22 * 4e-22, 9e22 * 1e-22], rel=1e-6)
+    assert rest == pytest.approx(1e24 / 2 * 4e-24, rel=1e-6)
+
+    # the same source into the minus node meets the sensitivity half a cycle later: same DC term
+    swapped = [(nothing, d[0], d[2]) for d in offsets]
+    dc_minus, rest_minus = pn.tank_rate_split(curve, phases, swapped, (nothing, near, near))
+    assert dc_minus == pytest.approx(dc, rel=1e-6)
+    assert rest_minus == pytest.approx(rest, rel=1e-6)
+
+    # into both nodes in antiphase, the DC term cancels and the harmonics double
+    both = [(d[0], d[0], nothing) for d in offsets]
+    dc_apart, rest_apart = pn.tank_rate_split(curve, phases, both, (near, near, nothing))
+    assert dc_apart == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert rest_apart == pytest.approx(4 * rest, rel=1e-6)
+
+
 def test_relative_sign_of_the_two_nodes_comes_from_their_sum():
     plus, minus = np.array([4.0, 4.0]), np.array([1.0, 1.0])
     a, b = pn.signed_amplitudes(plus, minus, np.array([9.0, 1.0]))
