@@ -52,11 +52,11 @@ extract: layout
 	signoff extract signoff/clkout.toml clkout
 	python3 layout/fingers.py build/extracted/clkout.spice build/extracted/clkout.fingers.spice
 
-# The loop bench's held runs start from the lock states in bench/lock_states.json.
+# The loop and ripple benches' held runs start from the lock states in bench/lock_states.json.
 # After a change to the oscillator, its rail or the dividers, these runs stop after their presets
 # and the table takes what they ended on. A missed row makes signoff exit non-zero, so each
 # run's status is ignored and the gatherer fails where a state file is missing.
-STATE_BENCHES = loop
+STATE_BENCHES = loop ripple
 STATE_CORNERS = typ slow fast
 lock-states: $(VENV)/ready extract
 	mkdir -p build/lock_states

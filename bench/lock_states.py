@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gather the lock states that loop runs ended on into bench/lock_states.json.
+"""Gather the lock states that loop and ripple runs ended on into bench/lock_states.json.
 
     python3 bench/lock_states.py FOLDER...
 
@@ -13,7 +13,7 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 TABLE = HERE / "lock_states.json"
-GENERATOR = ("bench/lock_states.py, from the preset_state.json files of loop runs "
+GENERATOR = ("bench/lock_states.py, from the preset_state.json files of loop and ripple runs "
              "(make lock-states); not edited by hand")
 FIELDS = {"band": int, "hold": float, "control": float, "frequency": float, "vctrl_ripple": float}
 

@@ -7,7 +7,7 @@ import numpy as np
 import measure
 from common import PLL, T_REF, WHOLE
 from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
-                        loop_body, loop_edges, start_offset)
+                        loop_body, loop_edges, presets_only, start_offset)
 
 # the splitter alone loads the TSPC in the oscillator decks
 CELLS = WHOLE + ["splitter"]
@@ -42,10 +42,11 @@ RIPPLE_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(clkout)", "v(xpl
 
 def run(setting, args):
     frequency, length = RIPPLES[args.mode]
-    # The lock-states table holds no state on 1 Ohm, so the held runs start from rest.
-    code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE, stored_start=False)
+    code, held = lock_presets(setting, RIPPLE_STEP, "preset", SUPPLY_RESISTANCE)
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
+    if presets_only():
+        return
 
     quiet = (SETTLE, SETTLE + QUIET)
     ripple = (quiet[1], quiet[1] + length)
