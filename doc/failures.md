@@ -122,6 +122,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Three attempts to cut the tail's flicker did not give a signed estimate** (copies of the tree before the tank buffer mend, typ). A 16 kOhm, 20 pF low-pass (0.5 MHz) from the tail's reference diode to the tail gate, with a start-up bypass PMOS gated by TAIL, held the DC exactly, but nothing charges the 20 pF at start-up (the vco has no enable), so the oscillator started at about 750 ns instead of 450 ns, the tank was still 14 MHz high at 1.2 us and the vco bench read 0.124 MHz of drift. A 1:10 tail mirror with a four times larger reference (and 200 uA from the bias, 0.18 mW more) met every vco row at typ, slow and fast with the tail current within 0.05%, and so did the same with 10 pF on IVCO, but the jitter bench refused both: a negative kick read 13.0% off the impulse sensitivity against its 5% limit (0.6% on the 1:40 tail). The cause is not found; a diagnostic run without that check read 0.97 ps, which is not a bench figure. The refusals came from the bench itself, which read each kick on the tails of the kicks before it (see Crossings below). The 1:40 tail stays, and its estimate is 1.28 ps.
 
+- **The bench left out every source's white noise at the offset.** It carried each device's baseband noise up to the carrier through the ISF's DC term only as flicker (read at 10 kHz and 1 MHz and extended as a power law), and took white noise near the carrier alone. The bias's white noise reaches the tail through the 1:40 mirror, whose gate capacitance cuts it only above about 100 MHz, so from about 1 MHz up it was far larger at the offset than near the carrier and was dropped. The frozen tank's `.noise` points now run at every offset of the band, each source's whole density there goes through the DC term, and its white density near the carrier through the other harmonics less the DC term's own share. At typ the estimate went from 1.405 ps (CI run of 6efec63) to 2.134 ps, the bias 1.659 ps of it (60% of the variance), with the free-running tank at -69.17, -95.72 and -119.12 dBc/Hz at 0.1, 1 and 10 MHz (signoff sim, build/try/jitter_typ_dc, schematic). The tank noise deck grew from 144 to 480 points and took 9.3 minutes in that run.
+
 ## Logic flow
 
 - **The reset crossing's bound missed by 0.14 ns.** A set_max_delay from an input port counts the port's input delay (2.93 ns), so the bound from rst_n to the CNT reset synchroniser is the port budget plus one CNT period.
