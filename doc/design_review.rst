@@ -544,3 +544,9 @@ at their source.
      - The varactor bias from VVAR (open).
      - The model bench's held places under ``bandwidth`` and
        ``phase_margin``; rows ``held_reach`` and ``lock_held_cold_settled``.
+   * - R52
+     - The bias's white noise reaches the tail through the unfiltered 1:40
+       mirror, and the jitter bench counted only flicker at the offset.
+     - random_jitter
+     - The tail current's noise (open).
+     - Row ``random_jitter``; ``tests/test_jitter_tank.py``.

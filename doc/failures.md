@@ -124,6 +124,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The bench left out every source's white noise at the offset.** It carried each device's baseband noise up to the carrier through the ISF's DC term only as flicker (read at 10 kHz and 1 MHz and extended as a power law), and took white noise near the carrier alone. The bias's white noise reaches the tail through the 1:40 mirror, whose gate capacitance cuts it only above about 100 MHz, so from about 1 MHz up it was far larger at the offset than near the carrier and was dropped. The frozen tank's `.noise` points now run at every offset of the band, each source's whole density there goes through the DC term, and its white density near the carrier through the other harmonics less the DC term's own share. At typ the estimate went from 1.405 ps (CI run of 6efec63) to 2.134 ps, the bias 1.659 ps of it (60% of the variance), with the free-running tank at -69.17, -95.72 and -119.12 dBc/Hz at 0.1, 1 and 10 MHz (signoff sim, build/try/jitter_typ_dc, schematic). The tank noise deck grew from 144 to 480 points and took 9.3 minutes in that run.
 
+- **A 10 kOhm, 22 pF low-pass on the tail gate gave no signed estimate** (first attempt at the tail current's white noise, trial tree, not merged). XRT (rppd, 1 by 39 um) ran from IVCO to a new tail gate with three 7.4 pF cap_cmim to VDD, a corner near 0.7 MHz with no DC current in the resistor (tail 1.8469 mA against 1.8470). A `.noise` deck of the bias, the mirror and the tail with its drain held at 0.923 V read the tail current's noise at typ as 3.250, 0.286, 0.099, 0.035 and 0.022 nA/rtHz at 10 kHz, 1, 3, 10 and 50 MHz, against 3.243, 0.519, 0.440, 0.351 and 0.154 before, and 20 MHz on VDD reached the tail 2.3 times less. The start-up bench needed the oscillator's tail in its rails deck and, with the tank no longer grown within the 130 ns rest run, took the tank's start from the instant the tail draws half its current. Its rest deck at skew_sf found no operating point at rshunt 1e10, slow and slow at -40 C none at 1e11, and every corner converged at 1e10 with gmin at 1e-11. There ready_us read 2.337 at typ, 2.717 at slow, 1.979 at fast, 1.928 at skew_sf, 2.342 at skew_fs and 2.759 at slow and -40 C against 3.06 (build/try/startup_rc_gmin; 2.05, 2.513, 1.629, 2.036, 2.272 in the CI run of 6efec63), the later tank start moving VDDQ's 1% point. The vco bench at typ read drift 0.150 MHz (0.009 before; the tail gate sags 0.7 mV as the tank starts and recovers through the filter) and pushing -187.7 MHz/V (-180.7), and the band at 0.6 V ran 2.65 MHz faster, so the lock states moved by about 18 mV. The jitter bench at typ refused the tree: the ISF's DC term predicted -489.7 kHz for 20 uA of DC into LP and the run moved -426.5 kHz, 13% apart against 5% (-434.6 and -429.9 kHz on the present tail), because the DC step is read 45 ns after it while the filtered tail gate is still settling (build/try/jitter_typ_rc, signoff sim). The earlier 16 kOhm, 20 pF filter of the tail's flicker above met the same start-up cost.
+
 ## Logic flow
 
 - **The reset crossing's bound missed by 0.14 ns.** A set_max_delay from an input port counts the port's input delay (2.93 ns), so the bound from rst_n to the CNT reset synchroniser is the port budget plus one CNT period.
