@@ -271,20 +271,25 @@ Egate2 gatesum gatehalf xvco.vgn 0 1
 """
 
 
-def tank_noise(setting, code, vctrl, lp, ln, means):
+def tank_noise(setting, code, vctrl, lp, ln, means, half):
+    """The frozen tank's .noise points of one half of the phases, the second half with the
+    varactor gates' points. The halves run as two decks side by side."""
+    count = len(lp)
+    phases = range(count // 2) if half == 1 else range(count // 2, count)
     points = []
-    for j, (vp, vn) in enumerate(zip(lp, ln)):
-        alters = [f"alter vholdp dc = {vp:.6f}", f"alter vholdn dc = {vn:.6f}"]
+    for j in phases:
+        alters = [f"alter vholdp dc = {lp[j]:.6f}", f"alter vholdn dc = {ln[j]:.6f}"]
         for output in ("plus", "minus", "both"):
             for frequency in OFFSETS + (CARRIER_POINT,):
                 points.append((f"x{j:02d}_{output}_{noise_tag(frequency)}", alters, output,
                                "vholdp", frequency))
                 alters = []
-    alters = [f"alter vholdp dc = {means[0]:.6f}", f"alter vholdn dc = {means[1]:.6f}"]
-    for frequency in OFFSETS:
-        points.append((f"gate_{noise_tag(frequency)}", alters, "gatesum", "vholdp", frequency))
-        alters = []
-    return run_noise(setting, "tank_noise", tank_noise_body(setting, code, vctrl), points)
+    if half == 2:
+        alters = [f"alter vholdp dc = {means[0]:.6f}", f"alter vholdn dc = {means[1]:.6f}"]
+        for frequency in OFFSETS:
+            points.append((f"gate_{noise_tag(frequency)}", alters, "gatesum", "vholdp", frequency))
+            alters = []
+    return run_noise(setting, f"tank_noise_{half}", tank_noise_body(setting, code, vctrl), points)
 
 
 def loop_noise_body(setting, vctrl, c_varactor):
@@ -673,8 +678,12 @@ def estimate(setting, pool):
     runs = kick_runs(setting, pool, code, vctrl, 1 / (F_TANK * TRAP_SHIFT))
     loop_job = pool.submit(loop_noise, setting, vctrl, params.c2 - c2_drawn)
     curve, gate_hz_v, (phases, lp, ln, means) = kick_figures(setting, runs)
-    tank_job = pool.submit(tank_noise, setting, code, vctrl, lp, ln, means)
-    tank_points, loop_points = tank_job.result(), loop_job.result()
+    tank_jobs = [pool.submit(tank_noise, setting, code, vctrl, lp, ln, means, half)
+                 for half in (1, 2)]
+    tank_points = {}
+    for job in tank_jobs:
+        tank_points.update(job.result())
+    loop_points = loop_job.result()
     chain_job = pool.submit(chain_run, setting)
     held_job = pool.submit(held_stages, setting)
     chain, (white_held, currents) = chain_job.result(), held_job.result()

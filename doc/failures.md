@@ -213,6 +213,8 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 - **On CI's own machine the tree of a482249 did not finish within its 7200 s.** The clkout sign-off passed and the PLL's was stopped during its spec check. This machine had read 114.4 minutes for 6efec63, so CI's machine ran at least 5% slower, as the 4874 s against 77.4 minutes of b6011c6 and the 7133 s against 101.1 minutes of 249172b had shown. Three cuts followed. (1) The model, coldstart, loop and jitter benches fitted the loop at a corner from decks that differed only in their step count and charge-curve offsets, so each simulated its own copy. They now ask for the same decks, so the coldstart, loop and jitter benches fit the window at nine points instead of five and the model bench takes its slopes near lock from the whole charge curve (`model_bench.fit_runs`: the window at 50 mV steps, the pump's currents past the window, the whole charge curve), and `bench/deck_cache.py` runs each one once a tree, keyed by what it simulates. The coldstart bench at typ then took 4.3 minutes and 5.3 CPU-minutes alone, its fit read from the model bench's runs, against about 13 before, and printed the same lock time (16.605 us, build/try/cut_cold_typ). (2) The landing at the held places' search end runs at five points of 0.1 V instead of nine of 50 mV: on the nine-point runs of the CI run of 6efec63 the eighteen landings of the five corners read from the five points within 0.72 mV of all nine. (3) The planted filter fault reruns the model bench at typ, and with the cache only the decks that reach the filter run again. The model bench alone read bandwidth 1.1038 to 1.9346 MHz and phase margin from 56.22 deg at typ, 0.3666 MHz and 28.87 deg at fast and 1.5686 to 2.1516 MHz at slow (build/try/cut_model_CORNER, its fit now with the whole charge curve). A fourth cut, the held places at the corner's own temperature taking the pump's slope from the fit's curves instead of a run, was taken back: at slow and 0.73 V the fit's curves, 0.2 V apart, read 38.12 uA where the run there reads 41.32 uA, and the bandwidth 1.5686 MHz where it is 1.7038.
 - **The CI run of 55acdb9 failed on three time-outs that sharing the machine caused.** A trial tree's bench runs were started beside it and reniced to 19, but the kernel schedules each session as a group of its own and shares the cores between groups, so for the first 46 minutes the CI got about half of the machine (load 20 to 25 on 8 cores). The vco bench at typ and slow then ran past 35 minutes and the ripple bench at slow past 70, where the CI run of 6efec63 had read 15.9 and 32.0 minutes. Every other item passed or stands on `signoff/pending`, the planted faults were caught, and with the deck cache the filter fault's rerun took 6 s instead of 12.6 minutes. Writing 19 to `/proc/PID/autogroup` of the other session's processes gave CI about 95% of the cores from then on. The vco and ripple time-outs are now 70 and 140 minutes, twice what that run read, and the loop's 220.
 
+- **The CI run of 68a96dd took 120.6 minutes and 890 CPU-minutes alone on this machine** (clean clone, empty HOME, exit 0), where the tree of d3abeee had finished on CI's machine in 6867 s. The loop bench was the longest at 92.5 minutes at fast, and the jitter bench, queued after the pump's samples, ran last for 22.7 minutes with its tank noise deck grown to 480 points. That deck now runs as two decks of half the phases side by side. The ripple bench's stored lock states took its presets from about 27 minutes under contention to 3.3, but every bench still shared the 8 cores at a load of 15 to 20, so its corners took 34.7 to 38.5 minutes.
+
 ## Static phase offset after the divider-chain and detector changes
 
 With the retimed TSPC, the strobes that copy the reset path, the mid-supply bank bias, the filter's own HOLDB, the restarted div6 and the quiet rail's start-up timer, the loop bench at 2.0 us (CI run of be3146e) settles to a static offset at the PFD's flop clock pins of +18.1 ps at typ, against about +3 ps before, and reads 27.85 ps at fast against 25 (10.4 before); slow reads 5.5 ps. model_agreement reads 27.6% at fast and 16.1% at typ (9.4 and 5.4 before), because the model's replay, fitted to a net charge of -0.14 to -0.25 fC, settles toward a small negative offset. At typ in lock the ports are 4 ps apart (FB first) while the pins are 18 ps apart (REF first), and FB's rising edge at the port takes 61 ps from 20 to 80% against REF's 16 ps, so the FB input buffer adds about 22 ps more than the REF buffer. The pump bench, which drives both inputs through kit buffers, reads its zero-charge point within 5 ps of the pins aligned, so the 18 ps in the loop needs about 0.9 fC a cycle that no bench accounts for. The loop at typ with one block at a time taken back to its earlier netlist placed it. The earlier PFD read 18.6 ps and the earlier quiet rail 18.2 ps, but the earlier TSPC and oscillator together read 0.5 ps (model error 3.2%). VCTRL leaked under 12 nA in the held runs either way, so no DC path was to blame. The varactors draw their charge from VCTRL at twice the tank frequency and leave about 57 mV peak to peak on it, and the retimed TSPC moved the FB edge, and with it the pump's pulses, to another phase of that ripple. A pump deck with the pins aligned and the same ripple coupled onto VCTRL through 0.65 pF read +0.66, +0.36, -0.60 and -0.45 fC a cycle at ripple phases of 0, 90, 180 and 270 degrees, against -0.005 fC without it. The pump bench holds VCTRL through 1 MOhm with no oscillator, so it never saw this. Slowing FB's edge at the port to 90 ps in the same deck left the zero-charge point at the same pin gap, so the FB edge was not to blame. Two mends were tried in the loop. A 1 kOhm resistor in series with the varactors inside the oscillator cut the ripple deck's spread to -0.05 to +0.02 fC, but the loop still read 19.9 ps at typ (16.1 ps and 19.8% at fast), and the tank swing grew by 3%, so that the varactors reached Vgb 1.62 V at skew_sf and 1.26 V. The switches of `spice/cp.sp` now reach VCTRL through 1 kOhm with 0.2 pF on their side instead (ripple deck -0.08 to +0.11 fC), and the loop reads 5.2 ps at typ and 6.0 ps at fast, with model_error_pct 10.2 and 18.4% (loop bench at 2.0 us, schematic with the earlier extracted clkout). The pump bench's charge slope fell from 50 to 41 uA with the filter while its DC currents stayed, which the model does not take in, so its replay runs a little faster than the loop at fast.
