@@ -121,7 +121,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Bench | What it runs |
 |---|---|
 | loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current (the quiet rail and the bias from each run's own operating point), started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct`. At -40 C (fast) the same sequence runs beside it, in a thread of its own, with the band that the oscillator deck's search finds for 102.5 MHz at 125 C held at -40 C: the band's curve at -40 C gives where its held runs start and their planned gain, the held runs close in at 102.5 MHz, and 1.6 us from those presets and a 250 ps phase error give `held_lock_error_ps`, `held_lock_drift_ps` (the error's move over the last 20 cycles, from the line through them) and `held_count_error`, with no model replay |
-| ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs started from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
+| ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs on the 1 Ohm supply, started as in the loop bench from the corner's stored lock state on that supply or from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
 | model | the block runs that the linear loop needs at the corner: the bank at 0.6 V for the band the search picks at 97.5, 100 and 102.5 MHz, those bands at nine points from 0.40 to 0.80 V, the gate lag and VCTRL capacitance from a step, the filter, the divider delay, the reset pulse and sampling delay, and the pump's net charge per cycle within 25 ps of lock at 0.40, 0.60 and 0.80 V. It prints bandwidth and phase margin at each reference at the landing and 50 mV either side. Then it holds each reference's band from one end of -40 to 125 C to the other, both ways, with only the header's temperature changed: the bank at 0.6 V picks the band at the search's end (the corner's own fit where that end is the corner's temperature) and the band runs at nine points from 0.40 to 0.80 V there for its landing, then at the other end it runs from 50 mV past the landing in nine 50 mV steps towards the side it moves to. Where that curve reaches the target the bench takes the gain from its spline, VCTRL's capacitance from the step's charge, the pump's slope near lock from a charge curve at that VCTRL and the filter at that temperature, with the corner's own gate lag and delays, and prints bandwidth and phase margin there (for example `phase_margin_deg_102p5_held_125_m40`, found at 125 C and held at -40 C). Every one of the fifteen is printed also under `bandwidth_mhz` and `phase_margin_deg`, so the rows judge them all, and `drift_shift_v` is the largest move of VCTRL from its landing over the six held places. The nine landing margins are printed again under `phase_margin_landing_deg`, whose row at typ the planted fault `lpf_c1_one_plate` is aimed at, because the held places miss `phase_margin` at fast without the fault. The fault reruns the bench at typ alone |
@@ -134,7 +134,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | logic | `tb/logic_bench.py`: the cocotb cases of the control logic in Icarus against the model, and the reset test |
 | flow | `flow/flow_bench.py`: the control logic through the stock OpenROAD flow (`flow/run_flow.sh`), then OpenSTA on the routed block at the slow and at the fast Liberty corner, each alone, with a 5% derate |
 
-The stored lock states are what earlier loop runs at typ, slow and fast ended on. A held run from one takes about a minute where the band search's settling run from rest takes seven, and a state that no longer holds (another band, other tank nodes, or no lock within three held runs) sends the bench back to the run from rest, which it prints as `preset_from_stored = 0`. After a change to the oscillator, its rail or the dividers, `make lock-states` runs the loop bench up to its presets at the three corners and writes the table again (about 12 minutes on 3 cores). The ripple bench starts from rest, because the table holds no state on its 1 Ohm supply.
+The stored lock states are what earlier loop and ripple runs at typ, slow and fast ended on, each on its own supply resistance. A held run from one takes about a minute where the band search's settling run from rest takes seven, and a state that no longer holds (another band, other tank nodes, or no lock within three held runs) sends the bench back to the run from rest, which it prints as `preset_from_stored = 0`. After a change to the oscillator, its rail or the dividers, `make lock-states` runs the loop and ripple benches up to their presets at the three corners, six runs side by side, and writes the table again.
 
 The model, coldstart, loop and jitter benches fit the loop at a corner from the same block runs (`model_bench.fit_runs`). `bench/deck_cache.py` keeps each transient run of a tree under `build/deck_cache` (or `VQC_DECK_CACHE`, which the Makefile sets for every sign-off run and so for the planted faults' reruns), keyed by the deck less its title and includes, the corner's header, the simulator's start-up file, the kit's standard cells and the text of every subcircuit the deck reaches. A bench that asks for a run already made, or being made, by another bench reads its waveforms instead of simulating it again, and a run folder read that way holds `deck_cache.txt`. A failed run is never kept, and a change to any block a deck reaches gives it another key.
 
