@@ -340,6 +340,16 @@ def read_noise_points(text, names):
     return blocks
 
 
+def _owner(name, names):
+    """The longest other name that name extends by '_' and a source's tag, or None."""
+    cut = name.rfind("_")
+    while cut > 0:
+        if name[:cut] in names:
+            return name[:cut]
+        cut = name.rfind("_", 0, cut)
+    return None
+
+
 def device_densities(summary, bandwidth):
     """Total and flicker PSD (V^2/Hz) of each device from one point's integrated summary.
 
@@ -349,10 +359,11 @@ def device_densities(summary, bandwidth):
     if bandwidth <= 0:
         raise NoiseError("the noise bandwidth must be positive")
     names = set(summary) - {""}
-    parents = {n for n in names if any(m.startswith(n + "_") for m in names)}
+    owners = {name: _owner(name, names) for name in names}
+    parents = set(owners.values()) - {None}
     devices = {}
     for name in names:
-        owner = next((p for p in parents if name.startswith(p + "_")), None)
+        owner = owners[name]
         if name in parents:
             continue
         device = owner or name
