@@ -189,23 +189,24 @@ def gate_gain(reference, gate_at):
     if abs(change) < 1e-3:
         raise BenchError(f"the gate step moved the gates by only {change * 1e3:.3f} mV")
     shift = (oscillator_measure.window_frequency(rises, *after)
-             - oscillator_measure.window_frequency(rises, *before))
+             - oscillator_measure.carried_frequency(rises, gate_at, GATE_READ, sum(after) / 2))
     return shift / change, change
 
 
 def dc_shift(kicked, reference, step_at):
     """Tank frequency change (Hz) from the DC current stepped into LP after the kicks.
 
-    The frequency before the step is read in the reference run. The same window of the kicked
-    run holds the last three kicks, whose phase steps moved its mean frequency by 56 and 67 kHz
-    at slow_cold and fast_hot_low.
+    The frequency without the step is read in the reference run before it and carried to the
+    window after it with the reference's own drift, which the filtered tail gate gives while it
+    settles from the tank's start (about 1 kHz/ns at typ, 65 kHz over the step's wait). The
+    same window of the kicked run holds the last three kicks, whose phase steps moved its mean
+    frequency by 56 and 67 kHz at slow_cold and fast_hot_low.
     """
     rises, _ = differential_edges(kicked)
     quiet, _ = differential_edges(reference)
-    before = (step_at - GATE_READ, step_at)
     after = (step_at + GATE_SETTLE, step_at + GATE_SETTLE + GATE_READ)
     return (oscillator_measure.window_frequency(rises, *after)
-            - oscillator_measure.window_frequency(quiet, *before))
+            - oscillator_measure.carried_frequency(quiet, step_at, GATE_READ, sum(after) / 2))
 
 
 def frozen_points(reference, rises):

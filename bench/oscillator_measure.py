@@ -33,6 +33,23 @@ def window_frequency(edges, start, stop):
     return 1.0 / period
 
 
+def carried_frequency(edges, end, read, at):
+    """Frequency of a rising-edge train carried from its last window to the time at.
+
+    The mean frequency over [end - read, end] is carried forward with the run's own drift: the
+    change from the window [end - 2 read, end - read] to it, over read, times the time from the
+    middle of the last window to at. A run whose slow nodes are still settling (a filtered tail
+    gate after the tank starts) is compared with what it would have read without the step.
+    """
+    if not read > 0:
+        raise MeasureError(f"read window {read:.4e} s is not positive")
+    if at < end:
+        raise MeasureError(f"carried to {at:.4e} s, before the end of its window at {end:.4e} s")
+    early = window_frequency(edges, end - 2 * read, end - read)
+    late = window_frequency(edges, end - read, end)
+    return late + (late - early) / read * (at - (end - read / 2))
+
+
 def division(fast_edges, slow_edges, start, stop):
     """Frequency of the fast train over that of the slow one, over the same window."""
     return window_frequency(fast_edges, start, stop) / window_frequency(slow_edges, start, stop)

@@ -94,6 +94,41 @@ def test_settled_clock_has_no_drift():
     assert om.drift(edges, (150e-9, 200e-9), (400e-9, 450e-9)) < 0.01e6
 
 
+# frequency carried with the run's drift
+
+def test_carried_frequency_of_a_linear_drift():
+    # 1.2 GHz rising 1 kHz/ns: at 300 ns it reads 1.2 GHz + 300 kHz, not the last window's mean
+    def chirp(t):
+        return 1.2e9 + 1e12 * t
+    edges = edges_of(chirp, 320e-9)
+    carried = om.carried_frequency(edges, 250e-9, 20e-9, 300e-9)
+    assert carried == pytest.approx(chirp(300e-9), abs=2e3)
+    assert om.window_frequency(edges, 230e-9, 250e-9) == pytest.approx(chirp(240e-9), abs=2e3)
+
+
+def test_carried_frequency_keeps_the_drift_sign():
+    edges = edges_of(lambda t: 2.4e9 - 2e12 * t, 320e-9)
+    carried = om.carried_frequency(edges, 250e-9, 20e-9, 310e-9)
+    assert carried == pytest.approx(2.4e9 - 2e12 * 310e-9, abs=2e3)
+
+
+def test_carried_frequency_of_a_steady_clock_is_its_frequency():
+    edges = np.arange(1, 800) / 2.4e9
+    assert om.carried_frequency(edges, 250e-9, 20e-9, 300e-9) == pytest.approx(2.4e9, rel=1e-7)
+
+
+def test_carried_frequency_needs_its_two_windows_and_a_later_time():
+    edges = np.arange(1, 800) / 2.4e9
+    with pytest.raises(MeasureError):
+        om.carried_frequency(edges, 20e-9, 20e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        om.carried_frequency(edges, 250e-9, 20e-9, 240e-9)
+    with pytest.raises(MeasureError):
+        om.carried_frequency(edges, 250e-9, 0.0, 300e-9)
+    with pytest.raises(MeasureError):
+        om.carried_frequency(edges[::-1], 250e-9, 20e-9, 300e-9)
+
+
 # gain lag
 
 def test_lag_of_a_known_response():
