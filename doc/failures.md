@@ -64,6 +64,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Splitter skew of 6.27 ps at skew_fs, against a budget of 5 ps.** After the splitter was widened the falling-edge skew moves by about 11 ps between skew_sf and skew_fs, so no pass-gate width puts both under 5 ps. Still open. The duty bench, which includes this skew, reads 49.8% at skew_fs.
 - **Duty under mismatch of 47.75% at slow and -40 C** (mean less three sigma, limit 48). The master latch's write through the 0.8/1.6 um QB inverter was marginal there, so one seed in ten wrote MX late, read 48.3% and varied its output period over three cycles. Most of the remaining spread came from NMOS thresholds, in order the splitter's first NMOS, the slave's clock NMOS, the buffer's first NMOS and the CLKP driver, all with little overdrive at ss, 1.14 V and -40 C. The slow corner also reads 1.3 to 1.6% higher at 125 C than at -40 C, so it has to be centred between its two temperatures. Widening only the slave starved the master's write (46.9%), and an 8.5 um slave PMOS read 52.05% at 125 C. The master stacks are now 2.7/7.4 um, the slave stacks 2.7/7.6 um, the QB inverter 1.2/2.4 um and the buffer's first stage 3.6/7.2 um. Sigma fell from 0.51 to 0.28%, and the duty bench reads 48.39 / 50.05% at slow and -40 C and 49.70 / 51.38% at slow (schematic runs with the extracted block). The block grew from 1648 to 1806 um2.
 - **Duty under mismatch at fast, 1.14 V and 125 C: a slower first buffer stage did not help** (first attempt, trial tree of 529eead, extracted clkout, duty bench). Nominal duty reads 51.051% there and 49.032% at slow and -40 C, with Q at 50.676% and 49.242%, so the divider gives 1.43 points of the 2.02 between them and the buffer 0.59. The first buffer stage at half width (1.8/3.6 um) moved both ends down (50.728 and 48.827%), and the slave's PMOS stacks at 7.2 um (from 7.6) moved slow and -40 C twice as far as fast (50.864 and 48.673%). Half the first stage with the slave's PMOS at 8.0 um read 50.883 and 49.118% nominal, 0.25 points less apart, but over ten seeds the halved stage's mismatch widened sigma from 0.235 to 0.28 points at fast and from 0.275 to 0.394 at slow and -40 C: mean plus 3 sigma 51.804% at fast, 1.14 V and 125 C (51.822 before) and mean less 3 sigma 48.167% at slow and -40 C (48.393 before). The first stage at the same area with L 0.18 um (2.7/5.4 um) raised every corner by about 1.7 points, since the PMOS gains on the NMOS with length. The third stage's PMOS at 48 um (from 44) read 50.838 and 48.677%, and the last stage's PMOS at 120 um (from 128) 50.926 and 48.853%: every buffer and slave size tried moves slow and -40 C 1.4 to 1.9 times as far as fast, and only the lighter load on Q (the halved first stage took Q from 50.676 to 50.548% at fast and left it at slow and -40 C) moves fast further. None was kept.
+- **Larger latches narrowed the corners but widened the spread under mismatch** (second attempt, same trial tree and bench). The slave's stacks at 3.4/10.2 um (from 2.7/7.6) read 50.817% at fast, 1.14 V and 125 C and 49.083% at slow and -40 C nominal, 1.73 points apart against 2.02, but one seed in ten at slow and -40 C fell to 48.157% (mean less 3 sigma 47.931%), the late write of MX that a slave grown alone gave before. With the master's stacks grown too (3.4/9.3 um) the nominal duty read 50.856 and 49.179% (typ 49.757%), and ten seeds read mean plus 3 sigma 51.600% at fast, 1.14 V and 125 C (51.822 before) but mean less 3 sigma 48.104% at slow and -40 C (48.393 before), sigma 0.385 points against 0.275 there. Not kept.
 
 ## Drawn clkout block
 
