@@ -63,7 +63,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Centring with the splitter broke its skew** (16.6 ps at skew_sf). The splitter stays balanced and duty is centred downstream.
 - **Splitter skew of 6.27 ps at skew_fs, against a budget of 5 ps.** After the splitter was widened the falling-edge skew moves by about 11 ps between skew_sf and skew_fs, so no pass-gate width puts both under 5 ps. Still open. The duty bench, which includes this skew, reads 49.8% at skew_fs.
 - **Duty under mismatch of 47.75% at slow and -40 C** (mean less three sigma, limit 48). The master latch's write through the 0.8/1.6 um QB inverter was marginal there, so one seed in ten wrote MX late, read 48.3% and varied its output period over three cycles. Most of the remaining spread came from NMOS thresholds, in order the splitter's first NMOS, the slave's clock NMOS, the buffer's first NMOS and the CLKP driver, all with little overdrive at ss, 1.14 V and -40 C. The slow corner also reads 1.3 to 1.6% higher at 125 C than at -40 C, so it has to be centred between its two temperatures. Widening only the slave starved the master's write (46.9%), and an 8.5 um slave PMOS read 52.05% at 125 C. The master stacks are now 2.7/7.4 um, the slave stacks 2.7/7.6 um, the QB inverter 1.2/2.4 um and the buffer's first stage 3.6/7.2 um. Sigma fell from 0.51 to 0.28%, and the duty bench reads 48.39 / 50.05% at slow and -40 C and 49.70 / 51.38% at slow (schematic runs with the extracted block). The block grew from 1648 to 1806 um2.
-- **Duty under mismatch at fast, 1.14 V and 125 C: a slower first buffer stage did not help** (first attempt, trial tree of 529eead, extracted clkout, duty bench). Nominal duty reads 51.051% there and 49.032% at slow and -40 C, with Q at 50.676% and 49.242%, so the divider gives 1.43 points of the 2.02 between them and the buffer 0.59. The first buffer stage at half width (1.8/3.6 um) moved both ends down (50.728 and 48.827%), and the slave's PMOS stacks at 7.2 um (from 7.6) moved slow and -40 C twice as far as fast (50.864 and 48.673%). Half the first stage with the slave's PMOS at 8.0 um read 50.883 and 49.118% nominal, 0.25 points less apart, but over ten seeds the halved stage's mismatch widened sigma from 0.235 to 0.28 points at fast and from 0.275 to 0.394 at slow and -40 C: mean plus 3 sigma 51.804% at fast, 1.14 V and 125 C (51.822 before) and mean less 3 sigma 48.167% at slow and -40 C (48.393 before). The first stage at the same area with L 0.18 um (2.7/5.4 um) raised every corner by about 1.7 points, since the PMOS gains on the NMOS with length. The third stage's PMOS at 48 um (from 44) read 50.838 and 48.677%, and the last stage's PMOS at 120 um (from 128) 50.926 and 48.853%: every buffer and slave size tried moves slow and -40 C 1.4 to 1.9 times as far as fast, and only the lighter load on Q (the halved first stage took Q from 50.676 to 50.548% at fast and left it at slow and -40 C) moves fast further. None was kept.
+- **Duty under mismatch at fast, 1.14 V and 125 C: a slower first buffer stage did not help** (first attempt, a trial tree whose duty-bench blocks are those of 6de65af, extracted clkout, duty bench). Nominal duty reads 51.051% there and 49.032% at slow and -40 C, with Q at 50.676% and 49.242%, so the divider gives 1.43 points of the 2.02 between them and the buffer 0.59. The first buffer stage at half width (1.8/3.6 um) moved both ends down (50.728 and 48.827%), and the slave's PMOS stacks at 7.2 um (from 7.6) moved slow and -40 C twice as far as fast (50.864 and 48.673%). Half the first stage with the slave's PMOS at 8.0 um read 50.883 and 49.118% nominal, 0.25 points less apart, but over ten seeds the halved stage's mismatch widened sigma from 0.235 to 0.28 points at fast and from 0.275 to 0.394 at slow and -40 C: mean plus 3 sigma 51.804% at fast, 1.14 V and 125 C (51.822 before) and mean less 3 sigma 48.167% at slow and -40 C (48.393 before). The first stage at the same area with L 0.18 um (2.7/5.4 um) raised every corner by about 1.7 points, since the PMOS gains on the NMOS with length. The third stage's PMOS at 48 um (from 44) read 50.838 and 48.677%, and the last stage's PMOS at 120 um (from 128) 50.926 and 48.853%: every buffer and slave size tried moves slow and -40 C 1.4 to 1.9 times as far as fast, and only the lighter load on Q (the halved first stage took Q from 50.676 to 50.548% at fast and left it at slow and -40 C) moves fast further. None was kept.
 - **Larger latches narrowed the corners but widened the spread under mismatch** (second attempt, same trial tree and bench). The slave's stacks at 3.4/10.2 um (from 2.7/7.6) read 50.817% at fast, 1.14 V and 125 C and 49.083% at slow and -40 C nominal, 1.73 points apart against 2.02, but one seed in ten at slow and -40 C fell to 48.157% (mean less 3 sigma 47.931%), the late write of MX that a slave grown alone gave before. With the master's stacks grown too (3.4/9.3 um) the nominal duty read 50.856 and 49.179% (typ 49.757%), and ten seeds read mean plus 3 sigma 51.600% at fast, 1.14 V and 125 C (51.822 before) but mean less 3 sigma 48.104% at slow and -40 C (48.393 before), sigma 0.385 points against 0.275 there. Not kept.
 
 ## Drawn clkout block
@@ -127,6 +127,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The bench left out every source's white noise at the offset.** It carried each device's baseband noise up to the carrier through the ISF's DC term only as flicker (read at 10 kHz and 1 MHz and extended as a power law), and took white noise near the carrier alone. The bias's white noise reaches the tail through the 1:40 mirror, whose gate capacitance cuts it only above about 100 MHz, so from about 1 MHz up it was far larger at the offset than near the carrier and was dropped. The frozen tank's `.noise` points now run at every offset of the band, each source's whole density there goes through the DC term, and its white density near the carrier through the other harmonics less the DC term's own share. At typ the estimate went from 1.405 ps (CI run of 6efec63) to 2.134 ps, the bias 1.659 ps of it (60% of the variance), with the free-running tank at -69.17, -95.72 and -119.12 dBc/Hz at 0.1, 1 and 10 MHz (signoff sim, build/try/jitter_typ_dc, schematic). The tank noise deck grew from 144 to 480 points and took 9.3 minutes in that run.
 
 - **A 10 kOhm, 22 pF low-pass on the tail gate gave no signed estimate** (first attempt at the tail current's white noise, trial tree, not merged). XRT (rppd, 1 by 39 um) ran from IVCO to a new tail gate with three 7.4 pF cap_cmim to VDD, a corner near 0.7 MHz with no DC current in the resistor (tail 1.8469 mA against 1.8470). A `.noise` deck of the bias, the mirror and the tail with its drain held at 0.923 V read the tail current's noise at typ as 3.250, 0.286, 0.099, 0.035 and 0.022 nA/rtHz at 10 kHz, 1, 3, 10 and 50 MHz, against 3.243, 0.519, 0.440, 0.351 and 0.154 before, and 20 MHz on VDD reached the tail 2.3 times less. The start-up bench needed the oscillator's tail in its rails deck and, with the tank no longer grown within the 130 ns rest run, took the tank's start from the instant the tail draws half its current. Its rest deck at skew_sf found no operating point at rshunt 1e10, slow and slow at -40 C none at 1e11, and every corner converged at 1e10 with gmin at 1e-11. There ready_us read 2.337 at typ, 2.717 at slow, 1.979 at fast, 1.928 at skew_sf, 2.342 at skew_fs and 2.759 at slow and -40 C against 3.06 (build/try/startup_rc_gmin; 2.05, 2.513, 1.629, 2.036, 2.272 in the CI run of 6efec63), the later tank start moving VDDQ's 1% point. The vco bench at typ read drift 0.150 MHz (0.009 before; the tail gate sags 0.7 mV as the tank starts and recovers through the filter) and pushing -187.7 MHz/V (-180.7), and the band at 0.6 V ran 2.65 MHz faster, so the lock states moved by about 18 mV. The jitter bench at typ refused the tree: the ISF's DC term predicted -489.7 kHz for 20 uA of DC into LP and the run moved -426.5 kHz, 13% apart against 5% (-434.6 and -429.9 kHz on the present tail), because the DC step is read 45 ns after it while the filtered tail gate is still settling (build/try/jitter_typ_rc, signoff sim). The earlier 16 kOhm, 20 pF filter of the tail's flicker above met the same start-up cost.
+
+- **That refusal came from the bench, and the second attempt met random_jitter but broke the ripple bench's quiet floor** (same low-pass, trial branch tailnoise at d5e2c98, not merged). The DC step had been read against the reference run's frequency before it, and with the filtered gate still settling from the tank's start the reference rose about 1 kHz/ns, 65 kHz over the step's wait. Carried forward with its own drift (`oscillator_measure.carried_frequency`, now in the jitter bench), the reference puts the DC step at -491.1 kHz against -489.7 predicted; on the present tail it reads -433.4 against -434.6 kHz and the estimate stays 2.134 ps (signoff sim, build/try/jitter_typ_carried). The jitter bench at typ then estimated 1.472 ps against 1.5: the bias 0.935 ps, the tank's devices 0.992 ps, the pump 0.450 ps, with about 60% of the bias's and the tank's share between 0.3 and 1 MHz, below the filter's corner, and the filter's 10 kOhm 10 to 18% of the tank's baseband noise at 0.3 to 3 MHz (signoff sim, build/try/jitter_typ_rc2 of the trial tree, schematic). The vco bench met every row but pushing at slow and fast (drift 0.134 and 0.180 MHz), the stress bench at fast read 0, and the loop bench at typ read lock_error 1.39 ps and model_error 3.57%. The ripple bench's quiet window, though, read 3.282 ps at typ against 1 (drift 32 ppm), because the 60 ns held runs handed the gate on 0.1 to 5 mV off IVCO and the low-pass (about 0.26 us) let the main run undo it over a microsecond. Handed on at IVCO's value the window read 1.044 ps at typ, and held runs at fast stayed 0.6 to 0.78 MHz off target, IVCO rippling by about a millivolt with the dividers. Handed on at IVCO's mean over the read window, with the lock states gathered again and 0.8 us of settling, it read 2.847 / 0.955 / 6.209 ps at typ / slow / fast, with drifts of -28.8, -9.0 and -63.6 ppm (build/try/ripple_rc5_CORNER). No handed-on level is the settled one: a 300 ns held deck at typ on 1 Ohm showed the gate following the deck's own start (VDD stepping about 1 mV as the supply current goes from the operating point's 9.35 to the running 10.30 mA) and then falling below IVCO, from +0.18 to -0.07 mV and still falling at 290 ns, since the tail device's gate leakage flows through the 10 kOhm. The next attempt takes the gate from each run's own operating point, as the held runs take the quiet rail, with the lock states gathered again.
 
 ## Logic flow
 
