@@ -38,8 +38,8 @@ def carried_frequency(edges, end, read, at):
 
     The mean frequency over [end - read, end] is carried forward with the run's own drift: the
     change from the window [end - 2 read, end - read] to it, over read, times the time from the
-    middle of the last window to at. A run whose slow nodes are still settling (a filtered tail
-    gate after the tank starts) is compared with what it would have read without the step.
+    middle of the last window to at, so a run whose slow nodes are still settling from its start
+    is compared with what it would have read without the step.
     """
     if not read > 0:
         raise MeasureError(f"read window {read:.4e} s is not positive")
