@@ -198,8 +198,8 @@ def dc_shift(kicked, reference, step_at):
 
     The frequency without the step is read in the reference run before it and carried to the
     window after it with the reference's own drift, so that a slow node still settling from the
-    tank's start does not count as the step (a low-pass on the tail gate, on a trial tree,
-    drifted about 1 kHz/ns at typ, 65 kHz over the step's wait). The same window of the kicked
+    tank's start does not count as the step (the tail gate's low-pass drifts the reference about
+    1 kHz/ns at typ, 65 kHz over the step's wait). The same window of the kicked
     run holds the last three kicks, whose phase steps moved its mean frequency by 56 and 67 kHz
     at slow_cold and fast_hot_low.
     """

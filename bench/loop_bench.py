@@ -62,9 +62,10 @@ PRESETS_FILE = HERE / "loop_presets.txt"
 STATES_FILE = HERE / "lock_states.json"
 WARM_TRIES = 3
 
-# Tank state handed from a held run to the next. The quiet rail is not handed on: each run takes
-# it from its own operating point, as it takes the bias (see tank_nodes).
-TANK_NETS = ("lp", "ln", "ivco", "ckv", "dump")
+# Tank state handed from a held run to the next. The quiet rail and the tail's reference are not
+# handed on: each run takes them from its own operating point, as it takes the bias (see
+# tank_nodes).
+TANK_NETS = ("lp", "ln", "ckv", "dump")
 TANK_BLOCKS = ("vco", "coil", "cp", "cpbuf")
 
 
@@ -139,6 +140,11 @@ def tank_nodes(setting):
     it about 10 mV lower, which only its microsecond filter takes back: the ripple run then
     followed the rail's recovery for over 1 us. Taken from each run's operating point, VDDQ moved
     by 0.2 mV over the whole ripple run at slow (doc/failures.md, ripple bench).
+
+    IVCO and the tail's filtered gate (inside the oscillator's tail subcircuit, which this list
+    does not reach) are left out for the same reason. IVCO ripples by about a millivolt with
+    the dividers, and the gate's 0.22 us low-pass takes over a microsecond to forget a level
+    handed on from any instant or window: about 0.8 MHz of tank a millivolt.
     """
     if {"vco", "coil"} & setting.behavioural:
         return []

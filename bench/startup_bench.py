@@ -15,8 +15,14 @@ EN_EDGE = 100e-12
 # the search's first trial band, with VCTRL where the hold will take it
 BAND = 8
 
-# the whole deck from rest, long enough for the tank and the dividers to start
-REST_RUN = 130e-9
+# the whole deck from rest, for the quiet rail's load at rest and the tank's start from rest,
+# which the windows (started with the tank kicked) do not show
+REST_RUN = 800e-9
+REST_STARTED = 0.1
+# The deck is so symmetric that LP and LN part by only 2e-8 V in 400 ns at typ, where a real tank
+# starts from its own noise. A 0.1 fC kick into LP every 10 ns stands in for that noise: it
+# seeds the tank whenever its gain has come up, about 1e-4 of the running tank's charge swing.
+REST_SEED = "Iseed 0 lp pulse(0 1u 0 20p 20p 80p 10n)\n"
 # the tank's growth needs no frequency accuracy, so 25 steps a cycle
 REST_STEP = 2 * LOOP_STEP
 
@@ -111,9 +117,16 @@ Cfb fb 0 5f
 """
 
 
+# the tail's drain held near its running level (0.92 V at typ) while the tank is left out
+TAIL_DROP = 0.28
+# the tank counts as started when the tail draws this share of its final current
+TAIL_SHARE = 0.5
+
+
 def rails_lines(setting, loads):
-    """Bias and quiet rail. Resistors stand in for the oscillator and dividers on VDDQ: their
-    leakage at rest, and their load once running from the instant the tank has grown."""
+    """Bias, quiet rail and the oscillator's tail with its filtered gate. Resistors stand in for
+    the oscillator and dividers on VDDQ: their leakage at rest, and their load once running from
+    the instant the tank starts."""
     vdd = setting.vdd
     rest, running, running_at = loads
     lines = f"""Vdd vdd 0 {vdd}
@@ -121,7 +134,8 @@ Ven en 0 {enable_source(vdd)}
 Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
-Rvco ivco vdd 10k
+Xtail vdd 0 ivco tail vcotail
+Vtail tail 0 {vdd - TAIL_DROP}
 Xvreg vdd 0 ireg vddq vreg
 Rstandin_rest vddq 0 {rest:.4g}
 """
@@ -167,30 +181,53 @@ def rising(waves, node, start):
 # runs
 
 def from_rest(setting):
-    """The whole deck from rest: when the tank has grown, and the quiet rail's load at rest."""
+    """The whole deck from rest: the quiet rail's load at rest, before EN, and the tank's
+    amplitude at the run's end, which must show that it starts."""
     # At slow and -40 C the operating point of the chain at rest ends in NaN in the bias's
     # folded branch without a shunt on every node, and at slow and 125 C it found no operating
     # point with the widened divider at 1e12 Ohm. 1e10 Ohm leaks 0.1 nA a node, against the
     # 2 uA that charges the quiet rail's start-up timer.
-    body = whole_lines(setting, enable_source(setting.vdd)) + ".options rshunt=1e10\n" + \
+    # With the tail's low-pass no shunt and gmin alone served every corner: slow failed at 1e10
+    # Ohm with gmin at 1e-11, and slow at -40 C at 1e9. A nodeset of IVCO at VDD, where it rests
+    # with the bias off, and gmin at 1e-11 converge every corner.
+    body = whole_lines(setting, enable_source(setting.vdd)) + REST_SEED + \
+        f".nodeset v(ivco)={setting.vdd}\n.options rshunt=1e10 gmin=1e-11\n" + \
         f".tran {REST_STEP} {REST_RUN} 0 {REST_STEP}\n"
     vectors = ["v(lp)", "v(ln)", "v(vddq)", "i(vload)"]
     waves = setting.run("rest", body, vectors, REST_RUN)
     time = waves["time"]
     ends, level = envelope(time, waves["v(lp)"] - waves["v(ln)"])
     final = level[-3:].mean()
-    if final < 0.1:
+    if final < REST_STARTED:
         raise BenchError(f"the tank did not start from rest ({final:.3f} V at {REST_RUN * 1e9:.0f} ns)")
-    grown = last_outside(ends, level, final, AMPLITUDE_TOLERANCE * final)
-    if grown > REST_RUN - 10e-9:
-        raise BenchError(f"the tank is still growing {REST_RUN * 1e9:.0f} ns after rest")
+    print(f"rest_tank_half_us = {(ends[np.argmax(level >= final / 2)] - EN_AT) * 1e6:.4f}")
     before = (EN_AT / 2, EN_AT)
     current = measure.window_mean(time, waves["i(vload)"], before)
     vddq = measure.window_mean(time, waves["v(vddq)"], before)
     if current <= 0:
         raise BenchError(f"the oscillator and dividers at rest draw {current * 1e9:.3f} nA from VDDQ")
-    return {"tank_grown": grown,
-            "amplitude": final, "rest_load": vddq / current}
+    return {"rest_load": vddq / current, "amplitude": final}
+
+
+def tail_start(waves):
+    """The instant the tail first draws TAIL_SHARE of its current at the rails run's end.
+
+    The tail's gate follows IVCO through a 0.22 us low-pass, so the tank starts well after the
+    bias. The windows read its growth from the rails' state. This instant bounds them below and
+    switches the running load onto the quiet rail.
+    """
+    time, current = waves["time"], waves["i(vtail)"]
+    if not np.all(np.isfinite(current)):
+        raise BenchError("the tail current is not finite in the rails run")
+    final = float(current[-1])
+    if final <= 0:
+        raise BenchError(f"the tail draws {final * 1e3:.3f} mA at the rails run's end")
+    above = np.nonzero(current >= TAIL_SHARE * final)[0]
+    k = above[0]
+    if k == 0:
+        raise BenchError("the tail draws its current before EN")
+    share = (TAIL_SHARE * final - current[k - 1]) / (current[k] - current[k - 1])
+    return float(time[k - 1] + share * (time[k] - time[k - 1]))
 
 
 def rails(setting, name, loads):
@@ -214,6 +251,8 @@ def preset(waves, instant):
         if node.startswith(("xbias.", "xvreg.")) or node in ("vddq", "ireg", "ivco", "ipump", "iamp",
                                                             "vmid", "vlo", "vhi"):
             kept.append(f"v({node})={np.interp(instant, waves['time'], wave):.6f}")
+        elif node.startswith("xtail."):
+            kept.append(f"v(xvco.{node})={np.interp(instant, waves['time'], wave):.6f}")
     lines = [" ".join(kept[k:k + 6]) for k in range(0, len(kept), 6)]
     return "\n".join(".ic " + line for line in lines)
 
@@ -249,10 +288,12 @@ def window(setting, waves, instant, name, length=WINDOW):
 
 def run(setting, args):
     rest = from_rest(setting)
-    print(f"rest_tank_grown_us = {(rest['tank_grown'] - EN_AT) * 1e6:.4f}")
+    print(f"rest_amplitude_v = {rest['amplitude']:.4f}")
 
     # The running load comes from a window on the rails of a first pass without it.
     first_pass = rails(setting, "rails_first", (rest["rest_load"], None, None))
+    started = tail_start(first_pass)
+    print(f"tail_half_us = {(started - EN_AT) * 1e6:.4f}")
     running = window(setting, first_pass, RAILS_STOP - WINDOW, "load")
     if running["frequency"] is None or abs(running["ratio"] - CNT_RATIO) > DIVISION_TOLERANCE:
         raise BenchError("the load window's tank and dividers are not running, so their load is unknown")
@@ -260,7 +301,7 @@ def run(setting, args):
         raise BenchError(f"the running oscillator and dividers draw {running['current'] * 1e3:.3f} mA")
     print(f"vddq_load_ma = {running['current'] * 1e3:.3f}")
     waves = rails(setting, "rails", (rest["rest_load"], running["vddq"] / running["current"],
-                                     rest["tank_grown"]))
+                                     started))
     time = waves["time"]
     vddq = waves["v(vddq)"]
     final_vddq = float(vddq[-1])
@@ -308,8 +349,8 @@ def run(setting, args):
                 low = middle
         return RAILS_STOP if high == len(instants) else instants[high]
 
-    count_ready = max(first(counts), rest["tank_grown"])
-    tank_ready = max(first(settled), rest["tank_grown"])
+    count_ready = max(first(counts), started)
+    tank_ready = max(first(settled), started)
     for k in sorted(judged):
         figures = judged[k]
         frequency = "none" if figures["frequency"] is None else f"{figures['frequency'] / 1e9:.5f} GHz"

@@ -548,5 +548,6 @@ at their source.
      - The bias's white noise reaches the tail through the unfiltered 1:40
        mirror, and the jitter bench counted only flicker at the offset.
      - random_jitter
-     - The tail current's noise (open).
+     - A 10 kOhm, 22 pF low-pass on the tail's gate, the capacitors behind
+       330 Ohm.
      - Row ``random_jitter``; ``tests/test_jitter_tank.py``.

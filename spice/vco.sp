@@ -1,9 +1,28 @@
 * complementary LC oscillator with a 16-band bank
-.subckt vco VDD VDDQ VSS LP LN VCTRL B0 B1 B2 B3 IVCO CKV
 
 * tail source
+* The bias's white noise reaches IVCO unfiltered, and the 1:40 mirror multiplies it into the
+* tail current, which moves the tank by about -44 MHz/mA. A low-pass between the reference and
+* the tail's gate cuts it from about 0.7 MHz up, below the loop's bandwidth, so it is cut wherever
+* the loop no longer takes the oscillator's noise out. The resistor carries no DC but the tail's
+* gate leakage. The gate keeps its ripple at twice the tank frequency (about 24 mV, through the
+* tail device's gate-drain capacitance), because the tail current's second harmonic sets the
+* tank's frequency: with the capacitors straight on the gate the ripple fell to 1 mV and the tank
+* ran 1.5 to 2.4 MHz faster, which moved every band's landing. Its own subcircuit, so that the
+* start-up bench can run the tail with the bias alone.
+.subckt vcotail VDD VSS IVCO TAIL
 XMD IVCO IVCO VDD VDD sg13_lv_pmos w=10u l=0.26u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ 1:40 reference for the tail, same 5 um fingers
-XMT TAIL IVCO VDD VDD sg13_lv_pmos w=400u l=0.26u ng=80 as=77.5p ad=76p ps=441u pd=430.4u  $ 2 mA, L 0.26 for gm/gds near 45 (table) against pushing, still 0.2 V of Vds at slow
+XRT IVCO TGATE VSS rppd w=1u l=39u b=0  $ 10 kOhm, with the 22 pF a corner near 0.7 MHz; more would add its own thermal noise, more capacitance start-up time
+XRC TGATE TCAP VSS rppd w=2u l=2.54u b=0  $ about 330 Ohm, well above the tail device's own gate impedance at 4.8 GHz, so the ripple stays; above 22 MHz the filter holds at 3%
+XCT1 TCAP VDD cap_cmim w=70u l=70u  $ 7.4 pF; to VDD, so that Vsg holds when the supply moves
+XCT2 TCAP VDD cap_cmim w=70u l=70u  $ as XCT1
+XCT3 TCAP VDD cap_cmim w=70u l=70u  $ as XCT1
+XMT TAIL TGATE VDD VDD sg13_lv_pmos w=400u l=0.26u ng=80 as=77.5p ad=76p ps=441u pd=430.4u  $ 2 mA, L 0.26 for gm/gds near 45 (table) against pushing, still 0.2 V of Vds at slow
+.ends vcotail
+
+.subckt vco VDD VDDQ VSS LP LN VCTRL B0 B1 B2 B3 IVCO CKV
+
+XTAIL VDD VSS IVCO TAIL vcotail  $ mirror and its low-pass
 
 * cross-coupled pairs
 XMP1 LP LN TAIL VDD sg13_lv_pmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u  $ 8 uA/um at 1 mA, gm/ID 11 (table), wide to keep Vsg low for tail headroom

@@ -53,6 +53,48 @@ def test_envelope_of_a_growing_sine():
     assert level[9] == pytest.approx(0.4, rel=0.06)
 
 
+# the tail's start
+
+def test_tail_start_at_half_of_a_known_rise():
+    time = np.linspace(0, 2e-6, 20001)
+    tau = 0.22e-6
+    current = np.where(time < 0.1e-6, 0.0, 1.85e-3 * (1 - np.exp(-(time - 0.1e-6) / tau)))
+    expected = 0.1e-6 + tau * np.log(2 / (1 + np.exp(-1.9e-6 / tau)))
+    assert startup_bench.tail_start({"time": time, "i(vtail)": current}) == pytest.approx(
+        expected, rel=1e-3)
+
+
+def test_tail_start_follows_a_slower_gate():
+    time = np.linspace(0, 4e-6, 40001)
+    fast = 1e-3 * (1 - np.exp(-time / 0.2e-6))
+    slow = 1e-3 * (1 - np.exp(-time / 0.4e-6))
+    assert startup_bench.tail_start({"time": time, "i(vtail)": slow}) == pytest.approx(
+        2 * startup_bench.tail_start({"time": time, "i(vtail)": fast}), rel=1e-2)
+
+
+@pytest.mark.parametrize("damage", ["reversed", "on before EN", "not finite"])
+def test_a_wrong_tail_current_fails(damage):
+    time = np.linspace(0, 2e-6, 2001)
+    current = 1e-3 * (1 - np.exp(-time / 0.2e-6))
+    if damage == "reversed":
+        current = -current
+    elif damage == "on before EN":
+        current = np.full_like(time, 1e-3)
+    else:
+        current[500] = np.nan
+    with pytest.raises(BenchError):
+        startup_bench.tail_start({"time": time, "i(vtail)": current})
+
+
+def test_the_tail_gate_is_preset_inside_the_oscillator():
+    waves = {"time": np.array([0.0, 1e-6]), "v(xtail.tgate)": np.array([1.2, 0.8]),
+             "v(ivco)": np.array([1.2, 0.7]), "v(xvco.unrelated)": np.array([0.0, 0.0])}
+    lines = startup_bench.preset(waves, 0.5e-6)
+    assert "v(xvco.xtail.tgate)=1.000000" in lines
+    assert "v(ivco)=0.950000" in lines
+    assert "unrelated" not in lines
+
+
 # raw file
 
 def test_raw_file_is_read_by_name():

@@ -17,6 +17,8 @@ def test_held_runs_hand_on_the_tank_and_pump_but_not_the_quiet_rail():
     assert "xpll.vddq" not in nodes
     assert not [node for node in nodes if node.startswith(("xpll.xvreg.", "xpll.xbias."))]
     assert "xpll.xcoil.mid" not in nodes
+    assert "xpll.ivco" not in nodes
+    assert not [node for node in nodes if node.startswith("xpll.xvco.xtail.")]
     assert netlist.missing_nodes(LIBRARY, "pll", [node[5:] for node in nodes]) == []
 
 

@@ -182,9 +182,9 @@ Estimate of 6efec63 at typ (jitter bench, run folder `spec/jitter/typ`), integra
 Free-running, the tank's phase noise reads -69.8, -99.8, -129.3 dBc/Hz at 100 kHz, 1 MHz and 10 MHz from 2.4 GHz in the same run (estimate).
 <!-- end of jitter budget -->
 
-ngspice has no periodic noise analysis, so the jitter bench builds the estimate from two kinds of simulation. The tank's impulse sensitivity comes from 32 small charge kicks (10 fC into LP) in one transient at 200 steps a cycle, checked for linearity by a second run that repeats every kick at minus twice its charge and by two mirrored kicks, and its DC term is checked against a DC current into LP. The tank is then frozen at 16 phases of its cycle, and `.noise` at each gives every device's noise current into the tank, white at the carrier and flicker at 10 kHz and 1 MHz. The pump, the filter resistor, the quiet rail, the bias, the varactor gate network and the reference and divider buffers get their own `.noise` runs. The loop model at typ shapes each source: the oscillator, the gate network and the quiet rail are high-passed by 1/(1+G), and the pump, the filter resistor, the reference and the feedback divider pass through the closed loop. The divider stages after the loop reach CLKOUT unshaped.
+ngspice has no periodic noise analysis, so the jitter bench builds the estimate from two kinds of simulation. The tank's impulse sensitivity comes from 32 small charge kicks (10 fC into LP) in one transient at 200 steps a cycle, checked for linearity by a second run that repeats every kick at minus twice its charge and by two mirrored kicks, and its DC term is checked against a DC current into LP. The tank is then frozen at 16 phases of its cycle, and `.noise` at each gives every device's noise current into the tank at every offset of the band and near the carrier. Each source's whole density at the offset reaches the carrier through the ISF's DC term, and its white density near the carrier through the other harmonics. The pump, the filter resistor, the quiet rail, the bias, the varactor gate network and the reference and divider buffers get their own `.noise` runs. The loop model at typ shapes each source: the oscillator, the gate network and the quiet rail are high-passed by 1/(1+G), and the pump, the filter resistor, the reference and the feedback divider pass through the closed loop. The divider stages after the loop reach CLKOUT unshaped.
 
-Most of the estimate is flicker noise of the oscillator's tail current. The tail's reference device in the vco carries 72% of the flicker reaching the tank at 10 kHz, and the bias block's PMOS mirror that feeds it another 22%, both multiplied by the 1:40 tail mirror, so the tank's flicker corner lies near 70 MHz. The tank's white noise alone gives 0.12 ps. The estimate leaves out the reference's own phase noise, supply noise from the cores, the correlation between the bias block's paths, the pump's switch charge noise, mismatch and every corner but typ.
+Most of the estimate is the oscillator's tail current. The bias's noise reaches the tail through the 1:40 mirror, and a 10 kOhm, 22 pF low-pass on the tail's gate cuts it from about 0.7 MHz up, so what is left lies mostly between 0.3 and 1 MHz, below the filter's corner and the loop's bandwidth: in the run above 59% of the bias's variance and 55% of the tank devices' lie there. The tank's white noise alone gives 0.14 ps. The estimate leaves out the reference's own phase noise, supply noise from the cores, the correlation between the bias block's paths, the pump's switch charge noise, mismatch and every corner but typ.
 
 ## Plots
 

@@ -130,6 +130,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **That refusal came from the bench, and the second attempt met random_jitter but broke the ripple bench's quiet floor** (same low-pass, trial branch tailnoise at d5e2c98, not merged). The DC step had been read against the reference run's frequency before it, and with the filtered gate still settling from the tank's start the reference rose about 1 kHz/ns, 65 kHz over the step's wait. Carried forward with its own drift (`oscillator_measure.carried_frequency`, now in the jitter bench), the reference puts the DC step at -491.1 kHz against -489.7 predicted; on the present tail it reads -433.4 against -434.6 kHz and the estimate stays 2.134 ps (signoff sim, build/try/jitter_typ_carried). The jitter bench at typ then estimated 1.472 ps against 1.5: the bias 0.935 ps, the tank's devices 0.992 ps, the pump 0.450 ps, with about 60% of the bias's and the tank's share between 0.3 and 1 MHz, below the filter's corner, and the filter's 10 kOhm 10 to 18% of the tank's baseband noise at 0.3 to 3 MHz (signoff sim, build/try/jitter_typ_rc2 of the trial tree, schematic). The vco bench met every row but pushing at slow and fast (drift 0.134 and 0.180 MHz), the stress bench at fast read 0, and the loop bench at typ read lock_error 1.39 ps and model_error 3.57%. The ripple bench's quiet window, though, read 3.282 ps at typ against 1 (drift 32 ppm), because the 60 ns held runs handed the gate on 0.1 to 5 mV off IVCO and the low-pass (about 0.26 us) let the main run undo it over a microsecond. Handed on at IVCO's value the window read 1.044 ps at typ, and held runs at fast stayed 0.6 to 0.78 MHz off target, IVCO rippling by about a millivolt with the dividers. Handed on at IVCO's mean over the read window, with the lock states gathered again and 0.8 us of settling, it read 2.847 / 0.955 / 6.209 ps at typ / slow / fast, with drifts of -28.8, -9.0 and -63.6 ppm (build/try/ripple_rc5_CORNER). No handed-on level is the settled one: a 300 ns held deck at typ on 1 Ohm showed the gate following the deck's own start (VDD stepping about 1 mV as the supply current goes from the operating point's 9.35 to the running 10.30 mA) and then falling below IVCO, from +0.18 to -0.07 mV and still falling at 290 ns, since the tail device's gate leakage flows through the 10 kOhm. The next attempt takes the gate from each run's own operating point, as the held runs take the quiet rail, with the lock states gathered again.
 
+- **With the capacitors straight on the gate, the third attempt met random_jitter and the quiet floor but moved the bands' landings** (same low-pass, now `vcotail` inside spice/vco.sp, trial tree). The held runs hand on neither IVCO nor the filtered gate, so each run takes both from its own operating point, where the gate sits within 14 uV of IVCO at every corner (tail alone at ff and tt, -40 to 125 C), and the lock states were gathered again. The ripple bench's quiet window then read 0.213 / 0.224 / 0.324 ps at typ / slow / fast with drifts of -0.60 / -0.59 / +2.21 ppm, and supply_jitter 4.698 / 6.611 / 3.780 ps, and the jitter bench estimated 1.472 ps at typ. The start-up bench runs the tail with the bias and the quiet rail, presets its gate in each window, and starts the tank from rest with a 0.1 fC kick every 10 ns standing in for its noise, since the symmetric deck parted LP and LN by only 2e-8 V in 400 ns; ready_us read 2.328 / 2.715 / 1.985 / 1.927 / 2.341 us at typ / slow / fast / skew_sf / skew_fs and 2.766 us at slow and -40 C. The loop bench read lock_error 1.79 / 2.20 / 2.41 ps. But the lock states moved by -12.7, -13.8 and -1.5 mV at typ, slow and fast, and the bands' landings with them: the cold start at fast landed 97.5 MHz 0.507 band steps from VMID against 0.5 (0.351 before) and failed the fitted case fifth_step_above_even_band (the last two counts were bands 8 and 9), the held-band run at fast read lock_held_cold 114.3 ps against 25 (22.6 before, met only because its window held the zero crossing), and the model at typ read one held place at 0.838 MHz of bandwidth. An oscillator deck at VCTRL 0.6 V showed why: the tank ran 1.45 MHz faster at fast (band 13) and 2.39 MHz at typ (band 7), with the gate's ripple at twice the tank frequency down from 23.3 and 24.9 mV to 1.2 and 1.1 mV while its mean stayed within 0.4 mV, so the tail current's second harmonic, not its mean, had moved the tank. A 330 Ohm resistor in series with the capacitors gave the ripple back (23.8 and 25.5 mV) and put the tank within 0.31 and 0.49 MHz of the unfiltered one at 250 to 300 ns, still rising as the gate recovers from the tank's start; 1 kOhm read the same. A fourth 7.4 pF capacitor on the straight gate (corner near 0.54 MHz) met every vco row but pushing at typ and both start-up rows at slow, but the jitter bench refused it: repeated kicks moved the ISF by 5.5% of its rms against 5% (signoff sim, schematic, build/try/CORNER of the trial trees).
+- **With the capacitors behind 330 Ohm the third attempt keeps every row but lock_held_cold** (the low-pass as built, the lock states gathered again; signoff sim of each bench, schematic with clkout extracted where the bench holds it, folders build/try/BENCH5_CORNER and startup6_CORNER of the tree). The jitter bench estimates random_jitter at 1.352 ps at typ against 1.5: the tank's devices 0.906 ps, the bias 0.835 ps, the pump 0.450 ps, the filter resistor 0.250 ps; 59% of the bias's variance and 55% of the tank devices' lie between 0.3 and 1 MHz; its kicks repeat within 3.1% and its DC step reads -434.0 kHz against -433.4 predicted. The lock states moved by +2.8 and +1.9 mV at typ and slow, and at fast the search at 0.6 V now takes band 9 (8.2 MHz above 2.4 GHz) over band 10 (9.2 MHz below), which lay within about a megahertz of a tie before, so the fast state rests at 0.489 V. The ripple bench reads supply_jitter 4.177 / 6.499 / 3.568 ps and its quiet window 0.505 / 0.374 / 0.469 ps at typ / slow / fast (drifts of +4.3, -4.0 ppm at typ and fast), the loop bench lock_error 2.15 / 2.63 / 5.31 ps and model_error 1.64 / 3.61 / 6.76%, the cold start lands within 0.258 / 0.293 / 0.368 band steps with no fitted case failing, and the model keeps 1.148 to 1.940 MHz and 56.6 degrees at typ and 1.660 to 2.146 MHz at slow over every place. Start-up is ready at 2.336 / 2.715 / 1.983 / 2.356 / 2.340 us at typ / slow / fast / skew_sf / skew_fs and 2.747 us at slow and -40 C; its rest deck needed a nodeset of IVCO at VDD, since no shunt and gmin alone converged every corner with the low-pass. The vco bench meets every row but pushing at typ, slow and fast (drift 0.128 / 0.123 / 0.167 MHz), and the stress bench at fast reads 0. The held-band run at fast starts from 0.1926 V instead of 0.1705 V and its error, still falling about 2 ps a cycle as before, crosses zero at about 1.40 us instead of 1.53 us, outside the last 20 cycles, so lock_held_cold reads 35.70 ps against 25; it had read 22.60 ps only because its window held the zero crossing, and lock_held_cold_settled, which judges that the loop has not settled, reads 35.79 ps (34.05 before). lock_held_cold goes on the open items with lock_held_cold_settled, under the band held over temperature. The crossings and the skewed corners' model, cold-start and pump runs were not run before CI.
+
 ## Logic flow
 
 - **The reset crossing's bound missed by 0.14 ns.** A set_max_delay from an input port counts the port's input delay (2.93 ns), so the bound from rst_n to the CNT reset synchroniser is the port budget plus one CNT period.
