@@ -217,17 +217,16 @@ def tail_start(waves):
     switches the running load onto the quiet rail.
     """
     time, current = waves["time"], waves["i(vtail)"]
-    if not np.all(np.isfinite(current)):
-        raise BenchError("the tail current is not finite in the rails run")
     final = float(current[-1])
-    if final <= 0:
+    if not final > 0:
         raise BenchError(f"the tail draws {final * 1e3:.3f} mA at the rails run's end")
-    above = np.nonzero(current >= TAIL_SHARE * final)[0]
-    k = above[0]
-    if k == 0:
+    level = TAIL_SHARE * final
+    if current[0] >= level:
         raise BenchError("the tail draws its current before EN")
-    share = (TAIL_SHARE * final - current[k - 1]) / (current[k] - current[k - 1])
-    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+    try:
+        return float(measure.crossings(time, current, level)[0])
+    except measure.MeasureError as error:
+        raise BenchError(f"the tail current in the rails run: {error}") from None
 
 
 def rails(setting, name, loads):
