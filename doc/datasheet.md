@@ -18,10 +18,11 @@ voltquietclock is a 600 MHz core-clock PLL for IHP SG13G2 at 1.2 V. It multiplie
          +--------------| div6 |<-----| clkout: splitter, divsym |<-----------+--+ tspc /2, CK2 1.2 GHz
                CNT 300  +------+      | (sym /2), outbuf         |----> CLKOUT 600 MHz, 1 pF
                                       +--------------------------+
-  bias: IPUMP IVCO IAMP IREG, VMID VLO VHI        vreg: VDDQ for vco buffers, varactor gates, tspc, clkout
+  bias: IPUMP IVCO IAMP IREG, VMID VLO VHI        vreg: VDDQ for vco buffers, tspc, clkout
+  vref: VVAR for the varactor gates, falling with temperature
 ```
 
-The phase-frequency detector (pfd) compares REF with the feedback clock FB and steers a 50 uA current-steering charge pump (cp), whose dump branch a unity-gain buffer (cpbuf) holds at VCTRL. The second-order passive filter (lpf) has a 24 kOhm rppd resistor, 22 pF in series and 1.4 pF in total on VCTRL. The oscillator's MOS varactors sit on VCTRL with their gates AC-coupled to the tank, and a 4-bit MIM bank sets the band. A TSPC stage divides the tank by 2, the clkout block divides again by 2 into the output buffer, and div6 gives CNT (tank over 8) for the band search and FB (tank over 24) for the detector. The quiet rail VDDQ (vreg) supplies the varactor gate bias, the oscillator's output inverters, the TSPC and everything in clkout but the last inverter, which runs from VDD to give the tree full swing.
+The phase-frequency detector (pfd) compares REF with the feedback clock FB and steers a 50 uA current-steering charge pump (cp), whose dump branch a unity-gain buffer (cpbuf) holds at VCTRL. The second-order passive filter (lpf) has a 24 kOhm rppd resistor, 22 pF in series and 1.4 pF in total on VCTRL. The oscillator's MOS varactors sit on VCTRL with their gates AC-coupled to the tank and biased from VVAR, which the reference (vref) makes to fall with temperature as the held tank's drift needs, and a 4-bit MIM bank sets the band. A TSPC stage divides the tank by 2, the clkout block divides again by 2 into the output buffer, and div6 gives CNT (tank over 8) for the band search and FB (tank over 24) for the detector. The quiet rail VDDQ (vreg) supplies the oscillator's output inverters, the TSPC and everything in clkout but the last inverter, which runs from VDD to give the tree full swing.
 
 ## Ports
 
