@@ -263,11 +263,11 @@ The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is no
 - **First attempt at the cause: the varactor gates on VVAR alone.** A trial tree (not landed) put vref beside the bias and took XRV1 and XRV2 from VDDQ to VVAR, leaving VDDQ's reference and the tail as they are. With the old drift bench (schematic, one corner and temperature each, outside CI) drift_shift fell from 0.142 and 0.263 V to 0.0313 V (run at -40 C) and 0.0374 V (run at 125 C) at fast, and read 0.0193 and 0.0245 V at typ, so the held VCTRL stays within 40 mV of its landing and on the steep part of the curve. It still misses the 0.03 V row at fast, because at every reference the hot tank wants 26 to 37 mV more VCTRL than VVAR's fall of 146 mV gives. Pushing read -69.9 MHz/V at typ and -64.7 MHz/V at slow against -20 to +20, since the tail's bias and VDDQ still follow VDD, and the start-up drift rose from 0.009 to 0.307 MHz at typ (row 0.5 MHz). The bands (2.247 to 2.601 GHz at typ, 2.182 to 2.543 GHz at slow), the overlap (66.9 and 62.4%), CK2's duty and the stress bench at slow, 1.26 V and at -40 C (0 devices) held. The model, start-up and jitter benches and the cold slow crossing, where an earlier trial lost vref's operating point, were not run, so the tree was not merged.
 - **Second attempt: VVAR's fall raised by its buffer's gain.** On the same trial tree the VVAR buffer's feedback ratio 1 + RA/RB went from 1.18 to 1.29 (XRA1 to XRA4 and the start-up copy XRP1 from 23 to 37 um, XRS from 279 to 243 um to hold the level at 27 C, the divider's capacitors scaled with it). The PTAT share's resistor ratio was left alone, because it also sets VREFQ's temperature coefficient. The vref block deck (schematic) read VVAR's fall from -40 to 125 C at 170.5 mV at typ against 155.6, 161.6 mV at fast and 172.7 mV at slow, the headroom at 1.14 V and -40 C at 0.103 V at slow against the 0.1 V needed, and at most 97.9 uA. The old drift bench then read drift_shift 0.0283 V (run at -40 C) and 0.0244 V (run at 125 C) at fast, and 0.0056 and 0.0106 V at typ, all within 0.03 V. It cost 13.4 mV of VVAR's level at fast, 1.6 to 2.4 nV/rtHz more noise at 1 MHz (20.0 nV/rtHz at typ and 27 C, already over the 17 aimed for), and VVAR reaches 1% about 0.4 us later after EN. The vco, stress, start-up, jitter, model and loop benches were not run on it, nor slow and the skewed corners on the drift bench, so it was not merged either.
 - **Third attempt: the second attempt brought onto the present benches.** A trial tree from c866c83 (branch vvar3, commits a433d73 and 1b33497, not landed) took the oscillator, vref and pll netlists of the second attempt, put vref into every deck and bench cell list that holds the oscillator, and wrote the lock states again (typ band 8 at 0.5877 V, slow band 5 at 0.5834 V, fast band 11 at 0.5562 V). The model bench read at fast 1.3051 to 1.7954 MHz and 59.05 to 60.64 degrees over all fifteen places, no place out of reach and drift_shift 0.0241 V, and at typ 1.5488 to 2.0592 MHz, 61.06 degrees and 0.011 V (signoff sim, schematic, one corner each, build/try/v3_model_CORNER on that tree, beside another CI run). The vco bench kept the range, overlap and CK2 duty at typ and slow (2.2477 to 2.60223 GHz and 66.76% at typ, 2.1839 to 2.54464 GHz and 61.84% at slow), with pushing at -69.92 and -65.32 MHz/V and the start-up drift up from 0.009 to 0.32 MHz at typ and from 0.031 to 0.368 MHz at slow (row 0.5). The start-up bench read 2.056 us at typ. At slow and -40 C its deck of the bias and rails from rest found no operating point ("timestep too small" near the bias's nfold), where the same deck without vref, vref alone, and the slow deck at 27 C all converge, so the start-up row at that corner is not measured and the tree was not merged. The model bench at slow and skew_sf ran past its time-out beside the CI run (nine of fifteen places read at least 1.6199 and 1.8885 MHz and 62.75 and 61.47 degrees), the loop bench at fast with the held-band run was stopped after 17 minutes to leave the machine to that CI run, and skew_fs and the stress, jitter, coldstart, ripple and pump benches were not run on it.
-- **Fourth attempt: the third attempt rebuilt, with the bands brought back (commits f6f5acb and 9678a71, taken back out).** From 3a504ea, with the tail's low-pass of the random-jitter mend, the varactor gate resistors XRV1 and XRV2 go to VVAR, vref sits in the top level beside the bias with EN, the VVAR buffer's gain is 1.29 as in the second attempt, and vref is in every deck and cell list that holds the oscillator (`signoff/voltquietclock.toml`, `bench/common.py`, the vco, pump, stress, start-up and jitter benches). The jitter bench counts vref's devices as their own source, `vref`, where before a device outside the listed blocks would have been left out. The start-up bench runs vref with the bias and the rails, presets its nodes in the windows and counts VVAR within 1% in the ready time. Three faults came up on the way, each mended, and the start-up deck that stopped the third attempt converged:
-  - The filter of VVAR fell up to 24 mV short at the handover with the higher gain (reference section above).
+- **Fourth attempt: the third attempt rebuilt, with the bands brought back (commits f6f5acb and 9678a71, taken back out).** From 3a504ea, with the tail's low-pass of the random-jitter mend, that tree put the varactor gate resistors XRV1 and XRV2 on VVAR, vref in the top level beside the bias with EN, the VVAR buffer's gain at 1.29 as in the second attempt, and vref in every deck and cell list that holds the oscillator (`signoff/voltquietclock.toml`, `bench/common.py`, the vco, pump, stress, start-up and jitter benches). Its jitter bench counted vref's devices as their own source, `vref`; the present bench leaves a device outside its listed blocks out of its groups, which matters once vref is in its decks. Its start-up bench ran vref with the bias and the rails, preset vref's nodes in the windows and counted VVAR within 1% in the ready time. Three faults came up on that tree, each mended there, and the start-up deck that stopped the third attempt converged:
+  - The filter of VVAR fell up to 24 mV short at the handover with the higher gain (reference section below).
   - With the fixed tank capacitance at 1.05 pF the bands sat about one step (24 MHz at typ) higher than on VDDQ, because VVAR is about 0.1 V lower at 27 C, and at fast the 97.5 MHz cold start ended on band 15, was counted again towards VLO and released from 0.506 V, so release_vctrl_min read 0.3934 V against 0.4 (0.5711 V in the CI run of 7059709), with landing_offset at 0.492 band steps (signoff sim of the coldstart bench at fast, model fitted to schematic block runs, before the change). XCF went from 26.35 to 26.8 um (1.05 to 1.08 pF), which moved band 7 at 0.6 V from 2.421 to 2.397 GHz at typ and band 15 from 2.337 to 2.318 GHz at fast (oscillator deck at VCTRL 0.4, 0.6 and 0.8 V). The same bench then read release_vctrl_min 0.5302 V, landing_offset 0.279 band steps and no fitted case failing at fast.
-  - The start-up deck of the bias and rails with vref converged at slow and -40 C from rest this time (the third attempt's "timestep too small" did not recur on this tree, which has the start-up bench's nodeset of IVCO and gmin of 1e-11), and read ready 2.744 us against 3.06, VVAR within 1% at 0.658 us (signoff sim, schematic, before the XCF change). The bench took 12 to 30 minutes a run on a loaded machine, so its time-out is now 60 minutes.
-  - The first CI run of the tree stopped the loop and ripple benches before their main runs: their device count knew only the MOS devices and took vref's npn13G2 for an unknown subcircuit. The count now takes the bipolars as transistors (`bench/netlist.py`, `tests/test_netlist.py`).
+  - The start-up deck of the bias and rails with vref converged at slow and -40 C from rest this time (the third attempt's "timestep too small" did not recur on this tree, which has the start-up bench's nodeset of IVCO and gmin of 1e-11), and read ready 2.744 us against 3.06, VVAR within 1% at 0.658 us (signoff sim, schematic, before the XCF change). The bench took 12 to 30 minutes a run on a loaded machine, so that tree set its time-out to 60 minutes (20 in the present configuration).
+  - The first CI run of the tree stopped the loop and ripple benches before their main runs: their device count knew only the MOS devices and took vref's npn13G2 for an unknown subcircuit. That tree's count took the bipolars as transistors (`bench/netlist.py`, with a test in `tests/test_netlist.py`, commit 9678a71); the present count knows only the MOS devices.
   The lock states were gathered again (`make lock-states`): typ band 7 at 0.611 V, slow band 4 at 0.611 V, fast band 10 at 0.579 V. The model bench at fast (signoff sim, model fitted to schematic block runs) reads 1.255 to 1.876 MHz and 58.76 to 60.59 degrees over all fifteen places, held_reach 0 and drift_shift 0.0239 V, where the CI run of 7059709 read 0.393 MHz, 30.47 degrees, one place out of reach and at least 0.35 V. The CI run of 9678a71 on a clean clone then lost the ripple bench's rows: quiet_ps read 16.133 / 12.614 / 11.448 ps at typ / slow / fast against 1 (0.505 / 0.374 / 0.469 in the CI run of 7059709) and sij_ps 17.891 / 17.919 / 12.467 ps (4.177 / 6.499 / 3.568), and the vco bench read pushing -70.32 and -62.98 MHz/V at typ and slow, ranges 2.22775 to 2.57285 and 2.16355 to 2.51412 GHz and overlaps 66.85 and 61.85%. The likely cause, not yet checked, is the ripple deck's handed-on state, which now holds vref's nodes from short runs (its start-up timer among them), so that the reference may still be settling or hand over during the quiet window; the fix would leave vref out of the handed state as IVCO and the tail's gate are. That CI run had not finished its loop, model, coldstart, jitter, start-up and stress benches when the circuit was taken back out, so lock_held_cold on transistors was not read. The product keeps the varactor gates on VDDQ and its rows bandwidth, phase_margin, drift_shift, held_reach, lock_held_cold and lock_held_cold_settled stay open with their figures of the CI run of 7059709.
 
 ## Bandwidth where the loop rests
@@ -296,7 +296,7 @@ The reference is a current-mode bandgap of npn13G2 devices (1:8) with an amplifi
 - **A wider core mirror (W/L 8 at 0.5 uA per square) latched with PG at 0.24 V** and B near VDD, both amplifier inputs out of their range. The mirror stays at W/L 4.
 - **The core's noise reached VVAR at 0.5 to 1 uV/rtHz at 100 kHz**, mostly the amplifier and mirrors multiplied by R_S over R2. A 2 MOhm and 22 pF filter now sits ahead of the buffer. Charged from the diode stack (150 kOhm) it would take 15 us, so until a timer runs out the buffer follows the stack directly and a copy of its feedback divider at a quarter of the resistance charges the filter capacitor. The copy's 12 uA replaces one of the buffer's sinks, because its extra load moved the buffer's offset by 20 mV and left the filter 25 mV off at the handover. After the handover VVAR is within 0.1 to 1.9 mV of its final value, which it reaches with the filter's 44 us time constant.
 - **VVAR's noise is over its target.** At typ it reads 18 nV/rtHz at 1 MHz and 9.5 nV/rtHz at 3 MHz, and 24 to 31 nV/rtHz at 300 kHz at 27 and 125 C, against about 17 nV/rtHz (block deck, commit 6895368). The buffer's loads and input pair give about two thirds of it. Loads in strong inversion would cut that but need more input headroom than 1.14 V leaves at slow and -40 C, and more tail current exceeds the 100 uA. Below 100 kHz the filtered core gives 0.3 uV/rtHz at 10 kHz, where the loop suppresses it.
-- **With the buffer's gain at 1.29 (fourth attempt at the held band's drift, not landed) the filter fell up to 20 mV short at the handover.** The start-up copy of the divider (one unit each of RA and RB) charges the filter capacitor through RA in parallel with RB, which the higher gain raised from 9.9 to 14.6 kOhm, and the copy's tap sat 3 mV under the buffer's feedback because the sixth-length copy does not scale the resistors' end resistance. VVAR left the handover 14 to 24 mV low at slow, 7 to 13 mV at typ and 3 to 7 mV at fast, to settle over the filter's 44 us (vref block deck, schematic, tree of 3a504ea with the gain raised). On that trial the copy was made two thirds of a unit of each (RP1 0.47 um shorter for the end resistance), drawing 18 uA, with MBU raised to the same 18 uA so that the buffer's offset does not jump at the handover, and MBO widened from 120 to 152 um to keep its density at the loads', which held the offset at 1.5 mV instead of 4 mV. VVAR then left the handover within -0.9 to +6.5 mV of its final value at typ, slow and fast at -40, 27 and 125 C, and was within 1% of it 0.49 to 0.67 us after EN. The block then drew 83 to 106 uA against the 100 uA budget, 103 to 106 uA at fast (6 to 8 uA more than with the one-unit copy).
+- **With the buffer's gain at 1.29 (fourth attempt at the held band's drift, not landed) the filter fell up to 20 mV short at the handover.** The start-up copy of the divider (one unit each of RA and RB) charges the filter capacitor through RA in parallel with RB, which the higher gain raised from 9.9 to 14.6 kOhm, and once the copy was shortened (below) its tap sat 3 mV under the buffer's feedback, because a sixth-length copy does not scale the resistors' end resistance. VVAR left the handover 14 to 24 mV low at slow, 7 to 13 mV at typ and 3 to 7 mV at fast, to settle over the filter's 44 us (vref block deck, schematic, tree of 3a504ea with the gain raised). On that trial the copy was made two thirds of a unit of each (RP1 0.47 um shorter for the end resistance), drawing 18 uA, with MBU raised to the same 18 uA so that the buffer's offset does not jump at the handover, and MBO widened from 120 to 152 um to keep its density at the loads', which held the offset at 1.5 mV instead of 4 mV. VVAR then left the handover within -0.9 to +6.5 mV of its final value at typ, slow and fast at -40, 27 and 125 C, and was within 1% of it 0.49 to 0.67 us after EN. The block then drew 83 to 106 uA against the 100 uA budget, 103 to 106 uA at fast (6 to 8 uA more than with the one-unit copy).
 - **VREFQ rose at 0.4 V/us**, slewing its Miller capacitor from a 2 uA tail, and the quiet rail, which follows it through the vreg's kick, settled within 1% only 3.1 us (typ) and 3.7 us (slow) after EN in the vreg block deck. The VREFQ buffer's tail is now 12 uA until the timer runs out, which brings the quiet rail to 1% at 2.1 us at typ and about 3 us at slow in that deck. A kick device 20 times wider in vreg was tried and held VDDQ at 0.93 V, because in regulation its source is the gate node and it fights the loop, so it keeps its size.
 - **VDDQ at 1.025 V left the quiet rail's source without headroom at slow** (1.14 V and 125 C), and the rail's rejection at 20 MHz fell to 10.7 dB. VREFQ was lowered by 20 mV, which puts VDDQ near 1.01 V at every corner.
 
