@@ -62,11 +62,13 @@ PRESETS_FILE = HERE / "loop_presets.txt"
 STATES_FILE = HERE / "lock_states.json"
 WARM_TRIES = 3
 
-# Tank state handed from a held run to the next. The quiet rail and the tail's reference are not
-# handed on: each run takes them from its own operating point, as it takes the bias (see
-# tank_nodes).
+# Tank state handed from a held run to the next. The quiet rail, the tail's reference and the
+# varactor gates are not handed on: each run takes them from its own operating point, as it takes
+# the bias (see tank_nodes).
 TANK_NETS = ("lp", "ln", "ckv", "dump")
 TANK_BLOCKS = ("vco", "coil", "cp", "cpbuf")
+# nodes of those blocks left to the operating point, by block
+NOT_HANDED = {("coil", "mid"), ("vco", "vgp"), ("vco", "vgn")}
 
 
 @dataclasses.dataclass
@@ -145,6 +147,12 @@ def tank_nodes(setting):
     does not reach) are left out for the same reason. IVCO ripples by about a millivolt with
     the dividers, and the gate's 0.22 us low-pass takes over a microsecond to forget a level
     handed on from any instant or window: about 0.8 MHz of tank a millivolt.
+
+    The varactor gates are left out as well. They hang from VVAR through 4 kOhm, and an .ic on
+    them holds the operating point's VVAR away from its own level: at typ a gate handed on at
+    0.927 V held VVAR 24 mV high, and the reference's buffer then took over 300 ns to bring it
+    back, while the tank moved 2.9 MHz. Taken from the operating point the gates sit at VVAR,
+    their mean, and the coupling capacitors' charge settles in the gates' 9 ns time constant.
     """
     if {"vco", "coil"} & setting.behavioural:
         return []
@@ -152,7 +160,7 @@ def tank_nodes(setting):
     for block in TANK_BLOCKS:
         if block not in setting.behavioural:
             _, internal = netlist.block_nodes(setting.cells, block)
-            nodes += [f"xpll.x{block}.{n}" for n in internal if (block, n) != ("coil", "mid")]
+            nodes += [f"xpll.x{block}.{n}" for n in internal if (block, n) not in NOT_HANDED]
     return nodes
 
 
