@@ -17,7 +17,7 @@ BLOCKS = ["bias", "vreg", "pfd", "cp", "cpbuf", "lpf", "coil", "vco", "tspc",
 
 # the drawn block and its parts; signoff gives it as one flat extracted subcircuit
 CLKOUT_PARTS = ["splitter", "divsym", "outbuf"]
-WHOLE = ["bias", "vref", "vsel", "vreg", "pfd", "cp", "cpbuf", "lpf", "coil", "vco", "tspc", "clkout", "div6"]
+WHOLE = ["bias", "vsel", "vreg", "pfd", "cp", "cpbuf", "lpf", "coil", "vco", "tspc", "clkout", "div6"]
 PLL = ROOT / "spice" / "pll.sp"
 
 F_REF = 100e6

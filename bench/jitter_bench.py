@@ -62,7 +62,7 @@ OFFSETS = (1e4, 3.16e4, 1e5, 3.16e5, 1e6, 3.16e6, 1e7, 3.16e7, 5e7)
 WHITE_POINT = 1e9
 
 # groups of the printed shares
-SOURCES = ["tank", "pump", "resistor", "vddq", "bias", "vref", "gate", "reference", "dividers"]
+SOURCES = ["tank", "pump", "resistor", "vddq", "bias", "gate", "reference", "dividers"]
 
 
 def noise_tag(value):
@@ -511,9 +511,9 @@ def tank_rates(points, phases, curve, groups):
 
 
 TANK_GROUPS = {"xvco": "tank", "xcoil": "tank", "xtspc": "tank", "xsplitter": "tank",
-               "xbias": "bias", "xvreg": "vddq", "xvref": "vref"}
+               "xbias": "bias", "xvreg": "vddq"}
 GATE_GROUPS = {"xvco": "gate", "xcoil": "gate", "xtspc": "gate", "xsplitter": "gate",
-               "xbias": "bias", "xvreg": "vddq", "xvref": "vref"}
+               "xbias": "bias", "xvreg": "vddq"}
 PUMP_GROUPS = {"xcpon": "pump", "xcpbufon": "pump", "xcpoff": "pump", "xcpbufoff": "pump",
                "xbiason": "bias", "xbiasoff": "bias"}
 FILTER_GROUPS = {"xlpf": "resistor"}

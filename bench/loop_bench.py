@@ -64,11 +64,9 @@ WARM_TRIES = 3
 
 # Tank state handed from a held run to the next. The quiet rail and the tail's reference are not
 # handed on: each run takes them from its own operating point, as it takes the bias (see
-# tank_nodes). VVAR is handed on with the varactor gates that hang from it.
-TANK_NETS = ("lp", "ln", "ckv", "dump", "vvar")
+# tank_nodes).
+TANK_NETS = ("lp", "ln", "ckv", "dump")
 TANK_BLOCKS = ("vco", "coil", "cp", "cpbuf")
-# nodes of those blocks left to the operating point, by block
-NOT_HANDED = {("coil", "mid")}
 
 
 @dataclasses.dataclass
@@ -147,15 +145,6 @@ def tank_nodes(setting):
     does not reach) are left out for the same reason. IVCO ripples by about a millivolt with
     the dividers, and the gate's 0.22 us low-pass takes over a microsecond to forget a level
     handed on from any instant or window: about 0.8 MHz of tank a millivolt.
-
-    The varactor gates hang from VVAR through 4 kOhm and carry the tank's swing through their
-    coupling capacitors, so they are handed on together with VVAR. An .ic on the gates alone
-    held the operating point's VVAR away from its own level (24 mV high at typ from a gate at
-    0.927 V, which the reference's buffer took over 300 ns to bring back while the tank moved
-    2.9 MHz), and gates left to the operating point started the coupling capacitors' charge
-    wrong, so the tank ran 2.6 MHz fast for the gates' first 10 ns and the loop took the phase
-    that gathered. With VVAR and both gates handed on, the held deck at typ reads within 0.3 MHz
-    in its first 10 ns and within 0.03 MHz after it.
     """
     if {"vco", "coil"} & setting.behavioural:
         return []
@@ -163,7 +152,7 @@ def tank_nodes(setting):
     for block in TANK_BLOCKS:
         if block not in setting.behavioural:
             _, internal = netlist.block_nodes(setting.cells, block)
-            nodes += [f"xpll.x{block}.{n}" for n in internal if (block, n) not in NOT_HANDED]
+            nodes += [f"xpll.x{block}.{n}" for n in internal if (block, n) != ("coil", "mid")]
     return nodes
 
 

@@ -2,8 +2,6 @@
 import re
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-# the reference's bipolars are counted with the MOS devices: each is a transistor a time point solves
-TRANSISTORS = MOS_MODELS + ("npn13g2",)
 PASSIVES = ("rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim")
 
 
@@ -78,7 +76,7 @@ def instance_target(line):
     return plain[-1].lower()
 
 
-def count_devices(library_text, top_lines, models=TRANSISTORS, passives=PASSIVES):
+def count_devices(library_text, top_lines, models=MOS_MODELS, passives=PASSIVES):
     """Count instances of the given device models under the top lines, through the hierarchy."""
     blocks = subckts(library_text)
     models = {m.lower() for m in models}

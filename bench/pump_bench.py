@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 
-CELLS = ["bias", "vref", "pfd", "cp", "cpbuf", "lpf", "vreg", "coil", "vco", "tspc", "splitter"]
+CELLS = ["bias", "pfd", "cp", "cpbuf", "lpf", "vreg", "coil", "vco", "tspc", "splitter"]
 PARENTS = []
 
 CONTROLS = (0.40, 0.60, 0.80)

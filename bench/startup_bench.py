@@ -7,7 +7,7 @@ import run_block
 from common import LOOP_STEP, BenchError, mid_level
 from stress_bench import divider_line
 
-CELLS = ["bias", "vref", "vreg", "coil", "vco", "tspc", "clkout", "div6"]
+CELLS = ["bias", "vreg", "coil", "vco", "tspc", "clkout", "div6"]
 PARENTS = []
 
 EN_AT = 10e-9
@@ -36,7 +36,6 @@ WINDOW = 25e-9
 READ = 8e-9
 
 VDDQ_TOLERANCE = 0.01
-VVAR_TOLERANCE = 0.01
 AMPLITUDE_TOLERANCE = 0.02
 COUNT_TOLERANCE = 1 / 384
 CNT_RATIO = 8
@@ -78,16 +77,6 @@ def last_outside(time, value, final, tolerance):
     return float(time[k] + share * (time[k + 1] - time[k]))
 
 
-def reference_ready(time, wave, tolerance):
-    """When a reference output last leaves tolerance (a share) of its value at the run's end."""
-    if wave.size < 2 or not np.isfinite(wave).all():
-        raise BenchError("the reference output has no usable samples")
-    final = float(wave[-1])
-    if final <= 0:
-        raise BenchError(f"the reference output ends at {final:.4f} V")
-    return last_outside(time, wave, final, tolerance * final)
-
-
 def envelope(time, wave, period=1e-9):
     """Half the peak-to-peak of wave in each period-long slice, at the slices' ends."""
     ends = np.arange(time[0] + period, time[-1] + period / 2, period)
@@ -114,12 +103,11 @@ Vctrl vctrl 0 {vdd / 2}
 Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
-Xvref vdd 0 en vrefq vvar vref
 Xvreg vdd 0 ireg vddq vreg
 * ammeter of the quiet rail's load
 Vload vddq vddql 0
 Xcoil lp ln 0 coil
-Xvco vdd vddql vvar 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
+Xvco vdd vddql 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
 Xtspc vddql 0 ckv ck2 tspc
 Xclkout vdd vddql 0 ck2 out qb clkout
 Cout out 0 1p
@@ -136,7 +124,7 @@ TAIL_SHARE = 0.5
 
 
 def rails_lines(setting, loads):
-    """Bias, reference, quiet rail and the oscillator's tail with its filtered gate. Resistors stand in for
+    """Bias, quiet rail and the oscillator's tail with its filtered gate. Resistors stand in for
     the oscillator and dividers on VDDQ: their leakage at rest, and their load once running from
     the instant the tank starts."""
     vdd = setting.vdd
@@ -148,7 +136,6 @@ Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
 Xtail vdd 0 ivco tail vcotail
 Vtail tail 0 {vdd - TAIL_DROP}
-Xvref vdd 0 en vrefq vvar vref
 Xvreg vdd 0 ireg vddq vreg
 Rstandin_rest vddq 0 {rest:.4g}
 """
@@ -254,14 +241,14 @@ def rails(setting, name, loads):
 
 
 def preset(waves, instant):
-    """.ic of every node of the bias, reference and quiet rail at an instant of the rails run."""
+    """.ic of every node of the bias and quiet rail at an instant of the rails run."""
     kept = []
     for name, wave in waves.items():
         if not name.startswith("v(") or "#" in name:
             continue
         node = name[2:-1]
-        if node.startswith(("xbias.", "xvref.", "xvreg.")) or node in (
-                "vddq", "vrefq", "vvar", "ireg", "ivco", "ipump", "iamp", "vmid", "vlo", "vhi"):
+        if node.startswith(("xbias.", "xvreg.")) or node in ("vddq", "ireg", "ivco", "ipump", "iamp",
+                                                            "vmid", "vlo", "vhi"):
             kept.append(f"v({node})={np.interp(instant, waves['time'], wave):.6f}")
         elif node.startswith("xtail."):
             kept.append(f"v(xvco.{node})={np.interp(instant, waves['time'], wave):.6f}")
@@ -321,9 +308,6 @@ def run(setting, args):
     print(f"vddq_final_v = {final_vddq:.4f}")
     print(f"vddq_95_us = {(last_outside(time, vddq, final_vddq, 0.05 * final_vddq) - EN_AT) * 1e6:.3f}")
     print(f"vddq_ready_us = {(vddq_ready - EN_AT) * 1e6:.3f}")
-    vvar_ready = reference_ready(time, waves["v(vvar)"], VVAR_TOLERANCE)
-    print(f"vvar_final_v = {waves['v(vvar)'][-1]:.4f}")
-    print(f"vvar_ready_us = {(vvar_ready - EN_AT) * 1e6:.3f}")
 
     final = window(setting, waves, RAILS_STOP - WINDOW, "final")
     if final["frequency"] is None or abs(final["ratio"] - CNT_RATIO) > DIVISION_TOLERANCE:
@@ -379,5 +363,5 @@ def run(setting, args):
     print(f"windows = {len(judged) + 2}")
     print(f"tank_ready_us = {(tank_ready - EN_AT) * 1e6:.3f}")
     print(f"count_ready_us = {(count_ready - EN_AT) * 1e6:.3f}")
-    ready = max(vddq_ready, vvar_ready, tank_ready, count_ready)
+    ready = max(vddq_ready, tank_ready, count_ready)
     print(f"ready_us = {(ready - EN_AT) * 1e6:.3f}")

@@ -8,7 +8,7 @@ import run_block
 import vco_bench
 from common import LOOP_STEP, T_REF, BenchError, mid_level
 
-CELLS = ["bias", "vref", "vreg", "coil", "vco", "tspc", "clkout", "div6", "pfd", "cp", "cpbuf", "lpf"]
+CELLS = ["bias", "vreg", "coil", "vco", "tspc", "clkout", "div6", "pfd", "cp", "cpbuf", "lpf"]
 PARENTS = []
 
 # every switch off with the tank's largest swing, and every switch on with its smallest

@@ -3,7 +3,7 @@ import measure
 import oscillator_measure
 from common import F_REF, LOOP_STEP, N_DIV, BenchError, mid_level
 
-CELLS = ["bias", "vref", "vreg", "coil", "vco", "tspc", "splitter"]
+CELLS = ["bias", "vreg", "coil", "vco", "tspc", "splitter"]
 PARENTS = []
 
 # first dwell from rest, and the periods a held run of the whole deck is read over
@@ -53,9 +53,8 @@ Xbias vdd 0 en ipump ivco iamp ireg vmid vlo vhi bias
 Rpump ipump vdd 10k
 Ramplifier iamp vdd 10k
 Xvreg vdd 0 ireg vddq vreg
-Xvref vdd 0 en vrefq vvar vref
 Xcoil lp ln 0 coil
-Xvco vdd vddq vvar 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
+Xvco vdd vddq 0 lp ln vctrl b0 b1 b2 b3 ivco ckv vco
 Xtspc vddq 0 ckv ck2 tspc
 Xsplitter vddq 0 ck2 clkn clkp splitter
 """

@@ -541,11 +541,9 @@ at their source.
        0.31 V, where the gain is 20 MHz/V: 28.8 degrees, and the loop does
        not settle.
      - core clock lost as the die cools
-     - The varactor gates on VVAR from ``vref``, its buffer's gain 1.29;
-       the fixed tank capacitance brings the bands back.
+     - The varactor bias from VVAR (open).
      - The model bench's held places under ``bandwidth`` and
-       ``phase_margin``; rows ``held_reach``, ``drift_shift``,
-       ``lock_held_cold`` and ``lock_held_cold_settled``.
+       ``phase_margin``; rows ``held_reach`` and ``lock_held_cold_settled``.
    * - R52
      - The bias's white noise reaches the tail through the unfiltered 1:40
        mirror, and the jitter bench counted only flicker at the offset.

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-SOURCES = ["tank", "pump", "resistor", "vddq", "bias", "vref", "gate", "reference", "dividers"]
+SOURCES = ["tank", "pump", "resistor", "vddq", "bias", "gate", "reference", "dividers"]
 
 
 def read(folder):

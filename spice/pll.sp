@@ -1,9 +1,8 @@
 * pll: voltquietclock core-clock PLL
 .subckt pll VDD VSS REF EN PFDEN HOLD VSET0 VSET1 B0 B1 B2 B3 CLKOUT CNT FB LDET VCTRL
 
-* bias, reference and quiet rail
+* bias and quiet rail
 Xbias VDD VSS EN ipump ivco iamp ireg vmid vlo vhi bias
-Xvref VDD VSS EN vrefq vvar vref
 Xvsel VDD VSS vmid vlo vhi VSET0 VSET1 vset vsel
 Xvreg VDD VSS ireg vddq vreg
 
@@ -15,7 +14,7 @@ Xlpf VDD VSS VCTRL vset HOLD lpf
 
 * oscillator
 Xcoil lp ln VSS coil
-Xvco VDD vddq vvar VSS lp ln VCTRL B0 B1 B2 B3 ivco ckv vco
+Xvco VDD vddq VSS lp ln VCTRL B0 B1 B2 B3 ivco ckv vco
 
 * dividers and output
 Xtspc vddq VSS ckv ck2 tspc

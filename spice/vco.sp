@@ -20,7 +20,7 @@ XCT3 TCAP VDD cap_cmim w=70u l=70u  $ as XCT1
 XMT TAIL TGATE VDD VDD sg13_lv_pmos w=400u l=0.26u ng=80 as=77.5p ad=76p ps=441u pd=430.4u  $ 2 mA, L 0.26 for gm/gds near 45 (table) against pushing, still 0.2 V of Vds at slow
 .ends vcotail
 
-.subckt vco VDD VDDQ VVAR VSS LP LN VCTRL B0 B1 B2 B3 IVCO CKV
+.subckt vco VDD VDDQ VSS LP LN VCTRL B0 B1 B2 B3 IVCO CKV
 
 XTAIL VDD VSS IVCO TAIL vcotail  $ mirror and its low-pass
 
@@ -31,25 +31,23 @@ XMN1 LP LN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u p
 XMN2 LN LP VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u  $ as XMN1
 
 * varactors
-* The varactor gates are AC-coupled and biased from VVAR, so the steep part of the C-V lands inside
+* The varactor gates are AC-coupled and biased from VDDQ, so the steep part of the C-V lands inside
 * the 0.40 to 0.80 V window. With the gate on the tank (0.43 V) the window only saw the depleted tail
-* of the curve and each band tuned 5 to 12 MHz. VVAR falls with temperature by what the held tank's
-* drift needs, so a band held from -40 to 125 C keeps VCTRL near its landing; on VDDQ, which holds
-* its level, the held tank moved about one band step and at fast the cold end lost its gain.
-* The gate resistors go straight to VVAR, whose 44 pF behind 1.5 kOhm does not move when the tank
-* swing pushes rectified charge out of the gates. A filtered tap on VDDQ (52 kOhm, 0.94 pF) was
-* pulled down by that charge and took hundreds of ns to recover, so the tank drifted by 0.3%.
+* of the curve and each band tuned 5 to 12 MHz.
+* The gate resistors go straight to VDDQ, whose 118 pF does not move when the tank swing pushes
+* rectified charge out of the gates. A filtered tap there (52 kOhm, 0.94 pF) was pulled down by that
+* charge and took hundreds of ns to recover, so the tank drifted by 0.3% after start-up.
 XCV1 LP VGP cap_cmim w=35u l=35u  $ 1.84 pF, 2.4 times the varactor's largest capacitance so most of the swing reaches the gate
 XCV2 LN VGN cap_cmim w=35u l=35u  $ as XCV1
-XRV1 VGP VVAR VSS rppd w=1u l=15.5u b=0  $ 4.0 kOhm, Rg(Cc + Cvar) of about 9 ns, so a VCTRL step reaches the varactor within 2 degrees at 1.2 MHz; adds about 3% to the tank loss
-XRV2 VGN VVAR VSS rppd w=1u l=15.5u b=0  $ as XRV1
+XRV1 VGP VDDQ VSS rppd w=1u l=15.5u b=0  $ 4.0 kOhm, Rg(Cc + Cvar) of about 9 ns, so a VCTRL step reaches the varactor within 2 degrees at 1.2 MHz; adds about 3% to the tank loss
+XRV2 VGN VDDQ VSS rppd w=1u l=15.5u b=0  $ as XRV1
 * Plain PSP (rfmode=0) on the varactors: the rf model's NQS nodes cut the whole loop's
 * time step to 2.3 ps and cost 30% of its run time, for 1% of frequency.
 XMV3 VCTRL VGP VCTRL VSS sg13_lv_nmos w=84u l=0.5u ng=42 rfmode=0 as=16.64p ad=15.96p ps=104.4u pd=99.96u  $ 150 MHz/V over the window (195 at 110 um), L 0.5 for a better Cmax/Cmin than 0.13 or 0.2
 XMV4 VCTRL VGN VCTRL VSS sg13_lv_nmos w=84u l=0.5u ng=42 rfmode=0 as=16.64p ad=15.96p ps=104.4u pd=99.96u  $ as XMV3
 
 * fixed capacitance
-XCF LP LN cap_cmim w=26.8u l=26.8u  $ 1.08 pF across the tank, centres band 7 on 2.40 GHz at typical; with 1.05 pF band 8 sat there once the gates moved from VDDQ to VVAR, 0.1 V lower
+XCF LP LN cap_cmim w=26.35u l=26.35u  $ 1.05 pF across the tank, centres band 7 on 2.40 GHz at typical
 
 * band bank
 * Each bit is a capacitor pair around one switch. Off switches are held at mid-supply (VBANK) through

@@ -54,11 +54,10 @@ XRQ QREF VSS VSS rppd w=0.5u l=488u b=0 ; 248 kOhm at 2 uA, 0.495 V, doubled by 
 
 * varactor bias stack
 * V1 is the diode's Vgs plus a flat share (4 uA in XRS). The VVAR buffer multiplies it by
-* 1 + RA/RB (1.29), and that ratio sets VVAR's slope (0.171 V from -40 to 125 C at typ, which
-* the varactors' threshold needs for the held tank to stay put; 10% more RA adds 2.4 mV to it and
-* 14 mV to the level). To trim, change XRA4, and the start-up copy XRP1 by the same
-* share, so the copy keeps two thirds of a unit of RA. XRS then sets the level at 27 C.
-XRS V1 D VSS rppd w=0.5u l=243u b=0 ; 124 kOhm, 0.50 V flat
+* 1 + RA/RB (1.18), and that ratio sets VVAR's slope (0.156 V from -40 to 125 C at typ; 10% more
+* RA adds 2.4 mV to it and 14 mV to the level). To trim, change XRA4 and the start-up copy XRP1 by the
+* same length, so the copy keeps one unit of RA. XRS then sets the level at 27 C.
+XRS V1 D VSS rppd w=0.5u l=279u b=0 ; 142 kOhm, 0.57 V flat
 XMND D D VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; W/L 40 at 4 uA, 0.1 uA per square, weak inversion, -0.86 mV/K
 Cwv1 V1 VSS 2f ; wire estimate
 
@@ -72,12 +71,9 @@ XCF3 V1F VSS cap_cmim w=70u l=70u
 
 * filter bypass at start-up
 * Until the timer runs out the buffer follows V1 itself, and a low-resistance copy of the
-* feedback divider (RP1, RP3, two thirds of a unit of each) charges the filter capacitor to the
-* same level. Then the buffer input moves to V1F within a few mV of V1. The copy's source
-* resistance, RP1 in parallel with RP3, sets how far the filter gets before the handover: at one
-* unit each, with the gain of 1.29, it was 14.6 kOhm and the filter fell 20 mV short at slow and
-* -40 C, so the copy is shorter and draws 18 uA. That replaces the sink MBU, so the buffer's
-* offset does not change at the handover.
+* feedback divider (RP1, RP3, one unit of each) charges the filter capacitor to the same level.
+* Then the buffer input moves to V1F within 1 mV of V1. The divider copy's 12 uA replaces the
+* sink MBU, so the buffer's offset does not change at the handover.
 XMT1 TMR ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the timer while EN is low
 XCT TMR VSS cap_cmim w=48u l=48u ; 3.5 pF, handover 1.4 to 2.1 us after EN
 XMI3 TN TMR VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long to limit the crowbar current on the slow ramp
@@ -92,9 +88,9 @@ XMS5 V1F SUB IN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMS6 V1F SU IN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; under 1 kOhm, 4 nV/rtHz
 XMS7 FP SU V1F VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS8 FP SUB V1F VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XRP1 BO FP VSS rppd w=0.5u l=24.2u b=0 ; two thirds of a unit of RA, less 0.47 um for the end resistance that the sixth-length copy does not scale
-XRP3 FP PB VSS rppd w=0.5u l=85u b=0 ; two thirds of a unit of RB
-XMSW PB SU VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; six times MDM for the sixth-length divider
+XRP1 BO FP VSS rppd w=0.5u l=23u b=0 ; one unit of RA
+XRP3 FP PB VSS rppd w=0.5u l=127.5u b=0 ; one unit of RB
+XMSW PB SU VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; four times MDM for the quarter-length divider
 Cwin IN VSS 2f ; wire estimate
 
 * VVAR buffer
@@ -106,14 +102,14 @@ XMB3 G1 G2 VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u p
 XMB4 G2 G2 VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XRL G1 G2 VSS rppd w=1u l=100u b=0 ; 26 kOhm
 XMB5 TB NB VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 32 uA tail, set by the noise
-XMBO BO G1 VDD VDD sg13_lv_pmos w=152u l=1u ng=38 as=30.08p ad=28.88p ps=175.04u pd=166.44u ; 25 uA at 0.16 uA per square, saturated with 0.1 V at 1.14 V
+XMBO BO G1 VDD VDD sg13_lv_pmos w=120u l=1u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; 19 uA at 0.16 uA per square, saturated with 0.1 V at 1.14 V
 XMBS BO NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 uA sink
 XMBT BO SUB SK VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBU SK NB VSS VSS sg13_lv_nmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u ; 18 uA sink, off while the divider copy draws
-XRA1 BO FA1 VSS rppd w=0.5u l=37u b=0
-XRA2 FA1 FA2 VSS rppd w=0.5u l=37u b=0
-XRA3 FA2 FA3 VSS rppd w=0.5u l=37u b=0
-XRA4 FA3 FB VSS rppd w=0.5u l=37u b=0
+XMBU SK NB VSS VSS sg13_lv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 12 uA sink, off while the divider copy draws
+XRA1 BO FA1 VSS rppd w=0.5u l=23u b=0
+XRA2 FA1 FA2 VSS rppd w=0.5u l=23u b=0
+XRA3 FA2 FA3 VSS rppd w=0.5u l=23u b=0
+XRA4 FA3 FB VSS rppd w=0.5u l=23u b=0
 XRB1 FB FB1 VSS rppd w=0.5u l=127.5u b=0
 XRB2 FB1 FB2 VSS rppd w=0.5u l=127.5u b=0
 XRB3 FB2 FB3 VSS rppd w=0.5u l=127.5u b=0
@@ -128,8 +124,8 @@ XCA5 BO FB cap_cmim w=70u l=70u
 XCA6 BO FB cap_cmim w=70u l=70u
 XCA7 BO FB cap_cmim w=70u l=70u
 XCA8 BO FB cap_cmim w=70u l=70u
-XCB1 FB VSS cap_cmim w=75.4u l=75.4u ; 17.1 pF with XCB2, 58.8 / 17.1 against RB / RA
-XCB2 FB VSS cap_cmim w=75.4u l=75.4u
+XCB1 FB VSS cap_cmim w=60u l=60u ; 10.8 pF with XCB2, 58.8 / 10.8 against RB / RA
+XCB2 FB VSS cap_cmim w=60u l=60u
 * output filter and decoupling
 * RO and 44 pF roll the buffer's own noise off above 2.4 MHz. The feedback is taken ahead of
 * RO, so the loop keeps the 59 pF through CA as its dominant pole. RO is also the 1.5 kOhm

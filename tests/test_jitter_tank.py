@@ -69,15 +69,3 @@ def test_missing_offset_point_fails():
     del points[f"x03_both_{jb.noise_tag(1e7)}"]
     with pytest.raises(BenchError):
         jb.tank_rates(points, PHASES, CURVE, jb.TANK_GROUPS)
-
-
-def test_the_references_devices_are_their_own_source():
-    # a vref device at the varactor gates is grouped as vref, not dropped or counted as the bias
-    found = {"onoise.xvref.xmb1": (4e-16, 1e-16), "onoise.xbias.xmo2": (1e-16, 0.0),
-             "onoise.xvco.xrv1": (2e-16, 0.0)}
-    white, flicker = jb.grouped({"gate_1p000e06": found}, ["gate_1p000e06"], jb.GATE_GROUPS)
-    assert white["vref"] == pytest.approx([3e-16])
-    assert flicker["vref"] == pytest.approx([1e-16])
-    assert white["bias"] == pytest.approx([1e-16])
-    assert white["gate"] == pytest.approx([2e-16])
-    assert "vref" in jb.SOURCES and jb.TANK_GROUPS["xvref"] == "vref"

@@ -33,18 +33,6 @@ def test_count_through_the_hierarchy():
     assert netlist.count_devices(LIBRARY, ["X1 a vdd 0 ring", "X2 a vdd 0 ring"]) == 12
 
 
-def test_bipolars_count_and_capacitors_do_not():
-    library = LIBRARY + """
-.subckt core A VSS
-XQ1 A A VSS VSS npn13G2 Nx=1
-XQ2 A A VSS VSS npn13G2 Nx=1
-XC1 A VSS cap_cmim w=10u l=10u
-XI1 A b VSS VSS inv
-.ends core
-"""
-    assert netlist.count_devices(library, ["X1 a 0 core"]) == 4
-
-
 def test_unknown_subcircuit_fails():
     with pytest.raises(NetlistError):
         netlist.count_devices(LIBRARY, ["X1 a b vdd 0 nand"])

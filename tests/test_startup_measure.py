@@ -95,60 +95,6 @@ def test_the_tail_gate_is_preset_inside_the_oscillator():
     assert "unrelated" not in lines
 
 
-def test_the_reference_is_preset_with_the_rails():
-    waves = {"time": np.array([0.0, 1e-6]), "v(vvar)": np.array([0.0, 0.9]),
-             "v(xvref.v1f)": np.array([0.0, 0.7]), "v(vrefq)": np.array([0.0, 1.0])}
-    lines = startup_bench.preset(waves, 0.5e-6)
-    assert "v(vvar)=0.450000" in lines
-    assert "v(xvref.v1f)=0.350000" in lines
-    assert "v(vrefq)=0.500000" in lines
-
-
-# the reference's readiness
-
-def test_reference_ready_at_its_known_instant():
-    time = np.linspace(0, 40e-6, 40001)
-    tau = 0.3e-6
-    vvar = 0.9 * (1 - np.exp(-time / tau))
-    # 0.9 exp(-t / tau) = 0.009 (1% of 0.9 V) at t = tau ln(100)
-    assert startup_bench.reference_ready(time, vvar, 0.01) == pytest.approx(tau * np.log(100), rel=1e-3)
-
-
-def test_reference_ready_twice_as_late_for_a_twice_slower_rise():
-    time = np.linspace(0, 40e-6, 40001)
-    fast = 0.9 * (1 - np.exp(-time / 0.3e-6))
-    slow = 0.9 * (1 - np.exp(-time / 0.6e-6))
-    assert startup_bench.reference_ready(time, slow, 0.01) == pytest.approx(
-        2 * startup_bench.reference_ready(time, fast, 0.01), rel=1e-2)
-
-
-def test_reference_ready_counts_a_residual_from_above_and_below():
-    # a handover 20 mV off that then settles over 44 us, as the filtered VVAR does; the run's end
-    # is the final value, so the residual left at 40 us counts against the tolerance
-    time = np.linspace(0, 40e-6, 40001)
-    tau, end = 44e-6, 40e-6
-    for sign in (1, -1):
-        vvar = 0.9 + sign * 0.02 * np.exp(-time / tau)
-        final = vvar[-1]
-        # 0.02 (exp(-t / tau) - exp(-end / tau)) = 0.01 final
-        expected = -tau * np.log(0.01 * final / 0.02 + np.exp(-end / tau))
-        assert startup_bench.reference_ready(time, vvar, 0.01) == pytest.approx(expected, rel=1e-3)
-
-
-@pytest.mark.parametrize("damage", ["not finite", "ends at zero", "one sample"])
-def test_a_wrong_reference_wave_fails(damage):
-    time = np.linspace(0, 4e-6, 401)
-    vvar = 0.9 * (1 - np.exp(-time / 0.3e-6))
-    if damage == "not finite":
-        vvar[200] = np.nan
-    elif damage == "ends at zero":
-        vvar = np.zeros_like(time)
-    else:
-        time, vvar = time[:1], vvar[:1]
-    with pytest.raises(BenchError):
-        startup_bench.reference_ready(time, vvar, 0.01)
-
-
 # raw file
 
 def test_raw_file_is_read_by_name():

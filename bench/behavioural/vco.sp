@@ -1,6 +1,6 @@
 * vco, behavioural: gain and centre are the bench's to set
 .param vco_centre_ghz=2.4 vco_gain_mhz_v=150 vco_cvctrl_pf=0.6
-.subckt vco VDD VDDQ VVAR VSS LP LN VCTRL B0 B1 B2 B3 IVCO CKV
+.subckt vco VDD VDDQ VSS LP LN VCTRL B0 B1 B2 B3 IVCO CKV
 Rterm IVCO VDD 10k
 Rlp LP VSS 1k
 Rln LN VSS 1k

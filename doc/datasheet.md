@@ -18,11 +18,10 @@ voltquietclock is a 600 MHz core-clock PLL for IHP SG13G2 at 1.2 V. It multiplie
          +--------------| div6 |<-----| clkout: splitter, divsym |<-----------+--+ tspc /2, CK2 1.2 GHz
                CNT 300  +------+      | (sym /2), outbuf         |----> CLKOUT 600 MHz, 1 pF
                                       +--------------------------+
-  bias: IPUMP IVCO IAMP IREG, VMID VLO VHI        vreg: VDDQ for vco buffers, tspc, clkout
-  vref: VVAR for the varactor gates, falling with temperature
+  bias: IPUMP IVCO IAMP IREG, VMID VLO VHI        vreg: VDDQ for vco buffers, varactor gates, tspc, clkout
 ```
 
-The phase-frequency detector (pfd) compares REF with the feedback clock FB and steers a 50 uA current-steering charge pump (cp), whose dump branch a unity-gain buffer (cpbuf) holds at VCTRL. The second-order passive filter (lpf) has a 24 kOhm rppd resistor, 22 pF in series and 1.4 pF in total on VCTRL. The oscillator's MOS varactors sit on VCTRL with their gates AC-coupled to the tank and biased from VVAR, which the reference (vref) makes to fall with temperature as the held tank's drift needs, and a 4-bit MIM bank sets the band. A TSPC stage divides the tank by 2, the clkout block divides again by 2 into the output buffer, and div6 gives CNT (tank over 8) for the band search and FB (tank over 24) for the detector. The quiet rail VDDQ (vreg) supplies the oscillator's output inverters, the TSPC and everything in clkout but the last inverter, which runs from VDD to give the tree full swing.
+The phase-frequency detector (pfd) compares REF with the feedback clock FB and steers a 50 uA current-steering charge pump (cp), whose dump branch a unity-gain buffer (cpbuf) holds at VCTRL. The second-order passive filter (lpf) has a 24 kOhm rppd resistor, 22 pF in series and 1.4 pF in total on VCTRL. The oscillator's MOS varactors sit on VCTRL with their gates AC-coupled to the tank, and a 4-bit MIM bank sets the band. A TSPC stage divides the tank by 2, the clkout block divides again by 2 into the output buffer, and div6 gives CNT (tank over 8) for the band search and FB (tank over 24) for the detector. The quiet rail VDDQ (vreg) supplies the varactor gate bias, the oscillator's output inverters, the TSPC and everything in clkout but the last inverter, which runs from VDD to give the tree full swing.
 
 ## Ports
 
@@ -52,7 +51,7 @@ Inside the IP the control block and the analog part meet at these signals:
 
 After reset the PLL is off. Writing enable to CTRL starts the sequence:
 
-1. EN turns on the bias, the reference and the quiet rail. The reference's VVAR comes within 1% of its final value 0.49 to 0.67 us after EN at typ, slow and fast from -40 to 125 C (vref block deck `bench/blocks/vref.sp`, schematic), well inside the wait. The control block waits 314 reference cycles (3.06 us at 102.5 MHz), enough for the quiet rail to come within 1% of its value at every corner and at slow and -40 C when EN has been low for at least the timer's full re-arm time (40.4 us at slow, below). After a quicker re-enable the search can start before VDDQ is within 1% of its value. A timer in the quiet rail bypasses its reference filter for the first 2.2 to 2.8 us. After EN falls it acts again once it has leaked below its inverter's threshold, 6.9 us later at fast, 11.3 us at typ and 20.8 us at slow, and bypasses for its full length only after 13.1, 21.6 and 40.4 us. These timer figures come from the schematic of the bias and the quiet rail in the block deck `bench/blocks/rearm.sp` (commit b73922e, the divider chain's 6 mA switched off with EN). From EN on, HOLD ties VCTRL and the filter's series capacitor to VMID (VDD/2) through the preset selector with the PFD off, so that C1 (22 pF) charges from 0 V during the wait.
+1. EN turns on the bias and the quiet rail. The control block waits 314 reference cycles (3.06 us at 102.5 MHz), enough for the quiet rail to come within 1% of its value at every corner and at slow and -40 C when EN has been low for at least the timer's full re-arm time (40.4 us at slow, below). After a quicker re-enable the search can start before VDDQ is within 1% of its value. A timer in the quiet rail bypasses its reference filter for the first 2.2 to 2.8 us. After EN falls it acts again once it has leaked below its inverter's threshold, 6.9 us later at fast, 11.3 us at typ and 20.8 us at slow, and bypasses for its full length only after 13.1, 21.6 and 40.4 us. These timer figures come from the schematic of the bias and the quiet rail in the block deck `bench/blocks/rearm.sp` (commit b73922e, the divider chain's 6 mA switched off with EN). From EN on, HOLD ties VCTRL and the filter's series capacitor to VMID (VDD/2) through the preset selector with the PFD off, so that C1 (22 pF) charges from 0 V during the wait.
 2. With VCTRL still held at VMID and the PFD off, a binary search, MSB first, counts CNT over 128 reference cycles for each trial band (256 for the last bit), where 384 counts are nominal. A fifth count of the other band of the final pair keeps the closer one.
 3. If the search ends on band 0 or 15 and its count at VMID falls short of the target, the band is counted again while VCTRL moves to VHI or VLO. A count that starts 58 reference cycles after the preset changes and already reaches nominal releases the loop at once, because C1 only moves towards the preset. Otherwise the band is counted once more from 320 cycles after the change, and a count still on the wrong side of nominal raises `search_fail` and the PLL stays held.
 4. The band kept is applied with HOLD still high, and 16 reference cycles later HOLD is released and the PFD enabled on the same REF edge. The feedback divider's divide-by-3 waits while HOLD is high and restarts on CNT, so FB's first edge lands within about half a CNT period (1.7 ns) of the next REF edge. `locked` rises after 64 reference cycles with a clean lock-detect sample and a 128-cycle count within one of 384.
