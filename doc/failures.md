@@ -270,13 +270,13 @@ The window comparator (`spice/vwin.sp`) is judged on its own bench, but it is no
   - The first CI run of the tree stopped the loop and ripple benches before their main runs: their device count knew only the MOS devices and took vref's npn13G2 for an unknown subcircuit. That tree's count took the bipolars as transistors (`bench/netlist.py`, with a test in `tests/test_netlist.py`, commit 9678a71); the present count knows only the MOS devices.
   The lock states were gathered again (`make lock-states`): typ band 7 at 0.611 V, slow band 4 at 0.611 V, fast band 10 at 0.579 V. The model bench at fast (signoff sim, model fitted to schematic block runs) reads 1.255 to 1.876 MHz and 58.76 to 60.59 degrees over all fifteen places, held_reach 0 and drift_shift 0.0239 V, where the CI run of 7059709 read 0.393 MHz, 30.47 degrees, one place out of reach and at least 0.35 V. The CI run of 9678a71 on a clean clone then lost the ripple bench's rows: quiet_ps read 16.133 / 12.614 / 11.448 ps at typ / slow / fast against 1 (0.505 / 0.374 / 0.469 in the CI run of 7059709) and sij_ps 17.891 / 17.919 / 12.467 ps (4.177 / 6.499 / 3.568), and the vco bench read pushing -70.32 and -62.98 MHz/V at typ and slow, ranges 2.22775 to 2.57285 and 2.16355 to 2.51412 GHz and overlaps 66.85 and 61.85%. The cause was not vref's nodes, which the held runs never handed on, but the varactor gates, which they did (fifth attempt, below). That CI run had not finished its loop, model, coldstart, jitter, start-up and stress benches when the circuit was taken back out, so lock_held_cold on transistors was not read.
 - **Fifth attempt: the fourth attempt's tree with the held runs' handed state mended (commits f2bfb5a and 24b051f, taken back out).** A held deck of the ripple bench at typ, started from the fourth attempt's stored lock state and run for 300 ns with VVAR and the reference's nodes saved (outside the benches), showed the cause of the lost ripple rows. The held runs handed on the varactor gates VGP and VGN, which hang from VVAR through 4 kOhm, and not VVAR. Their .ic at 0.927 V held the operating point's VVAR 24 mV above its own level (0.936 against 0.911 V), and the reference's buffer then took over 300 ns to bring it back while the tank moved 2.9 MHz, still moving at 300 ns. The chained held runs had written that offset into the stored states. Commit f2bfb5a puts the fourth attempt back with the gates left to the operating point, as IVCO and the tail's gate are, and gathers the lock states again (typ band 7 at 0.597 V, slow band 4 at 0.592 V, fast band 10 at 0.572 V). Its CI run on a clean clone (not finished, below) read the ripple bench at quiet_ps 1.269 / 1.518 / 1.235 ps at typ / slow / fast against 1, with drifts of 12.2 / 14.2 / 11.5 ppm over the quiet window, and sij_ps 4.372 / 6.635 / 3.643 ps. The whole deck started 2.4 / 2.0 / 2.1 MHz off its held run (start_offset_mhz), against 0.1 to 0.45 MHz on VDDQ. A held deck from the new typ state showed why: with the gates at VVAR in the operating point the coupling capacitors start with the wrong charge (VGN sits 62 mV above VGP at the instant handed on), so the tank ran 2.6 MHz fast for the gates' first 10 ns and settled to within 0.05 MHz only by 50 ns. The same deck with VVAR and both gates handed on from the end of that run read within 0.3 MHz in its first 10 ns and within 0.03 MHz over the next 100 ns, with VVAR moving 0.6 mV. Commit 24b051f hands VVAR on with the gates (`tests/test_tank_nodes.py`); its lock states were not gathered again and no bench was run with it.
-  The rest of that CI run, stopped after 115 minutes, read (signoff sim inside `.ci/run`, schematic with clkout extracted for the loop bench, model fitted to schematic block runs for the model bench):
+  The rest of that CI run, stopped after 153 minutes, read (signoff sim inside `.ci/run`, schematic with clkout extracted for the loop bench, model fitted to schematic block runs for the model bench):
   - The held-band loop run at fast locked: band 6, found at 125 C for 102.5 MHz and held at -40 C, needs VCTRL 0.5348 V in the oscillator deck, where the gain is 175.8 MHz/V, and the whole deck from 0.5047 V read held_lock_error 5.33 ps against 25 and held_lock_drift 0.92 ps against 5 (35.70 and 35.79 ps in the CI run of 7059709).
   - The loop bench read lock_error 1.62 / 0.55 / 1.75 ps and model_error 2.94 / 8.45 / 1.43% at typ / slow / fast, and power 12.606 mW at typ.
   - The model bench at typ read 1.443 to 1.973 MHz and 61.43 to 63.74 degrees over all fifteen places, drift_shift 0.0147 V and no held place out of reach. The model bench at the other corners and the coldstart, pump, jitter, stress, start-up, duty and ldet benches did not finish.
   - The vco bench read pushing -70.32 and -62.98 MHz/V at typ and slow (open row), drift_mhz 0.107 and 0.238 MHz, and the range and overlap of the fourth attempt.
   Two things keep the mend out of this release: the ripple bench's quiet floor above, whose bench mend (24b051f) has not been run through the benches, and time:
-  - Time. vref adds about 48% to the load time of each transient point of the whole deck (a 10 ns held deck at typ: 16.3 s of load time against 11.0 s with VVAR from a source, the same 4,395 iterations). In the CI run of f2bfb5a the ripple bench took 47 to 49 minutes a corner against 16.5 to 16.8, the vco bench 42 to 44 minutes at typ and slow, the loop bench 104, 112 and 147 minutes at typ, slow and fast against 36.5, 34.9 and 44.6, and the model bench 34 minutes at typ, all with the other benches beside them. That puts the whole CI run near two hours on this machine, over what CI's machines allow, so the mend needs CI time taken out elsewhere first.
+  - Time. vref adds about 48% to the load time of each transient point of the whole deck (a 10 ns held deck at typ: 16.3 s of load time against 11.0 s with VVAR from a source, at about the same count of iterations, 4,395 against 4,370). In the CI run of f2bfb5a the ripple bench took 47 to 49 minutes a corner against 16.5 to 16.8, the vco bench 42 to 44 minutes at typ and slow, the loop bench 104, 112 and 147 minutes at typ, slow and fast against 36.5, 34.9 and 44.6, and the model bench 34 minutes at typ, all with the other benches beside them. That CI run had not finished after 153 minutes on this machine, well over what CI's machines allow, so the mend needs CI time taken out elsewhere first.
   The product keeps the varactor gates on VDDQ, and its rows bandwidth, phase_margin, drift_shift, held_reach, lock_held_cold and lock_held_cold_settled stay open with their figures of the CI run of 7059709. The next attempt starts from 24b051f: gather the lock states, run the ripple bench at its three corners, then the CI run, with the CI time cut first.
 
 ## Bandwidth where the loop rests
