@@ -1,4 +1,5 @@
 """Corner, cells, run folder and deck runner shared by every bench mode."""
+import copy
 import os
 import pathlib
 import subprocess
@@ -88,6 +89,29 @@ class Setting:
             raise BenchError(f"the cells lack {sorted(missing)}")
         self.cells = cells
         self.folder.mkdir(parents=True, exist_ok=True)
+
+    def with_behavioural(self, names, own=None):
+        """The same corner and folder with the named blocks behavioural. The extracted clkout has
+        no parts to replace, so its schematic takes its place, which needs all of its parts
+        named. own maps a block to a behavioural text of the bench's own."""
+        names, own = set(names), own or {}
+        unknown = (names | set(own)) - set(BLOCKS)
+        if unknown:
+            raise BenchError(f"no block {sorted(unknown)}")
+        stripped, added = set(names), []
+        if self.flat_clkout and names & set(CLKOUT_PARTS):
+            if not set(CLKOUT_PARTS) <= names:
+                raise BenchError("the schematic clkout in place of the extracted one needs every "
+                                 "part behavioural")
+            stripped.add("clkout")
+            added.append((ROOT / "spice" / "clkout.sp").read_text())
+        added += [own[name] if name in own else (HERE / "behavioural" / f"{name}.sp").read_text()
+                  for name in sorted(names)]
+        there = copy.copy(self)
+        there.cells = netlist.strip_subckts(self.cells, stripped) + "\n" + "\n".join(added)
+        there.behavioural = self.behavioural | names
+        there.flat_clkout = False
+        return there
 
     @property
     def mismatch(self):

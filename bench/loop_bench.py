@@ -1,4 +1,5 @@
-"""loop mode: the whole transistor deck for 1.6 us from its presets and a 250 ps phase error."""
+"""loop mode: the whole transistor deck started in lock, and the settling from a 250 ps phase error
+with the oscillator and dividers behavioural."""
 import concurrent.futures
 import dataclasses
 import hashlib
@@ -11,6 +12,7 @@ import numpy as np
 import held_band
 import lock_states
 import measure
+import model_bench
 import netlist
 from common import (BLOCKS, F_REF, HERE, LOOP_STEP, N_DIV, PLL, WHOLE, BenchError,
                     mid_level, reference_pwl)
@@ -29,6 +31,22 @@ PHASE_ERROR_TOLERANCE = 50e-12
 # within 0.2 ps of a 2.0 us run at typ and fast), where the model's replay is within 10 ps by 1.2 us.
 LOOP_RUN = 1.6e-6
 LOCK_CYCLES = 20
+
+# 1.6 us of the whole transistor deck took 57 minutes a corner beside the other benches here, so
+# two runs serve in its place: the settling from the phase error with the oscillator and dividers
+# behavioural, the oscillator tuned as the model's fit of the band at the corner, and the whole
+# transistor deck started in lock for the lock window and a few cycles before it. The held band's
+# run stays whole on transistors, because its rows judge a settling at the flat end of the
+# varactors, which a fitted oscillator would not show.
+SETTLING_BLOCKS = ("vco", "tspc", "splitter", "divsym", "outbuf", "div6")
+CHAIN_FILE = HERE / "settling_chain.sp"
+LOCKED_RUN = 0.3e-6
+# With no tank in the settling run its step follows the detector's pulses. At typ, with 0.6 pF
+# on VCTRL, 12.5 ps read model_error_pct 0.54% in 463 s, against 0.65% at 8.3 ps and 1.03% at
+# 25 ps in 336 s.
+SETTLING_STEP = 12.5e-12
+# 10 mV steps over the whole supply for the fitted oscillator's table
+FITTED_CONTROLS = np.round(np.arange(0.0, 1.2001, 0.01), 3)
 SUPPLY_RESISTANCE = 0.1
 
 # held runs
@@ -391,6 +409,8 @@ def presets_only():
 LOOP_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(clkout)",
                 "i(vsupply)", "v(vctrl)", "v(xpll.ckv)"]
 ALIGN_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)"]
+# the settling run's chain has digital nets inside
+SETTLING_VECTORS = ["v(xpll.xpfd.refck)", "v(xpll.xpfd.fbck)", "v(ref)", "v(fb)", "v(vctrl)"]
 
 
 def loop_edges(waves, vdd):
@@ -467,7 +487,7 @@ def model_error(cycles, parameters, band):
 
 
 def run(setting, args):
-    # the model's fit runs beside the whole deck, for the replay at the end
+    # the model's fit runs beside the locked run, for the settling run and its replay
     if setting.behavioural:
         print("behavioural blocks: the model's fit needs transistor blocks, so model_error_pct "
               "is not measured", file=sys.stderr)
@@ -479,12 +499,110 @@ def run(setting, args):
     fitted = beside.submit(coldstart_bench.fit_corner, setting, detector=False)
     held = beside.submit(run_held, setting) if cold else None
     try:
-        run_loop(setting, fitted)
+        code = run_locked(setting)
+        run_settling(setting, fitted.result(), code)
         if held is not None:
             for line in held.result():
                 print(line)
     finally:
         beside.shutdown(cancel_futures=True)
+
+
+def run_locked(setting):
+    """The whole transistor deck from its presets with REF and FB in step at the flops' pins:
+    the lock window, count and power. Returns the band."""
+    code, held = lock_presets(setting, LOOP_STEP, "preset")
+    print(f"band = {code}")
+    print(f"preset_vctrl_v = {held.control:.4f}")
+    deck = Deck(code, held.control, LOCKED_RUN, tank=held.tank, vctrl_ripple=held.vctrl_ripple)
+    deck.first_edge = aligned_first_edge(setting, deck, 0.0, "locked_align")
+    body = loop_body(setting, deck)
+    print(f"devices = {device_count(setting, body)}")
+    waves = setting.run("locked", body, LOOP_VECTORS, deck.stop)
+    edges = loop_edges(waves, setting.vdd)
+    print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
+    first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
+    print(f"locked_first_gap_ps = {first_gap * 1e12:.2f}")
+    if abs(first_gap) > PHASE_ERROR_TOLERANCE:
+        raise BenchError(f"the locked run starts {first_gap * 1e12:.1f} ps out of step")
+    lock_figures(waves, edges, deck, setting.vdd, "", print)
+    return code
+
+
+def run_settling(setting, params, code):
+    """The settling from the phase error with the oscillator and dividers behavioural, started
+    at the model's lock voltage for the band as the replay is: the figures named settling_ and
+    model_error_pct."""
+    vctrl = params.lock_voltage(code, N_DIV * F_REF)
+    _, _, c2_drawn = model_bench.filter_values(setting)
+    chain = settling_chain(params, code, params.c2 - c2_drawn)
+    settling = setting.with_behavioural(SETTLING_BLOCKS, chain)
+    print(f"settling_vctrl_v = {vctrl:.4f}")
+    deck = Deck(code, vctrl, LOOP_RUN, step=SETTLING_STEP)
+    deck.first_edge = aligned_first_edge(settling, deck, PHASE_ERROR, "settling_align")
+    waves = settling.run("settling", loop_body(settling, deck), SETTLING_VECTORS, deck.stop)
+    edges = loop_edges(waves, setting.vdd)
+    first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
+    print(f"settling_first_gap_ps = {first_gap * 1e12:.2f}")
+    if abs(first_gap - PHASE_ERROR) > PHASE_ERROR_TOLERANCE:
+        raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
+    cycles = cycle_arrays(waves, edges)
+    save_cycles(setting, "cycles.txt", cycles, code, vctrl,
+                "settling run, oscillator and dividers behavioural")
+    window, _, _ = measure.lock_window(edges["refck"], deck.stop, LOCK_CYCLES)
+    print(f"settling_lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
+    print(f"model_error_pct = {model_error(cycles, params, code):.2f}")
+
+
+def settling_chain(params, code, cvar):
+    """The behavioural oscillator and dividers of the settling run by block, the oscillator
+    tuned as the model's fit of one band, in GHz, for any code on its band pins, and loading
+    VCTRL with the varactors' capacitance cvar."""
+    chain, name, lines = {}, None, []
+    for line in CHAIN_FILE.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name, lines = words[1], []
+        if name is not None:
+            lines.append(line)
+        if words[:1] == [".ends"] and name is not None:
+            chain[name], name = "\n".join(lines) + "\n", None
+    if sorted(chain) != sorted(SETTLING_BLOCKS):
+        raise BenchError(f"{CHAIN_FILE.name} holds {sorted(chain)}")
+
+    ghz = [params.frequency(code, v) / 1e9 for v in FITTED_CONTROLS]
+    pairs = [f"{v:.3f},{f:.6f}" for v, f in zip(FITTED_CONTROLS, ghz)]
+    rows = [", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+    table = "Bcontrol control VSS V = pwl(v(VCTRL),\n+ " + ",\n+ ".join(rows) + ")"
+    if not 0 < cvar < 10e-12:
+        raise BenchError(f"the varactors' capacitance on VCTRL, {cvar:.3e} F, is not a fit")
+    lines = chain["vco"].splitlines()
+    for start, line in (("Bcontrol ", table), ("Cvar ", f"Cvar VCTRL VSS {cvar:.4e}")):
+        found = [i for i, old in enumerate(lines) if old.startswith(start)]
+        if len(found) != 1:
+            raise BenchError(f"the behavioural oscillator has no single {start.strip()} line")
+        lines[found[0]] = line
+    chain["vco"] = "\n".join(lines) + "\n"
+    return chain
+
+
+def save_cycles(setting, name, cycles, code, vctrl, run_name):
+    np.savetxt(setting.folder / name,
+               np.column_stack([cycles["ref_time"], cycles["error"], cycles["vctrl"]]),
+               header=f"band {code} vctrl_v {vctrl:.5f} c1_v {vctrl:.5f} "
+                      f"phase_error_s {PHASE_ERROR:.3e} {run_name}\nref_time_s error_s vctrl_v")
+
+
+def lock_figures(waves, edges, deck, vdd, name, say):
+    """Lock error, drift, port error, count and power over the last LOCK_CYCLES of a run."""
+    window, start, end = measure.lock_window(edges["refck"], deck.stop, LOCK_CYCLES)
+    say(f"{name}lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
+    say(f"{name}lock_drift_ps = {measure.gap_drift(window, edges['fbck']) * 1e12:.2f}")
+    ports = measure.edges_between(edges["ref"], start - 0.5 / deck.f_ref, end - 0.5 / deck.f_ref)
+    say(f"{name}port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
+    say(f"{name}count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
+    current = -measure.window_mean(waves["time"], waves["i(vsupply)"], (start, end))
+    say(f"{name}power_mw = {vdd * current * 1e3:.3f}")
 
 
 def holds_cold_band(setting):
@@ -546,18 +664,7 @@ def run_loop(setting, fitted, band=None, name="", say=print):
         raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
 
     cycles = cycle_arrays(waves, edges)
-    np.savetxt(setting.folder / f"{name}cycles.txt",
-               np.column_stack([cycles["ref_time"], cycles["error"], cycles["vctrl"]]),
-               header=f"band {code} vctrl_v {held.control:.5f} c1_v {held.control:.5f} "
-                      f"phase_error_s {PHASE_ERROR:.3e}\nref_time_s error_s vctrl_v")
-
-    window, start, end = measure.lock_window(edges["refck"], deck.stop, LOCK_CYCLES)
-    say(f"{name}lock_error_ps = {measure.largest_gap(window, edges['fbck']) * 1e12:.2f}")
-    say(f"{name}lock_drift_ps = {measure.gap_drift(window, edges['fbck']) * 1e12:.2f}")
-    ports = measure.edges_between(edges["ref"], start - 0.5 / f_ref, end - 0.5 / f_ref)
-    say(f"{name}port_error_ps = {measure.largest_gap(ports, edges['fb']) * 1e12:.2f}")
-    say(f"{name}count_error = {measure.count_error(edges['clkout'], start, end, 6 * LOCK_CYCLES)}")
-    current = -measure.window_mean(waves["time"], waves["i(vsupply)"], (start, end))
-    say(f"{name}power_mw = {setting.vdd * current * 1e3:.3f}")
+    save_cycles(setting, f"{name}cycles.txt", cycles, code, held.control, "whole deck")
+    lock_figures(waves, edges, deck, setting.vdd, name, say)
     if fitted is not None:
         say(f"{name}model_error_pct = {model_error(cycles, fitted.result(), code):.2f}")

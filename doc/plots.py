@@ -64,7 +64,7 @@ def lock(spec, out):
     start = params.lock_voltage(band, common.N_DIV * common.F_REF)
     model = replay(params, common.F_REF, band, start, start, loop_bench.PHASE_ERROR, len(run))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.plot(run[:, 0] * 1e6, run[:, 1] * 1e12, ".", markersize=2, label="transistors")
+    top.plot(run[:, 0] * 1e6, run[:, 1] * 1e12, ".", markersize=2, label="settling run")
     top.plot(np.asarray(model["ref_time"]) * 1e6, np.asarray(model["error"]) * 1e12, "-",
              linewidth=0.8, label="model")
     top.axhspan(-25, 25, color="0.9", zorder=0)
@@ -75,7 +75,8 @@ def lock(spec, out):
     bottom.set_xlabel("time (us)", fontsize=8)
     for axis in (top, bottom):
         axis.tick_params(labelsize=7)
-    fig.suptitle("Lock from a 250 ps phase error at typ, schematic (loop bench) and model", fontsize=9)
+    fig.suptitle("Lock from a 250 ps phase error at typ: settling run (loop bench, behavioural "
+                 "oscillator and dividers) and model", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
