@@ -3,8 +3,8 @@
 
     python3 bench/lock_states.py FOLDER...
 
-Every preset_state.json under the folders replaces the table's row of the same key, and the
-other rows stay.
+Every preset_state.json under the folders, and the held band's held_preset_state.json, replaces
+the table's row of the same key, and the other rows stay.
 """
 import json
 import math
@@ -53,7 +53,7 @@ def read_state(path):
 def gather(folders):
     found = {}
     for folder in folders:
-        paths = sorted(pathlib.Path(folder).rglob("preset_state.json"))
+        paths = sorted(pathlib.Path(folder).rglob("*preset_state.json"))
         if not paths:
             raise StateError(f"no preset_state.json under {folder}")
         for path in paths:

@@ -312,15 +312,17 @@ def close_in(setting, code, start, step, name, supply_resistance, tries, f_ref=F
     return point, len(points)
 
 
-def state_key(setting, step, supply_resistance):
+def state_key(setting, step, supply_resistance, held=None):
     """Name of a held-run search in the lock-states table: the corner's label, a digest of its
-    header with the kit's path taken out, the step and the supply resistance."""
+    header with the kit's path taken out, the step and the supply resistance, and for a band
+    found elsewhere (held, a HeldBand) its reference and code."""
     lines = setting.header.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the corner's header has no label line")
     header = setting.header.replace(os.environ.get("PDK_ROOT", "/opt/pdk"), "$PDK_ROOT")
     digest = hashlib.sha256(header.encode()).hexdigest()[:12]
-    return f"{lines[0][1:].strip()} {digest} step {step:.4e} supply {supply_resistance:g}"
+    key = f"{lines[0][1:].strip()} {digest} step {step:.4e} supply {supply_resistance:g}"
+    return key + (f" held {held.f_ref / 1e6:g} MHz band {held.code}" if held else "")
 
 
 def stored_state(key, nodes, states_file=STATES_FILE):
@@ -369,13 +371,13 @@ def lock_presets(setting, step, prefix, supply_resistance=SUPPLY_RESISTANCE, sto
     else:
         code, _ = nearest_band(setting, N_DIV * F_REF, prefix=f"{prefix}_band")
         start, planned = HELD_CONTROL, GAIN_GUESS
-    key = state_key(setting, step, supply_resistance)
+    key = state_key(setting, step, supply_resistance, held)
     stored = stored_state(key, tank_nodes(setting)) if stored_start else None
     point = None
     if stored is not None and stored[0] == code:
         try:
             point, runs = close_in(setting, code, stored[1], step, f"{prefix}_stored",
-                                   supply_resistance, WARM_TRIES)
+                                   supply_resistance, WARM_TRIES, f_ref, planned)
         except BenchError as error:
             print(f"note: held runs from the stored lock state: {error}", file=sys.stderr)
     elif stored is not None:
@@ -493,6 +495,9 @@ def run(setting, args):
               "is not measured", file=sys.stderr)
     if setting.behavioural or presets_only():
         run_loop(setting, None)
+        if presets_only() and not setting.behavioural and holds_cold_band(setting):
+            for line in run_held(setting):
+                print(line)
         return
     cold = holds_cold_band(setting)
     beside = concurrent.futures.ThreadPoolExecutor(2 if cold else 1)
@@ -642,8 +647,7 @@ def run_loop(setting, fitted, band=None, name="", say=print):
     # band from the oscillator deck, lock voltage and tank state from the whole deck held
     # at the loop's own step, so the quiet rail carries the whole divider chain as in lock
     f_ref = band.f_ref if band else F_REF
-    code, held = lock_presets(setting, LOOP_STEP, f"{name}preset", stored_start=band is None,
-                              held=band, say=say)
+    code, held = lock_presets(setting, LOOP_STEP, f"{name}preset", held=band, say=say)
     say(f"{name}band = {code}")
     say(f"{name}preset_vctrl_v = {held.control:.4f}")
     if presets_only():

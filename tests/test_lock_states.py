@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 import lock_states  # noqa: E402
 from common import BenchError  # noqa: E402
-from loop_bench import state_key, state_row, stored_state, Held  # noqa: E402
+from loop_bench import HeldBand, state_key, state_row, stored_state, Held  # noqa: E402
 
 HEADER = "* typ\n.lib {root}/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
 NODES = ["xpll.lp", "xpll.ln"]
@@ -47,6 +47,16 @@ def test_the_key_tells_apart_seeds_steps_and_supplies(monkeypatch):
             state_key(setting(nominal), 1 / 240e9, 0.1),
             state_key(setting(nominal), 1 / 120e9, 1.0)}
     assert len(keys) == 4
+
+
+def test_a_band_held_from_elsewhere_has_a_key_of_its_own(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/one/pdk")
+    nominal = setting(HEADER.format(root="/one/pdk"))
+    own = state_key(nominal, 1 / 120e9, 0.1)
+    held = state_key(nominal, 1 / 120e9, 0.1, HeldBand(5, 102.5e6, 0.334, 24.4e6))
+    other = state_key(nominal, 1 / 120e9, 0.1, HeldBand(6, 102.5e6, 0.334, 24.4e6))
+    assert held == own + " held 102.5 MHz band 5"
+    assert len({own, held, other}) == 3
 
 
 def test_a_header_without_its_label_fails():
@@ -94,6 +104,15 @@ def test_gathered_states_replace_their_rows_and_keep_the_others(tmp_path):
     states = lock_states.merged(old, rows)["states"]
     assert states["typ k"]["control"] == pytest.approx(0.61)
     assert states["slow k"]["band"] == 4 and set(states) == {"typ k", "typ r", "slow k"}
+
+
+def test_the_held_band_s_state_is_gathered_beside_the_loop_s(tmp_path):
+    write_state(tmp_path / "loop_fast", "fast k", row(band=10))
+    held = {"key": "fast k held 102.5 MHz band 5"} | row(band=5, control=0.334)
+    (tmp_path / "loop_fast" / "held_preset_state.json").write_text(json.dumps(held))
+    rows = lock_states.gather([tmp_path / "loop_fast"])
+    assert rows["fast k"]["band"] == 10
+    assert rows["fast k held 102.5 MHz band 5"]["control"] == pytest.approx(0.334)
 
 
 def test_two_different_states_of_one_key_fail(tmp_path):

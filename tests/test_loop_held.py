@@ -71,3 +71,10 @@ def test_a_failed_held_run_fails_the_bench_after_the_loop_figures(fake_runs, mon
     with pytest.raises(BenchError):
         loop_bench.run(Corner(-40), types.SimpleNamespace())
     assert capsys.readouterr().out.splitlines() == ["lock_error_ps = 2.0", "model_error_pct = 1.0"]
+
+
+@pytest.mark.parametrize("temp, names", [(-40, ["", "held_"]), (27, [""])])
+def test_presets_alone_take_the_held_band_s_at_the_cold_corner(fake_runs, monkeypatch, temp, names):
+    monkeypatch.setattr(loop_bench, "presets_only", lambda: True)
+    loop_bench.run(Corner(temp), types.SimpleNamespace())
+    assert [name for name, _ in fake_runs] == names
