@@ -35,6 +35,11 @@ SOURCES = {
     "stress": "schematic, clkout extracted, kit's safe-operating check",
     "startup": "schematic, clkout extracted",
 }
+# figures whose run simulates other than the rest of its bench
+FIGURE_SOURCES = {
+    "loop.model_error_pct": "model against the settling run: detector, pump and filter on the "
+                            "schematic, oscillator and dividers behavioural",
+}
 
 
 # the plan's random-jitter budget (ps rms): source groups of the jitter bench and their shares
@@ -196,7 +201,7 @@ def row_line(row, values, pending):
             raise TableError(f"{row['name']}: no values in the run, and the row is not pending")
         text, source = {"typ": f"open: {first_clause(reason)}"}, SOURCES.get(bench, "")
     else:
-        text, source = cells_of(row, found), SOURCES[bench]
+        text, source = cells_of(row, found), FIGURE_SOURCES.get(row["figure"], SOURCES[bench])
     corners = " | ".join(text.get(c, "") for c in CORNERS)
     return f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {corners} | {bench} | {source} |"
 

@@ -181,9 +181,11 @@ the specification alone.
      - The whole deck took 34 to 36 minutes a corner for 3.0 us, and timed
        out at 45 minutes on another machine of this kind.
      - blocks the lock rows as measured, and CI time
-     - One whole-deck run of 2.0 us from the presets and a 250 ps error,
-       with no second step. Its settling is the phase-step response that the
-       model replays.
+     - Two runs, as the specification allows where one takes over 30
+       minutes a corner: 0.3 us of the whole deck started in lock gives the
+       lock window, count and power, and 1.6 us from a 250 ps error with the
+       oscillator and dividers behavioural, tuned by the model's fit, is the
+       phase-step response that the model replays.
      - CI prints each bench's wall time, and the loop bench prints
        ``devices`` and ``wall_s``.
    * - R14

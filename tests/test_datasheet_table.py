@@ -245,3 +245,12 @@ def test_linear_rows_stay_on_the_model_bench():
     for name in ("bandwidth", "phase_margin"):
         line = datasheet_table.row_line(rows[name], {name: [("typ", 1.8)] * 9}, {})
         assert line.endswith(f"| model | {datasheet_table.SOURCES['model']} |")
+
+
+def test_model_agreement_names_the_settling_run_and_lock_the_whole_deck():
+    rows = {r["name"]: r for r in datasheet_table.rows_of(ROOT / "signoff" / "voltquietclock.toml")}
+    agreement = datasheet_table.row_line(rows["model_agreement"], {"model_agreement": [("typ", 1.8)]}, {})
+    assert agreement.endswith(f"| loop | {datasheet_table.FIGURE_SOURCES['loop.model_error_pct']} |")
+    assert "behavioural" in agreement
+    lock = datasheet_table.row_line(rows["lock_corners"], {"lock_corners": [("typ", 2.2)]}, {})
+    assert lock.endswith(f"| loop | {datasheet_table.SOURCES['loop']} |")

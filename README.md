@@ -94,7 +94,7 @@ make loop
 make test
 ```
 
-The first runs the closed loop on transistors at the typical corner and prints its figures (about 25 minutes). The second is the test command: the unit tests of the measurement code, the model and the logic bench's figures, then the two sign-off runs side by side, `signoff run signoff/voltquietclock.toml` and `signoff run signoff/clkout.toml`, after `make layout` and `make extract` have drawn and extracted the clkout block. `.ci/run` does the same and prints the open items and each bench's wall time.
+The first runs the closed loop on transistors at the typical corner and prints its figures (under half an hour). The second is the test command: the unit tests of the measurement code, the model and the logic bench's figures, then the two sign-off runs side by side, `signoff run signoff/voltquietclock.toml` and `signoff run signoff/clkout.toml`, after `make layout` and `make extract` have drawn and extracted the clkout block. `.ci/run` does the same and prints the open items and each bench's wall time.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 | Folder | Contents |
 |---|---|
 | spice | one block a file, and the parents `pll.sp` and `clkout.sp` |
-| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `coldstart_bench.py`, `duty_bench.py`, `ldet_bench.py`), the model's temperature ramp (`temperature_ramp.py`), the measurement code, the runs kept by what they simulate (`deck_cache.py`), block decks in `blocks` and behavioural blocks in `behavioural` |
+| bench | `pll_bench.py`, the one entry of every command bench, with each mode's decks in a module of its own (`vco_bench.py`, `loop_bench.py`, `ripple_bench.py`, `pump_bench.py`, `model_bench.py`, `coldstart_bench.py`, `duty_bench.py`, `ldet_bench.py`), the model's temperature ramp (`temperature_ramp.py`), the measurement code, the runs kept by what they simulate (`deck_cache.py`), block decks in `blocks`, behavioural blocks in `behavioural` and the loop's settling chain in `settling_chain.sp` |
 | model | the edge-by-edge loop model, its linear figures, the fits from block runs, the agreement measure and the pulse-width estimator of the output buffer |
 | layout | the gdstk script of the drawn clkout block (`make layout`), and the finger merge of its extraction for the loop's decks (`make extract`) |
 | rtl, tb | the control logic and its cocotb testbench, closed around the model |
@@ -120,7 +120,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 | Bench | What it runs |
 |---|---|
-| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current (the quiet rail and the bias from each run's own operating point), started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then 1.6 us of the whole transistor deck from those presets and a 250 ps phase error. The fit of the model bench runs beside it, and the model replays the same start for `model_error_pct`. At -40 C (fast) the same sequence runs beside it, in a thread of its own, with the band that the oscillator deck's search finds for 102.5 MHz at 125 C held at -40 C: the band's curve at -40 C gives where its held runs start and their planned gain, the held runs close in at 102.5 MHz, and 1.6 us from those presets and a 250 ps phase error give `held_lock_error_ps`, `held_lock_drift_ps` (the error's move over the last 20 cycles, from the line through them) and `held_count_error`, with no model replay |
+| loop | band from the oscillator deck, then held runs of the whole deck at the loop's step (VCTRL held, PFD off) for the lock voltage and the tank's state at a peak of the coil current (the quiet rail and the bias from each run's own operating point), started from the corner's stored lock state in `bench/lock_states.json` where it is of the same band and from a 250 ns run from rest otherwise, then two runs in place of one settling run of the whole transistor deck, which took about an hour a corner beside the other benches. The whole transistor deck runs 0.3 us from those presets with REF and FB started in step at the pins, and its last 20 reference cycles give the lock error, count and power. The settling from a 250 ps phase error runs 1.6 us with the oscillator and dividers behavioural (`bench/settling_chain.sp`, the oscillator tuned by the model's table of the band, started at the model's lock voltage) and the detector, pump, filter, bias and rail on transistors, and the model replays the same start for `model_error_pct`. The fit of the model bench runs beside the first. At -40 C (fast) a single settling run of the whole transistor deck runs beside them, in a thread of its own, with the band that the oscillator deck's search finds for 102.5 MHz at 125 C held at -40 C: the band's curve at -40 C gives where its held runs start and their planned gain, the held runs close in at 102.5 MHz, and 1.6 us from those presets and a 250 ps phase error give `held_lock_error_ps`, `held_lock_drift_ps` (the error's move over the last 20 cycles, from the line through them) and `held_count_error`, with no model replay |
 | ripple | the whole deck at the loop's step (50 a cycle), preset in lock from its own held runs on the 1 Ohm supply, started as in the loop bench from the corner's stored lock state on that supply or from rest, 0.6 us of settling with REF and FB started in step at the pins, 100 ns quiet, then two periods (100 ns) of 20 mV peak-to-peak at 20 MHz on VDD through 1 Ohm. Both windows are read against the ideal clock whose period is the reference's over 6, with only its mean removed (`quiet_ps`, `sij_ps`). Beside them it prints the quiet window about a least-squares line (`quiet_line_ps`), its drift (`quiet_drift_ppm`) and the REF-to-FB gap of every cycle (`gaps.txt`). `VQC_RIPPLE_STEPS=100` runs the same bench at twice the steps, and `VQC_RIPPLE_SETTLE_US` with another settling time |
 | vco | every band with VCTRL stepped from 0.40 to 0.80 V in one run through the TSPC at 50 steps a cycle, with the TSPC's division and CK2's high fraction checked in every read window, then at the band nearest 2.4 GHz a 750 ns run for start-up drift, gain lag, gain and VCTRL capacitance, and pushing at VDD +-10 mV |
 | pump | PFD, pump, buffer and filter on transistors with VCTRL held at 0.40, 0.60 and 0.80 V: net charge with REF and FB in phase at the pins, the zero-charge phase, the net charge per cycle against REF-to-FB offset out to 300 ps of each sign with its slope near lock, and the reference spur through the filter and the tuning gain |
@@ -194,7 +194,7 @@ The estimate lies within 0.53% of the simulated duty and above it at every corne
 
 ## Plots
 
-`doc/plots.py` made these from the CI run of 7059709 that `doc/datasheet.md` names (`python3 doc/plots.py build/signoff/voltquietclock/spec`). The tuning curves come from the schematic; the lock transient shows the schematic's loop run at typ with the model's replay of the same start.
+`doc/plots.py` made these from the CI run of 7059709 that `doc/datasheet.md` names (`python3 doc/plots.py build/signoff/voltquietclock/spec`). The tuning curves come from the schematic; the lock transient shows the schematic's loop run at typ with the model's replay of the same start. That run was the whole transistor deck, where the script now plots the settling run with the behavioural oscillator and dividers.
 
 ![Tuning curves](doc/tuning.png)
 

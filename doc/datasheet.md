@@ -203,4 +203,4 @@ Most of the estimate is the oscillator's tail current. The bias's noise reaches 
 
 ## Limitations
 
-Items that are open in this release are listed with their reasons in `signoff/pending`. The TSPC divides by exactly 2 and the lock detector reads right at every corner and at the crossings of process, supply and temperature that `doc/crossings.md` records, and the duty cycle under mismatch holds 48 to 52% at slow and -40 C. At slow transistors with fast passives and 1.26 V the varactors see 1.61 to 1.62 V from gate to bulk in band 0 at VCTRL 0.80 V, just past the kit's 1.6 V limit, while every CI corner reads none. The pump leaves up to 0.24 fC a cycle of net charge with REF and FB in step. The supply pushes the oscillator by about -180 MHz/V at DC, because the quiet rail follows VDD, so supply noise near the loop bandwidth reaches the core clock (47.6 ps peak to peak for 20 mV at 2 MHz at typ, outside the specification's rows). A band held from one end of the temperature range to the other can lose lock at fast: held from 125 to -40 C the loop keeps only 30.5 to 33.2 degrees at 102.5 and 97.5 MHz, and at 100 MHz the band picked hot cannot reach its target cold. The varactor bias from the reference `spice/vref.sp`, which is built but not wired in, is the mend. The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages with a phase error.
+Items that are open in this release are listed with their reasons in `signoff/pending`. The TSPC divides by exactly 2 and the lock detector reads right at every corner and at the crossings of process, supply and temperature that `doc/crossings.md` records, and the duty cycle under mismatch holds 48 to 52% at slow and -40 C. At slow transistors with fast passives and 1.26 V the varactors see 1.61 to 1.62 V from gate to bulk in band 0 at VCTRL 0.80 V, just past the kit's 1.6 V limit, while every CI corner reads none. The pump leaves up to 0.24 fC a cycle of net charge with REF and FB in step. The supply pushes the oscillator by about -180 MHz/V at DC, because the quiet rail follows VDD, so supply noise near the loop bandwidth reaches the core clock (47.6 ps peak to peak for 20 mV at 2 MHz at typ, outside the specification's rows). A band held from one end of the temperature range to the other can lose lock at fast: held from 125 to -40 C the loop keeps only 30.5 to 33.2 degrees at 102.5 and 97.5 MHz, and at 100 MHz the band picked hot cannot reach its target cold. The varactor bias from the reference `spice/vref.sp`, which is built but not wired in, is the mend. The cold start and the band search are verified against the loop model with the control logic in Icarus, and the closed loop on transistors starts from preset codes and voltages. Its lock rows and power come from 0.3 us of the whole transistor deck started in lock, and its settling from a 250 ps phase error, which the model's agreement judges, runs with the oscillator and dividers behavioural and the detector, pump and filter on transistors. Only the held-band run at fast settles from its phase error on transistors throughout.
