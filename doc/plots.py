@@ -75,8 +75,8 @@ def lock(spec, out):
     bottom.set_xlabel("time (us)", fontsize=8)
     for axis in (top, bottom):
         axis.tick_params(labelsize=7)
-    fig.suptitle("Lock from a 250 ps phase error at typ: settling run (loop bench, behavioural "
-                 "oscillator and dividers) and model", fontsize=9)
+    fig.suptitle("Lock from a 250 ps phase error at typ, loop bench's settling run\n"
+                 "(behavioural oscillator and dividers) and model", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

@@ -21,7 +21,7 @@ voltquietclock is a 600 MHz core-clock PLL for a many-core accelerator on IHP SG
 
 ## Results
 
-Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit 249172b with an empty HOME (`.ci/run`, no error in its log; run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs, with the pump's measured charge curve in place of its DC current. The verdict was SIGNOFF OPEN: 52 of the spec check's 61 items passed, and the nine open rows are all on `signoff/pending`: the eight rows of the fractional mode, which is not built yet, and VHIGH's offset under mismatch, where one of ten samples gave no trip point. The three planted faults (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block). `doc/datasheet.md` gives every row at every corner from the later CI run of 7059709.
+Every figure below comes from `signoff run signoff/voltquietclock.toml` in CI on a clean clone of commit 249172b with an empty HOME (`.ci/run`, no error in its log; run folders `build/signoff/voltquietclock/spec/BENCH/CORNER`). The clkout block is its extracted layout (capacitance only, fingers merged) in every bench that holds it, marked extracted below. Every other block is its schematic with kit devices, junction areas and estimated wire loads. Rows marked model come from the edge-by-edge loop model, fitted at each corner by the model bench's own block runs, with the pump's measured charge curve in place of its DC current. The verdict was SIGNOFF OPEN: 52 of the spec check's 61 items passed, and the nine open rows are all on `signoff/pending`: the eight rows of the fractional mode, which is not built yet, and VHIGH's offset under mismatch, where one of ten samples gave no trip point. The three planted faults (`ldet_dn_on_ref_strobe`, `lpf_c1_one_plate`, `fifth_step_wrong_neighbour`) were each caught. The same CI run gave SIGNOFF PASS for the drawn block alone (`signoff run signoff/clkout.toml`, under Drawn block). `doc/datasheet.md` gives every row at every corner from the later CI run of fbf3b9c.
 
 | Row | Source | Limit | typ | slow | fast | skew_sf | skew_fs | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -194,7 +194,7 @@ The estimate lies within 0.53% of the simulated duty and above it at every corne
 
 ## Plots
 
-`doc/plots.py` made these from the CI run of 7059709 that `doc/datasheet.md` names (`python3 doc/plots.py build/signoff/voltquietclock/spec`). The tuning curves come from the schematic; the lock transient shows the schematic's loop run at typ with the model's replay of the same start. That run was the whole transistor deck, where the script now plots the settling run with the behavioural oscillator and dividers.
+`doc/plots.py` made these from the CI run of fbf3b9c that `doc/datasheet.md` names (`python3 doc/plots.py build/signoff/voltquietclock/spec`). The tuning curves come from the schematic; the lock transient shows the loop bench's settling run at typ, with the behavioural oscillator and dividers, beside the model's replay of the same start.
 
 ![Tuning curves](doc/tuning.png)
 

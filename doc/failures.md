@@ -221,7 +221,7 @@ The loop and ripple benches spent 10 to 14 minutes a corner on their presets bef
 - **The CI run of 55acdb9 failed on three time-outs that sharing the machine caused.** A trial tree's bench runs were started beside it and reniced to 19, but the kernel schedules each session as a group of its own and shares the cores between groups, so for the first 46 minutes the CI got about half of the machine (load 20 to 25 on 8 cores). The vco bench at typ and slow then ran past 35 minutes and the ripple bench at slow past 70, where the CI run of 6efec63 had read 15.9 and 32.0 minutes. Every other item passed or stands on `signoff/pending`, the planted faults were caught, and with the deck cache the filter fault's rerun took 6 s instead of 12.6 minutes. Writing 19 to `/proc/PID/autogroup` of the other session's processes gave CI about 95% of the cores from then on. The vco and ripple time-outs are now 70 and 140 minutes, twice what that run read, and the loop's 220.
 
 - **The CI run of 68a96dd took 120.6 minutes and 890 CPU-minutes alone on this machine** (clean clone, empty HOME, exit 0), where the tree of d3abeee had finished on CI's machine in 6867 s. The loop bench was the longest at 92.5 minutes at fast, and the jitter bench, queued after the pump's samples, ran last for 22.7 minutes with its tank noise deck grown to 480 points. That deck now runs as two decks of half the phases side by side. The ripple bench's stored lock states took its presets from about 27 minutes under contention to 3.3, but every bench still shared the 8 cores at a load of 15 to 20, so its corners took 34.7 to 38.5 minutes.
-- **On CI's own machine the tree of 97bd837 did not finish within its 7200 s, and the same circuit and benches (CI run of 089da4f) took 96.6 minutes and 689 CPU-minutes alone on this machine** (clean clone, empty HOME, exit 0), against 62.8 and 463 for 7059709. The benches' wall times add to 729 minutes: loop 195 (72.8 minutes at fast, 62.6 at typ, 59.9 at slow, of which the 1.6 us settling run of the whole deck took 57 minutes at typ and at fast), pump 100 with its samples, model 99, vco 92, ripple 91, duty 52, coldstart 38 and startup 29. The specification allows two runs in place of a lock run that takes over 30 minutes a corner, so the loop bench now runs the whole transistor deck for 0.3 us started in lock, whose last 20 reference cycles give the lock rows and power, and the settling from the 250 ps error for 1.6 us with the oscillator and dividers behavioural (`bench/settling_chain.sp`, the oscillator tuned by the model's table of the band and loading VCTRL with the fitted varactor capacitance), which the model replays. The held-band run at fast stays one whole-deck run, because its rows judge a settling at the flat end of the varactors. Three chains were tried for the settling run. XSPICE blocks joined by analog bridges stopped at 77 ns on a step too small at the behavioural output buffer. A chain that passed the oscillator's phase down as a node voltage, with no event in it, ran slower than XSPICE blocks joined by digital nets at the same step, and it is the last that stands. At typ, with a fixed 0.6 pF on VCTRL, its settling run read model_error_pct 0.65% at 8.3 ps, 0.54% at 12.5 ps and 1.03% at 25 ps, in about 600 (under load), 463 and 336 s, so it runs at 12.5 ps. With the fitted 0.85 pF it read 1.77% (settling run outside signoff, model fitted in the CI run of 089da4f). Run by signoff sim at typ and slow (tree of 9fa56b9, the model's fit and the presets read from the deck cache of the CI run of 089da4f), the loop bench read lock_error 2.15 and 6.52 ps, lock_drift 1.63 and 3.36 ps, power 12.500 and 10.984 mW and model_error_pct 1.77 and 1.08%, where the CI run of 089da4f read 2.15 and 2.63 ps and 1.64 and 3.61%. Started in lock, the whole deck still pulls in the tank's start offset of -0.21 and -0.20 MHz over its 0.3 us, which is most of the lock error at slow. The held band's presets now start from a stored lock state of their own (`bench/lock_states.json`), which saves the 250 ns run from rest and two or three held runs, about 17 minutes beside the other benches.
+- **On CI's own machine the tree of 97bd837 did not finish within its 7200 s, and the same circuit and benches (CI run of 089da4f) took 96.6 minutes and 689 CPU-minutes alone on this machine** (clean clone, empty HOME, exit 0), against 62.8 and 463 for 7059709. The benches' wall times add to 729 minutes: loop 195 (72.8 minutes at fast, 62.6 at typ, 59.9 at slow, of which the 1.6 us settling run of the whole deck took 57 minutes at typ and at fast), pump 100 with its samples, model 99, vco 92, ripple 91, duty 52, coldstart 38 and startup 29. The specification allows two runs in place of a lock run that takes over 30 minutes a corner, so the loop bench now runs the whole transistor deck for 0.3 us started in lock, whose last 20 reference cycles give the lock rows and power, and the settling from the 250 ps error for 1.6 us with the oscillator and dividers behavioural (`bench/settling_chain.sp`, the oscillator tuned by the model's table of the band and loading VCTRL with the fitted varactor capacitance), which the model replays. The held-band run at fast stays one whole-deck run, because its rows judge a settling at the flat end of the varactors. Three chains were tried for the settling run. XSPICE blocks joined by analog bridges stopped at 77 ns on a step too small at the behavioural output buffer. A chain that passed the oscillator's phase down as a node voltage, with no event in it, ran slower than XSPICE blocks joined by digital nets at the same step, and it is the last that stands. At typ, with a fixed 0.6 pF on VCTRL, its settling run read model_error_pct 0.65% at 8.3 ps, 0.54% at 12.5 ps and 1.03% at 25 ps, in about 600 (under load), 463 and 336 s, so it runs at 12.5 ps. With the fitted 0.85 pF it read 1.77% (settling run outside signoff, model fitted in the CI run of 089da4f). Run by signoff sim at typ and slow (tree of 9fa56b9, the model's fit and the presets read from the deck cache of the CI run of 089da4f), the loop bench read lock_error 2.15 and 6.52 ps, lock_drift 1.63 and 3.36 ps, power 12.500 and 10.984 mW and model_error_pct 1.77 and 1.08%, where the CI run of 089da4f read 2.15 and 2.63 ps and 1.64 and 3.61%. Started in lock, the whole deck still pulls in the tank's start offset of -0.21 and -0.20 MHz over its 0.3 us, which is most of the lock error at slow. The held band's presets now start from a stored lock state of their own (`bench/lock_states.json`), which saves the 250 ns run from rest and two or three held runs, about 17 minutes beside the other benches. The CI run of fbf3b9c then took 73.8 minutes and 516.6 CPU-minutes (clean clone, empty HOME, exit 0, with a loop bench run outside CI sharing the machine for its first 30 minutes). Its loop bench took 108 minutes of bench time against 195, 50.9 minutes at fast, where the held-band run of the whole deck is now the longest, and it read lock_error 2.15 / 6.52 / 0.55 ps, model_error_pct 1.77 / 1.08 / 0.53% at typ / slow / fast and held_lock_error 35.63 ps from the stored held state. That is still over twice the 240 CPU-minutes, and the remaining cuts are listed in `signoff/pending` (ci_time).
 
 ## Static phase offset after the divider-chain and detector changes
 
