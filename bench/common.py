@@ -90,23 +90,25 @@ class Setting:
         self.cells = cells
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def with_behavioural(self, names, own=None):
+    def with_behavioural(self, names, own=""):
         """The same corner and folder with the named blocks behavioural. The extracted clkout has
         no parts to replace, so its schematic takes its place, which needs all of its parts
-        named. own maps a block to a behavioural text of the bench's own."""
-        names, own = set(names), own or {}
-        unknown = (names | set(own)) - set(BLOCKS)
+        named. own, a text of the bench's own, holds some of the named blocks in place of
+        bench/behavioural's."""
+        names, mine = set(names), set(netlist.subckts(own))
+        unknown = (names | mine) - set(BLOCKS)
         if unknown:
             raise BenchError(f"no block {sorted(unknown)}")
-        stripped, added = set(names), []
+        if mine - names:
+            raise BenchError(f"the bench's own text holds {sorted(mine - names)}, not named")
+        stripped, added = set(names), [own]
         if self.flat_clkout and names & set(CLKOUT_PARTS):
             if not set(CLKOUT_PARTS) <= names:
                 raise BenchError("the schematic clkout in place of the extracted one needs every "
                                  "part behavioural")
             stripped.add("clkout")
             added.append((ROOT / "spice" / "clkout.sp").read_text())
-        added += [own[name] if name in own else (HERE / "behavioural" / f"{name}.sp").read_text()
-                  for name in sorted(names)]
+        added += [(HERE / "behavioural" / f"{name}.sp").read_text() for name in sorted(names - mine)]
         there = copy.copy(self)
         there.cells = netlist.strip_subckts(self.cells, stripped) + "\n" + "\n".join(added)
         there.behavioural = self.behavioural | names

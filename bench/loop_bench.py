@@ -450,6 +450,29 @@ def start_offset(waves, edges, held):
     return tank_frequency(waves["time"], waves["v(xpll.ckv)"], window) - held.frequency
 
 
+def whole_deck_run(setting, deck, phase_error, name, vectors, held, prefix="", say=print,
+                   align=None):
+    """The whole deck with REF placed phase_error ahead of the first FB edge at the pins, its
+    device count and the tank's start offset printed under prefix. align, a deck, stands in for
+    the run's own in the alignment run. Returns the waveforms and their edges."""
+    deck.first_edge = aligned_first_edge(setting, align or deck, phase_error, f"{name}_align")
+    body = loop_body(setting, deck)
+    say(f"{prefix}devices = {device_count(setting, body)}")
+    waves = setting.run(name, body, vectors, deck.stop)
+    edges = loop_edges(waves, setting.vdd)
+    say(f"{prefix}start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
+    return waves, edges
+
+
+def check_first_gap(edges, expected, prefix="", say=print):
+    """Print the REF-to-FB gap at the pins on the first REF edge, and fail where it is more than
+    PHASE_ERROR_TOLERANCE from what the run was aligned to."""
+    first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
+    say(f"{prefix}first_gap_ps = {first_gap * 1e12:.2f}")
+    if abs(first_gap - expected) > PHASE_ERROR_TOLERANCE:
+        raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {expected * 1e12:.0f} ps")
+
+
 def cycle_arrays(waves, edges):
     """REF edge at the pins, REF-to-FB error and VCTRL just before each REF edge.
 
@@ -520,16 +543,8 @@ def run_locked(setting):
     print(f"band = {code}")
     print(f"preset_vctrl_v = {held.control:.4f}")
     deck = Deck(code, held.control, LOCKED_RUN, tank=held.tank, vctrl_ripple=held.vctrl_ripple)
-    deck.first_edge = aligned_first_edge(setting, deck, 0.0, "locked_align")
-    body = loop_body(setting, deck)
-    print(f"devices = {device_count(setting, body)}")
-    waves = setting.run("locked", body, LOOP_VECTORS, deck.stop)
-    edges = loop_edges(waves, setting.vdd)
-    print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
-    first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
-    print(f"locked_first_gap_ps = {first_gap * 1e12:.2f}")
-    if abs(first_gap) > PHASE_ERROR_TOLERANCE:
-        raise BenchError(f"the locked run starts {first_gap * 1e12:.1f} ps out of step")
+    waves, edges = whole_deck_run(setting, deck, 0.0, "locked", LOOP_VECTORS, held)
+    check_first_gap(edges, 0.0, "locked_")
     lock_figures(waves, edges, deck, setting.vdd, "", print)
     return code
 
@@ -547,10 +562,7 @@ def run_settling(setting, params, code):
     deck.first_edge = aligned_first_edge(settling, deck, PHASE_ERROR, "settling_align")
     waves = settling.run("settling", loop_body(settling, deck), SETTLING_VECTORS, deck.stop)
     edges = loop_edges(waves, setting.vdd)
-    first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
-    print(f"settling_first_gap_ps = {first_gap * 1e12:.2f}")
-    if abs(first_gap - PHASE_ERROR) > PHASE_ERROR_TOLERANCE:
-        raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
+    check_first_gap(edges, PHASE_ERROR, "settling_")
     cycles = cycle_arrays(waves, edges)
     save_cycles(setting, "cycles.txt", cycles, code, vctrl,
                 "settling run, oscillator and dividers behavioural")
@@ -560,35 +572,26 @@ def run_settling(setting, params, code):
 
 
 def settling_chain(params, code, cvar):
-    """The behavioural oscillator and dividers of the settling run by block, the oscillator
-    tuned as the model's fit of one band, in GHz, for any code on its band pins, and loading
-    VCTRL with the varactors' capacitance cvar."""
-    chain, name, lines = {}, None, []
-    for line in CHAIN_FILE.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            name, lines = words[1], []
-        if name is not None:
-            lines.append(line)
-        if words[:1] == [".ends"] and name is not None:
-            chain[name], name = "\n".join(lines) + "\n", None
-    if sorted(chain) != sorted(SETTLING_BLOCKS):
-        raise BenchError(f"{CHAIN_FILE.name} holds {sorted(chain)}")
+    """The behavioural oscillator and dividers of the settling run, the oscillator tuned as the
+    model's fit of one band, in GHz, for any code on its band pins, and loading VCTRL with the
+    varactors' capacitance cvar."""
+    text = CHAIN_FILE.read_text()
+    if sorted(netlist.subckts(text)) != sorted(SETTLING_BLOCKS):
+        raise BenchError(f"{CHAIN_FILE.name} holds {sorted(netlist.subckts(text))}")
+    if not 0 < cvar < 10e-12:
+        raise BenchError(f"the varactors' capacitance on VCTRL, {cvar:.3e} F, is not a fit")
 
     ghz = [params.frequency(code, v) / 1e9 for v in FITTED_CONTROLS]
     pairs = [f"{v:.3f},{f:.6f}" for v, f in zip(FITTED_CONTROLS, ghz)]
     rows = [", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
     table = "Bcontrol control VSS V = pwl(v(VCTRL),\n+ " + ",\n+ ".join(rows) + ")"
-    if not 0 < cvar < 10e-12:
-        raise BenchError(f"the varactors' capacitance on VCTRL, {cvar:.3e} F, is not a fit")
-    lines = chain["vco"].splitlines()
+    lines = text.splitlines()
     for start, line in (("Bcontrol ", table), ("Cvar ", f"Cvar VCTRL VSS {cvar:.4e}")):
         found = [i for i, old in enumerate(lines) if old.startswith(start)]
         if len(found) != 1:
             raise BenchError(f"the behavioural oscillator has no single {start.strip()} line")
         lines[found[0]] = line
-    chain["vco"] = "\n".join(lines) + "\n"
-    return chain
+    return "\n".join(lines) + "\n"
 
 
 def save_cycles(setting, name, cycles, code, vctrl, run_name):
@@ -655,17 +658,9 @@ def run_loop(setting, fitted, band=None, name="", say=print):
 
     deck = Deck(code, held.control, LOOP_RUN, tank=held.tank,
                 vctrl_ripple=held.vctrl_ripple, f_ref=f_ref)
-    deck.first_edge = aligned_first_edge(setting, deck, PHASE_ERROR, f"{name}loop_align")
-    body = loop_body(setting, deck)
-    say(f"{name}devices = {device_count(setting, body)}")
-    waves = setting.run(f"{name}loop", body, LOOP_VECTORS, deck.stop)
-    edges = loop_edges(waves, setting.vdd)
-    say(f"{name}start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
-
-    first_gap = measure.edge_gaps(edges["refck"][:1], edges["fbck"])[0]
-    say(f"{name}first_gap_ps = {first_gap * 1e12:.2f}")
-    if abs(first_gap - PHASE_ERROR) > PHASE_ERROR_TOLERANCE:
-        raise BenchError(f"first gap {first_gap * 1e12:.1f} ps, not {PHASE_ERROR * 1e12:.0f} ps")
+    waves, edges = whole_deck_run(setting, deck, PHASE_ERROR, f"{name}loop", LOOP_VECTORS, held,
+                                  name, say)
+    check_first_gap(edges, PHASE_ERROR, name, say)
 
     cycles = cycle_arrays(waves, edges)
     save_cycles(setting, f"{name}cycles.txt", cycles, code, held.control, "whole deck")

@@ -6,8 +6,7 @@ import numpy as np
 
 import measure
 from common import PLL, T_REF, WHOLE
-from loop_bench import (Deck, aligned_first_edge, device_count, lock_presets,
-                        loop_body, loop_edges, presets_only, start_offset)
+from loop_bench import Deck, lock_presets, presets_only, whole_deck_run
 
 # the splitter alone loads the TSPC in the oscillator decks
 CELLS = WHOLE + ["splitter"]
@@ -57,12 +56,8 @@ def run(setting, args):
 
     # REF and FB in step at the pins from the first edge
     quiet_deck = dataclasses.replace(deck, supply=None)
-    deck.first_edge = aligned_first_edge(setting, quiet_deck, 0.0, "ripple_align")
-    body = loop_body(setting, deck)
-    print(f"devices = {device_count(setting, body)}")
-    waves = setting.run("ripple", body, RIPPLE_VECTORS, deck.stop)
-    edges = loop_edges(waves, setting.vdd)
-    print(f"start_offset_mhz = {start_offset(waves, edges, held) / 1e6:.3f}")
+    waves, edges = whole_deck_run(setting, deck, 0.0, "ripple", RIPPLE_VECTORS, held,
+                                  align=quiet_deck)
 
     # REF-to-FB gap at the pins a cycle, for the settling
     gaps = measure.edge_gaps(edges["refck"], edges["fbck"])

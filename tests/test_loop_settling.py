@@ -25,9 +25,8 @@ def parameters(gain=150e6):
                           divider_delay=300e-12, r=21e3, c1=20e-12, c2=1.5e-12)
 
 
-def table(chain):
+def table(text):
     """(VCTRL, GHz) pairs of the oscillator's control source."""
-    text = chain["vco"]
     body = text[text.index("pwl(v(VCTRL),") + len("pwl(v(VCTRL),"):]
     body = body[:body.index(")")].replace("+", " ")
     numbers = [float(x) for x in re.split(r"[,\s]+", body) if x]
@@ -49,18 +48,23 @@ def test_the_table_is_of_the_band_asked_for_and_rises():
     assert controls[0] == 0.0 and controls[-1] == pytest.approx(1.2)
 
 
+def subckt_header(text, name):
+    return next(line for line in netlist.logical_lines(text)
+                if line.lower().startswith(f".subckt {name} "))
+
+
 def test_the_chain_replaces_every_settling_block_with_the_schematic_ports():
     chain = loop_bench.settling_chain(parameters(), 7, CVAR)
-    assert sorted(chain) == sorted(loop_bench.SETTLING_BLOCKS)
-    for name, text in chain.items():
-        ours = netlist.logical_lines(text)[0].split()[2:]
+    assert sorted(netlist.subckts(chain)) == sorted(loop_bench.SETTLING_BLOCKS)
+    for name in netlist.subckts(chain):
+        ours = subckt_header(chain, name).split()[2:]
         theirs = netlist.logical_lines((ROOT / "spice" / f"{name}.sp").read_text())
         header = next(line for line in theirs if line.lower().startswith(f".subckt {name} "))
         assert [p.lower() for p in ours] == [p.lower() for p in header.split()[2:]]
 
 
 def test_the_varactors_load_vctrl_with_the_fitted_capacitance():
-    vco = loop_bench.settling_chain(parameters(), 7, CVAR)["vco"]
+    vco = loop_bench.settling_chain(parameters(), 7, CVAR)
     assert [line for line in vco.splitlines() if line.startswith("Cvar ")] == ["Cvar VCTRL VSS 8.5000e-13"]
 
 
@@ -114,4 +118,10 @@ def test_part_of_the_flat_clkout_alone_fails(signoff_env):  # noqa: F811
 def test_an_unknown_block_fails(signoff_env):  # noqa: F811
     setting = Setting(arguments(schematic=["div6"]), ["clkout", "div6"], [])
     with pytest.raises(BenchError, match="no block"):
-        setting.with_behavioural(["vco"], {"pll": "* nothing"})
+        setting.with_behavioural(["vco"], ".subckt pll a\n.ends pll\n")
+
+
+def test_a_block_of_the_own_text_that_is_not_named_fails(signoff_env):  # noqa: F811
+    setting = Setting(arguments(schematic=["div6"]), ["clkout", "div6"], [])
+    with pytest.raises(BenchError, match="not named"):
+        setting.with_behavioural(["vco"], ".subckt div6 VDD VSS IN CNT FB HOLD\n.ends div6\n")
